@@ -1,0 +1,55 @@
+# deltarail. `make` is the main job; `make test` runs the tests, the main job and sign-off (what CI runs).
+# Per-stage targets take CELL=NAME for one cell (Architecture, section 5.8).
+
+SHELL := /bin/bash
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+DRCELLS := target/release/drcells
+CONFIG := signoff/deltarail.toml
+CELL ?=
+# The rules the cell generators read; the rule table must hold each of them.
+GENERATOR_RULES := grid,NW_b1,NW_c1,NW_d1,NW_e1,pSD_b,pSD_c,pSD_c1,pSD_d1,pSD_i1,pSD_j1,Act_b,Cnt_a,Cnt_b,Cnt_c,Cnt_d,Cnt_e,Cnt_f,Gat_a3,Gat_a4,Gat_b,Gat_c,M1_a,M1_b,M1_c1,V1_a,V1_c,TGO_a
+RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
+
+.PHONY: all rules check-rules gds lef extract views test cargo-test pytest signoff clean
+
+all: check-rules gds lef extract
+
+$(DRCELLS): $(RUST_SOURCES)
+	cargo build --release --locked
+
+# Rewrites [layers] and [rules] of tech/sg13g2.toml from the kit; [template] is kept.
+rules:
+	$(PYTHON) tech/import_kit.py --require $(GENERATOR_RULES)
+
+check-rules:
+	$(PYTHON) tech/import_kit.py --check --require $(GENERATOR_RULES)
+
+gds: $(DRCELLS)
+	$(DRCELLS) gds $(CELL) --out build/gds
+
+# Built LEF goes to build/lef; `make views` copies it over the committed lef/, which [[rebuilt]] compares.
+lef: $(DRCELLS)
+	$(DRCELLS) lef $(CELL) --out build/lef
+
+views: lef
+	cp build/lef/*.lef lef/
+
+# The netlist with parasitics that characterisation and the benches simulate: build/extracted/CELL.spice.
+extract: gds
+	signoff extract $(CONFIG) $(CELL)
+
+test: cargo-test pytest all signoff
+
+cargo-test:
+	cargo test --release --locked
+
+pytest: $(DRCELLS)
+	DRCELLS=$(DRCELLS) $(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# Sign-off, whole; then the list of what is not met, printed whole.
+signoff: all
+	@rc=0; signoff run $(CONFIG) || rc=$$?; \
+	echo; echo "signoff/pending, whole:"; cat signoff/pending; exit $$rc
+
+clean:
+	rm -rf build

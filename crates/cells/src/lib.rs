@@ -1,0 +1,258 @@
+//! deltarail's cells: the row template, the MOS placer and one generator per cell. Device sizes come
+//! from each cell's schematic, cells/CELL.spice.
+
+pub mod conform;
+pub mod lef;
+pub mod mos;
+pub mod schematic;
+pub mod template;
+
+use std::path::PathBuf;
+
+use geom::{fail, Cell, Class, Direction, Point, PortUse, Rect, Result, Tech};
+
+use mos::Kind;
+use schematic::Schematic;
+use template::{up5, Template};
+
+/// Every cell the generators draw, in the order of Architecture, section 3.
+pub const NAMES: &[&str] = &["hv_inv_x1", "hv_tap", "hv_fill"];
+
+pub struct Ctx {
+    pub tech: Tech,
+    pub tpl: Template,
+    pub cells_dir: PathBuf,
+    /// Size overrides "DEVICE.PARAM=VALUE", applied to every schematic read.
+    pub sets: Vec<String>,
+}
+
+impl Ctx {
+    pub fn new(tech: Tech, cells_dir: PathBuf, sets: Vec<String>) -> Result<Ctx> {
+        let tpl = Template::from(&tech)?;
+        Ok(Ctx { tech, tpl, cells_dir, sets })
+    }
+
+    pub fn schematic(&self, cell: &str) -> Result<Schematic> {
+        let mut s = Schematic::load(&self.cells_dir.join(format!("{cell}.spice")), cell)?;
+        for what in &self.sets {
+            s.set(what)?;
+        }
+        Ok(s)
+    }
+}
+
+/// The cell and, before it, every cell it places.
+pub fn generate(ctx: &Ctx, name: &str) -> Result<Vec<Cell>> {
+    let cell = match name {
+        "hv_inv_x1" => hv_inv_x1(ctx)?,
+        "hv_tap" => hv_tap(ctx)?,
+        "hv_fill" => hv_fill(ctx)?,
+        _ => return fail!("no generator draws a cell named {name}"),
+    };
+    let breaches = conform::breaches(&cell, &ctx.tpl);
+    if !breaches.is_empty() {
+        return fail!("{} breaks the row template:\n  {}", name, breaches.join("\n  "));
+    }
+    Ok(vec![cell])
+}
+
+/// A Metal1 pin strip on a Metal2 track: wide enough for a Via1 with V1_c on both sides, and
+/// covering the x range `cover` of the metal it joins.
+fn strip_x(t: &Template, track: i64, cover: (i64, i64)) -> (i64, i64) {
+    let half = up5(t.rules.v1 / 2 + t.rules.v1_enc);
+    (cover.0.min(track - half), cover.1.max(track + half))
+}
+
+/// The Metal2 track nearest to x.
+fn nearest_track(t: &Template, w: i64, x: i64) -> Result<i64> {
+    match t.m2_tracks(w).into_iter().min_by_key(|tx| (tx - x).abs()) {
+        Some(tx) => Ok(tx),
+        None => fail!("a cell {w} nm wide holds no Metal2 track"),
+    }
+}
+
+fn expect_kind(cell: &str, dev: &schematic::Device, kind: Kind) -> Result<()> {
+    if Kind::of(&dev.model)? != kind {
+        return fail!("{cell}: X{} is {}, and the generator draws it as {kind:?}", dev.name, dev.model);
+    }
+    Ok(())
+}
+
+/// hv_inv_x1: Y = !A on VDDH, one sg13_hv_nmos and one sg13_hv_pmos.
+fn hv_inv_x1(ctx: &Ctx) -> Result<Cell> {
+    let (t, r) = (&ctx.tpl, &ctx.tpl.rules);
+    let name = "hv_inv_x1";
+    let s = ctx.schematic(name)?;
+    let (mn, mp) = (s.device("mn")?, s.device("mp")?);
+    expect_kind(name, mn, Kind::HvNmos)?;
+    expect_kind(name, mp, Kind::HvPmos)?;
+    let mut c = Cell::new(name, 4 * t.site, t.h);
+    c.port("A", Direction::Input, PortUse::Signal);
+    c.port("Y", Direction::Output, PortUse::Signal);
+    t.frame(&mut c)?;
+
+    // NMOS: its source contact below the VDDL band (the rail strap stays under it), its drain contact
+    // above it; no Metal1 crosses the band.
+    let x = t.pactiv_side;
+    let n_y0 = t.nactiv_y0;
+    if n_y0 + mn.w > t.nactiv_y1 {
+        return fail!("{name}: Xmn w = {} nm does not fit under the NWell band (N+ Activ y {n_y0} to {})", mn.w, t.nactiv_y1);
+    }
+    let n = mos::place(&mut c, r, mn, x, n_y0, &[Some((n_y0, t.keepout.0)), Some((t.keepout.1, n_y0 + mn.w))], &["VSS", "Y"])?;
+    // PMOS: top edge pSD_i1 inside the pSD band; the source takes one contact at the top, so that the
+    // input strip can pass below its strap.
+    let p_y1 = t.pactiv_y1;
+    let p_y0 = p_y1 - mp.w;
+    if p_y0 < t.pactiv_y0 {
+        return fail!("{name}: Xmp w = {} nm does not fit in the band (P+ Activ y {} to {p_y1})", mp.w, t.pactiv_y0);
+    }
+    let top_cont = (p_y1 - r.act_enc_cnt - r.cnt, p_y1);
+    let p = mos::place(&mut c, r, mp, x, p_y0, &[Some(top_cont), Some((p_y0, p_y1))], &["VDDH", "Y"])?;
+    let right = n.activ.x1.max(p.activ.x1);
+    if right + t.pactiv_side > c.width {
+        return fail!("{name}: the devices end at x = {right} nm, closer than {} to the side edge", t.pactiv_side);
+    }
+
+    // Rail straps.
+    let ns = n.columns[0].m1.unwrap();
+    c.metal("VSS", "Metal1", Rect::new(ns.x0, 0, ns.x1, ns.y1));
+    let ps = p.columns[0].m1.unwrap();
+    c.metal("VDDH", "Metal1", Rect::new(ps.x0, ps.y0, ps.x1, t.h));
+
+    // Gate: a poly bridge from the NMOS gate to the PMOS gate, and the input contact on it, midway.
+    let (ng, pg) = (n.gates[0], p.gates[0]);
+    c.rect("GatPoly.drawing", Rect::new(ng.x0.max(pg.x0), ng.y1 - r.endcap, ng.x1.min(pg.x1), pg.y0 + r.endcap));
+    let a_track = nearest_track(t, c.width, ng.x0)?;
+    let mid = up5((n.activ.y1 + p.activ.y0 - r.cnt) / 2);
+    let pc = Rect::new(a_track - r.cnt / 2, mid, a_track + r.cnt / 2, mid + r.cnt);
+    if pc.y0 - n.activ.y1 < r.polycnt_to_act || p.activ.y0 - pc.y1 < r.polycnt_to_act {
+        return fail!("{name}: the gate contact is closer than Cnt_e to Activ");
+    }
+    c.rect("Cont.drawing", pc);
+    c.rect("GatPoly.drawing", pc.grown(r.poly_enc_cnt));
+
+    // Input strip: from the VDDL band's upper edge to M1_b below the PMOS source strap.
+    let (ax0, ax1) = strip_x(t, a_track, (pc.x0 - r.m1_endcap, pc.x1 + r.m1_endcap));
+    let a = Rect::new(ax0, t.keepout.1, ax1, ps.y0 - r.m1_space);
+    c.metal("A", "Metal1", a);
+    c.label("A", "Metal1", Point::new(a_track, pc.center().y))?;
+
+    // Output strip: joins both drains and covers the Metal2 track beside them.
+    let (nd, pd) = (n.columns[1].m1.unwrap(), p.columns[1].m1.unwrap());
+    let cover = (nd.x0.min(pd.x0), nd.x1.max(pd.x1));
+    let y_track = nearest_track(t, c.width, (cover.0 + cover.1) / 2)?;
+    let (yx0, yx1) = strip_x(t, y_track, cover);
+    if yx0 - ax1 < r.m1_space {
+        return fail!("{name}: the output strip is closer than M1_b to the input strip");
+    }
+    let y = Rect::new(yx0, nd.y0, yx1, pd.y1);
+    c.metal("Y", "Metal1", y);
+    c.label("Y", "Metal1", Point::new(y_track, pc.center().y))?;
+    Ok(c)
+}
+
+/// hv_tap: the VSS substrate tie and the VDDH NWell tie, both inside the outline; no logic.
+fn hv_tap(ctx: &Ctx) -> Result<Cell> {
+    let (t, r) = (&ctx.tpl, &ctx.tpl.rules);
+    let name = "hv_tap";
+    ctx.schematic(name)?;
+    let mut c = Cell::new(name, 3 * t.site, t.h);
+    c.class = Class::WellTap;
+    t.frame(&mut c)?;
+    let (x0, x1) = (t.pactiv_side, c.width - t.pactiv_side);
+    let conts = |c: &mut Cell, y0: i64, net: &str, strap_to: i64| -> Result<()> {
+        let n = (x1 - x0 - 2 * r.act_enc_cnt + r.cnt_space) / (r.cnt + r.cnt_space);
+        if n < 1 {
+            return fail!("{name}: no contact fits in a tie {} nm wide", x1 - x0);
+        }
+        let used = n * r.cnt + (n - 1) * r.cnt_space;
+        let start = x0 + r.act_enc_cnt + (x1 - x0 - 2 * r.act_enc_cnt - used) / 2 / 5 * 5;
+        for i in 0..n {
+            let cx = start + i * (r.cnt + r.cnt_space);
+            c.rect("Cont.drawing", Rect::new(cx, y0, cx + r.cnt, y0 + r.cnt));
+        }
+        let last = start + (n - 1) * (r.cnt + r.cnt_space) + r.cnt;
+        let (ya, yb) = (y0.min(strap_to), (y0 + r.cnt).max(strap_to));
+        c.metal(net, "Metal1", Rect::new(start - r.m1_endcap, ya, last + r.m1_endcap, yb));
+        Ok(())
+    };
+    // Substrate tie: P+ Activ under pSD that starts pSD_b / 2 above the VSS edge, so that the ties of
+    // two facing rows keep pSD_b, and the other row's NMOS gates keep pSD_j1.
+    let psd_y0 = t.ptap_psd_y0;
+    let act_y0 = psd_y0 + t.psd_enc_ptap;
+    let cont_y0 = act_y0 + r.act_enc_cnt;
+    let act_y1 = cont_y0 + r.cnt + r.act_enc_cnt;
+    if cont_y0 + r.cnt > t.keepout.0 {
+        return fail!("{name}: the substrate tie's contact reaches the VDDL band");
+    }
+    c.rect("Activ.drawing", Rect::new(x0, act_y0, x1, act_y1));
+    c.rect("pSD.drawing", Rect::new(x0 - t.psd_enc_ptap, psd_y0, x1 + t.psd_enc_ptap, act_y1 + t.psd_enc_ptap));
+    conts(&mut c, cont_y0, "VSS", 0)?;
+    // NWell tie: N+ Activ from pSD_d1 above the pSD band to the VDDH edge, where a facing tie merges.
+    let n_y0 = t.ntie_y0;
+    let ncont_y0 = n_y0 + r.act_enc_cnt;
+    if ncont_y0 + r.cnt + r.act_enc_cnt > t.h {
+        return fail!("{name}: the NWell tie's contact does not fit under the VDDH edge");
+    }
+    c.rect("Activ.drawing", Rect::new(x0, n_y0, x1, t.h));
+    conts(&mut c, ncont_y0, "VDDH", t.h)?;
+    Ok(c)
+}
+
+/// hv_fill: one site of wells, implant, oxide and rails; no devices.
+fn hv_fill(ctx: &Ctx) -> Result<Cell> {
+    let t = &ctx.tpl;
+    ctx.schematic("hv_fill")?;
+    let mut c = Cell::new("hv_fill", t.site, t.h);
+    c.class = Class::Spacer;
+    t.frame(&mut c)?;
+    Ok(c)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::Path;
+
+    fn ctx() -> Ctx {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        Ctx::new(Tech::load(&root.join("tech/sg13g2.toml")).unwrap(), root.join("cells"), vec![]).unwrap()
+    }
+
+    #[test]
+    fn every_cell_is_drawn_and_keeps_the_template() {
+        let ctx = ctx();
+        for name in NAMES {
+            let cell = generate(&ctx, name).unwrap().pop().unwrap();
+            assert_eq!(conform::breaches(&cell, &ctx.tpl), Vec::<String>::new());
+        }
+    }
+
+    /// DR-2: the VDDL track holds a Via1 (V1_a) with V1_c on both sides, read from the rule table.
+    #[test]
+    fn vddl_track_holds_a_via1() {
+        let ctx = ctx();
+        let need = ctx.tech.rule_nm("V1_a").unwrap() + 2 * ctx.tech.rule_nm("V1_c").unwrap();
+        let (y0, y1) = ctx.tpl.vddl;
+        assert!(y1 - y0 >= need, "VDDL track {} nm, a Via1 needs {need} nm", y1 - y0);
+        assert_eq!((y0, y1), (710, 970));
+        assert_eq!(ctx.tpl.keepout, (530, 1150));
+    }
+
+    #[test]
+    fn a_schematic_size_moves_the_layout() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let tech = Tech::load(&root.join("tech/sg13g2.toml")).unwrap();
+        let narrow = Ctx::new(tech.clone(), root.join("cells"), vec!["mp.w=1.0u".into()]).unwrap();
+        let cell = generate(&narrow, "hv_inv_x1").unwrap().pop().unwrap();
+        let pmos = cell.on_layer("Activ.drawing").map(|s| s.bbox()).find(|r| r.y0 > 2000).unwrap();
+        assert_eq!(pmos.height(), 1000);
+        let too_wide = Ctx::new(tech, root.join("cells"), vec!["mn.w=1.5u".into()]).unwrap();
+        assert!(generate(&too_wide, "hv_inv_x1").unwrap_err().0.contains("does not fit"));
+    }
+
+    #[test]
+    fn an_unknown_cell_is_refused() {
+        assert!(generate(&ctx(), "nokit_inv").unwrap_err().0.contains("no generator"));
+    }
+}

@@ -1,0 +1,72 @@
+//! drcells: draws deltarail's cells and writes their GDS, LEF or shape dumps.
+//!
+//!   drcells list
+//!   drcells gds|lef|shapes [CELL...] --out DIR [--tech tech/sg13g2.toml] [--cells cells] [--set DEV.w=1.2u]
+
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use cells::{generate, lef, Ctx, NAMES};
+use geom::{dump, gds, Result, Tech};
+
+const USAGE: &str = "usage: drcells list | drcells gds|lef|shapes [CELL...] --out DIR [--tech FILE] [--cells DIR] [--set DEV.PARAM=VALUE]...";
+
+fn write(path: &Path, text: &str) -> Result<()> {
+    std::fs::write(path, text).map_err(|e| geom::Error(format!("{} cannot be written: {e}", path.display())))
+}
+
+fn run(args: Vec<String>) -> Result<()> {
+    let mut it = args.into_iter();
+    let command = it.next().unwrap_or_default();
+    let (mut out, mut tech, mut cells_dir, mut sets, mut names) = (None, PathBuf::from("tech/sg13g2.toml"), PathBuf::from("cells"), vec![], vec![]);
+    while let Some(a) = it.next() {
+        let mut value = |flag: &str| it.next().ok_or_else(|| geom::Error(format!("{flag} needs a value; {USAGE}")));
+        match a.as_str() {
+            "--out" => out = Some(PathBuf::from(value("--out")?)),
+            "--tech" => tech = PathBuf::from(value("--tech")?),
+            "--cells" => cells_dir = PathBuf::from(value("--cells")?),
+            "--set" => sets.push(value("--set")?),
+            flag if flag.starts_with('-') => return geom::fail!("unknown option {flag}; {USAGE}"),
+            name => names.push(name.to_string()),
+        }
+    }
+    if command == "list" {
+        for name in NAMES {
+            println!("{name}");
+        }
+        return Ok(());
+    }
+    if !["gds", "lef", "shapes"].contains(&command.as_str()) {
+        return geom::fail!("{USAGE}");
+    }
+    let Some(out) = out else { return geom::fail!("--out DIR is needed; {USAGE}") };
+    std::fs::create_dir_all(&out).map_err(|e| geom::Error(format!("{} cannot be made: {e}", out.display())))?;
+    let ctx = Ctx::new(Tech::load(&tech)?, cells_dir, sets)?;
+    if names.is_empty() {
+        names = NAMES.iter().map(|s| s.to_string()).collect();
+    }
+    if command == "lef" {
+        write(&out.join("deltarail_site.lef"), &lef::site(&ctx.tpl))?;
+    }
+    for name in &names {
+        let drawn = generate(&ctx, name)?;
+        let refs: Vec<_> = drawn.iter().collect();
+        let top = drawn.last().unwrap();
+        match command.as_str() {
+            "gds" => gds::write(&ctx.tech, &refs, &out.join(format!("{name}.gds")))?,
+            "shapes" => write(&out.join(format!("{name}.shapes")), &dump::dump(&refs))?,
+            _ => write(&out.join(format!("{name}.lef")), &lef::cell(top))?,
+        }
+    }
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    match run(std::env::args().skip(1).collect()) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("drcells: {e}");
+            ExitCode::FAILURE
+        }
+    }
+}
