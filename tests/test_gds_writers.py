@@ -9,7 +9,6 @@
 Run: $PYTHON_EXE -m pytest tests/test_gds_writers.py
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -29,13 +28,6 @@ def run_py(*args):
     return subprocess.run([sys.executable, *map(str, args)], capture_output=True, text=True, cwd=ROOT)
 
 
-def drcells_binary():
-    path = Path(os.environ.get("DRCELLS", "target/release/drcells"))
-    if not path.is_absolute():
-        path = ROOT / path
-    if not (path.is_file() and os.access(path, os.X_OK)):
-        pytest.fail(f"drcells binary {path} is missing: run `cargo build --release` or set DRCELLS")
-    return path
 
 
 def drcells(binary, *args):
@@ -54,8 +46,8 @@ def listed_cells(binary):
 
 # --- 1. the two writers -------------------------------------------------------------------------
 
-def test_both_writers_give_equal_gds_for_every_cell(tmp_path):
-    binary = drcells_binary()
+def test_both_writers_give_equal_gds_for_every_cell(tmp_path, drcells_bin):
+    binary = drcells_bin
     cells = listed_cells(binary)
     rust_dir, dump_dir, kl_dir = tmp_path / "gds21", tmp_path / "shapes", tmp_path / "klayout"
     drcells(binary, "gds", "--out", rust_dir)

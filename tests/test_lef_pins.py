@@ -7,7 +7,6 @@
 Run: $PYTHON_EXE -m pytest tests/test_lef_pins.py
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -26,19 +25,12 @@ def run_check(lef, dump=BASE_DUMP):
                           capture_output=True, text=True, cwd=ROOT)
 
 
-def drcells_binary():
-    path = Path(os.environ.get("DRCELLS", "target/release/drcells"))
-    if not path.is_absolute():
-        path = ROOT / path
-    if not (path.is_file() and os.access(path, os.X_OK)):
-        pytest.fail(f"drcells binary {path} is missing: run `cargo build --release` or set DRCELLS")
-    return path
 
 
 # --- 1. the committed LEF of every cell ---------------------------------------------------------
 
-def test_committed_lef_pins_equal_drawn_pins(tmp_path):
-    binary = drcells_binary()
+def test_committed_lef_pins_equal_drawn_pins(tmp_path, drcells_bin):
+    binary = drcells_bin
     listed = subprocess.run([str(binary), "list"], capture_output=True, text=True, cwd=ROOT)
     assert listed.returncode == 0, f"drcells list failed:\n{listed.stderr}"
     cells = [line.strip() for line in listed.stdout.splitlines() if line.strip()]

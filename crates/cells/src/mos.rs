@@ -66,7 +66,8 @@ pub fn place(cell: &mut Cell, rules: &Rules, dev: &Device, x: i64, y0: i64, wind
     let least_l = match kind {
         Kind::HvNmos => rules.hv_nmos_l,
         Kind::HvPmos => rules.hv_pmos_l,
-        _ => 0,
+        Kind::LvNmos => rules.lv_nmos_l,
+        Kind::LvPmos => rules.lv_pmos_l,
     };
     if dev.l < least_l {
         return fail!("{}: X{} has l = {} nm, under the kit's least {} nm for {}", cell.name, dev.name, dev.l, least_l, dev.model);
@@ -122,6 +123,42 @@ pub fn place(cell: &mut Cell, rules: &Rules, dev: &Device, x: i64, y0: i64, wind
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn rules() -> Rules {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tech/sg13g2.toml");
+        Rules::from(&geom::Tech::load(&path).unwrap()).unwrap()
+    }
+
+    fn device(model: &str, l: i64, ng: i64) -> Device {
+        Device { name: "m1".into(), nets: vec![], model: model.into(), w: 1080, l, ng }
+    }
+
+    #[test]
+    fn a_gate_just_under_the_least_length_is_refused() {
+        let r = rules();
+        let window = [Some((0, 2000)), Some((0, 2000))];
+        for (model, least) in [("sg13_hv_nmos", 450), ("sg13_hv_pmos", 400), ("sg13_lv_nmos", 130), ("sg13_lv_pmos", 130)] {
+            let mut c = Cell::new("probe", 1920, 5040);
+            assert!(place(&mut c, &r, &device(model, least, 1), 380, 300, &window, &["a", "b"]).is_ok(), "{model}");
+            let e = place(&mut c, &r, &device(model, least - 5, 1), 380, 300, &window, &["a", "b"]).unwrap_err();
+            assert!(e.0.contains("least"), "{model}: {e}");
+        }
+        assert!(place(&mut Cell::new("p", 1920, 5040), &r, &device("sg13_nokit_nmos", 450, 1), 380, 300, &window, &["a", "b"]).is_err());
+    }
+
+    #[test]
+    fn fingers_alternate_columns_and_gates() {
+        let r = rules();
+        let mut c = Cell::new("probe", 4800, 5040);
+        let windows = [Some((0, 2000)), Some((0, 2000)), Some((0, 2000))];
+        let p = place(&mut c, &r, &device("sg13_hv_nmos", 450, 2), 380, 300, &windows, &["s", "d", "s"]).unwrap();
+        assert_eq!(p.gates.len(), 2);
+        assert_eq!(p.columns.len(), 3);
+        // Column, Cnt_f, gate, Cnt_f, column: the pitch of one finger.
+        assert_eq!(p.columns[1].x0 - p.columns[0].x0, r.cnt + 2 * r.cnt_to_gate + 450);
+        assert_eq!(p.activ.height(), 540);
+        assert!(place(&mut c, &r, &device("sg13_hv_nmos", 450, 2), 380, 300, &windows[..2], &["s", "d"]).is_err());
+    }
 
     #[test]
     fn stacks_fit_and_centre() {

@@ -22,6 +22,8 @@ pub struct Rules {
     pub v1_enc: i64,         // V1_c
     pub hv_nmos_l: i64,      // Gat_a3
     pub hv_pmos_l: i64,      // Gat_a4
+    pub lv_nmos_l: i64,      // Gat_a1
+    pub lv_pmos_l: i64,      // Gat_a2
 }
 
 impl Rules {
@@ -43,6 +45,8 @@ impl Rules {
             v1_enc: tech.rule_nm("V1_c")?,
             hv_nmos_l: tech.rule_nm("Gat_a3")?,
             hv_pmos_l: tech.rule_nm("Gat_a4")?,
+            lv_nmos_l: tech.rule_nm("Gat_a1")?,
+            lv_pmos_l: tech.rule_nm("Gat_a2")?,
         })
     }
 }

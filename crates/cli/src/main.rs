@@ -70,3 +70,28 @@ fn main() -> ExitCode {
         }
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::run;
+
+    fn args(words: &[&str]) -> Vec<String> {
+        words.iter().map(|w| w.to_string()).collect()
+    }
+
+    #[test]
+    fn a_wrong_command_or_missing_out_fails() {
+        assert!(run(args(&["nokit"])).unwrap_err().0.contains("usage"));
+        assert!(run(args(&["gds", "hv_inv_x1"])).unwrap_err().0.contains("--out"));
+        assert!(run(args(&["gds", "--bogus"])).unwrap_err().0.contains("unknown option --bogus"));
+        assert!(run(args(&["gds", "--out"])).unwrap_err().0.contains("needs a value"));
+    }
+
+    #[test]
+    fn a_missing_rule_table_fails_naming_it() {
+        let out = std::env::temp_dir().join(format!("drcells_cli_{}", std::process::id()));
+        let e = run(args(&["gds", "--out", out.to_str().unwrap(), "--tech", "tests/cases/nokit/sg13g2.toml"])).unwrap_err();
+        std::fs::remove_dir_all(&out).ok();
+        assert!(e.0.contains("nokit/sg13g2.toml") && e.0.contains("cannot be read"), "{e}");
+    }
+}

@@ -1,0 +1,49 @@
+Design review: cases of the second review
+==========================================
+
+Cases found by a second reading of the plan and the specification (nothing was simulated by the
+review). Each case below was read against the plan, revision 2; "holds" means the plan, as written,
+has the fault. None of the parts involved is built yet, so no simulation was run here; each case
+stands on the pending list until its part is built and the case is run.
+
+1. The ratio is chosen at the wrong corner
+------------------------------------------
+
+Holds. A cross-coupled shifter flips when its NMOS pull-down overpowers the PMOS pull-up, so the
+hardest process case is slow NMOS with fast PMOS (the kit's ``mos_sf`` for sg13_hv devices), not
+``ss``, which slows the pull-ups too. The locked corners (tt at 3.3 V; ss at 3.0 V and 125 C) ease
+contention further. Rule, for the study: choose R at ``mos_sf``, VDDH 3.6 V, -40 C, and hold
+VDDL_min <= 1.08 V there with a bench row of the project's own configuration. Pending row:
+``miss:review2:ratio_corner``.
+
+2. Island columns leave NWell pieces with no tie
+------------------------------------------------
+
+Holds. If the VDDH band is cut over every island column from y = 2.31 um to the top, the NWell
+between two neighbouring islands (their cells' side remnants, merged) reaches no hv_tap when the
+facing row is cut in the same columns; the PMOS bodies there float. Rule, for every cell with an
+island: keep a continuous VDDH NWell strip from y = H - e_nw to H + e_nw across the island column;
+the island's top limit, H - e_nw - 1.80 um, already keeps NW.b1 from it. The rule is in the row
+template's note (The row template: checks and changes, section 4). Pending row:
+``miss:review2:island_well_tie``.
+
+3. The energy window can open after the output has switched
+-----------------------------------------------------------
+
+Holds. A window that opens 1 ns before the input's 50 % point starts after the ramp has begun; on a
+slow input edge a gate whose trip point is low (ls_hl_x1's thick-oxide input stage on VDDL trips near
+0.7 V of a 3.3 V ramp) has switched before the window opens, so the load's energy and the crowbar
+current are lost, and E_int goes negative once the load's energy is subtracted. The two integrals
+agree, since they share the window, and doubling the tail does not see it. Rule, for the
+characteriser: open the window before the input ramp starts, at every slew; a test at the slowest
+slew shows that an earlier opening moves the energy by less than 1 %. Pending row:
+``miss:review2:window_start``.
+
+4. Static current before the edge is billed as switching energy
+---------------------------------------------------------------
+
+Holds. Subtracting the final state's static current over the whole window bills the initial state's
+static current before the edge as switching energy (ls_lh_cm_x1, falling A: 20 uA x 3.3 V x 1 ns =
+66 fJ too much) or subtracts current that did not flow (rising A: 66 fJ too little). Rule, for the
+characteriser and the benches: subtract the initial state's static current up to the input's 50 %
+point and the final state's after it. Pending row: ``miss:review2:static_before_edge``.
