@@ -28,8 +28,6 @@ def run_py(*args):
     return subprocess.run([sys.executable, *map(str, args)], capture_output=True, text=True, cwd=ROOT)
 
 
-
-
 def drcells(binary, *args):
     result = subprocess.run([str(binary), *map(str, args)], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, f"drcells {' '.join(map(str, args))} failed:\n{result.stderr}"
@@ -47,7 +45,7 @@ def listed_cells(binary):
 # --- 1. the two writers -------------------------------------------------------------------------
 
 def test_both_writers_give_equal_gds_for_every_cell(tmp_path, drcells_bin):
-    binary = drcells_bin
+    binary = drcells_bin  # the fixture fails the test when the binary is missing
     cells = listed_cells(binary)
     rust_dir, dump_dir, kl_dir = tmp_path / "gds21", tmp_path / "shapes", tmp_path / "klayout"
     drcells(binary, "gds", "--out", rust_dir)

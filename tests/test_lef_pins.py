@@ -25,12 +25,10 @@ def run_check(lef, dump=BASE_DUMP):
                           capture_output=True, text=True, cwd=ROOT)
 
 
-
-
 # --- 1. the committed LEF of every cell ---------------------------------------------------------
 
 def test_committed_lef_pins_equal_drawn_pins(tmp_path, drcells_bin):
-    binary = drcells_bin
+    binary = drcells_bin  # the fixture fails the test when the binary is missing
     listed = subprocess.run([str(binary), "list"], capture_output=True, text=True, cwd=ROOT)
     assert listed.returncode == 0, f"drcells list failed:\n{listed.stderr}"
     cells = [line.strip() for line in listed.stdout.splitlines() if line.strip()]
