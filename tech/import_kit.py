@@ -1,22 +1,4 @@
 #!/usr/bin/env python3
-"""Write [layers] and [rules] of the rule table tech/sg13g2.toml from the kit.
-
-Architecture, section 5.1: tech/sg13g2.toml is the one rule table.
-  [layers]   the kit's layer names and GDS numbers, from the kit's layer properties
-             $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp, in its order;
-  [rules]    the kit's DRC values under the kit's rule names, from the default rule values
-             $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json,
-             in its order;
-  [template] the project's own; copied line for line from the table on disk.
-
-  import_kit.py                 rewrite the table (make rules)
-  import_kit.py --check         write nothing; exit 1 naming the first differing section
-  import_kit.py --require A,B   exit 1 naming each rule the table lacks
-
-The kit's file gives the string "No value" for some rules (LBE_h): such a rule has no value,
-is left out of [rules] with a comment, and fails --require. Any other non-numeric value stops.
-Exit status: 0 done, 1 any problem (named on stderr), 2 bad arguments.
-"""
 
 import argparse
 import decimal
@@ -33,7 +15,7 @@ KIT_LYP = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 KIT_RULES_JSON = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 DEFAULT_TABLE = Path(__file__).resolve().parent / "sg13g2.toml"
 
-KIT_NO_VALUE = "No value"  # the kit's own marker for a rule without a value
+KIT_NO_VALUE = "No value"  # the kit's own marker for a rule without a value (LBE_h)
 SECTIONS = ("template", "layers", "rules")
 
 HEADER = (

@@ -1,22 +1,4 @@
 #!/usr/bin/env python3
-"""Write GDS from a drcells shape dump with klayout.db (Architecture, section 5.2: the fallback writer).
-
-    $PYTHON_EXE tech/shapes_to_gds.py DUMP --tech tech/sg13g2.toml --out FILE.gds
-
-The dump holds one or more cells, each from `cell NAME WIDTH HEIGHT` to `end`; lengths are integer nm on
-the 5 nm grid. Lines:
-    rect LAYER.PURPOSE X0 Y0 X1 Y1
-    poly LAYER.PURPOSE X Y X Y ...          rectilinear, at least 4 points, closed implicitly
-    pin NET LAYER.PURPOSE X0 Y0 X1 Y1       written as a rectangle on its layer
-    text LAYER.PURPOSE X Y STRING
-    inst CELL ORIENT X Y                    ORIENT in R0, MX (y -> -y), MY (x -> -x), R180, then moved
-The last cell is the top; an instance names a cell defined earlier in the file. LAYER.PURPOSE maps to
-GDS layer/datatype through [layers] of the rule table. GDS: library "deltarail", 1 nm database unit,
-1 um user unit.
-
-Any fault in the dump or the table stops the run with `FILE:LINE: message` and exit status 1; nothing
-is written then. read_dump() is also used by tests/lef_pins.py, which needs no layer table.
-"""
 
 import argparse
 import os
@@ -118,7 +100,8 @@ FIELD_COUNTS = {"cell": 4, "rect": 6, "pin": 7, "text": 5, "inst": 5, "end": 1}
 def read_dump(path, layers=None):
     """Parse a shape dump into a list of Cell, the top (last) cell last.
 
-    layers: the [layers] table; when given, every layer name must be in it.
+    layers: the [layers] table; when given, every layer name must be in it. Keep it
+    optional: tests/lef_pins.py calls this without one.
     """
     try:
         with open(path, encoding="utf-8") as f:
@@ -195,6 +178,7 @@ def read_dump(path, layers=None):
 def write_gds(cells, layers, out_path):
     import klayout.db as kdb
 
+    # MX flips y (klayout M0), MY flips x (klayout M90)
     orient_trans = {"R0": kdb.Trans.R0, "MX": kdb.Trans.M0, "MY": kdb.Trans.M90, "R180": kdb.Trans.R180}
     layout = kdb.Layout()
     layout.dbu = 0.001  # 1 nm

@@ -1,5 +1,3 @@
-"""Shared pytest fixtures of deltarail's tests."""
-
 import os
 from pathlib import Path
 

@@ -1,18 +1,4 @@
 #!/usr/bin/env python3
-"""Check a cell's LEF against its drawn pins (Architecture, section 5.2: "The LEF's pins equal the drawn
-pins of each cell").
-
-    python3 tests/lef_pins.py CELL.lef CELL.shapes
-
-CELL.shapes is the dump of `drcells shapes`; its last cell is the top. The drawn pins are the top cell's
-`pin` lines together with those of the cells it instantiates, moved by the instances (what a placer sees
-of the flattened cell). Equal means: the LEF holds MACRO TOP; its SIZE is the cell's WIDTH BY HEIGHT;
-the same pin names; for each pin the same set of (layer, RECT), where the LEF layer is the part of
-LAYER.PURPOSE before the dot and nm turn into um. LEF numbers are compared as exact decimals.
-
-Exit 0: equal (one line). Exit 1: each difference on its own line. Exit 2: a missing or unparseable
-LEF or dump, naming the file.
-"""
 
 import importlib.util
 import os
@@ -210,7 +196,7 @@ ORIENT = {"R0": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}
 
 
 def drawn_pins(cells):
-    """{net: {(LEF layer, (x0, y0, x1, y1) in um)}} of the top cell, instances flattened."""
+    """{net: {(LEF layer, (x0, y0, x1, y1) in um)}} of the top cell, flattened as a placer sees it."""
     by_name = {c.name: c for c in cells}
     pins = {}
 

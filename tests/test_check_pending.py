@@ -1,5 +1,3 @@
-"""Tests of tools/check_pending.py: signoff/pending against the sign-off configuration."""
-
 import re
 import subprocess
 import sys
@@ -10,8 +8,8 @@ import pytest
 REPO = Path(__file__).resolve().parent.parent
 TOOL = REPO / "tools" / "check_pending.py"
 
-# Architecture, section 3. Kept here by hand, not imported from the tool, so a change
-# to the tool's list shows up as a failing test.
+# The library's cells, kept here by hand rather than imported from the tool, so that a
+# change to the tool's list shows up as a failing test.
 SECTION_3 = [
     "hv_inv_x1", "hv_tap", "hv_fill",
     "ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4", "ls_lh_cm_x1",

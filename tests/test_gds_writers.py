@@ -1,14 +1,3 @@
-"""The two GDS writers of Architecture, section 5.2, and the tools that compare them.
-
-1. For every cell of `drcells list`: `drcells gds` and `drcells shapes` + tech/shapes_to_gds.py give
-   equal GDS by tests/xor_gds.py. The binary is $DRCELLS (default target/release/drcells); a missing
-   binary fails this test.
-2. tests/xor_gds.py on small GDS files written here with klayout.db.
-3. tech/shapes_to_gds.py on tests/cases/shapes/ and on faulty dumps written to tmp_path.
-
-Run: $PYTHON_EXE -m pytest tests/test_gds_writers.py
-"""
-
 import subprocess
 import sys
 from pathlib import Path

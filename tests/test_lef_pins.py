@@ -1,12 +1,3 @@
-"""The LEF's pins equal the drawn pins of each cell (Architecture, section 5.2), by tests/lef_pins.py.
-
-1. For every cell of `drcells list`: the committed lef/CELL.lef against `drcells shapes CELL`. The
-   binary is $DRCELLS (default target/release/drcells); a missing binary or LEF fails this test.
-2. tests/lef_pins.py on tests/cases/lef/ and on changed copies written to tmp_path.
-
-Run: $PYTHON_EXE -m pytest tests/test_lef_pins.py
-"""
-
 import subprocess
 import sys
 from pathlib import Path

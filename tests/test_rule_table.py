@@ -1,10 +1,3 @@
-"""Tests of tech/import_kit.py, the importer of the rule table (Architecture, section 5.1).
-
-The first tests read the kit under $PDK_ROOT and the committed tech/sg13g2.toml; they fail when
-the kit is not there. The others run on the three-entry inputs in tests/cases/rule_table/ and on
-variants written to tmp_path.
-"""
-
 import json
 import os
 import shutil
@@ -50,6 +43,7 @@ def run_small(d, *extra, lyp=None, rules=None, table=None):
 
 
 # 1. The committed table and the kit
+# These read the kit under $PDK_ROOT and fail, rather than skip, when it is not there.
 
 def test_regenerated_table_equals_committed(tmp_path):
     copy = tmp_path / "sg13g2.toml"

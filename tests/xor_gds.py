@@ -1,15 +1,4 @@
 #!/usr/bin/env python3
-"""Compare two GDS files with klayout.db (Architecture, section 5.2: the two-writer XOR).
-
-    $PYTHON_EXE tests/xor_gds.py A.gds B.gds
-
-Equal means: the same database unit and library name; the same cell names; for each cell and each
-layer/datatype, an empty XOR of the flattened shapes; the same flattened texts (string, layer/datatype,
-position); the same instances (child cell and placement, arrays expanded) in each cell.
-
-Exit 0: equal (one line). Exit 1: each difference printed on its own line, naming cell, layer and a
-box of the XOR in um. Exit 2: a file is missing or is not readable GDS.
-"""
 
 import sys
 from collections import Counter

@@ -1,27 +1,11 @@
 #!/usr/bin/env python3
-"""Check signoff/pending against the sign-off configuration (Architecture, section 5.7).
-
-signoff/pending is the one list of what is not met. Each row is `KEY  REASON...`;
-'#' lines and blank lines are ignored. An `open:cell:NAME` row says the cell NAME is
-not built yet. The configuration's cells are [library].cells plus the `name` of each
-[[cell]] table of signoff/deltarail.toml.
-
-Exit 1, one line per problem on stdout, when:
-  - an open:cell row names a cell that the configuration lists;
-  - a cell of Architecture, section 3 is neither listed nor named by an open:cell row;
-  - an open:cell row names a cell that is not of section 3 (a typo would hide a cell);
-  - the same key stands twice.
-Exit 2, naming the file (and line), on a missing or garbled configuration or pending
-file or a garbled row. Exit 0 prints `pending: N rows, M cells listed, K open`, where
-N counts rows, M the distinct cells the configuration lists and K the open:cell rows.
-"""
 
 import argparse
 import sys
 import tomllib
 from pathlib import Path
 
-# The specification's library, Architecture, section 3, in that order.
+# The library's cells, in order
 SECTION_3_CELLS = (
     "hv_inv_x1",
     "hv_tap",
@@ -109,7 +93,7 @@ def load_pending(path):
 
 
 def find_problems(rows, listed, config_path, pending_path):
-    """Return one line per problem, in pending-file order then section-3 order."""
+    """Return one line per problem, in pending-file order then library order."""
     problems = []
     first_line = {}
     open_cells = set()
@@ -136,7 +120,7 @@ def find_problems(rows, listed, config_path, pending_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Check signoff/pending against the sign-off configuration.")
     parser.add_argument("--config", default=str(REPO / "signoff" / "deltarail.toml"))
     parser.add_argument("--pending", default=str(REPO / "signoff" / "pending"))
     args = parser.parse_args(argv)

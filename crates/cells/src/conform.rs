@@ -1,7 +1,3 @@
-//! The row template's own rules, which the kit's deck cannot see in one cell (Architecture, section
-//! 4.1): the VDDL track's band kept free of other Metal1, signal pins on router crossings, N+ Activ
-//! off the VSS edge, rails and size on the site grid. Every generated cell must pass.
-
 use geom::{Cell, PortUse, Rect, Shape};
 
 use crate::template::Template;
@@ -13,7 +9,8 @@ fn rects<'a>(cell: &'a Cell, layer: &'a str) -> impl Iterator<Item = Rect> + 'a 
     })
 }
 
-/// Each breach of the template, as a sentence; empty when the cell conforms.
+/// Each breach of the template, as a sentence; empty when the cell conforms. The kit's deck sees
+/// one cell at a time and cannot check these rules, so every generated cell is held to them here.
 pub fn breaches(cell: &Cell, t: &Template) -> Vec<String> {
     let mut out = vec![];
     let name = &cell.name;

@@ -1,6 +1,3 @@
-//! LEF abstracts from the drawn cell: the pins' shapes are the drawn pin shapes, every other Metal1
-//! shape is an obstruction.
-
 use geom::{nm_to_um_text as um, Cell, Class, Direction, PortUse, Rect, Shape};
 
 use crate::template::Template;

@@ -1,6 +1,3 @@
-//! deltarail's cells: the row template, the MOS placer and one generator per cell. Device sizes come
-//! from each cell's schematic, cells/CELL.spice.
-
 pub mod conform;
 pub mod lef;
 pub mod mos;
@@ -15,7 +12,7 @@ use mos::Kind;
 use schematic::Schematic;
 use template::{up5, Template};
 
-/// Every cell the generators draw, in the order of Architecture, section 3.
+/// Every cell the generators draw, in library order.
 pub const NAMES: &[&str] = &["hv_inv_x1", "hv_tap", "hv_fill"];
 
 pub struct Ctx {
@@ -228,7 +225,7 @@ mod tests {
         }
     }
 
-    /// DR-2: the VDDL track holds a Via1 (V1_a) with V1_c on both sides, read from the rule table.
+    /// The VDDL track holds a Via1 (V1_a) with V1_c on both sides, read from the rule table.
     #[test]
     fn vddl_track_holds_a_via1() {
         let ctx = ctx();

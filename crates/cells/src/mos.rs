@@ -1,6 +1,3 @@
-//! The MOS placer: Activ, GatPoly fingers, Cont columns and the Metal1 over each column, from rule
-//! values. Gates run in y; source/drain columns alternate with gates from the left.
-
 use geom::{fail, Cell, Rect, Result};
 
 use crate::schematic::Device;

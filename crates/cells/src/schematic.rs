@@ -1,6 +1,3 @@
-//! Device sizes from a cell's hand-written schematic (cells/CELL.spice), so that a size changed there
-//! moves the layout (Architecture, section 5.2).
-
 use std::collections::BTreeMap;
 use std::path::Path;
 

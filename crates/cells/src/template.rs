@@ -1,6 +1,3 @@
-//! The row template of Architecture, section 4.1: every number comes from [template] and [rules] of
-//! the rule table; the derived edges say which rule sets them.
-
 use geom::{fail, Cell, Direction, Point, PortUse, Rect, Result, Tech};
 
 /// Kit rule values the generators draw with, in nm.

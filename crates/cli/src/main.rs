@@ -1,8 +1,3 @@
-//! drcells: draws deltarail's cells and writes their GDS, LEF or shape dumps.
-//!
-//!   drcells list
-//!   drcells gds|lef|shapes [CELL...] --out DIR [--tech tech/sg13g2.toml] [--cells cells] [--set DEV.w=1.2u]
-
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 

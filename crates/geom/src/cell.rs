@@ -1,5 +1,3 @@
-//! A cell: shapes on kit layers, pins with their nets, labels and instances of other cells.
-
 use crate::shape::{Point, Polygon, Rect, Transform};
 use crate::{fail, Result};
 

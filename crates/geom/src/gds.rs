@@ -1,6 +1,3 @@
-//! GDS through gds21: one library with a top cell and the cells it places. Dates are fixed, so the
-//! same cell gives the same bytes.
-
 use std::path::Path;
 
 use gds21::{
@@ -12,6 +9,7 @@ use crate::cell::{Cell, Shape};
 use crate::shape::{Point, Polygon};
 use crate::{fail, Result, Tech};
 
+// Stamp a fixed date, so that the same cell always writes the same bytes.
 fn fixed_dates() -> GdsDateTimes {
     let t = chrono::NaiveDate::from_ymd_opt(2026, 1, 1).unwrap().and_hms_opt(0, 0, 0).unwrap();
     GdsDateTimes { modified: t, accessed: t }

@@ -1,6 +1,3 @@
-//! Geometry core of deltarail: shapes in integer nanometres on the 5 nm grid, layers by the kit's
-//! names, the rule table, cells with pins, labels and instances, GDS through gds21 and a plain dump.
-
 pub mod cell;
 pub mod dump;
 pub mod gds;

@@ -1,5 +1,3 @@
-//! Points, rectangles, rectilinear polygons and the four row orientations, in integer nm.
-
 use crate::{fail, Result, GRID_NM};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]

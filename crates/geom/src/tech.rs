@@ -1,6 +1,3 @@
-//! The rule table tech/sg13g2.toml: [layers] (kit layer names to GDS numbers), [rules] (the kit's
-//! default DRC values under the kit's rule names) and [template] (the row template, the project's own).
-
 use std::collections::BTreeMap;
 use std::path::Path;
 
