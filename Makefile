@@ -1,6 +1,3 @@
-# deltarail. `make` is the main job; `make test` runs the tests, the main job and sign-off (what CI runs).
-# Per-stage targets take CELL=NAME for one cell (Architecture, section 5.8).
-
 SHELL := /bin/bash
 PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 DRCELLS := target/release/drcells
@@ -10,7 +7,7 @@ CELL ?=
 GENERATOR_RULES := grid,NW_b1,NW_c1,NW_d1,NW_e1,pSD_b,pSD_c,pSD_c1,pSD_d1,pSD_i1,pSD_j1,Act_b,Cnt_a,Cnt_b,Cnt_c,Cnt_d,Cnt_e,Cnt_f,Gat_a1,Gat_a2,Gat_a3,Gat_a4,Gat_b,Gat_c,M1_a,M1_b,M1_c1,V1_a,V1_c,TGO_a
 RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-.PHONY: all rules check-rules gds lef extract views test cargo-test pytest signoff clean
+.PHONY: all rules check-rules gds lef extract views study test cargo-test pytest signoff clean
 
 all: check-rules gds lef extract
 
@@ -37,6 +34,10 @@ views: lef
 # The netlist with parasitics that characterisation and the benches simulate: build/extracted/CELL.spice.
 extract: gds
 	signoff extract $(CONFIG) $(CELL)
+
+# Schematic sizing of the up-shifters at every locked corner; not in CI, its results are committed.
+study:
+	$(PYTHON) study/size_shifters.py
 
 test: cargo-test pytest all signoff
 

@@ -3,8 +3,9 @@ Design review: cases of the second review
 
 Cases found by a second reading of the plan and the specification (nothing was simulated by the
 review). Each case below was read against the plan, revision 2; "holds" means the plan, as written,
-has the fault. None of the parts involved is built yet, so no simulation was run here; each case
-stands on the pending list until its part is built and the case is run.
+has the fault. Revision 3 of the plan takes up all four (findings DR-10 to DR-13). Each rule stands in
+the reason of the ``open:`` row of the part it binds, on the pending list, until that part is built
+and the case is run.
 
 1. The ratio is chosen at the wrong corner
 ------------------------------------------
@@ -13,8 +14,12 @@ Holds. A cross-coupled shifter flips when its NMOS pull-down overpowers the PMOS
 hardest process case is slow NMOS with fast PMOS (the kit's ``mos_sf`` for sg13_hv devices), not
 ``ss``, which slows the pull-ups too. The locked corners (tt at 3.3 V; ss at 3.0 V and 125 C) ease
 contention further. Rule, for the study: choose R at ``mos_sf``, VDDH 3.6 V, -40 C, and hold
-VDDL_min <= 1.08 V there with a bench row of the project's own configuration. Pending row:
-``miss:review2:ratio_corner``.
+VDDL_min <= 1.08 V there with a bench row of the project's own configuration.
+
+This case now follows the locked rows: the specification holds the sf corner (``mos_sf``, VDDH 3.6 V,
+VDDL 1.08 V, -40 C) and one ``vddl_min_CELL`` row a cell, at most 0.95 V (0.90 V for ls_lh_cr_x1) at
+every corner, which is tighter than the 1.08 V above. The schematics are sized to them (The study:
+sizing the up-shifters, section 2). Pending row: ``open:study:ratio_sweep``.
 
 2. Island columns leave NWell pieces with no tie
 ------------------------------------------------
@@ -24,8 +29,8 @@ between two neighbouring islands (their cells' side remnants, merged) reaches no
 facing row is cut in the same columns; the PMOS bodies there float. Rule, for every cell with an
 island: keep a continuous VDDH NWell strip from y = H - e_nw to H + e_nw across the island column;
 the island's top limit, H - e_nw - 1.80 um, already keeps NW.b1 from it. The rule is in the row
-template's note (The row template: checks and changes, section 4). Pending row:
-``miss:review2:island_well_tie``.
+template's note (The row template: checks and changes, section 4). Pending rows:
+``open:cell:ls_lh_cc_x1`` and ``open:cell:ls_lh_cr_x1``.
 
 3. The energy window can open after the output has switched
 -----------------------------------------------------------
@@ -36,8 +41,8 @@ slow input edge a gate whose trip point is low (ls_hl_x1's thick-oxide input sta
 current are lost, and E_int goes negative once the load's energy is subtracted. The two integrals
 agree, since they share the window, and doubling the tail does not see it. Rule, for the
 characteriser: open the window before the input ramp starts, at every slew; a test at the slowest
-slew shows that an earlier opening moves the energy by less than 1 %. Pending row:
-``miss:review2:window_start``.
+slew shows that an earlier opening moves the energy by less than 1 %. Pending rows:
+``open:liberty:CORNER``, one a corner.
 
 4. Static current before the edge is billed as switching energy
 ---------------------------------------------------------------
@@ -46,4 +51,4 @@ Holds. Subtracting the final state's static current over the whole window bills 
 static current before the edge as switching energy (ls_lh_cm_x1, falling A: 20 uA x 3.3 V x 1 ns =
 66 fJ too much) or subtracts current that did not flow (rising A: 66 fJ too little). Rule, for the
 characteriser and the benches: subtract the initial state's static current up to the input's 50 %
-point and the final state's after it. Pending row: ``miss:review2:static_before_edge``.
+point and the final state's after it. Pending rows: ``open:liberty:CORNER``, one a corner.
