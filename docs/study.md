@@ -16,7 +16,7 @@ holds with one contact above the VDDL band. Ports: A, Y, VDDH, VDDL, VSS.
 
 `benches/vddl_min.py` measures VDDL_min by the definition of Architecture, section 2, on any netlist
 of a cell with those ports:
-- A stays low for 20 ns, rises to VDDL in 0.1 ns, and falls 25 ns later; Y carries 10 fF;
+- A stays low for 20 ns, rises to VDDL in 0.1 ns, and falls 25 ns after reaching it; Y carries 10 fF;
 - a run passes when Y is below 10 % of VDDH just before the rise, above 90 % of VDDH 20 ns after the
   rise's 50 % point, and below 10 % of VDDH 20 ns after the fall's 50 % point;
 - a run at 1.32 V comes first; where it fails, the bench prints `flips_at_top = 0` and no `vddl_min`
