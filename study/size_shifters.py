@@ -27,7 +27,7 @@ def devices(text):
     found = {}
     for line in re.sub(r"\n\+", " ", text).splitlines():
         words = line.split()
-        if words and words[0][0] in "Xx" and not line.lstrip().startswith("*"):
+        if words and words[0][0] in "Xx":
             sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
             found[words[0][1:].lower()] = {"model": next(w for w in words[1:] if "=" not in w and w.startswith("sg13_")),
                                           "w": um(sizes["w"]), "l": um(sizes["l"]), "ng": int(sizes.get("ng", 1))}
@@ -125,11 +125,11 @@ def main(argv=None):
 
     corners = kit.corners()
     rows = kit.rows()
-    jobs, keys = [], []
+    jobs, keys, drawn = [], [], {}
     for cell in args.cells:
         text = (REPO / "cells" / f"{cell}.spice").read_text()
-        drawn = ratio(text)
-        plan = [("hv", r) for r in args.ratios] + [("lv", round(drawn))]
+        drawn[cell] = ratio(text)
+        plan = [("hv", r) for r in args.ratios] + [("lv", round(drawn[cell]))]
         for inverter, r in plan:
             netlist, width, count = variant(text, r, inverter)
             for name, corner in corners.items():
@@ -156,17 +156,16 @@ def main(argv=None):
         out.writerow(["cell", "row_max_v", "spare_v", "least_ratio", "chosen_ratio", "worst_vddl_min_v", "schematic_ratio"])
         for cell in args.cells:
             by_ratio = {}
-            for (name, inverter, r, width, count, _), value in zip(keys, found):
-                if name == cell and inverter == "hv":
+            for (owner, inverter, r, _, count, _), value in zip(keys, found):
+                if owner == cell and inverter == "hv":
                     by_ratio.setdefault(r, ([], count))[0].append(value)
             by_ratio = {r: (worst(values), count) for r, (values, count) in by_ratio.items()}
             row = rows[f"vddl_min_{cell}.vddl_min"]
             least, chosen = choose(by_ratio, row["max"])
-            drawn = ratio((REPO / "cells" / f"{cell}.spice").read_text())
             shown = by_ratio[chosen][0] if chosen else NO_FLIP
             out.writerow([cell, row["max"], SPARE, least or "none", chosen or "none",
-                          shown if shown == NO_FLIP else f"{shown:.4f}", f"{drawn:.4g}"])
-            print(f"{cell}: least R {least}, chosen R {chosen}, worst VDDL_min {shown}, schematic R {drawn:.4g}")
+                          shown if shown == NO_FLIP else f"{shown:.4f}", f"{drawn[cell]:.4g}"])
+            print(f"{cell}: least R {least}, chosen R {chosen}, worst VDDL_min {shown}, schematic R {drawn[cell]:.4g}")
     print(f"wrote {sweep.relative_to(REPO)} and {choice.relative_to(REPO)}")
     return 0
 
