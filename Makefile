@@ -4,10 +4,10 @@ DRCELLS := target/release/drcells
 CONFIG := signoff/deltarail.toml
 CELL ?=
 # The rules the cell generators read; the rule table must hold each of them.
-GENERATOR_RULES := grid,NW_b1,NW_c1,NW_d1,NW_e1,pSD_b,pSD_c,pSD_c1,pSD_d1,pSD_i1,pSD_j1,Act_b,Cnt_a,Cnt_b,Cnt_c,Cnt_d,Cnt_e,Cnt_f,Gat_a1,Gat_a2,Gat_a3,Gat_a4,Gat_b,Gat_c,M1_a,M1_b,M1_c1,V1_a,V1_c,TGO_a
+GENERATOR_RULES := grid,NW_a,NW_b1,NW_c,NW_c1,NW_d1,NW_e,NW_e1,Act_c,Act_d,Gat_a,Gat_d,TGO_b,TGO_d,pSD_b,pSD_c,pSD_c1,pSD_d1,pSD_i,pSD_i1,pSD_j1,Act_b,Cnt_a,Cnt_b,Cnt_c,Cnt_d,Cnt_e,Cnt_f,Gat_a1,Gat_a2,Gat_a3,Gat_a4,Gat_b,Gat_c,M1_a,M1_b,M1_c1,V1_a,V1_c,TGO_a
 RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-.PHONY: all rules check-rules gds lef extract views study test cargo-test pytest signoff clean
+.PHONY: all rules check-rules gds lef extract views study template-test test cargo-test pytest signoff clean
 
 all: check-rules gds lef extract
 
@@ -39,7 +39,14 @@ extract: gds
 study:
 	$(PYTHON) study/size_shifters.py
 
-test: cargo-test pytest all signoff
+# The row template's check: both island test cells beside the template cells, drc and abutment only.
+ISLAND_TESTS := island_lv_test island_hv_test
+template-test: gds
+	$(DRCELLS) gds $(ISLAND_TESTS) --cells tests/cases/island --out build/island_test
+	$(DRCELLS) lef $(ISLAND_TESTS) --cells tests/cases/island --out build/island_test
+	signoff run signoff/template_test.toml --only drc,abutment
+
+test: cargo-test pytest all template-test signoff
 
 cargo-test:
 	cargo test --release --locked

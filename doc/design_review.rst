@@ -29,8 +29,9 @@ between two neighbouring islands (their cells' side remnants, merged) reaches no
 facing row is cut in the same columns; the PMOS bodies there float. Rule, for every cell with an
 island: keep a continuous VDDH NWell strip from y = H - e_nw to H + e_nw across the island column;
 the island's top limit, H - e_nw - 1.80 um, already keeps NW.b1 from it. The rule is in the row
-template's note (The row template: checks and changes, section 4). Pending rows:
-``open:cell:ls_lh_cc_x1`` and ``open:cell:ls_lh_cr_x1``.
+template's note (The row template: checks and changes, section 4). ls_lh_cc_x1, ls_lh_cr_x1 and both
+island test cells are drawn with the strip and pass drc and abutment beside hv_tap; no pending row
+remains for this case.
 
 3. The energy window can open after the output has switched
 -----------------------------------------------------------

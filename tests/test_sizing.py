@@ -1,4 +1,5 @@
 import csv
+import subprocess
 import sys
 from pathlib import Path
 
@@ -38,28 +39,55 @@ def test_a_value_just_past_the_spare_does_not_meet():
 
 
 def test_the_least_ratio_sets_the_fingers_in_either_order():
-    by_ratio = {8: (0.9454, 3), 9: (0.9256, 3), 10: (0.9094, 3), 11: (0.8968, 4), 7: (0.9669, 2)}
-    assert sizing.choose(by_ratio, 0.95) == (9, 10)
-    assert sizing.choose(dict(reversed(list(by_ratio.items()))), 0.95) == (9, 10)
+    by_ratio = {8: (0.9418, 2, True), 9: (0.9220, 2, True), 10: (0.9049, 2, True), 11: (0.8914, 2, True),
+                12: (0.8825, 3, True), 7: (0.9660, 2, False)}
+    assert sizing.choose(by_ratio, 0.95) == (9, 11)
+    assert sizing.choose(dict(reversed(list(by_ratio.items()))), 0.95) == (9, 11)
 
 
 def test_a_ratio_that_meets_only_at_more_fingers_is_taken_alone():
-    assert sizing.choose({10: (0.9301, 3), 11: (0.90, 4), 12: (0.89, 4)}, 0.95) == (11, 12)
+    assert sizing.choose({10: (0.9301, 2, True), 11: (0.90, 3, True), 12: (0.89, 3, True)}, 0.95) == (11, 12)
+
+
+def test_a_ratio_the_row_cannot_draw_is_passed_over_in_either_order():
+    by_ratio = {6: (0.8735, 2, False), 7: (0.8546, 2, False), 8: (0.8393, 2, True), 11: (0.8079, 2, True)}
+    assert sizing.choose(by_ratio, 0.90) == (8, 11)
+    assert sizing.choose(dict(reversed(list(by_ratio.items()))), 0.90) == (8, 11)
+    assert sizing.choose({6: (0.80, 2, False), 7: (0.79, 2, False)}, 0.90) == (None, None)
 
 
 def test_no_ratio_meeting_gives_none():
-    assert sizing.choose({4: (NO_FLIP, 2), 5: (1.03, 2)}, 0.95) == (None, None)
+    assert sizing.choose({4: (NO_FLIP, 1, True), 5: (1.03, 1, True)}, 0.95) == (None, None)
+
+
+@pytest.mark.parametrize("width, count, fits", [
+    (2.16, 2, True), (2.15, 2, False), (3.52, 2, True), (3.53, 2, False), (1.08, 1, True), (1.075, 1, False),
+    (2.171, 2, False)])
+def test_a_finger_just_past_the_row_window_cannot_be_drawn(width, count, fits):
+    assert sizing.drawable(width, count) is fits
+
+
+def test_the_study_finger_window_is_the_generator_window(drcells_bin, tmp_path):
+    def draw(width):
+        return subprocess.run([str(drcells_bin), "gds", "ls_lh_cc_x1", "--out", str(tmp_path), "--set", f"m2.w={width}u",
+                               "--set", f"m4.w={width}u"], cwd=ROOT, capture_output=True, text=True)
+    low, high = sizing.FINGER_UM
+    assert draw(f"{2 * low:.2f}").returncode == 0
+    assert draw(f"{2 * high:.2f}").returncode == 0
+    for width in (2 * low - 0.01, 2 * high + 0.01):
+        done = draw(f"{width:.2f}")
+        assert done.returncode != 0 and "fingers of" in done.stderr, done.stderr
 
 
 # SCHEMATICS AND VARIANTS
 
 def test_ratio_of_the_schematics():
-    assert sizing.ratio((ROOT / "cells" / "ls_lh_cc_x1.spice").read_text()) == pytest.approx(10)
-    assert sizing.ratio((ROOT / "cells" / "ls_lh_cr_x1.spice").read_text()) == pytest.approx(7)
+    assert sizing.ratio((ROOT / "cells" / "ls_lh_cc_x1.spice").read_text()) == pytest.approx(11)
+    assert sizing.ratio((ROOT / "cells" / "ls_lh_cr_x1.spice").read_text()) == pytest.approx(11)
 
 
 def test_unequal_branches_are_refused():
-    text = (ROOT / "cells" / "ls_lh_cc_x1.spice").read_text().replace("Xm4 Q A_N VSS VSS sg13_hv_nmos w=3.00u",
+    text = (ROOT / "cells" / "ls_lh_cc_x1.spice").read_text().replace("Xm4 Q A_N VSS VSS sg13_hv_nmos w=3.30u",
                                                                      "Xm4 Q A_N VSS VSS sg13_hv_nmos w=2.70u")
     with pytest.raises(SystemExit):
         sizing.ratio(text)
@@ -72,7 +100,7 @@ def test_a_schematic_without_m3_is_refused():
         sizing.ratio(text)
 
 
-@pytest.mark.parametrize("r, width, count", [(7, 2.1, 2), (8, 2.4, 3), (10, 3.0, 3), (11, 3.3, 4)])
+@pytest.mark.parametrize("r, width, count", [(5, 1.5, 1), (7, 2.1, 2), (11, 3.3, 2), (12, 3.6, 3)])
 def test_a_variant_keeps_its_ratio_and_fingers(r, width, count):
     text, w, n = sizing.variant((ROOT / "cells" / "ls_lh_cc_x1.spice").read_text(), r)
     assert (w, n) == (width, count)
@@ -84,7 +112,7 @@ def test_a_variant_keeps_its_ratio_and_fingers(r, width, count):
 
 def test_the_thin_oxide_inverter_variant_changes_only_the_inverter():
     base = sizing.devices((ROOT / "cells" / "ls_lh_cr_x1.spice").read_text())
-    text, _, _ = sizing.variant((ROOT / "cells" / "ls_lh_cr_x1.spice").read_text(), 7, "lv")
+    text, _, _ = sizing.variant((ROOT / "cells" / "ls_lh_cr_x1.spice").read_text(), 11, "lv")
     thin = sizing.devices(text)
     assert thin["in_n"]["model"] == "sg13_lv_nmos" and thin["in_p"]["model"] == "sg13_lv_pmos"
     assert thin["in_n"]["l"] == thin["in_p"]["l"] == 0.13

@@ -126,7 +126,10 @@ def test_a_cell_with_other_ports_fails(tmp_path):
 
 def test_a_garbled_netlist_fails(tmp_path):
     netlist = tmp_path / "garbled.spice"
-    netlist.write_text((ROOT / "cells" / "ls_lh_cc_x1.spice").read_text().replace("sg13_hv_nmos w=3.00u", "sg13_hv_nmoz w=3.00u"))
+    text = (ROOT / "cells" / "ls_lh_cc_x1.spice").read_text()
+    garbled = text.replace("Xm2 Q_N A VSS VSS sg13_hv_nmos", "Xm2 Q_N A VSS VSS sg13_hv_nmoz")
+    assert garbled != text
+    netlist.write_text(garbled)
     done = run_bench(tmp_path, "ls_lh_cc_x1", netlist)
     assert done.returncode != 0
     assert "vddl_min =" not in done.stdout

@@ -9,6 +9,13 @@ fn rects<'a>(cell: &'a Cell, layer: &'a str) -> impl Iterator<Item = Rect> + 'a 
     })
 }
 
+/// Euclidean distance between two rectangles in nm, zero where they touch or overlap.
+fn distance(a: &Rect, b: &Rect) -> f64 {
+    let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0);
+    let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0);
+    ((dx * dx + dy * dy) as f64).sqrt()
+}
+
 /// Each breach of the template, as a sentence; empty when the cell conforms. The kit's deck sees
 /// one cell at a time and cannot check these rules, so every generated cell is held to them here.
 pub fn breaches(cell: &Cell, t: &Template) -> Vec<String> {
@@ -44,6 +51,24 @@ pub fn breaches(cell: &Cell, t: &Template) -> Vec<String> {
         let p_type = psd.iter().any(|p| p.x0 <= r.x0 && r.x1 <= p.x1 && p.y0 <= r.y0 && r.y1 <= p.y1);
         if !p_type && r.y0 < t.nactiv_y0 {
             out.push(format!("{name}: N+ Activ starts at y = {} nm, under the template's {} nm", r.y0, t.nactiv_y0));
+        }
+    }
+    // VDDL islands: NWell below the band, inside the island stack, NW_b1 from every VDDH NWell of
+    // the cell and from a neighbour's band overhanging either side edge.
+    let (band, islands): (Vec<Rect>, Vec<Rect>) = rects(cell, "NWell.drawing").partition(|r| r.y0 >= t.nwell_y0);
+    let mut vddh = band.clone();
+    vddh.push(Rect::new(-t.nwell_side, t.nwell_y0, 0, t.h + t.e_nw));
+    vddh.push(Rect::new(cell.width, t.nwell_y0, cell.width + t.nwell_side, t.h + t.e_nw));
+    for island in &islands {
+        let (x0, y0, x1, y1) = (island.x0, island.y0, island.x1, island.y1);
+        if y0 < t.island_y0 || y1 > t.island_y1 {
+            out.push(format!("{name}: the island ({x0}, {y0}; {x1}, {y1}) nm leaves y {} to {} nm", t.island_y0, t.island_y1));
+        }
+        for b in &vddh {
+            let d = distance(island, b);
+            if d * d < (t.nw_b1 * t.nw_b1) as f64 {
+                out.push(format!("{name}: the island ({x0}, {y0}; {x1}, {y1}) nm is {d:.0} nm from VDDH NWell, under NW_b1 {} nm", t.nw_b1));
+            }
         }
     }
     // Signal pins: each covers pin_crossings crossings of Metal1 tracks with Metal2 tracks.
@@ -133,6 +158,62 @@ mod tests {
         let short = probe(&t, 1155, 1785 - 5);
         let b = breaches(&short, &t);
         assert!(b.len() == 1 && b[0].contains("covers 1 track crossings"), "{b:?}");
+    }
+
+    /// A frame cut over x 380 to 6810 nm with an island 1800 nm from both cut edges and the strip.
+    fn island_probe(t: &Template, island: Rect) -> Cell {
+        let mut c = Cell::new("probe", 15 * t.site, t.h);
+        c.port("A", Direction::Input, PortUse::Signal);
+        t.frame_with(&mut c, Some((380, 6810)), None).unwrap();
+        c.metal("A", "Metal1", Rect::new(615, 1155, 825, 1785));
+        c.rect("NWell.drawing", island);
+        c
+    }
+
+    #[test]
+    fn an_island_in_its_stack_passes() {
+        let t = template();
+        assert_eq!((t.island_y0, t.island_y1), (900, 2620));
+        assert!(breaches(&island_probe(&t, Rect::new(2180, 900, 5010, 2620)), &t).is_empty());
+    }
+
+    #[test]
+    fn an_island_one_step_past_each_edge_fails() {
+        let t = template();
+        for island in [
+            Rect::new(2180, 895, 5010, 2550),
+            Rect::new(2180, 900, 5010, 2625),
+            Rect::new(2175, 900, 5010, 2550),
+            Rect::new(2180, 900, 5015, 2550),
+        ] {
+            let b = breaches(&island_probe(&t, island), &t);
+            assert!(!b.is_empty() && b.iter().all(|one| one.contains("island")), "{island:?}: {b:?}");
+        }
+    }
+
+    #[test]
+    fn an_island_near_a_side_edge_fails_on_the_neighbour_overhang() {
+        let t = template();
+        let mut c = Cell::new("probe", 15 * t.site, t.h);
+        c.port("A", Direction::Input, PortUse::Signal);
+        t.frame(&mut c).unwrap();
+        c.shapes.retain(|(layer, _)| layer != "NWell.drawing");
+        c.rect("NWell.drawing", Rect::new(6810, t.nwell_y0, c.width + t.nwell_side, t.h + t.e_nw));
+        c.metal("A", "Metal1", Rect::new(615, 1155, 825, 1785));
+        c.rect("NWell.drawing", Rect::new(1795, 900, 5010, 2550));
+        let b = breaches(&c, &t);
+        assert!(b.len() == 1 && b[0].contains("VDDH NWell"), "{b:?}");
+        c.shapes.retain(|(layer, shape)| !(layer == "NWell.drawing" && shape.bbox().x0 == 1795));
+        c.rect("NWell.drawing", Rect::new(1800, 900, 5010, 2550));
+        assert!(breaches(&c, &t).is_empty(), "{:?}", breaches(&c, &t));
+    }
+
+    #[test]
+    fn distance_is_euclidean_at_corners() {
+        let a = Rect::new(0, 0, 10, 10);
+        assert_eq!(distance(&a, &Rect::new(13, 14, 20, 20)), 5.0);
+        assert_eq!(distance(&Rect::new(13, 14, 20, 20), &a), 5.0);
+        assert_eq!(distance(&a, &Rect::new(10, 0, 20, 10)), 0.0);
     }
 
     #[test]

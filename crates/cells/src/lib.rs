@@ -1,7 +1,9 @@
 pub mod conform;
+pub mod island;
 pub mod lef;
 pub mod mos;
 pub mod schematic;
+pub mod shifter;
 pub mod template;
 
 use std::path::PathBuf;
@@ -13,7 +15,10 @@ use schematic::Schematic;
 use template::{up5, Template};
 
 /// Every cell the generators draw, in library order.
-pub const NAMES: &[&str] = &["hv_inv_x1", "hv_tap", "hv_fill"];
+pub const NAMES: &[&str] = &["hv_inv_x1", "hv_tap", "hv_fill", "ls_lh_cc_x1", "ls_lh_cr_x1"];
+
+/// The template's island test cells, drawn from schematics of their own (tests/cases/island).
+pub const TEST_NAMES: &[&str] = &["island_lv_test", "island_hv_test"];
 
 pub struct Ctx {
     pub tech: Tech,
@@ -44,6 +49,9 @@ pub fn generate(ctx: &Ctx, name: &str) -> Result<Vec<Cell>> {
         "hv_inv_x1" => hv_inv_x1(ctx)?,
         "hv_tap" => hv_tap(ctx)?,
         "hv_fill" => hv_fill(ctx)?,
+        "ls_lh_cc_x1" => shifter::ls_lh_cc_x1(ctx)?,
+        "ls_lh_cr_x1" => shifter::ls_lh_cr_x1(ctx)?,
+        "island_lv_test" | "island_hv_test" => shifter::island_test(ctx, name)?,
         _ => return fail!("no generator draws a cell named {name}"),
     };
     let breaches = conform::breaches(&cell, &ctx.tpl);
@@ -55,7 +63,7 @@ pub fn generate(ctx: &Ctx, name: &str) -> Result<Vec<Cell>> {
 
 /// A Metal1 pin strip on a Metal2 track: wide enough for a Via1 with V1_c on both sides, and
 /// covering the x range `cover` of the metal it joins.
-fn strip_x(t: &Template, track: i64, cover: (i64, i64)) -> (i64, i64) {
+pub(crate) fn strip_x(t: &Template, track: i64, cover: (i64, i64)) -> (i64, i64) {
     let half = up5(t.rules.v1 / 2 + t.rules.v1_enc);
     (cover.0.min(track - half), cover.1.max(track + half))
 }
@@ -68,7 +76,7 @@ fn nearest_track(t: &Template, w: i64, x: i64) -> Result<i64> {
     }
 }
 
-fn expect_kind(cell: &str, dev: &schematic::Device, kind: Kind) -> Result<()> {
+pub(crate) fn expect_kind(cell: &str, dev: &schematic::Device, kind: Kind) -> Result<()> {
     if Kind::of(&dev.model)? != kind {
         return fail!("{cell}: X{} is {}, and the generator draws it as {kind:?}", dev.name, dev.model);
     }
@@ -223,6 +231,62 @@ mod tests {
             let cell = generate(&ctx, name).unwrap().pop().unwrap();
             assert_eq!(conform::breaches(&cell, &ctx.tpl), Vec::<String>::new());
         }
+        for name in TEST_NAMES {
+            let cell = generate(&with(&["--cells-island"]), name).unwrap().pop().unwrap();
+            assert_eq!(conform::breaches(&cell, &ctx.tpl), Vec::<String>::new());
+        }
+    }
+
+    /// A context with size overrides; "--cells-island" reads the island test cells' schematics.
+    fn with(sets: &[&str]) -> Ctx {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let tech = Tech::load(&root.join("tech/sg13g2.toml")).unwrap();
+        let island = sets.contains(&"--cells-island");
+        let dir = if island { root.join("tests/cases/island") } else { root.join("cells") };
+        let sets = sets.iter().filter(|s| !s.starts_with("--")).map(|s| s.to_string()).collect();
+        Ctx::new(tech, dir, sets).unwrap()
+    }
+
+    #[test]
+    fn nmos_fingers_one_step_past_the_row_window_are_refused() {
+        for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+            assert!(generate(&with(&["m2.w=2.16u", "m4.w=2.16u"]), cell).is_ok(), "{cell}");
+            assert!(generate(&with(&["m2.w=3.52u", "m4.w=3.52u"]), cell).is_ok(), "{cell}");
+            for w in ["2.15u", "3.53u"] {
+                let e = generate(&with(&[&format!("m2.w={w}"), &format!("m4.w={w}")]), cell).unwrap_err();
+                assert!(e.0.contains("fingers of") && e.0.contains("1080 to 1760"), "{cell} {w}: {e}");
+            }
+        }
+    }
+
+    #[test]
+    fn an_island_pmos_one_step_too_wide_is_refused() {
+        assert!(generate(&with(&["in_p.w=0.48u"]), "ls_lh_cc_x1").is_ok());
+        assert!(generate(&with(&["in_p.w=0.485u"]), "ls_lh_cc_x1").unwrap_err().0.contains("island"));
+        assert!(generate(&with(&["--cells-island", "p.w=0.48u"]), "island_hv_test").is_ok());
+        assert!(generate(&with(&["--cells-island", "p.w=0.485u"]), "island_hv_test").unwrap_err().0.contains("island"));
+        assert!(generate(&with(&["--cells-island", "p.w=1.10u"]), "island_lv_test").is_ok());
+        assert!(generate(&with(&["--cells-island", "p.w=1.105u"]), "island_lv_test").unwrap_err().0.contains("island"));
+    }
+
+    #[test]
+    fn a_thin_oxide_island_opens_thickgateox_and_a_thick_one_does_not() {
+        let thin = generate(&with(&["--cells-island"]), "island_lv_test").unwrap().pop().unwrap();
+        let thick = generate(&with(&["--cells-island"]), "island_hv_test").unwrap().pop().unwrap();
+        assert_eq!(thin.on_layer("ThickGateOx.drawing").count(), 4);
+        assert_eq!(thick.on_layer("ThickGateOx.drawing").count(), 1);
+    }
+
+    #[test]
+    fn the_band_is_cut_over_the_island_column_and_kept_as_a_strip() {
+        let ctx = ctx();
+        for name in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+            let cell = generate(&ctx, name).unwrap().pop().unwrap();
+            let band: Vec<Rect> = cell.on_layer("NWell.drawing").map(|s| s.bbox()).filter(|r| r.y0 >= ctx.tpl.nwell_y0).collect();
+            let t = &ctx.tpl;
+            assert!(band.iter().any(|r| r.x0 == -t.nwell_side && r.x1 == t.remnant), "{name}: {band:?}");
+            assert!(band.iter().any(|r| r.y0 == t.h - t.e_nw && r.y1 == t.h + t.e_nw), "{name}: no strip across the column");
+        }
     }
 
     /// The VDDL track holds a Via1 (V1_a) with V1_c on both sides, read from the rule table.
@@ -240,11 +304,11 @@ mod tests {
     fn a_schematic_size_moves_the_layout() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
         let tech = Tech::load(&root.join("tech/sg13g2.toml")).unwrap();
-        let narrow = Ctx::new(tech.clone(), root.join("cells"), vec!["mp.w=1.0u".into()]).unwrap();
+        let narrow = Ctx::new(tech.clone(), root.join("cells"), vec!["mp.w=0.8u".into()]).unwrap();
         let cell = generate(&narrow, "hv_inv_x1").unwrap().pop().unwrap();
         let pmos = cell.on_layer("Activ.drawing").map(|s| s.bbox()).find(|r| r.y0 > 2000).unwrap();
-        assert_eq!(pmos.height(), 1000);
-        let too_wide = Ctx::new(tech, root.join("cells"), vec!["mn.w=1.5u".into()]).unwrap();
+        assert_eq!(pmos.height(), 800);
+        let too_wide = Ctx::new(tech, root.join("cells"), vec!["mn.w=1.8u".into()]).unwrap();
         assert!(generate(&too_wide, "hv_inv_x1").unwrap_err().0.contains("does not fit"));
     }
 

@@ -46,7 +46,7 @@ pub struct Placed {
 }
 
 /// Contacts of height `cnt` stacked at `pitch` inside [lo, hi], centred, on the 5 nm grid.
-fn stack(lo: i64, hi: i64, cnt: i64, space: i64) -> Vec<(i64, i64)> {
+pub fn stack(lo: i64, hi: i64, cnt: i64, space: i64) -> Vec<(i64, i64)> {
     if hi - lo < cnt {
         return vec![];
     }

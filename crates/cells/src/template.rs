@@ -1,4 +1,4 @@
-use geom::{fail, Cell, Direction, Point, PortUse, Rect, Result, Tech};
+use geom::{fail, Cell, Direction, Label, Point, PortUse, Rect, Result, Tech};
 
 /// Kit rule values the generators draw with, in nm.
 #[derive(Debug, Clone)]
@@ -21,6 +21,23 @@ pub struct Rules {
     pub hv_pmos_l: i64,      // Gat_a4
     pub lv_nmos_l: i64,      // Gat_a1
     pub lv_pmos_l: i64,      // Gat_a2
+    pub nwell_width: i64,    // NW_a
+    pub act_area: i64,       // Act_d, nm2
+    pub psd_enc_p: i64,      // pSD_c
+    pub psd_to_ntie: i64,    // pSD_d1
+    pub psd_enc_hv_gate: i64, // pSD_i1
+    pub psd_enc_lv_gate: i64, // pSD_i
+    pub nwell_enc_hv_p: i64, // NW_c1
+    pub nwell_enc_lv_p: i64, // NW_c
+    pub nwell_enc_hv_tie: i64, // NW_e1
+    pub nwell_enc_lv_tie: i64, // NW_e
+    pub tgo_to_activ: i64,   // TGO_b
+    pub tgo_to_gate: i64,    // TGO_d
+    pub act_extension: i64,  // Act_c
+    pub poly_width: i64,     // Gat_a
+    pub poly_to_activ: i64,  // Gat_d
+    pub psd_space: i64,      // pSD_b
+    pub nwell_to_nactiv: i64, // NW_d1
 }
 
 impl Rules {
@@ -44,6 +61,23 @@ impl Rules {
             hv_pmos_l: tech.rule_nm("Gat_a4")?,
             lv_nmos_l: tech.rule_nm("Gat_a1")?,
             lv_pmos_l: tech.rule_nm("Gat_a2")?,
+            nwell_width: tech.rule_nm("NW_a")?,
+            act_area: (tech.rule("Act_d")? * 1e6).round() as i64,
+            psd_enc_p: tech.rule_nm("pSD_c")?,
+            psd_to_ntie: tech.rule_nm("pSD_d1")?,
+            psd_enc_hv_gate: tech.rule_nm("pSD_i1")?,
+            psd_enc_lv_gate: tech.rule_nm("pSD_i")?,
+            nwell_enc_hv_p: tech.rule_nm("NW_c1")?,
+            nwell_enc_lv_p: tech.rule_nm("NW_c")?,
+            nwell_enc_hv_tie: tech.rule_nm("NW_e1")?,
+            nwell_enc_lv_tie: tech.rule_nm("NW_e")?,
+            tgo_to_activ: tech.rule_nm("TGO_b")?,
+            tgo_to_gate: tech.rule_nm("TGO_d")?,
+            act_extension: tech.rule_nm("Act_c")?,
+            poly_width: tech.rule_nm("Gat_a")?,
+            poly_to_activ: tech.rule_nm("Gat_d")?,
+            psd_space: tech.rule_nm("pSD_b")?,
+            nwell_to_nactiv: tech.rule_nm("NW_d1")?,
         })
     }
 }
@@ -86,6 +120,15 @@ pub struct Template {
     pub psd_enc_ptap: i64,
     /// NWell tie below the VDDH edge: pSD_d1 above the pSD band.
     pub ntie_y0: i64,
+    /// NW_b1: PWell between NWell of different nets, VDDL islands against the VDDH band.
+    pub nw_b1: i64,
+    /// A VDDL island lies in y from island_y0 (NW_b1 / 2 above the VSS edge, for the facing row's
+    /// island) to island_y1 (NW_b1 below the flipped row's band above).
+    pub island_y0: i64,
+    pub island_y1: i64,
+    /// The inner edge of the band left at a side edge beside an island column: NW_a wide with the
+    /// overhang.
+    pub remnant: i64,
     pub rules: Rules,
 }
 
@@ -123,6 +166,10 @@ impl Template {
             ptap_psd_y0: up5(tech.rule_nm("pSD_b")? / 2),
             psd_enc_ptap: tech.rule_nm("pSD_c1")?,
             ntie_y0: psd.1 + tech.rule_nm("pSD_d1")?,
+            nw_b1: tech.rule_nm("NW_b1")?,
+            island_y0: up5(tech.rule_nm("NW_b1")? / 2),
+            island_y1: h - tech.tpl("e_nw")? - tech.rule_nm("NW_b1")?,
+            remnant: tech.rule_nm("NW_a")? - tech.tpl("nwell_side")?,
             rules,
         };
         Ok(t)
@@ -146,21 +193,53 @@ impl Template {
     /// Rails, wells, implant band, oxide and the outline of a row cell of width w. Every cell draws
     /// this, so that any two abut: the bands meet at the side edges and the rails join.
     pub fn frame(&self, cell: &mut Cell) -> Result<()> {
+        self.frame_with(cell, None, None)
+    }
+
+    /// The frame of a cell with a VDDL island: the VDDH band cut over the island column (x0, x1) up
+    /// to H - e_nw, with the strip above it kept across the column, and ThickGateOx open over `hole`.
+    pub fn frame_with(&self, cell: &mut Cell, column: Option<(i64, i64)>, hole: Option<Rect>) -> Result<()> {
         let w = cell.width;
         if w % self.site != 0 {
             return fail!("{}: width {w} nm is not a whole number of sites", cell.name);
         }
-        cell.port("VDDH", Direction::Inout, PortUse::Power);
-        cell.port("VSS", Direction::Inout, PortUse::Ground);
+        for (net, usage) in [("VDDH", PortUse::Power), ("VSS", PortUse::Ground)] {
+            if !cell.is_port(net) {
+                cell.port(net, Direction::Inout, usage);
+            }
+        }
         let half = self.rail_w / 2;
         cell.metal("VSS", "Metal1", Rect::new(0, -half, w, half));
         cell.metal("VDDH", "Metal1", Rect::new(0, self.h - half, w, self.h + half));
         cell.label("VSS", "Metal1", Point::new(w / 2, 0))?;
         cell.label("VDDH", "Metal1", Point::new(w / 2, self.h))?;
-        cell.rect("NWell.drawing", Rect::new(-self.nwell_side, self.nwell_y0, w + self.nwell_side, self.h + self.e_nw));
+        let top = self.h + self.e_nw;
+        match column {
+            None => cell.rect("NWell.drawing", Rect::new(-self.nwell_side, self.nwell_y0, w + self.nwell_side, top)),
+            Some((x0, x1)) => {
+                let least = self.rules.nwell_width;
+                if x0 + self.nwell_side < least || w + self.nwell_side - x1 < least || x0 >= x1 {
+                    return fail!("{}: the island column from x = {x0} to {x1} nm leaves a side of the band under NW_a", cell.name);
+                }
+                cell.rect("NWell.drawing", Rect::new(-self.nwell_side, self.nwell_y0, x0, top));
+                cell.rect("NWell.drawing", Rect::new(x1, self.nwell_y0, w + self.nwell_side, top));
+                cell.rect("NWell.drawing", Rect::new(x0, self.h - self.e_nw, x1, top));
+            }
+        }
+        // The band is VDDH's body: name it, since the row's taps tie it and no tie lies in the cell
+        cell.labels.push(Label { layer: "NWell.pin".into(), at: Point::new(w / 2, self.h), text: "VDDH".into() });
         cell.rect("pSD.drawing", Rect::new(0, self.psd.0, w, self.psd.1));
         let o = self.tgo_overhang;
-        cell.rect("ThickGateOx.drawing", Rect::new(-o, -o, w + o, self.h + o));
+        let oxide = Rect::new(-o, -o, w + o, self.h + o);
+        match hole {
+            None => cell.rect("ThickGateOx.drawing", oxide),
+            Some(h) => {
+                cell.rect("ThickGateOx.drawing", Rect::new(oxide.x0, oxide.y0, oxide.x1, h.y0));
+                cell.rect("ThickGateOx.drawing", Rect::new(oxide.x0, h.y1, oxide.x1, oxide.y1));
+                cell.rect("ThickGateOx.drawing", Rect::new(oxide.x0, h.y0, h.x0, h.y1));
+                cell.rect("ThickGateOx.drawing", Rect::new(h.x1, h.y0, oxide.x1, h.y1));
+            }
+        }
         cell.rect("prBoundary.boundary", Rect::new(0, 0, w, self.h));
         Ok(())
     }

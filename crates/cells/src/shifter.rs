@@ -1,0 +1,448 @@
+use geom::{fail, Cell, Direction, Point, PortUse, Rect, Result, Shape};
+
+use crate::island::{island, Island};
+use crate::mos::{self, Column, Kind, Placed};
+use crate::schematic::{Device, Schematic};
+use crate::template::{up5, Template};
+use crate::{expect_kind, strip_x, Ctx};
+
+fn poly(c: &mut Cell, r: Rect) {
+    c.rect("GatPoly.drawing", r);
+}
+
+/// A contact on GatPoly with its lower left corner at (x, y), in a pad of Cnt_d around it.
+fn poly_contact(c: &mut Cell, t: &Template, x: i64, y: i64) -> (Rect, Rect) {
+    let r = &t.rules;
+    let cont = Rect::new(x, y, x + r.cnt, y + r.cnt);
+    let pad = cont.grown(r.poly_enc_cnt);
+    c.rect("Cont.drawing", cont);
+    poly(c, pad);
+    (cont, pad)
+}
+
+/// Redraw one rectangle of Activ.
+fn reshape(c: &mut Cell, from: Rect, to: Rect) -> Result<()> {
+    match c.shapes.iter_mut().find(|(layer, shape)| layer == "Activ.drawing" && *shape == Shape::Rect(from)) {
+        Some((_, shape)) => {
+            *shape = Shape::Rect(to);
+            Ok(())
+        }
+        None => fail!("{}: no Activ at ({}, {}; {}, {}) nm to redraw", c.name, from.x0, from.y0, from.x1, from.y1),
+    }
+}
+
+fn m1(col: &Column) -> Rect {
+    col.m1.expect("a column placed with a contact window has Metal1")
+}
+
+fn to_vss(c: &mut Cell, col: &Column) {
+    let m = m1(col);
+    c.metal("VSS", "Metal1", Rect::new(m.x0, 0, m.x1, m.y1));
+}
+
+fn to_vddh(c: &mut Cell, t: &Template, col: &Column) {
+    let m = m1(col);
+    c.metal("VDDH", "Metal1", Rect::new(m.x0, m.y0, m.x1, t.h));
+}
+
+fn new_cell(name: &str, t: &Template, signals: &[(&str, Direction)]) -> Cell {
+    let mut c = Cell::new(name, t.site, t.h);
+    for (net, direction) in signals {
+        c.port(net, *direction, PortUse::Signal);
+    }
+    c.port("VDDH", Direction::Inout, PortUse::Power);
+    c.port("VDDL", Direction::Inout, PortUse::Power);
+    c.port("VSS", Direction::Inout, PortUse::Ground);
+    c
+}
+
+/// Width from the rightmost Activ, the frame with the island column, and the VDDL pin strip on its
+/// track across the whole cell.
+fn finish(c: &mut Cell, t: &Template, right: i64, column: (i64, i64), hole: Option<Rect>) -> Result<()> {
+    let least = right.max(column.1 + t.remnant);
+    c.width = (least + t.site - 1) / t.site * t.site;
+    c.metal("VDDL", "Metal1", Rect::new(0, t.vddl.0, c.width, t.vddl.1));
+    c.label("VDDL", "Metal1", Point::new(c.width / 2, (t.vddl.0 + t.vddl.1) / 2))?;
+    t.frame_with(c, Some(column), hole)
+}
+
+/// The Metal2 track nearest to x.
+fn track_near(t: &Template, x: i64) -> Result<i64> {
+    let j = ((x - t.m2_offset) as f64 / t.m2_pitch as f64).round().max(0.0) as i64;
+    Ok(t.m2_offset + j * t.m2_pitch)
+}
+
+/// The Metal2 tracks' Via1 landing half-width on a pin.
+fn landing(t: &Template) -> i64 {
+    up5(t.rules.v1 / 2 + t.rules.v1_enc)
+}
+
+fn nmos_finger(name: &str, t: &Template, dev: &Device) -> Result<(i64, i64)> {
+    let finger = dev.w / dev.ng.max(1);
+    let y0 = t.nactiv_y0;
+    let least = t.keepout.1 + t.rules.cnt + t.rules.act_enc_cnt - y0;
+    if finger < least || y0 + finger > t.nactiv_y1 {
+        return fail!(
+            "{name}: X{} has fingers of {finger} nm; the row draws NMOS fingers from {least} to {} nm",
+            dev.name,
+            t.nactiv_y1 - y0
+        );
+    }
+    Ok((y0, y0 + finger))
+}
+
+/// The input stage: in_n in the island column's left margin, in_p in the VDDL island, A on poly
+/// from in_n's gate under the island's Activ to in_p's gate, A_N on Metal1 over the VDDL strap.
+struct Input {
+    island: Island,
+    /// A's poly under the island's Activ, ending at in_p's gate
+    lower: Rect,
+    /// A_N's Metal1 from in_n's drain to in_p's drain
+    a_n: Rect,
+}
+
+fn input(c: &mut Cell, t: &Template, s: &Schematic) -> Result<Input> {
+    let r = &t.rules;
+    let name = c.name.clone();
+    let (in_n, in_p) = (s.device("in_n")?, s.device("in_p")?);
+    expect_kind(&name, in_n, Kind::HvNmos)?;
+    let (n_y0, n_y1) = nmos_finger(&name, t, in_n)?;
+    let n = mos::place(c, r, in_n, t.pactiv_side, n_y0, &[Some((n_y0, t.keepout.0)), Some((t.keepout.1, n_y1))], &["VSS", "A_N"])?;
+    let x0 = t.remnant + t.nw_b1;
+    if n.activ.x1 + r.nwell_to_nactiv > x0 {
+        return fail!("{name}: Xin_n ends at x = {} nm, closer than NW_d1 to the island at {x0} nm", n.activ.x1);
+    }
+    let isl = island(c, t, in_p, x0, "A_N")?;
+    to_vss(c, &n.columns[0]);
+
+    // A poly: over in_n's Activ, then down under the island's Activ
+    let (g, p) = (n.gates[0], isl.pmos.gates[0]);
+    let upper = n.activ.y1 + r.poly_to_activ;
+    let lower_y1 = isl.pmos.activ.y0.min(isl.tie.y0) - r.poly_to_activ;
+    let jog = n.activ.x1 + r.poly_to_activ;
+    if jog + r.poly_width + r.poly_to_activ > isl.tie.x0 || lower_y1 - r.poly_width < g.y0.max(0) {
+        return fail!("{name}: no room for A's poly between Xin_n and the island");
+    }
+    poly(c, Rect::new(g.x0, upper, jog + r.poly_width, upper + r.poly_width));
+    poly(c, Rect::new(jog, lower_y1 - r.poly_width, jog + r.poly_width, upper + r.poly_width));
+    let lower = Rect::new(jog, lower_y1 - r.poly_width, p.x1, lower_y1);
+    poly(c, lower);
+
+    // A pin: a contact on in_n's gate above its Activ, on a strip over two track crossings
+    let (cont, _) = poly_contact(c, t, g.x0 + r.poly_enc_cnt, n.activ.y1 + r.polycnt_to_act);
+    let ys = t.pin_track_ys();
+    let half = landing(t);
+    let track = track_near(t, (cont.x0 + cont.x1) / 2)?;
+    let (ax0, ax1) = strip_x(t, track, (cont.x0 - r.m1_endcap, cont.x1 + r.m1_endcap));
+    let pin = Rect::new(ax0, ys[0] - half, ax1, (ys[1] + half).max(cont.y1));
+    c.metal("A", "Metal1", pin);
+    c.label("A", "Metal1", Point::new(track, ys[0]))?;
+
+    // A_N: from in_n's drain up over the VDDL strap to in_p's drain
+    let (nd, pd) = (m1(&n.columns[1]), m1(&isl.pmos.columns[1]));
+    if pin.x1 + r.m1_space > nd.x0 {
+        return fail!("{name}: the A pin is closer than M1_b to Xin_n's drain");
+    }
+    let y0 = isl.strap.y1 + r.m1_space;
+    let a_n = Rect::new(nd.x0, y0, pd.x1, y0 + r.m1_width);
+    c.metal("A_N", "Metal1", Rect::new(nd.x0, nd.y0, nd.x1, a_n.y1));
+    c.metal("A_N", "Metal1", a_n);
+    c.metal("A_N", "Metal1", Rect::new(pd.x0, pd.y0, pd.x1, a_n.y1));
+    Ok(Input { island: isl, lower, a_n })
+}
+
+struct Devices<'a> {
+    m1: &'a Device,
+    m2: &'a Device,
+    m3: &'a Device,
+    m4: &'a Device,
+    out_n: &'a Device,
+    out_p: &'a Device,
+}
+
+fn devices<'a>(name: &str, s: &'a Schematic) -> Result<Devices<'a>> {
+    let d = Devices {
+        m1: s.device("m1")?,
+        m2: s.device("m2")?,
+        m3: s.device("m3")?,
+        m4: s.device("m4")?,
+        out_n: s.device("out_n")?,
+        out_p: s.device("out_p")?,
+    };
+    for (dev, kind) in [(d.m1, Kind::HvPmos), (d.m3, Kind::HvPmos), (d.out_p, Kind::HvPmos), (d.m2, Kind::HvNmos), (d.m4, Kind::HvNmos), (d.out_n, Kind::HvNmos)] {
+        expect_kind(name, dev, kind)?;
+    }
+    if d.m2.ng != 2 || d.m4.ng != 2 || d.m1.ng != 1 || d.m3.ng != 1 {
+        return fail!("{name}: the generator draws m2 and m4 in two fingers and m1 and m3 in one");
+    }
+    Ok(d)
+}
+
+/// m2 and m4 on one Activ from x, each in two fingers round its drain, sharing the source between them.
+fn pull_downs(c: &mut Cell, t: &Template, d: (&Device, &Device), x: i64, drains: (&str, &str)) -> Result<(Placed, Placed)> {
+    let r = &t.rules;
+    let name = c.name.clone();
+    let (y0, y1) = nmos_finger(&name, t, d.0)?;
+    if nmos_finger(&name, t, d.1)? != (y0, y1) {
+        return fail!("{name}: X{} and X{} need fingers of one width to share their Activ", d.0.name, d.1.name);
+    }
+    let (src, drn) = (Some((y0, t.keepout.0)), Some((t.keepout.1, y1)));
+    let first = mos::place(c, r, d.0, x, y0, &[src, drn, src], &["VSS", drains.0, "VSS"])?;
+    let second = mos::place(c, r, d.1, first.columns[2].x0 - r.act_enc_cnt, y0, &[None, drn, src], &["VSS", drains.1, "VSS"])?;
+    Ok((first, second))
+}
+
+/// The output inverter at x, its gates one above the other as in hv_inv_x1; the NMOS's source
+/// column is shared with the Activ before it when `shared`.
+fn output(c: &mut Cell, t: &Template, d: &Devices, x: i64, shared: bool) -> Result<(Placed, Placed)> {
+    let r = &t.rules;
+    let name = c.name.clone();
+    let (y0, y1) = nmos_finger(&name, t, d.out_n)?;
+    let source = if shared { None } else { Some((y0, t.keepout.0)) };
+    let n = mos::place(c, r, d.out_n, x, y0, &[source, Some((t.keepout.1, y1))], &["VSS", "Y"])?;
+    let p_y1 = t.pactiv_y1;
+    let p_y0 = p_y1 - d.out_p.w;
+    if p_y0 < t.pactiv_y0 {
+        return fail!("{name}: Xout_p w = {} nm does not fit in the band", d.out_p.w);
+    }
+    let top = (p_y1 - r.act_enc_cnt - r.cnt, p_y1);
+    let p = mos::place(c, r, d.out_p, x, p_y0, &[Some(top), Some((p_y0, p_y1))], &["VDDH", "Y"])?;
+    if !shared {
+        to_vss(c, &n.columns[0]);
+    }
+    to_vddh(c, t, &p.columns[0]);
+    let (ng, pg) = (n.gates[0], p.gates[0]);
+    poly(c, Rect::new(ng.x0.max(pg.x0), ng.y1 - r.endcap, ng.x1.min(pg.x1), pg.y0 + r.endcap));
+
+    // Output strip over both drains and the Metal2 track beside them
+    let (nd, pd) = (m1(&n.columns[1]), m1(&p.columns[1]));
+    let cover = (nd.x0.min(pd.x0), nd.x1.max(pd.x1));
+    let track = track_near(t, (cover.0 + cover.1) / 2)?;
+    let (yx0, yx1) = strip_x(t, track, cover);
+    let vddh = m1(&p.columns[0]);
+    if yx0 - vddh.x1 < r.m1_space {
+        return fail!("{name}: the output strip is closer than M1_b to Xout_p's source");
+    }
+    c.metal("Y", "Metal1", Rect::new(yx0, nd.y0, yx1, pd.y1));
+    c.label("Y", "Metal1", Point::new(track, t.pin_track_ys()[1]))?;
+    Ok((n, p))
+}
+
+/// ls_lh_cc_x1: m4, m2 and the output NMOS on one Activ; m3 and m1 above, their drains over m4's
+/// and m2's, so that Q and Q_N rise straight. A_N reaches m4's gates on poly at the Activ's edge, A
+/// crosses over it to m2's; Q_N joins m3's gate and the output gates on poly under Q's strip, and Q
+/// reaches m1's gate on Metal1 over m3's.
+pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
+    let (t, r) = (&ctx.tpl, &ctx.tpl.rules);
+    let name = "ls_lh_cc_x1";
+    let s = ctx.schematic(name)?;
+    let d = devices(name, &s)?;
+    let mut c = new_cell(name, t, &[("A", Direction::Input), ("Y", Direction::Output)]);
+    let inp = input(&mut c, t, &s)?;
+    let isl = &inp.island;
+    let cut = isl.column;
+
+    // NMOS at x, PMOS one finger pitch further, so that their drains line up
+    let pitch = r.cnt + 2 * r.cnt_to_gate + d.m4.l;
+    let x = up5((isl.nwell.x1 + r.nwell_to_nactiv).max(cut.1 + r.nwell_enc_hv_p - pitch));
+    let (m4, m2) = pull_downs(&mut c, t, (d.m4, d.m2), x, ("Q", "Q_N"))?;
+    let p_y1 = t.pactiv_y1;
+    let p_y0 = p_y1 - d.m3.w;
+    let pw = Some((p_y0, p_y1));
+    let m3 = mos::place(&mut c, r, d.m3, x + pitch, p_y0, &[pw, pw], &["Q", "VDDH"])?;
+    let m1p = mos::place(&mut c, r, d.m1, m3.columns[1].x0 - r.act_enc_cnt, p_y0, &[None, pw], &["VDDH", "Q_N"])?;
+    if m3.columns[0].x0 != m4.columns[1].x0 || m1p.columns[1].x0 != m2.columns[1].x0 {
+        return fail!("{name}: m1 and m3 need m2's and m4's gate length for their drains to line up");
+    }
+    let (on, op) = output(&mut c, t, &d, m2.columns[2].x0 - r.act_enc_cnt, true)?;
+    // m2's wider Activ steps down to the output NMOS's Gat_d before the output gate
+    let step = on.gates[0].x0 - r.poly_to_activ;
+    if step - m2.gates[1].x1 < r.act_extension {
+        return fail!("{name}: no room for m2's Activ to step down before the output gate");
+    }
+    reshape(&mut c, m2.activ, Rect::new(m2.activ.x0, m2.activ.y0, step, m2.activ.y1))?;
+    if op.activ.x0 - m1p.activ.x1 < r.act_space {
+        return fail!("{name}: Xout_p is closer than Act_b to m1");
+    }
+    for col in [&m4.columns[0], &m4.columns[2], &m2.columns[2]] {
+        to_vss(&mut c, col);
+    }
+    to_vddh(&mut c, t, &m3.columns[1]);
+
+    // A_N: a contact right of the island's Activ, on poly along the NMOS Activ's edge to m4's gates
+    let bar = (m4.activ.y1 + r.poly_to_activ, m4.activ.y1 + r.poly_to_activ + r.poly_width);
+    let mid = (bar.0 + bar.1) / 2 - r.cnt / 2;
+    let (an_cont, an_pad) = poly_contact(&mut c, t, isl.pmos.activ.x1 + r.polycnt_to_act, mid);
+    poly(&mut c, Rect::new(an_pad.x0, bar.0, m4.gates[1].x1, bar.1));
+    let pd = m1(&isl.pmos.columns[1]);
+    c.metal("A_N", "Metal1", Rect::new(pd.x0, an_cont.y0, an_cont.x1 + r.m1_endcap, an_cont.y1));
+
+    // A: up from in_p's gate, over m4, down onto m2's gates
+    let p = isl.pmos.gates[0];
+    let a = (an_pad.y1 + r.poly_space, an_pad.y1 + r.poly_space + r.poly_width);
+    let drop = m2.gates[0].x0;
+    if drop - m4.gates[1].x1 < r.poly_space {
+        return fail!("{name}: A's poly cannot pass between m4 and m2");
+    }
+    poly(&mut c, Rect::new(p.x0, p.y1 - r.endcap, p.x1, a.1));
+    poly(&mut c, Rect::new(p.x0, a.0, drop + r.poly_width, a.1));
+    poly(&mut c, Rect::new(drop, bar.0, drop + r.poly_width, a.1));
+    poly(&mut c, Rect::new(m2.gates[0].x0, bar.0, m2.gates[1].x1, bar.1));
+
+    // Q_N: a contact under its strip, on poly from m3's gate to the output gates
+    let (qn, q) = (m1(&m2.columns[1]), m1(&m4.columns[1]));
+    let qn_y = a.1 + r.poly_space;
+    let (_, qn_pad) = poly_contact(&mut c, t, m2.columns[1].x0, qn_y + r.poly_enc_cnt);
+    let g3 = m3.gates[0];
+    poly(&mut c, Rect::new(g3.x0, qn_y, on.gates[0].x1, qn_y + r.poly_width));
+    poly(&mut c, Rect::new(g3.x0, qn_y, g3.x1, g3.y0 + r.endcap));
+    c.metal("Q_N", "Metal1", Rect::new(qn.x0, qn.y0, qn.x1, m1(&m1p.columns[1]).y1));
+
+    // Q: a contact on m1's gate, Metal1 back over m3's gate to Q's strip
+    let g1 = m1p.gates[0];
+    let (q_cont, q_pad) = poly_contact(&mut c, t, g1.x0 + r.poly_enc_cnt, qn_pad.y1 + r.poly_space + r.poly_enc_cnt);
+    if q_cont.y1 + r.polycnt_to_act > m1p.activ.y0 || q_cont.x1 + r.m1_endcap + r.m1_space > qn.x0 {
+        return fail!("{name}: no room for m1's gate contact");
+    }
+    poly(&mut c, Rect::new(g1.x0, q_pad.y0, g1.x1, g1.y0 + r.endcap));
+    c.metal("Q", "Metal1", Rect::new(q.x0, q.y0, q.x1, m1(&m3.columns[0]).y1));
+    c.metal("Q", "Metal1", Rect::new(q.x0, q_cont.y0, q_cont.x1 + r.m1_endcap, q_cont.y1));
+
+    let right = on.activ.x1.max(op.activ.x1) + t.pactiv_side;
+    finish(&mut c, t, right, (t.remnant, cut.1), isl.hole)?;
+    Ok(c)
+}
+
+/// ls_lh_cr_x1: m2, m4 and, apart, the output NMOS below; the PMOS m1, m5, m6, m3 on one Activ
+/// above, m6's gate over m4's first, so that A_N rises on one poly from m4 to m6. A reaches m2 on
+/// poly under the island's Activ and m5 over the top of the PMOS. Q_N crosses on Metal1 to m3's gate
+/// and on to the output gates on poly; Q crosses above it to m1's gate.
+pub fn ls_lh_cr_x1(ctx: &Ctx) -> Result<Cell> {
+    let (t, r) = (&ctx.tpl, &ctx.tpl.rules);
+    let name = "ls_lh_cr_x1";
+    let s = ctx.schematic(name)?;
+    let d = devices(name, &s)?;
+    let (m5d, m6d) = (s.device("m5")?, s.device("m6")?);
+    expect_kind(name, m5d, Kind::HvPmos)?;
+    expect_kind(name, m6d, Kind::HvPmos)?;
+    let mut c = new_cell(name, t, &[("A", Direction::Input), ("Y", Direction::Output)]);
+    let inp = input(&mut c, t, &s)?;
+    let isl = &inp.island;
+    let cut = isl.column;
+
+    // NMOS and PMOS both start at x
+    let x = up5((isl.nwell.x1 + r.nwell_to_nactiv).max(cut.1 + r.nwell_enc_hv_p));
+    let (m2, m4) = pull_downs(&mut c, t, (d.m2, d.m4), x, ("Q_N", "Q"))?;
+    let p_y1 = t.pactiv_y1;
+    let p_y0 = p_y1 - d.m1.w;
+    let pw = Some((p_y0, p_y1));
+    let m1p = mos::place(&mut c, r, d.m1, x, p_y0, &[pw, None], &["Q_N", "S1"])?;
+    let m5 = mos::place(&mut c, r, m5d, m1p.columns[1].x0 - r.act_enc_cnt, p_y0, &[None, pw], &["S1", "VDDH"])?;
+    let m6 = mos::place(&mut c, r, m6d, m5.columns[1].x0 - r.act_enc_cnt, p_y0, &[None, None], &["VDDH", "S3"])?;
+    let m3 = mos::place(&mut c, r, d.m3, m6.columns[1].x0 - r.act_enc_cnt, p_y0, &[None, pw], &["S3", "Q"])?;
+    if m6.gates[0].x0 != m4.gates[0].x0 || m6.gates[0].x1 != m4.gates[0].x1 {
+        return fail!("{name}: m6 needs m4's gate length to stand over m4's first gate");
+    }
+    let (on, op) = output(&mut c, t, &d, m4.activ.x1.max(m3.activ.x1) + r.act_space, false)?;
+    for col in [&m2.columns[0], &m2.columns[2], &m4.columns[2]] {
+        to_vss(&mut c, col);
+    }
+    to_vddh(&mut c, t, &m5.columns[1]);
+
+    // A: under the island's Activ to beyond A_N's contact, up to the bar on m2's gates
+    let bar = (m2.activ.y1 + r.poly_to_activ, m2.activ.y1 + r.poly_to_activ + r.poly_width);
+    let an = inp.a_n;
+    let level = (bar.1 + r.poly_space, bar.1 + r.poly_space + r.poly_width);
+    let (an_cont, an_pad) = poly_contact(&mut c, t, isl.pmos.activ.x1 + r.polycnt_to_act, level.0 + r.poly_enc_cnt);
+    c.metal("A_N", "Metal1", Rect::new(an.x0, an.y0, an_cont.x1 + r.m1_endcap, an.y1));
+    c.metal("A_N", "Metal1", Rect::new(an_cont.x0 - r.m1_endcap, an.y0, an_cont.x1 + r.m1_endcap, an_cont.y1));
+    let jog = an_pad.x1 + r.poly_space;
+    if jog + r.poly_width + r.poly_to_activ > m2.activ.x0 {
+        return fail!("{name}: no room for A's poly before m2");
+    }
+    poly(&mut c, Rect::new(inp.lower.x0, inp.lower.y0, jog + r.poly_width, inp.lower.y1));
+    poly(&mut c, Rect::new(jog, inp.lower.y0, jog + r.poly_width, bar.1));
+    poly(&mut c, Rect::new(jog, bar.0, m2.gates[1].x1, bar.1));
+
+    // A_N: a contact above the end of its Metal1, on poly to m4's first gate, up to m6 and along m4
+    let g4 = m4.gates[0];
+    poly(&mut c, Rect::new(an_pad.x0, level.0, g4.x1, level.1));
+    poly(&mut c, Rect::new(g4.x0, bar.0, g4.x1, m6.gates[0].y0 + r.endcap));
+    poly(&mut c, Rect::new(g4.x0, bar.0, m4.gates[1].x1, bar.1));
+
+    // A over the top: up from in_p's gate, across above the PMOS gates, down onto m5's gate
+    let p = isl.pmos.gates[0];
+    let top = (m5.gates[0].y1 + r.poly_space, m5.gates[0].y1 + r.poly_space + r.poly_width);
+    poly(&mut c, Rect::new(p.x0, p.y1 - r.endcap, p.x1, top.1));
+    poly(&mut c, Rect::new(p.x0, top.0, m5.gates[0].x1, top.1));
+    poly(&mut c, Rect::new(m5.gates[0].x0, m5.gates[0].y1 - r.endcap, m5.gates[0].x1, top.1));
+
+    // Q low on the right, Q_N across to m3's gate, Q high across to m1's gate
+    let (qn_n, q_n) = (m1(&m2.columns[1]), m1(&m4.columns[1]));
+    let (qn_p, q_p) = (m1(&m1p.columns[0]), m1(&m3.columns[1]));
+    let q_low = an.y0;
+    c.metal("Q", "Metal1", Rect::new(q_n.x0, q_n.y0, q_n.x1, q_low + r.m1_width));
+    c.metal("Q", "Metal1", Rect::new(q_n.x0, q_low, q_p.x1, q_low + r.m1_width));
+    c.metal("Q", "Metal1", Rect::new(q_p.x0, q_low, q_p.x1, q_p.y1));
+
+    let qn_y = (q_low + r.m1_width + r.m1_space).max(bar.1 + r.poly_space + r.poly_enc_cnt);
+    let g3 = m3.gates[0];
+    let (qn_cont, qn_pad) = poly_contact(&mut c, t, g3.x0 + r.poly_enc_cnt, qn_y);
+    if qn_cont.x1 + r.m1_endcap + r.m1_space > q_p.x0 {
+        return fail!("{name}: m3's gate contact is closer than M1_b to Q");
+    }
+    poly(&mut c, Rect::new(g3.x0, qn_pad.y0, g3.x1, g3.y0 + r.endcap));
+    poly(&mut c, Rect::new(g3.x0, qn_pad.y0, on.gates[0].x1, qn_pad.y0 + r.poly_width));
+    c.metal("Q_N", "Metal1", Rect::new(qn_n.x0, qn_n.y0, qn_n.x1, qn_cont.y1));
+    c.metal("Q_N", "Metal1", Rect::new(qn_p.x0, qn_cont.y0, qn_cont.x1 + r.m1_endcap, qn_cont.y1));
+    c.metal("Q_N", "Metal1", Rect::new(qn_p.x0, qn_cont.y0, qn_p.x1, qn_p.y1));
+
+    let g1 = m1p.gates[0];
+    let q_y = (qn_cont.y1 + r.m1_space).max(level.1 + r.poly_space + r.poly_enc_cnt);
+    let (q_cont, q_pad) = poly_contact(&mut c, t, g1.x1 - r.poly_enc_cnt - r.cnt, q_y);
+    if q_cont.x0 - r.m1_endcap - r.m1_space < qn_p.x1 || q_cont.y1 + r.polycnt_to_act > m1p.activ.y0 {
+        return fail!("{name}: no room for m1's gate contact");
+    }
+    poly(&mut c, Rect::new(g1.x0, q_pad.y0, g1.x1, g1.y0 + r.endcap));
+    c.metal("Q", "Metal1", Rect::new(q_cont.x0 - r.m1_endcap, q_cont.y0, q_p.x1, q_cont.y1));
+
+    let right = on.activ.x1.max(op.activ.x1) + t.pactiv_side;
+    finish(&mut c, t, right, (t.remnant, cut.1), isl.hole)?;
+    Ok(c)
+}
+
+/// An island test cell: the VDDL island alone, its PMOS's gate on A and drain on Y.
+pub fn island_test(ctx: &Ctx, name: &str) -> Result<Cell> {
+    let (t, r) = (&ctx.tpl, &ctx.tpl.rules);
+    let s = ctx.schematic(name)?;
+    let dev = s.device("p")?;
+    let mut c = new_cell(name, t, &[("A", Direction::Input), ("Y", Direction::Output)]);
+    let isl = island(&mut c, t, dev, t.remnant + t.nw_b1, "Y")?;
+    let ys = t.pin_track_ys();
+    let half = landing(t);
+
+    // Y: the drain's strip over tracks 3 and 4
+    let dr = m1(&isl.pmos.columns[1]);
+    let track = track_near(t, (dr.x0 + dr.x1) / 2)?;
+    let (x0, x1) = strip_x(t, track, (dr.x0, dr.x1));
+    let y = Rect::new(x0, (ys[0] - half).min(dr.y0), x1, (ys[1] + half).max(dr.y1));
+    c.metal("Y", "Metal1", y);
+    c.label("Y", "Metal1", Point::new(track, ys[0]))?;
+
+    // A: a gate contact above Y's strip, on a strip over the next two tracks
+    let g = isl.pmos.gates[0];
+    let cont_y = (isl.pmos.activ.y1 + r.polycnt_to_act).max(y.y1 + r.m1_space);
+    let (cont, pad) = poly_contact(&mut c, t, (g.x0 + g.x1) / 2 / 5 * 5 - r.cnt / 2, cont_y);
+    poly(&mut c, Rect::new(g.x0, g.y1 - r.endcap, g.x1, pad.y1));
+    let above: Vec<i64> = ys.iter().copied().filter(|k| k - half >= cont.y0).collect();
+    if above.len() < 2 {
+        return fail!("{name}: fewer than two pin tracks above the gate contact");
+    }
+    let track = track_near(t, (cont.x0 + cont.x1) / 2)?;
+    let (x0, x1) = strip_x(t, track, (cont.x0 - r.m1_endcap, cont.x1 + r.m1_endcap));
+    c.metal("A", "Metal1", Rect::new(x0, cont.y0, x1, above[1] + half));
+    c.label("A", "Metal1", Point::new(track, above[0]))?;
+
+    finish(&mut c, t, isl.pmos.activ.x1, isl.column, isl.hole)?;
+    Ok(c)
+}

@@ -16,11 +16,12 @@ Lengths in um, y measured from the VSS edge of a cell of height H = 5.04 um.
 | VDDL track, Metal1 | y 0.71 to 0.97 | track 2, template.vddl_width 0.26 >= V1.a + 2 V1.c = 0.21 (DR-2) |
 | VDDL band, no other Metal1 | y 0.53 to 1.15 | the track widened by M1.b (0.18) on each side |
 | N+ Activ | y >= 0.30 | template.nactiv_vss (section 2) |
-| N+ Activ | y <= 1.69 | NW.d1 (0.62) below the NWell band |
-| NWell band | y 2.31 to 5.66, x -0.24 to w + 0.24 | template.nwell_y0, e_nw 0.62, nwell_side |
-| P+ Activ in the band | y >= 2.93, x from 0.38 to w - 0.38 | NW.c1 (0.62) inside the band, also at a row's end |
-| pSD band | y 2.53 to 4.64, x 0 to w | template.psd_y0, psd_y1 |
-| PMOS gate | y <= 4.24 | pSD.i1 (0.40) inside the pSD band |
+| N+ Activ | y <= 2.06 | NW.d1 (0.62) below the NWell band |
+| NMOS finger | 1.08 to 1.76 wide | source contact below the VDDL band, drain contact above it (Cnt.c, Cnt.a); NW.d1 |
+| NWell band | y 2.68 to 5.66 (2.98 tall), x -0.24 to w + 0.24 | template.nwell_y0, e_nw 0.62, nwell_side (section 5) |
+| P+ Activ in the band | y >= 3.30, x from 0.38 to w - 0.38 | NW.c1 (0.62) inside the band, also at a row's end |
+| pSD band | y 2.90 to 4.64, x 0 to w | template.psd_y0 (pSD.i1 below the lowest P+ Activ), psd_y1 |
+| PMOS gate | y <= 4.24, so a PMOS finger is at most 0.94 wide | pSD.i1 (0.40) inside the pSD band |
 | ThickGateOx | x -0.27 to w + 0.27, y -0.27 to 5.31 | template.tgo_overhang = TGO.a |
 | hv_tap substrate tie pSD | y 0.155 to 0.515 | pSD.b / 2 from the VSS edge: two facing ties keep pSD.b (0.31); the other row's NMOS gates at -0.30 keep pSD.j1 (0.40) |
 | hv_tap substrate tie P+ Activ | y 0.185 to 0.485, contacts y 0.255 to 0.415 | pSD.c1, Cnt.c; its Metal1 ends below the VDDL band |
@@ -54,16 +55,61 @@ hv_inv_x1 with this edge (section 3).
 
 | check | cells | result | run |
 |---|---|---|---|
-| drc: the kit's KLayout deck, main and maximal, each cell between hv_taps | hv_fill, hv_tap, hv_inv_x1 | no violation | `signoff run signoff/deltarail.toml` (drc) |
-| abutment: every pair and flip of the row cells, in rows that share rails | hv_fill, hv_tap, hv_inv_x1 | no violation | the same run (abutment) |
+| drc: the kit's KLayout deck, main and maximal, each cell between hv_taps | hv_fill, hv_tap, hv_inv_x1, ls_lh_cc_x1, ls_lh_cr_x1 | no violation | `signoff run signoff/deltarail.toml` (drc) |
+| abutment: every pair and flip of the row cells, in rows that share rails | the same five | no violation | the same run (abutment) |
+| drc and abutment of the template's check (Architecture, section 4.3) | island_lv_test (sg13_lv_pmos, W = 0.50 um, in a ThickGateOx hole), island_hv_test (sg13_hv_pmos, W = 0.30 um), hv_inv_x1, hv_tap, hv_fill | no violation; 55 side-by-side junctions in 12 rows | `make template-test`, i.e. `signoff run signoff/template_test.toml --only drc,abutment` |
 
-Not yet run: the check of Architecture, section 4.3 beside VDDL islands of both kinds (thin and thick
-PMOS). It needs the island test cells, which are drawn with the level shifters.
+The island test cells are drawn by the same island code as the shifters, from schematics of their
+own under `tests/cases/island/`; their GDS and LEF go to `build/island_test/`. Both runs are part of
+`make test`, so CI runs them.
 
-## 4 Rules for the VDDL island, from the second review
+## 4 The VDDL island
 
-These bind every cell with a VDDL island (Architecture, section 4.2) when it is drawn:
-- the VDDH NWell band is cut over the island column from y = 2.31 um up to H - e_nw only; a
-  continuous VDDH NWell strip from y = H - e_nw to H + e_nw stays across the column, so that the
-  band between two islands of a bank still reaches an hv_tap along the row (Design review: cases of
-  the second review, case 2). The island's top, at most H - e_nw - 1.80 um, keeps NW.b1 from it.
+Every cell with a VDDL island (Architecture, section 4.2) is drawn by `crates/cells/src/island.rs`:
+- the island's NWell starts at y = 0.90 um (NW.b1 / 2) and must end by y = 2.62 um (H - e_nw -
+  NW.b1); the generator refuses a PMOS that does not fit, and `cargo test` holds both limits one grid
+  step past them (a thick PMOS up to W = 0.48 um, a thin one up to 1.10 um);
+- inside it, from the left: the NWell tie (0.30 x 0.41 um, Act.d), pSD.d1, then the PMOS with its
+  source on VDDL, pSD enclosing its Activ (pSD.c) and gate (pSD.i1 or pSD.i); NW.c1 or NW.c and NW.e1
+  or NW.e as the oxide requires;
+- one VDDL Metal1 strap joins the VDDL track to the tie and the source; it is the only Metal1 other
+  than the track in the VDDL band, and is part of the VDDL pin;
+- a thin-oxide PMOS gets a ThickGateOx hole around tie and PMOS (TGO.b in x, TGO.d in y);
+- the VDDH band is cut over the island column, NW.b1 either side of the island, from the band's lower
+  edge up to H - e_nw only; a continuous VDDH NWell strip from H - e_nw to H + e_nw stays across the
+  column, so that the band between two islands of a bank still reaches an hv_tap along the row
+  (Design review: cases of the second review, case 2); at the cell's left edge the band keeps 0.62 um
+  (NW.a) with its overhang;
+- NMOS devices sit in the column's margins, NW.d1 from the island.
+
+`conform.rs` checks every generated cell's islands: y from 0.90 to 2.62 um, and NW.b1 (Euclidean)
+from the cell's own band pieces and from a neighbour's band overhanging either side edge by 0.24 um.
+`cargo test` holds each with a case one grid step past it.
+
+## 5 Change: the NWell band 2.98 um tall, not 3.35 um
+
+The kit's deck makes nBuLay from every NWell wider than 2.99 um (NWell sized by -1.495 um, then by
++0.495 um) and checks NBL.b (1.50 um, space or notch) on it. With the band from y = 2.31 um (3.35 um
+tall), each band alone made nBuLay. Where two facing rows had island columns whose ends left their
+bands overlapping over less than 3 um, the band of each row made a piece of its own, and the two pieces
+stood diagonally 0.80 um apart: `signoff run signoff/deltarail.toml` (abutment) failed NBL.b six times,
+first in ls_lh_cc_x1 facing ls_lh_cr_x1.
+
+With the band 2.98 um tall, no band makes nBuLay alone; nBuLay forms only where both facing rows have
+their band over 2.99 um or more, and pieces are parted by a whole island column (5.47 um for the
+thin-oxide test island, 6.43 um for the shifters) plus 1.0 um on each side. The band's lower edge moved from y = 2.31 to 2.68 um, and with it:
+- P+ Activ starts at y = 3.30 um, so a PMOS finger is at most 0.94 um wide; hv_inv_x1's PMOS and the
+  shifters' output PMOS are 0.94 um wide (they were 1.31 um);
+- N+ Activ may reach y = 2.06 um, so an NMOS finger may be 1.76 um wide (it was 1.39 um);
+- the pSD band starts at y = 2.90 um, pSD.i1 below the lowest P+ Activ.
+
+Every cell was regenerated, and the runs of section 3 were made after the change.
+
+## 6 The band's VDDH label
+
+No logic cell ties its band (the row's hv_tap does). signoff's lvs names an untied well after the supply
+that all bodies of one transistor model share; in a shifter the sg13_hv_pmos bodies lie on two supplies
+(VDDH in the band, VDDL in the island, which is tied inside the cell), so the band stayed an unnamed
+net and lvs failed. Every cell now carries a VDDH label on NWell.pin over its band, at (w / 2, H); the
+island is tied and named by its own tie. With the label, lvs compares each PMOS body with the
+schematic: `signoff run signoff/deltarail.toml` (lvs) passes all five cells.
