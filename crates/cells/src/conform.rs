@@ -77,7 +77,7 @@ pub fn breaches(cell: &Cell, t: &Template) -> Vec<String> {
     for port in cell.ports.iter().filter(|p| p.usage == PortUse::Signal) {
         let shapes: Vec<Rect> = cell.pins.iter().filter(|p| p.net == port.name && p.layer == "Metal1.pin").map(|p| p.rect).collect();
         // A Via1 with V1_c around it must land on the pin at the crossing.
-        let half = crate::template::up5(t.rules.v1 / 2 + t.rules.v1_enc);
+        let half = t.landing();
         let mut crossings = 0;
         for x in &xs {
             for y in &ys {

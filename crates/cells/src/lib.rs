@@ -64,16 +64,69 @@ pub fn generate(ctx: &Ctx, name: &str) -> Result<Vec<Cell>> {
 /// A Metal1 pin strip on a Metal2 track: wide enough for a Via1 with V1_c on both sides, and
 /// covering the x range `cover` of the metal it joins.
 pub(crate) fn strip_x(t: &Template, track: i64, cover: (i64, i64)) -> (i64, i64) {
-    let half = up5(t.rules.v1 / 2 + t.rules.v1_enc);
+    let half = t.landing();
     (cover.0.min(track - half), cover.1.max(track + half))
 }
 
-/// The Metal2 track nearest to x.
+/// The Metal2 track nearest to x inside a cell of width w.
 fn nearest_track(t: &Template, w: i64, x: i64) -> Result<i64> {
-    match t.m2_tracks(w).into_iter().min_by_key(|tx| (tx - x).abs()) {
-        Some(tx) => Ok(tx),
+    match t.m2_tracks(w).last() {
+        Some(&last) => Ok(t.track_near(x).min(last)),
         None => fail!("a cell {w} nm wide holds no Metal2 track"),
     }
+}
+
+/// An inverter's devices at x, drawn as in hv_inv_x1.
+pub(crate) struct Inverter {
+    pub n: mos::Placed,
+    pub p: mos::Placed,
+    /// The output strip over both drains
+    pub out: Rect,
+    /// The Metal2 track the output strip covers
+    pub track: i64,
+}
+
+/// The NMOS and PMOS at x, one gate over the other: the NMOS takes its source contact below the
+/// VDDL band (none where `shared_source`, its Activ joining the one before) and its drain contact
+/// above it; the PMOS's top edge lies pSD_i1 inside the pSD band and its source takes one contact at
+/// the top. Rail straps, the poly bridge between the gates, and the output strip on net `out` over
+/// both drains and the Metal2 track beside them; no labels.
+pub(crate) fn inverter(c: &mut Cell, t: &Template, mn: &schematic::Device, mp: &schematic::Device, x: i64, out: &str, shared_source: bool) -> Result<Inverter> {
+    let r = &t.rules;
+    let name = c.name.clone();
+    let n_y0 = t.nactiv_y0;
+    if n_y0 + mn.w > t.nactiv_y1 {
+        return fail!("{name}: X{} w = {} nm does not fit under the NWell band (N+ Activ y {n_y0} to {})", mn.name, mn.w, t.nactiv_y1);
+    }
+    let source = if shared_source { None } else { Some((n_y0, t.keepout.0)) };
+    let n = mos::place(c, r, mn, x, n_y0, &[source, Some((t.keepout.1, n_y0 + mn.w))], &["VSS", out])?;
+    let p_y1 = t.pactiv_y1;
+    let p_y0 = p_y1 - mp.w;
+    if p_y0 < t.pactiv_y0 {
+        return fail!("{name}: X{} w = {} nm does not fit in the band (P+ Activ y {} to {p_y1})", mp.name, mp.w, t.pactiv_y0);
+    }
+    let top_cont = (p_y1 - r.act_enc_cnt - r.cnt, p_y1);
+    let p = mos::place(c, r, mp, x, p_y0, &[Some(top_cont), Some((p_y0, p_y1))], &["VDDH", out])?;
+
+    if !shared_source {
+        let ns = n.columns[0].m1.unwrap();
+        c.metal("VSS", "Metal1", Rect::new(ns.x0, 0, ns.x1, ns.y1));
+    }
+    let ps = p.columns[0].m1.unwrap();
+    c.metal("VDDH", "Metal1", Rect::new(ps.x0, ps.y0, ps.x1, t.h));
+    let (ng, pg) = (n.gates[0], p.gates[0]);
+    c.rect("GatPoly.drawing", Rect::new(ng.x0.max(pg.x0), ng.y1 - r.endcap, ng.x1.min(pg.x1), pg.y0 + r.endcap));
+
+    let (nd, pd) = (n.columns[1].m1.unwrap(), p.columns[1].m1.unwrap());
+    let cover = (nd.x0.min(pd.x0), nd.x1.max(pd.x1));
+    let track = t.track_near((cover.0 + cover.1) / 2);
+    let (yx0, yx1) = strip_x(t, track, cover);
+    if yx0 - ps.x1 < r.m1_space {
+        return fail!("{name}: the output strip is closer than M1_b to X{}'s source", mp.name);
+    }
+    let out_strip = Rect::new(yx0, nd.y0, yx1, pd.y1);
+    c.metal(out, "Metal1", out_strip);
+    Ok(Inverter { n, p, out: out_strip, track })
 }
 
 pub(crate) fn expect_kind(cell: &str, dev: &schematic::Device, kind: Kind) -> Result<()> {
@@ -96,37 +149,16 @@ fn hv_inv_x1(ctx: &Ctx) -> Result<Cell> {
     c.port("Y", Direction::Output, PortUse::Signal);
     t.frame(&mut c)?;
 
-    // NMOS: its source contact below the VDDL band (the rail strap stays under it), its drain contact
-    // above it; no Metal1 crosses the band.
-    let x = t.pactiv_side;
-    let n_y0 = t.nactiv_y0;
-    if n_y0 + mn.w > t.nactiv_y1 {
-        return fail!("{name}: Xmn w = {} nm does not fit under the NWell band (N+ Activ y {n_y0} to {})", mn.w, t.nactiv_y1);
-    }
-    let n = mos::place(&mut c, r, mn, x, n_y0, &[Some((n_y0, t.keepout.0)), Some((t.keepout.1, n_y0 + mn.w))], &["VSS", "Y"])?;
-    // PMOS: top edge pSD_i1 inside the pSD band; the source takes one contact at the top, so that the
-    // input strip can pass below its strap.
-    let p_y1 = t.pactiv_y1;
-    let p_y0 = p_y1 - mp.w;
-    if p_y0 < t.pactiv_y0 {
-        return fail!("{name}: Xmp w = {} nm does not fit in the band (P+ Activ y {} to {p_y1})", mp.w, t.pactiv_y0);
-    }
-    let top_cont = (p_y1 - r.act_enc_cnt - r.cnt, p_y1);
-    let p = mos::place(&mut c, r, mp, x, p_y0, &[Some(top_cont), Some((p_y0, p_y1))], &["VDDH", "Y"])?;
+    let inv = inverter(&mut c, t, mn, mp, t.pactiv_side, "Y", false)?;
+    let (n, p) = (&inv.n, &inv.p);
     let right = n.activ.x1.max(p.activ.x1);
-    if right + t.pactiv_side > c.width {
+    if right + t.pactiv_side > c.width || inv.track >= c.width {
         return fail!("{name}: the devices end at x = {right} nm, closer than {} to the side edge", t.pactiv_side);
     }
 
-    // Rail straps.
-    let ns = n.columns[0].m1.unwrap();
-    c.metal("VSS", "Metal1", Rect::new(ns.x0, 0, ns.x1, ns.y1));
-    let ps = p.columns[0].m1.unwrap();
-    c.metal("VDDH", "Metal1", Rect::new(ps.x0, ps.y0, ps.x1, t.h));
-
-    // Gate: a poly bridge from the NMOS gate to the PMOS gate, and the input contact on it, midway.
-    let (ng, pg) = (n.gates[0], p.gates[0]);
-    c.rect("GatPoly.drawing", Rect::new(ng.x0.max(pg.x0), ng.y1 - r.endcap, ng.x1.min(pg.x1), pg.y0 + r.endcap));
+    // Input: a contact on the poly bridge, midway, on a strip from the VDDL band's upper edge to M1_b
+    // below the PMOS source strap
+    let ng = n.gates[0];
     let a_track = nearest_track(t, c.width, ng.x0)?;
     let mid = up5((n.activ.y1 + p.activ.y0 - r.cnt) / 2);
     let pc = Rect::new(a_track - r.cnt / 2, mid, a_track + r.cnt / 2, mid + r.cnt);
@@ -135,24 +167,15 @@ fn hv_inv_x1(ctx: &Ctx) -> Result<Cell> {
     }
     c.rect("Cont.drawing", pc);
     c.rect("GatPoly.drawing", pc.grown(r.poly_enc_cnt));
-
-    // Input strip: from the VDDL band's upper edge to M1_b below the PMOS source strap.
+    let ps = p.columns[0].m1.unwrap();
     let (ax0, ax1) = strip_x(t, a_track, (pc.x0 - r.m1_endcap, pc.x1 + r.m1_endcap));
+    if inv.out.x0 - ax1 < r.m1_space {
+        return fail!("{name}: the output strip is closer than M1_b to the input strip");
+    }
     let a = Rect::new(ax0, t.keepout.1, ax1, ps.y0 - r.m1_space);
     c.metal("A", "Metal1", a);
     c.label("A", "Metal1", Point::new(a_track, pc.center().y))?;
-
-    // Output strip: joins both drains and covers the Metal2 track beside them.
-    let (nd, pd) = (n.columns[1].m1.unwrap(), p.columns[1].m1.unwrap());
-    let cover = (nd.x0.min(pd.x0), nd.x1.max(pd.x1));
-    let y_track = nearest_track(t, c.width, (cover.0 + cover.1) / 2)?;
-    let (yx0, yx1) = strip_x(t, y_track, cover);
-    if yx0 - ax1 < r.m1_space {
-        return fail!("{name}: the output strip is closer than M1_b to the input strip");
-    }
-    let y = Rect::new(yx0, nd.y0, yx1, pd.y1);
-    c.metal("Y", "Metal1", y);
-    c.label("Y", "Metal1", Point::new(y_track, pc.center().y))?;
+    c.label("Y", "Metal1", Point::new(inv.track, pc.center().y))?;
     Ok(c)
 }
 

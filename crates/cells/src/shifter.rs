@@ -4,7 +4,7 @@ use crate::island::{island, Island};
 use crate::mos::{self, Column, Kind, Placed};
 use crate::schematic::{Device, Schematic};
 use crate::template::{up5, Template};
-use crate::{expect_kind, strip_x, Ctx};
+use crate::{expect_kind, inverter, strip_x, Ctx};
 
 fn poly(c: &mut Cell, r: Rect) {
     c.rect("GatPoly.drawing", r);
@@ -66,17 +66,6 @@ fn finish(c: &mut Cell, t: &Template, right: i64, column: (i64, i64), hole: Opti
     t.frame_with(c, Some(column), hole)
 }
 
-/// The Metal2 track nearest to x.
-fn track_near(t: &Template, x: i64) -> Result<i64> {
-    let j = ((x - t.m2_offset) as f64 / t.m2_pitch as f64).round().max(0.0) as i64;
-    Ok(t.m2_offset + j * t.m2_pitch)
-}
-
-/// The Metal2 tracks' Via1 landing half-width on a pin.
-fn landing(t: &Template) -> i64 {
-    up5(t.rules.v1 / 2 + t.rules.v1_enc)
-}
-
 fn nmos_finger(name: &str, t: &Template, dev: &Device) -> Result<(i64, i64)> {
     let finger = dev.w / dev.ng.max(1);
     let y0 = t.nactiv_y0;
@@ -131,8 +120,8 @@ fn input(c: &mut Cell, t: &Template, s: &Schematic) -> Result<Input> {
     // A pin: a contact on in_n's gate above its Activ, on a strip over two track crossings
     let (cont, _) = poly_contact(c, t, g.x0 + r.poly_enc_cnt, n.activ.y1 + r.polycnt_to_act);
     let ys = t.pin_track_ys();
-    let half = landing(t);
-    let track = track_near(t, (cont.x0 + cont.x1) / 2)?;
+    let half = t.landing();
+    let track = t.track_near((cont.x0 + cont.x1) / 2);
     let (ax0, ax1) = strip_x(t, track, (cont.x0 - r.m1_endcap, cont.x1 + r.m1_endcap));
     let pin = Rect::new(ax0, ys[0] - half, ax1, (ys[1] + half).max(cont.y1));
     c.metal("A", "Metal1", pin);
@@ -192,40 +181,13 @@ fn pull_downs(c: &mut Cell, t: &Template, d: (&Device, &Device), x: i64, drains:
     Ok((first, second))
 }
 
-/// The output inverter at x, its gates one above the other as in hv_inv_x1; the NMOS's source
-/// column is shared with the Activ before it when `shared`.
+/// The output inverter at x, drawn as hv_inv_x1's devices; its NMOS's source column is shared with
+/// the Activ before it when `shared`.
 fn output(c: &mut Cell, t: &Template, d: &Devices, x: i64, shared: bool) -> Result<(Placed, Placed)> {
-    let r = &t.rules;
-    let name = c.name.clone();
-    let (y0, y1) = nmos_finger(&name, t, d.out_n)?;
-    let source = if shared { None } else { Some((y0, t.keepout.0)) };
-    let n = mos::place(c, r, d.out_n, x, y0, &[source, Some((t.keepout.1, y1))], &["VSS", "Y"])?;
-    let p_y1 = t.pactiv_y1;
-    let p_y0 = p_y1 - d.out_p.w;
-    if p_y0 < t.pactiv_y0 {
-        return fail!("{name}: Xout_p w = {} nm does not fit in the band", d.out_p.w);
-    }
-    let top = (p_y1 - r.act_enc_cnt - r.cnt, p_y1);
-    let p = mos::place(c, r, d.out_p, x, p_y0, &[Some(top), Some((p_y0, p_y1))], &["VDDH", "Y"])?;
-    if !shared {
-        to_vss(c, &n.columns[0]);
-    }
-    to_vddh(c, t, &p.columns[0]);
-    let (ng, pg) = (n.gates[0], p.gates[0]);
-    poly(c, Rect::new(ng.x0.max(pg.x0), ng.y1 - r.endcap, ng.x1.min(pg.x1), pg.y0 + r.endcap));
-
-    // Output strip over both drains and the Metal2 track beside them
-    let (nd, pd) = (m1(&n.columns[1]), m1(&p.columns[1]));
-    let cover = (nd.x0.min(pd.x0), nd.x1.max(pd.x1));
-    let track = track_near(t, (cover.0 + cover.1) / 2)?;
-    let (yx0, yx1) = strip_x(t, track, cover);
-    let vddh = m1(&p.columns[0]);
-    if yx0 - vddh.x1 < r.m1_space {
-        return fail!("{name}: the output strip is closer than M1_b to Xout_p's source");
-    }
-    c.metal("Y", "Metal1", Rect::new(yx0, nd.y0, yx1, pd.y1));
-    c.label("Y", "Metal1", Point::new(track, t.pin_track_ys()[1]))?;
-    Ok((n, p))
+    nmos_finger(&c.name.clone(), t, d.out_n)?;
+    let inv = inverter(c, t, d.out_n, d.out_p, x, "Y", shared)?;
+    c.label("Y", "Metal1", Point::new(inv.track, t.pin_track_ys()[1]))?;
+    Ok((inv.n, inv.p))
 }
 
 /// ls_lh_cc_x1: m4, m2 and the output NMOS on one Activ; m3 and m1 above, their drains over m4's
@@ -419,11 +381,11 @@ pub fn island_test(ctx: &Ctx, name: &str) -> Result<Cell> {
     let mut c = new_cell(name, t, &[("A", Direction::Input), ("Y", Direction::Output)]);
     let isl = island(&mut c, t, dev, t.remnant + t.nw_b1, "Y")?;
     let ys = t.pin_track_ys();
-    let half = landing(t);
+    let half = t.landing();
 
     // Y: the drain's strip over tracks 3 and 4
     let dr = m1(&isl.pmos.columns[1]);
-    let track = track_near(t, (dr.x0 + dr.x1) / 2)?;
+    let track = t.track_near((dr.x0 + dr.x1) / 2);
     let (x0, x1) = strip_x(t, track, (dr.x0, dr.x1));
     let y = Rect::new(x0, (ys[0] - half).min(dr.y0), x1, (ys[1] + half).max(dr.y1));
     c.metal("Y", "Metal1", y);
@@ -438,7 +400,7 @@ pub fn island_test(ctx: &Ctx, name: &str) -> Result<Cell> {
     if above.len() < 2 {
         return fail!("{name}: fewer than two pin tracks above the gate contact");
     }
-    let track = track_near(t, (cont.x0 + cont.x1) / 2)?;
+    let track = t.track_near((cont.x0 + cont.x1) / 2);
     let (x0, x1) = strip_x(t, track, (cont.x0 - r.m1_endcap, cont.x1 + r.m1_endcap));
     c.metal("A", "Metal1", Rect::new(x0, cont.y0, x1, above[1] + half));
     c.label("A", "Metal1", Point::new(track, above[0]))?;

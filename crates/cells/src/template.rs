@@ -180,6 +180,17 @@ impl Template {
         !r.overlaps_y(self.keepout.0, self.keepout.1)
     }
 
+    /// Half the width of a Via1 landing on Metal1: V1_a with V1_c on both sides.
+    pub fn landing(&self) -> i64 {
+        up5(self.rules.v1 / 2 + self.rules.v1_enc)
+    }
+
+    /// The Metal2 track nearest to x, counted from the cell's left edge.
+    pub fn track_near(&self, x: i64) -> i64 {
+        let j = ((x - self.m2_offset) as f64 / self.m2_pitch as f64).round().max(0.0) as i64;
+        self.m2_offset + j * self.m2_pitch
+    }
+
     /// Metal2 track x positions inside a cell of width w.
     pub fn m2_tracks(&self, w: i64) -> Vec<i64> {
         (0..).map(|j| self.m2_offset + j * self.m2_pitch).take_while(|x| *x < w).collect()
