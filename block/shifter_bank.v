@@ -1,0 +1,43 @@
+module shifter_bank (a_cc, a_cr, y_cc, y_cr);
+  input [7:0] a_cc;
+  input [7:0] a_cr;
+  output [7:0] y_cc;
+  output [7:0] y_cr;
+
+  wire [7:0] s_cc;
+  wire [7:0] s_cr;
+
+  ls_lh_cc_x1 cc0 (.A(a_cc[0]), .Y(s_cc[0]));
+  hv_inv_x1 cc0_out (.A(s_cc[0]), .Y(y_cc[0]));
+  ls_lh_cc_x1 cc1 (.A(a_cc[1]), .Y(s_cc[1]));
+  hv_inv_x1 cc1_out (.A(s_cc[1]), .Y(y_cc[1]));
+  ls_lh_cc_x1 cc2 (.A(a_cc[2]), .Y(s_cc[2]));
+  hv_inv_x1 cc2_out (.A(s_cc[2]), .Y(y_cc[2]));
+  ls_lh_cc_x1 cc3 (.A(a_cc[3]), .Y(s_cc[3]));
+  hv_inv_x1 cc3_out (.A(s_cc[3]), .Y(y_cc[3]));
+  ls_lh_cc_x1 cc4 (.A(a_cc[4]), .Y(s_cc[4]));
+  hv_inv_x1 cc4_out (.A(s_cc[4]), .Y(y_cc[4]));
+  ls_lh_cc_x1 cc5 (.A(a_cc[5]), .Y(s_cc[5]));
+  hv_inv_x1 cc5_out (.A(s_cc[5]), .Y(y_cc[5]));
+  ls_lh_cc_x1 cc6 (.A(a_cc[6]), .Y(s_cc[6]));
+  hv_inv_x1 cc6_out (.A(s_cc[6]), .Y(y_cc[6]));
+  ls_lh_cc_x1 cc7 (.A(a_cc[7]), .Y(s_cc[7]));
+  hv_inv_x1 cc7_out (.A(s_cc[7]), .Y(y_cc[7]));
+
+  ls_lh_cr_x1 cr0 (.A(a_cr[0]), .Y(s_cr[0]));
+  hv_inv_x1 cr0_out (.A(s_cr[0]), .Y(y_cr[0]));
+  ls_lh_cr_x1 cr1 (.A(a_cr[1]), .Y(s_cr[1]));
+  hv_inv_x1 cr1_out (.A(s_cr[1]), .Y(y_cr[1]));
+  ls_lh_cr_x1 cr2 (.A(a_cr[2]), .Y(s_cr[2]));
+  hv_inv_x1 cr2_out (.A(s_cr[2]), .Y(y_cr[2]));
+  ls_lh_cr_x1 cr3 (.A(a_cr[3]), .Y(s_cr[3]));
+  hv_inv_x1 cr3_out (.A(s_cr[3]), .Y(y_cr[3]));
+  ls_lh_cr_x1 cr4 (.A(a_cr[4]), .Y(s_cr[4]));
+  hv_inv_x1 cr4_out (.A(s_cr[4]), .Y(y_cr[4]));
+  ls_lh_cr_x1 cr5 (.A(a_cr[5]), .Y(s_cr[5]));
+  hv_inv_x1 cr5_out (.A(s_cr[5]), .Y(y_cr[5]));
+  ls_lh_cr_x1 cr6 (.A(a_cr[6]), .Y(s_cr[6]));
+  hv_inv_x1 cr6_out (.A(s_cr[6]), .Y(y_cr[6]));
+  ls_lh_cr_x1 cr7 (.A(a_cr[7]), .Y(s_cr[7]));
+  hv_inv_x1 cr7_out (.A(s_cr[7]), .Y(y_cr[7]));
+endmodule
