@@ -39,13 +39,13 @@ extract: gds
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK := shifter_bank
 BLOCK_CELLS := hv_inv_x1 hv_tap hv_fill ls_lh_cc_x1 ls_lh_cr_x1
+BLOCK_LEF := $(KIT_LEF) lef/deltarail_site.lef $(BLOCK_CELLS:%=lef/%.lef)
 block: gds
 	mkdir -p build/block
-	BLOCK_NETLIST=block/$(BLOCK).v BLOCK_TOP=$(BLOCK) BLOCK_CELLS="$(BLOCK_CELLS)" \
+	BLOCK_NETLIST=block/$(BLOCK).v BLOCK_TOP=$(BLOCK) BLOCK_LEF="$(BLOCK_LEF)" \
 	    BLOCK_TABLE=tech/sg13g2.toml BLOCK_OUT=build/block \
 	    openroad -exit -no_init -log build/block/flow.log block/flow.tcl > /dev/null
-	$(PYTHON) block/def_to_gds.py build/block/$(BLOCK).def --table tech/sg13g2.toml \
-	    --lef $(KIT_LEF) lef/deltarail_site.lef $(BLOCK_CELLS:%=lef/%.lef) \
+	$(PYTHON) block/def_to_gds.py build/block/$(BLOCK).def --table tech/sg13g2.toml --lef $(BLOCK_LEF) \
 	    --gds $(BLOCK_CELLS:%=build/gds/%.gds) --out build/block/$(BLOCK).gds
 
 picture: block

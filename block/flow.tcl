@@ -1,10 +1,8 @@
-set root [file normalize [file join [file dirname [info script]] ..]]
 set netlist [file normalize $::env(BLOCK_NETLIST)]
 set design $::env(BLOCK_TOP)
 set out [file normalize $::env(BLOCK_OUT)]
 set table [file normalize $::env(BLOCK_TABLE)]
-set kit_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
-set cells $::env(BLOCK_CELLS)
+set lefs $::env(BLOCK_LEF)
 set utilisation 0.70
 set threads 2
 file mkdir $out
@@ -35,10 +33,8 @@ set vddl_width [table_value template vddl_width]
 set latchup [expr {min([table_value rules LU_a], [table_value rules LU_b])}]
 
 # VIEWS
-read_lef $kit_lef
-read_lef [file join $root lef deltarail_site.lef]
-foreach cell $cells {
-    read_lef [file join $root lef $cell.lef]
+foreach lef $lefs {
+    read_lef $lef
 }
 read_verilog $netlist
 link_design $design
