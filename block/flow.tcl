@@ -47,14 +47,24 @@ proc dbu {um} {
     return [expr {round($um * $::dbu)}]
 }
 
+proc placed_area {} {
+    set area 0
+    foreach inst [$::block getInsts] {
+        set master [$inst getMaster]
+        if {[$master getName] ne "hv_fill"} {
+            set area [expr {$area + [$master getWidth] * [$master getHeight] / double($::dbu * $::dbu)}]
+        }
+    }
+    return $area
+}
+
 # FLOORPLAN
 # Rows enough for a square core at the utilisation. tapcell leaves a row empty that ends before d, the
 # first tap's place, so the core is at least that wide and holds the widest cell beside two taps.
-set cell_area 0
+set cell_area [placed_area]
 set widest 0
 foreach inst [$block getInsts] {
     set master [$inst getMaster]
-    set cell_area [expr {$cell_area + [$master getWidth] * [$master getHeight] / double($dbu * $dbu)}]
     set widest [expr {max($widest, [$master getWidth] / double($dbu))}]
     set height [expr {[$master getHeight] / double($dbu)}]
 }
@@ -65,8 +75,8 @@ set core_height [expr {$rows * $height}]
 set core_width [expr {max($cell_area / $utilisation / $core_height, $widest + 2 * $tap_width, $tap_distance + $tap_width)}]
 set core_width [expr {ceil($core_width / $site_width) * $site_width}]
 
-# The margins hold the supply straps left and right; the core starts on the site grid, which
-# initialize_floorplan would otherwise snap it to.
+# The margins hold the supply straps left and right. The core starts a whole row and whole sites in,
+# where initialize_floorplan would otherwise snap it.
 set margin_x [expr {12 * $site_width}]
 set margin_y $height
 set die_width [expr {$core_width + 2 * $margin_x}]
@@ -199,13 +209,7 @@ if {[file size [file join $out route_drc.rpt]] > 0} {
 }
 
 # RESULTS
-set placed_area 0
-foreach inst [$block getInsts] {
-    set master [$inst getMaster]
-    if {[$master getName] ne "hv_fill"} {
-        set placed_area [expr {$placed_area + [$master getWidth] * [$master getHeight] / double($dbu * $dbu)}]
-    }
-}
+set placed_area [placed_area]
 set core_area [expr {$core_width * $core_height}]
 puts [format "block %s: core %.2f x %.2f um = %.3f um2; cells and taps %.3f um2; utilisation %.1f %%" \
     $design $core_width $core_height $core_area $placed_area [expr {100 * $placed_area / $core_area}]]
