@@ -85,9 +85,13 @@ def deck(cell, nodes, header, netlist, vddl):
     ])
 
 
+def line(text, at):
+    return text[text.rfind("\n", 0, at) + 1:].split("\n", 1)[0].strip()
+
+
 def measured(text):
     if bad := ERRORS.search(text):
-        raise Failed(f"ngspice: {bad.group(0).strip()}")
+        raise Failed(f"ngspice: {line(text, bad.end() - 1)}")
     values = {}
     for name in MEASURES:
         found = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)", text)
