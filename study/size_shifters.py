@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import importlib.util
+import itertools
 import math
 import os
 import re
@@ -12,17 +14,41 @@ from pathlib import Path
 import kit
 
 REPO = kit.REPO
-BENCH = REPO / "benches" / "vddl_min.py"
 RUNS = REPO / "build" / "study" / "sizing"
 RESULTS = REPO / "study" / "results"
-CELLS = ("ls_lh_cc_x1", "ls_lh_cr_x1")
-RATIOS = tuple(range(4, 13))
-SPARE = 0.020
-# An NMOS finger of the row takes its source contact below the VDDL band and its drain contact above
-# it, so it is at least 1.08 um wide; NW.d1 under the VDDH NWell band stops it at 1.76 um.
-FINGER_UM = (1.08, 1.76)
+DRCELLS = REPO / "target" / "release" / "drcells"
+SPARE_V = 0.020
+SPARE_DELAY = 0.10
 NO_FLIP = "no flip"
+NO_EDGE = "no edge"
+TYP = "typ_1p20V_3p30V_25C"
 
+# m2 and m4 stay equal, in two fingers, so that they share one Activ; the pull-ups, and in
+# ls_lh_cr_x1 the series devices, are free on each side of the latch.
+PULL_DOWNS = (2.20, 2.40, 2.70, 3.00, 3.30, 3.50)
+GRID = {
+    "ls_lh_cc_x1": {"m1": (0.30, 0.40, 0.50, 0.60), "m3": (0.30, 0.40)},
+    "ls_lh_cr_x1": {"m1": (0.30, 0.45), "m3": (0.30,), "m5": (0.30, 0.45, 0.60, 0.80), "m6": (0.30, 0.45, 0.60)},
+}
+FREE = ("m2", "m1", "m3", "m5", "m6")
+
+# The thick-oxide input inverter the cells had before, kept as one reference variant a cell; it is
+# measured on its schematic, since the generators now draw the thin one only
+THICK = {"in_n": ("sg13_hv_nmos", 1.08, 0.45), "in_p": ("sg13_hv_pmos", 0.40, 0.40)}
+
+
+def bench(name):
+    spec = importlib.util.spec_from_file_location(name, REPO / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+edges = bench("edges")
+vddl_min = bench("vddl_min")
+
+
+# SCHEMATICS
 
 def devices(text):
     found = {}
@@ -30,8 +56,11 @@ def devices(text):
         words = line.split()
         if words and words[0][0] in "Xx":
             sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            found[words[0][1:].lower()] = {"model": next(w for w in words[1:] if "=" not in w and w.startswith("sg13_")),
-                                          "w": um(sizes["w"]), "l": um(sizes["l"]), "ng": int(sizes.get("ng", 1))}
+            model = [w for w in words[1:] if "=" not in w and w.startswith("sg13_")]
+            if len(model) != 1 or not {"w", "l"} <= set(sizes):
+                raise SystemExit(f"cannot read the device line {line.strip()!r}")
+            found[words[0][1:].lower()] = {"model": model[0], "w": um(sizes["w"]), "l": um(sizes["l"]),
+                                          "ng": int(sizes.get("ng", 1))}
     return found
 
 
@@ -42,141 +71,229 @@ def um(text):
     return float(value[1])
 
 
-def ratio(text):
+def resized(text, sizes, thick=False):
+    """The schematic with each device of `sizes` at that width (m4 follows m2), and with the thick
+    input inverter where asked."""
+    wanted = dict(sizes)
+    if "m2" in wanted:
+        wanted["m4"] = wanted["m2"]
     parts = devices(text)
-    try:
-        left = (parts["m2"]["w"] / parts["m2"]["l"]) / (parts["m1"]["w"] / parts["m1"]["l"])
-        right = (parts["m4"]["w"] / parts["m4"]["l"]) / (parts["m3"]["w"] / parts["m3"]["l"])
-    except KeyError as missing:
-        raise SystemExit(f"the schematic has no device {missing}")
-    if not math.isclose(left, right, rel_tol=1e-9):
-        raise SystemExit(f"m2/m1 is {left:.4g} and m4/m3 is {right:.4g}")
-    return left
+    missing = set(wanted) - set(parts)
+    if missing:
+        raise SystemExit(f"the schematic has no device {', '.join(sorted(missing))}")
 
-
-def fingers(width_um):
-    return math.ceil(round(width_um / FINGER_UM[1], 6))
-
-
-# Whether the row can draw a device of this width in this many equal fingers on the 5 nm grid.
-def drawable(width_um, count):
-    finger = width_um / count
-    on_grid = math.isclose(finger * 200, round(finger * 200), abs_tol=1e-6)
-    return FINGER_UM[0] - 1e-9 <= finger <= FINGER_UM[1] + 1e-9 and on_grid
-
-
-def variant(text, r, inverter="hv"):
-    parts = devices(text)
-    width = round(r * parts["m1"]["w"] / parts["m1"]["l"] * parts["m2"]["l"], 3)
-    count = fingers(width)
-
-    def resize(line):
+    def edit(line):
         name = line.split()[0][1:].lower() if line.strip() and line[0] in "Xx" else ""
-        if name in ("m2", "m4"):
-            line = re.sub(r"\bw=\S+", f"w={width:.3f}u", line)
-            line = re.sub(r"\bng=\S+", f"ng={count}", line)
-        if name.startswith("in_") and inverter == "lv":
-            line = line.replace("sg13_hv_", "sg13_lv_")
-            line = re.sub(r"\bl=\S+", "l=0.13u", line)
+        if name in wanted:
+            line = re.sub(r"\bw=\S+", f"w={wanted[name]:.2f}u", line)
+        if thick and name in THICK:
+            model, w, l = THICK[name]
+            line = re.sub(r"\bsg13_lv_[np]mos\b", model, line)
+            line = re.sub(r"\bw=\S+", f"w={w:.2f}u", line)
+            line = re.sub(r"\bl=\S+", f"l={l:.2f}u", line)
         return line
 
-    return "\n".join(map(resize, text.splitlines())) + "\n", width, count
+    return "\n".join(map(edit, text.splitlines())) + "\n"
 
 
-# A cell that does not flip at some corner has no worst value: it fails every row.
-def worst(values):
-    if any(value == NO_FLIP for value in values):
-        return NO_FLIP
-    return max(values)
+def ratios(parts):
+    def wl(name):
+        return parts[name]["w"] / parts[name]["l"]
+    return wl("m2") / wl("m1"), wl("m4") / wl("m3")
 
 
-def meets(value, row_max, spare=SPARE):
-    return value != NO_FLIP and value <= row_max - spare + 1e-12
+# VARIANTS
+
+def variants(cell, base):
+    grid = dict(GRID[cell], m2=PULL_DOWNS)
+    names = [name for name in FREE if name in grid]
+    found = [dict(zip(names, values)) for values in itertools.product(*(grid[name] for name in names))]
+    chosen = {name: part["w"] for name, part in devices(base).items() if name in names}
+    return found, chosen
 
 
-def choose(by_ratio, row_max, spare=SPARE):
-    """by_ratio: {R: (worst VDDL_min, m2 fingers, drawable)}. The least drawable R that meets the row
-    with spare sets the finger count; the largest drawable R that meets at that count is taken, as its
-    wider fingers cost no area."""
-    meeting = sorted(r for r, (value, _, fits) in by_ratio.items() if fits and meets(value, row_max, spare))
-    if not meeting:
-        return None, None
-    least = meeting[0]
-    chosen = max(r for r in meeting if by_ratio[r][1] == by_ratio[least][1])
-    return least, chosen
+def label(sizes, thick=False):
+    text = "_".join(f"{name}w{round(sizes[name] * 100):03d}" for name in FREE if name in sizes)
+    return text + ("_hv" if thick else "")
 
 
-def run_one(job):
-    cell, inverter, r, netlist_text, corner, folder = job
+def drawn_area(cell, text, folder):
+    """The cell's area in um2 as the generator draws this schematic, or None where it cannot."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "netlist.spice").write_text(netlist_text)
-    (folder / "header.spice").write_text(kit.header(corner))
-    env = kit.environment(folder / "spiceinit")
-    done = subprocess.run([sys.executable, str(BENCH), cell, "--header", "header.spice", "--netlist", "netlist.spice",
-                           "--dir", "points"], cwd=folder, env=env, capture_output=True, text=True)
+    (folder / f"{cell}.spice").write_text(text)
+    done = subprocess.run([str(DRCELLS), "lef", cell, "--cells", str(folder), "--out", str(folder)],
+                          cwd=REPO, capture_output=True, text=True)
     if done.returncode != 0:
-        raise SystemExit(f"{folder}: {done.stderr.strip() or done.stdout.strip()}")
-    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
-    if printed.get("flips_at_top") == "0" and "vddl_min" not in printed:
-        return NO_FLIP
-    if printed.get("flips_at_top") != "1" or "vddl_min" not in printed:
-        raise SystemExit(f"{folder}: the bench printed {done.stdout.strip()!r}")
-    return float(printed["vddl_min"])
+        return None
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", (folder / f"{cell}.lef").read_text(), re.M)
+    if not size:
+        raise SystemExit(f"{folder}: drcells wrote a LEF without SIZE")
+    return float(size[1]) * float(size[2])
+
+
+# MEASURES
+
+def measure(job):
+    cell, name, netlist, corner, folder = job
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "netlist.spice").write_text(netlist)
+    (folder / "header.spice").write_text(kit.header(corner))
+    try:
+        found = edges.measure(cell, folder / "header.spice", folder / "netlist.spice", folder / "edges")
+        least = vddl_min.vddl_min(cell, folder / "header.spice", folder / "netlist.spice", folder / "vddl_min")
+    except (edges.Failed, vddl_min.Failed) as error:
+        raise SystemExit(f"{folder}: {error}")
+    return {"vddl_min": NO_FLIP if least is None else least,
+            "rise": found.get("rise_ns", NO_EDGE), "fall": found.get("fall_ns", NO_EDGE),
+            "worst": found.get("worst_edge_ns", NO_EDGE), "energy": found["vddh_energy_fj"]}
+
+
+# CHOICE
+
+def gating_rows(cell, limits_rows, corner_names):
+    """(row name, figure, limit, spare, corners, stretch) for the cell's locked rows."""
+    found = []
+    for row in limits_rows.values():
+        bench_name, figure = row["figure"].split(".", 1)
+        if bench_name not in (f"vddl_min_{cell}", f"edges_{cell}"):
+            continue
+        spare = (SPARE_V, 0.0) if figure == "vddl_min" else (0.0, SPARE_DELAY)
+        found.append((row["name"], "vddl_min" if figure == "vddl_min" else "worst", row["max"], spare,
+                      tuple(row.get("corners", corner_names)), bool(row.get("stretch", False))))
+    if not found:
+        raise SystemExit(f"the locked limits hold no row for {cell}")
+    return found
+
+
+def margin(value, limit, spare):
+    """How far a figure lies inside its row less the spare, as a share of the limit; no figure is
+    the worst margin there is."""
+    if not isinstance(value, float):
+        return -math.inf
+    absolute, relative = spare
+    return (limit * (1 - relative) - absolute - value) / limit
+
+
+def least_margin(figures, rows):
+    """figures: {corner: {figure: value}}. The least margin over the gating rows and their corners,
+    with the (row, corner) that sets it."""
+    worst = (math.inf, None)
+    for name, figure, limit, spare, corners, stretch in rows:
+        if stretch:
+            continue
+        for corner in corners:
+            if corner not in figures:
+                raise SystemExit(f"no figures at {corner}")
+            worst = min(worst, (margin(figures[corner][figure], limit, spare), f"{name} at {corner}"),
+                        key=lambda pair: pair[0])
+    return worst
+
+
+def choose(candidates):
+    """candidates: [(label, area, energy at typ, least margin)]. Among those with no negative margin,
+    the least area, then the least energy; where none qualifies, the largest least margin. Ties go to
+    the label, so that the choice does not hang on the order."""
+    if not candidates:
+        raise SystemExit("no drawn variant to choose from")
+    meeting = [c for c in candidates if c[3] >= 0]
+    if meeting:
+        return min(meeting, key=lambda c: (c[1], c[2], c[0])), True
+    return max(candidates, key=lambda c: (c[3], c[0])), False
+
+
+# RESULTS
+
+COLUMNS = ["cell", "variant", "inverter", *(f"{name}_w_um" for name in FREE), "r_left", "r_right",
+           "area_um2", "corner", "vddl_min_v", "rise_ns", "fall_ns", "worst_edge_ns", "vddh_energy_fj"]
+
+
+def shown(value, digits):
+    return value if isinstance(value, str) else f"{value:.{digits}f}"
+
+
+def read_sweep(path):
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("# generated by study/size_shifters.py"):
+        raise SystemExit(f"{path}: not a sizing table")
+    rows = list(csv.DictReader(lines[1:]))
+    if not rows or list(rows[0]) != COLUMNS:
+        raise SystemExit(f"{path}: the columns are not {', '.join(COLUMNS)}")
+    return rows
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="VDDL_min of the up-shifters' schematics against R, at every locked corner")
-    parser.add_argument("--cells", nargs="+", default=list(CELLS))
-    parser.add_argument("--ratios", nargs="+", type=int, default=list(RATIOS))
+    parser = argparse.ArgumentParser(description="size the up-shifters' schematics by every locked row")
+    parser.add_argument("--cells", nargs="+", default=list(GRID))
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--results", type=Path, default=RESULTS)
     args = parser.parse_args(argv)
+    if not DRCELLS.is_file():
+        raise SystemExit(f"{DRCELLS} is missing: run `cargo build --release`")
 
     corners = kit.corners()
-    rows = kit.rows()
-    jobs, keys, drawn = [], [], {}
-    for cell in args.cells:
-        text = (REPO / "cells" / f"{cell}.spice").read_text()
-        drawn[cell] = ratio(text)
-        plan = [("hv", r) for r in args.ratios] + [("lv", round(drawn[cell]))]
-        for inverter, r in plan:
-            netlist, width, count = variant(text, r, inverter)
-            for name, corner in corners.items():
-                folder = RUNS / f"{cell}_r{r:02d}_{inverter}" / name
-                jobs.append((cell, inverter, r, netlist, corner, folder))
-                keys.append((cell, inverter, r, width, count, name))
+    limits_rows = {row["name"]: row for row in kit.limits().get("spec", [])}
+    os.environ.update(kit.environment(RUNS / "spiceinit"))
 
+    plan = []
+    for cell in args.cells:
+        base = (REPO / "cells" / f"{cell}.spice").read_text()
+        found, chosen = variants(cell, base)
+        for sizes, thick in [(sizes, False) for sizes in found] + [(chosen, True)]:
+            name = label(sizes, thick)
+            text = resized(base, sizes, thick)
+            area = drawn_area(cell, text, RUNS / cell / name / "drawn")
+            plan.append((cell, name, sizes, thick, text, area))
+
+    jobs = [(cell, name, text, corner, RUNS / cell / name / corner_name)
+            for cell, name, sizes, thick, text, area in plan if area is not None or thick
+            for corner_name, corner in corners.items()]
     with ThreadPoolExecutor(max(1, args.jobs)) as pool:
-        found = list(pool.map(run_one, jobs))
+        measured = dict(zip(((job[0], job[1], job[4].name) for job in jobs), pool.map(measure, jobs)))
+    print(f"{len(jobs)} measured points; the row cannot draw {sum(1 for p in plan if p[5] is None and not p[3])} variants")
 
     args.results.mkdir(parents=True, exist_ok=True)
-    sweep = args.results / "sizing.csv"
-    with open(sweep, "w", newline="") as file:
-        file.write("# generated by study/size_shifters.py: VDDL_min of each schematic variant (V), benches/vddl_min.py\n")
+    with open(args.results / "sizing.csv", "w", newline="") as file:
+        file.write("# generated by study/size_shifters.py: each schematic variant at each locked corner, "
+                   "benches/vddl_min.py and benches/edges.py\n")
         out = csv.writer(file)
-        out.writerow(["cell", "inverter", "ratio", "m2_w_um", "m2_fingers", "drawable", "corner", "vddl_min_v"])
-        for (cell, inverter, r, width, count, name), value in zip(keys, found):
-            out.writerow([cell, inverter, r, f"{width:.3f}", count, "yes" if drawable(width, count) else "no", name,
-                          value if value == NO_FLIP else f"{value:.4f}"])
+        out.writerow(COLUMNS)
+        for cell, name, sizes, thick, text, area in plan:
+            r_left, r_right = ratios(devices(text))
+            head = [cell, name, "hv" if thick else "lv", *(f"{sizes[n]:.2f}" if n in sizes else "" for n in FREE),
+                    f"{r_left:.3f}", f"{r_right:.3f}"]
+            if area is None and not thick:
+                out.writerow(head + ["not drawn", "", "", "", "", "", ""])
+                continue
+            for corner_name in corners:
+                f = measured[(cell, name, corner_name)]
+                out.writerow(head + ["not drawn" if area is None else f"{area:.4f}", corner_name,
+                                     shown(f["vddl_min"], 4), shown(f["rise"], 4), shown(f["fall"], 4),
+                                     shown(f["worst"], 4), f"{f['energy']:.2f}"])
 
-    choice = args.results / "sizing_choice.csv"
-    with open(choice, "w", newline="") as file:
-        file.write("# generated by study/size_shifters.py: the ratio chosen for each cell from sizing.csv\n")
+    with open(args.results / "sizing_choice.csv", "w", newline="") as file:
+        file.write("# generated by study/size_shifters.py: the variant chosen for each cell from sizing.csv\n")
         out = csv.writer(file)
-        out.writerow(["cell", "row_max_v", "spare_v", "least_ratio", "chosen_ratio", "worst_vddl_min_v", "schematic_ratio"])
+        out.writerow(["cell", "variant", *(f"{name}_w_um" for name in FREE), "area_um2", "vddh_energy_typ_fj",
+                      "least_margin", "set_by", "qualifies"])
         for cell in args.cells:
-            by_ratio = {}
-            for (owner, inverter, r, width, count, _), value in zip(keys, found):
-                if owner == cell and inverter == "hv":
-                    by_ratio.setdefault(r, ([], count, drawable(width, count)))[0].append(value)
-            by_ratio = {r: (worst(values), count, fits) for r, (values, count, fits) in by_ratio.items()}
-            row = rows[f"vddl_min_{cell}.vddl_min"]
-            least, chosen = choose(by_ratio, row["max"])
-            shown = by_ratio[chosen][0] if chosen else NO_FLIP
-            out.writerow([cell, row["max"], SPARE, least or "none", chosen or "none",
-                          shown if shown == NO_FLIP else f"{shown:.4f}", f"{drawn[cell]:.4g}"])
-            print(f"{cell}: least R {least}, chosen R {chosen}, worst VDDL_min {shown}, schematic R {drawn[cell]:.4g}")
-    print(f"wrote {sweep.relative_to(REPO)} and {choice.relative_to(REPO)}")
+            rows = gating_rows(cell, limits_rows, tuple(corners))
+            candidates, sizes_of = [], {}
+            for c, name, sizes, thick, text, area in plan:
+                if c != cell or thick or area is None:
+                    continue
+                figures = {corner: {"vddl_min": measured[(cell, name, corner)]["vddl_min"],
+                                    "worst": measured[(cell, name, corner)]["worst"]} for corner in corners}
+                least, where = least_margin(figures, rows)
+                candidates.append((name, area, measured[(cell, name, TYP)]["energy"], least, where))
+                sizes_of[name] = sizes
+            best, qualifies = choose([c[:4] for c in candidates])
+            where = next(c[4] for c in candidates if c[0] == best[0])
+            sizes = sizes_of[best[0]]
+            out.writerow([cell, best[0], *(f"{sizes[n]:.2f}" if n in sizes else "" for n in FREE), f"{best[1]:.4f}",
+                          f"{best[2]:.2f}", f"{best[3]:.4f}", where, "yes" if qualifies else "no"])
+            print(f"{cell}: {best[0]}, area {best[1]:.4f} um2, VDDH energy at typ {best[2]:.2f} fJ, "
+                  f"least margin {best[3]:.4f} ({where}), {'qualifies' if qualifies else 'NO variant qualifies'}")
+    print(f"wrote {args.results / 'sizing.csv'} and {args.results / 'sizing_choice.csv'}")
     return 0
 
 

@@ -137,7 +137,7 @@ def test_a_garbled_netlist_fails(tmp_path):
 
 def test_a_cell_that_does_not_flip_at_the_top_prints_no_number(tmp_path):
     text = (ROOT / "cells" / "ls_lh_cc_x1.spice").read_text()
-    weak, _, _ = size_shifters.variant(text, 1)
+    weak = size_shifters.resized(text, {"m2": 0.30})
     netlist = tmp_path / "weak.spice"
     netlist.write_text(weak)
     done = run_bench(tmp_path, "ls_lh_cc_x1", netlist)

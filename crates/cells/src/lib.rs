@@ -51,7 +51,8 @@ pub fn generate(ctx: &Ctx, name: &str) -> Result<Vec<Cell>> {
         "hv_fill" => hv_fill(ctx)?,
         "ls_lh_cc_x1" => shifter::ls_lh_cc_x1(ctx)?,
         "ls_lh_cr_x1" => shifter::ls_lh_cr_x1(ctx)?,
-        "island_lv_test" | "island_hv_test" => shifter::island_test(ctx, name)?,
+        "island_lv_test" => shifter::input_test(ctx, name)?,
+        "island_hv_test" => shifter::island_test(ctx, name)?,
         _ => return fail!("no generator draws a cell named {name}"),
     };
     let breaches = conform::breaches(&cell, &ctx.tpl);
@@ -284,12 +285,91 @@ mod tests {
 
     #[test]
     fn an_island_pmos_one_step_too_wide_is_refused() {
-        assert!(generate(&with(&["in_p.w=0.48u"]), "ls_lh_cc_x1").is_ok());
-        assert!(generate(&with(&["in_p.w=0.485u"]), "ls_lh_cc_x1").unwrap_err().0.contains("island"));
+        for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+            assert!(generate(&with(&["in_p.w=1.10u"]), cell).is_ok(), "{cell}");
+            assert!(generate(&with(&["in_p.w=1.105u"]), cell).unwrap_err().0.contains("island"), "{cell}");
+        }
         assert!(generate(&with(&["--cells-island", "p.w=0.48u"]), "island_hv_test").is_ok());
         assert!(generate(&with(&["--cells-island", "p.w=0.485u"]), "island_hv_test").unwrap_err().0.contains("island"));
-        assert!(generate(&with(&["--cells-island", "p.w=1.10u"]), "island_lv_test").is_ok());
-        assert!(generate(&with(&["--cells-island", "p.w=1.105u"]), "island_lv_test").unwrap_err().0.contains("island"));
+        assert!(generate(&with(&["--cells-island", "in_p.w=1.10u"]), "island_lv_test").is_ok());
+        assert!(generate(&with(&["--cells-island", "in_p.w=1.105u"]), "island_lv_test").unwrap_err().0.contains("island"));
+    }
+
+    /// From 0.41 um in_n parts A's gate contact from the VSS jumper by Gat_b; up to 0.98 um it stays
+    /// under the row's N+ Activ edge.
+    #[test]
+    fn a_thin_in_n_one_step_past_either_limit_is_refused() {
+        for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+            assert!(generate(&with(&["in_n.w=0.41u"]), cell).is_ok(), "{cell}");
+            assert!(generate(&with(&["in_n.w=0.405u"]), cell).unwrap_err().0.contains("too narrow"), "{cell}");
+            assert!(generate(&with(&["in_n.w=0.98u"]), cell).is_ok(), "{cell}");
+            assert!(generate(&with(&["in_n.w=0.985u"]), cell).unwrap_err().0.contains("N+ Activ"), "{cell}");
+        }
+    }
+
+    #[test]
+    fn a_thick_input_inverter_is_refused() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let text = std::fs::read_to_string(root.join("cells/ls_lh_cc_x1.spice")).unwrap();
+        let thick = text.replace("sg13_lv_nmos w=0.50u l=0.13u", "sg13_hv_nmos w=1.08u l=0.45u");
+        assert_ne!(thick, text);
+        let dir = std::env::temp_dir().join(format!("drcells_thick_{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("ls_lh_cc_x1.spice"), thick).unwrap();
+        let ctx = Ctx::new(Tech::load(&root.join("tech/sg13g2.toml")).unwrap(), dir.clone(), vec![]).unwrap();
+        let e = generate(&ctx, "ls_lh_cc_x1").unwrap_err();
+        std::fs::remove_dir_all(&dir).unwrap();
+        assert!(e.0.contains("Xin_n is sg13_hv_nmos"), "{e}");
+    }
+
+    /// Each pull-up and series PMOS is drawn at its own width, and a wider one's Activ keeps Gat_d
+    /// from a narrower neighbour's gate.
+    #[test]
+    fn unequal_pmos_in_a_chain_are_drawn_each_at_its_width() {
+        for (cell, sets, widths) in [
+            ("ls_lh_cc_x1", vec!["m1.w=0.50u"], vec![300, 500]),
+            ("ls_lh_cc_x1", vec!["m3.w=0.40u"], vec![300, 400]),
+            ("ls_lh_cr_x1", vec!["m5.w=0.80u", "m6.w=0.60u", "m1.w=0.45u"], vec![300, 450, 600, 800]),
+        ] {
+            let ctx = with(&sets);
+            let t = &ctx.tpl;
+            let c = generate(&ctx, cell).unwrap().pop().unwrap();
+            let band: Vec<Rect> = c.on_layer("Activ.drawing").map(|s| s.bbox()).filter(|a| a.y1 == t.pactiv_y1).collect();
+            let mut found: Vec<i64> = band.iter().map(|a| a.height()).collect();
+            found.sort();
+            found.dedup();
+            for w in &widths {
+                assert!(found.contains(w), "{cell} {sets:?}: {found:?}");
+            }
+            // Only Activ that reaches below the gate's own device can come too close to its end cap
+            for gate in c.on_layer("GatPoly.drawing").map(|s| s.bbox()) {
+                let Some(own) = band.iter().find(|a| a.x0 < gate.x1 && gate.x0 < a.x1 && a.y0 < gate.y1 && gate.y0 < a.y1) else { continue };
+                for a in band.iter().filter(|a| a.y0 < own.y0) {
+                    let gap = (a.x0 - gate.x1).max(gate.x0 - a.x1);
+                    assert!(gap <= 0 || gap >= t.rules.poly_to_activ, "{cell} {sets:?}: gate {gate:?} {gap} nm from {a:?}");
+                }
+            }
+        }
+    }
+
+    /// Both thin devices of the input stage lie in the one ThickGateOx hole, TGO_b inside it.
+    #[test]
+    fn the_input_stage_shares_one_hole() {
+        let ctx = ctx();
+        let margin = ctx.tpl.rules.tgo_to_activ;
+        for name in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+            let cell = generate(&ctx, name).unwrap().pop().unwrap();
+            let oxide: Vec<Rect> = cell.on_layer("ThickGateOx.drawing").map(|s| s.bbox()).collect();
+            assert_eq!(oxide.len(), 4, "{name}");
+            let hole = Rect::new(oxide[2].x1, oxide[0].y1, oxide[3].x0, oxide[1].y0);
+            let inside: Vec<Rect> = cell
+                .on_layer("Activ.drawing")
+                .map(|s| s.bbox())
+                .filter(|a| a.x0 >= hole.x0 + margin && a.x1 <= hole.x1 - margin && a.y0 >= hole.y0 + margin && a.y1 <= hole.y1 - margin)
+                .collect();
+            // in_n, in_p and the island's tie
+            assert_eq!(inside.len(), 3, "{name}: {inside:?} in {hole:?}");
+        }
     }
 
     #[test]

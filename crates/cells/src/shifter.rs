@@ -3,7 +3,7 @@ use geom::{fail, Cell, Direction, Point, PortUse, Rect, Result, Shape};
 use crate::island::{island, Island};
 use crate::mos::{self, Column, Kind, Placed};
 use crate::schematic::{Device, Schematic};
-use crate::template::{up5, Template};
+use crate::template::{up5, Rules, Template};
 use crate::{expect_kind, inverter, strip_x, Ctx};
 
 fn poly(c: &mut Cell, r: Rect) {
@@ -29,6 +29,33 @@ fn reshape(c: &mut Cell, from: Rect, to: Rect) -> Result<()> {
         }
         None => fail!("{}: no Activ at ({}, {}; {}, {}) nm to redraw", c.name, from.x0, from.y0, from.x1, from.y1),
     }
+}
+
+/// Redraw the Activ of a chain of top-aligned PMOS that share columns, left to right: beside a
+/// narrower neighbour a device's Activ ends Gat_d short of that neighbour's gate, which still covers
+/// the shared column, since Gat_d is less than Cnt_f; it keeps Act_c beyond its own gate.
+fn step_chain(c: &mut Cell, r: &Rules, chain: &[&Placed]) -> Result<()> {
+    for (i, device) in chain.iter().enumerate() {
+        let mut activ = device.activ;
+        if let Some(left) = i.checked_sub(1).map(|j| chain[j]) {
+            if left.activ.y0 > activ.y0 {
+                activ.x0 = left.gates.last().unwrap().x1 + r.poly_to_activ;
+            }
+        }
+        if let Some(right) = chain.get(i + 1) {
+            if right.activ.y0 > activ.y0 {
+                activ.x1 = right.gates[0].x0 - r.poly_to_activ;
+            }
+        }
+        let gates = (device.gates[0].x0, device.gates.last().unwrap().x1);
+        if gates.0 - activ.x0 < r.act_extension || activ.x1 - gates.1 < r.act_extension {
+            return fail!("{}: no room for a step in the PMOS Activ at x = {} nm", c.name, device.activ.x0);
+        }
+        if activ != device.activ {
+            reshape(c, device.activ, activ)?;
+        }
+    }
+    Ok(())
 }
 
 fn m1(col: &Column) -> Rect {
@@ -80,64 +107,106 @@ fn nmos_finger(name: &str, t: &Template, dev: &Device) -> Result<(i64, i64)> {
     Ok((y0, y0 + finger))
 }
 
-/// The input stage: in_n in the island column's left margin, in_p in the VDDL island, A on poly
-/// from in_n's gate under the island's Activ to in_p's gate, A_N on Metal1 over the VDDL strap.
+/// The input stage, thin oxide: in_n in the island column's left margin and in_p in the VDDL island,
+/// both in one ThickGateOx hole; A on poly from in_n's gate under the island's Activ to in_p's gate,
+/// the inverter's output on Metal1 over the VDDL strap.
 struct Input {
     island: Island,
     /// A's poly under the island's Activ, ending at in_p's gate
     lower: Rect,
-    /// A_N's Metal1 from in_n's drain to in_p's drain
+    /// The output's Metal1 from in_n's drain to in_p's drain
     a_n: Rect,
+    hole: Rect,
 }
 
-fn input(c: &mut Cell, t: &Template, s: &Schematic) -> Result<Input> {
+fn input(c: &mut Cell, t: &Template, s: &Schematic, out: &str) -> Result<Input> {
     let r = &t.rules;
     let name = c.name.clone();
     let (in_n, in_p) = (s.device("in_n")?, s.device("in_p")?);
-    expect_kind(&name, in_n, Kind::HvNmos)?;
-    let (n_y0, n_y1) = nmos_finger(&name, t, in_n)?;
-    let n = mos::place(c, r, in_n, t.pactiv_side, n_y0, &[Some((n_y0, t.keepout.0)), Some((t.keepout.1, n_y1))], &["VSS", "A_N"])?;
+    expect_kind(&name, in_n, Kind::LvNmos)?;
+    expect_kind(&name, in_p, Kind::LvPmos)?;
+    if in_n.ng != 1 {
+        return fail!("{name}: Xin_n has {} fingers; the input stage draws one", in_n.ng);
+    }
+
+    // in_n above the VDDL band, its left edge TGO_b inside a hole that leaves TGO_f of ThickGateOx
+    // to the cell's oxide edge, so that a neighbour's hole, mirrored, still keeps TGO_f from it
+    let hole_x0 = r.tgo_width - t.tgo_overhang;
+    let n_y0 = t.keepout.1 - r.act_enc_cnt;
+    let window = Some((t.keepout.1, n_y0 + in_n.w));
+    if n_y0 + in_n.w > t.nactiv_y1 {
+        return fail!("{name}: Xin_n w = {} nm reaches above the row's N+ Activ at y = {} nm", in_n.w, t.nactiv_y1);
+    }
+    let n = mos::place(c, r, in_n, hole_x0 + r.tgo_to_activ, n_y0, &[window, window], &["VSS", out])?;
     let x0 = t.remnant + t.nw_b1;
-    if n.activ.x1 + r.nwell_to_nactiv > x0 {
-        return fail!("{name}: Xin_n ends at x = {} nm, closer than NW_d1 to the island at {x0} nm", n.activ.x1);
+    if n.activ.x1 + r.nwell_to_lv_nactiv > x0 {
+        return fail!("{name}: Xin_n ends at x = {} nm, closer than NW_d to the island at {x0} nm", n.activ.x1);
     }
-    let isl = island(c, t, in_p, x0, "A_N")?;
-    to_vss(c, &n.columns[0]);
+    let isl = island(c, t, in_p, x0, out)?;
 
-    // A poly: over in_n's Activ, then down under the island's Activ
-    let (g, p) = (n.gates[0], isl.pmos.gates[0]);
-    let upper = n.activ.y1 + r.poly_to_activ;
-    let lower_y1 = isl.pmos.activ.y0.min(isl.tie.y0) - r.poly_to_activ;
-    let jog = n.activ.x1 + r.poly_to_activ;
-    if jog + r.poly_width + r.poly_to_activ > isl.tie.x0 || lower_y1 - r.poly_width < g.y0.max(0) {
-        return fail!("{name}: no room for A's poly between Xin_n and the island");
+    // VSS jumper: no Metal1 crosses the VDDL band and the neighbour row's ThickGateOx keeps thin
+    // Activ away from the VSS edge, so in_n's source reaches the rail on GatPoly under the track
+    let jx0 = n.activ.x0 - r.polycnt_to_act.max(r.poly_to_activ + r.poly_enc_cnt) - r.cnt;
+    let below = Rect::new(jx0, t.keepout.0 - r.cnt, jx0 + r.cnt, t.keepout.0);
+    let above = Rect::new(jx0, t.keepout.1, jx0 + r.cnt, t.keepout.1 + r.cnt);
+    c.rect("Cont.drawing", below);
+    c.rect("Cont.drawing", above);
+    let jumper = Rect::new(below.x0, below.y0, above.x1, above.y1).grown(r.poly_enc_cnt);
+    poly(c, jumper);
+    let source = m1(&n.columns[0]);
+    c.metal("VSS", "Metal1", Rect::new(below.x0 - r.m1_endcap, 0, below.x1 + r.m1_endcap, below.y1));
+    c.metal("VSS", "Metal1", Rect::new(above.x0 - r.m1_endcap, above.y0, source.x1, above.y1));
+
+    // A pin: a contact above in_n, on poly to in_n's gate, on a strip over two track crossings
+    let g = n.gates[0];
+    let track = t.track_near((above.x0 + above.x1) / 2);
+    let cont_y = n.activ.y1 + r.polycnt_to_act;
+    let (cont, pad) = poly_contact(c, t, track - r.cnt / 2, cont_y);
+    if pad.y0 - jumper.y1 < r.poly_space {
+        return fail!("{name}: Xin_n is too narrow to part A's gate contact from the VSS jumper");
     }
-    poly(c, Rect::new(g.x0, upper, jog + r.poly_width, upper + r.poly_width));
-    poly(c, Rect::new(jog, lower_y1 - r.poly_width, jog + r.poly_width, upper + r.poly_width));
-    let lower = Rect::new(jog, lower_y1 - r.poly_width, p.x1, lower_y1);
-    poly(c, lower);
-
-    // A pin: a contact on in_n's gate above its Activ, on a strip over two track crossings
-    let (cont, _) = poly_contact(c, t, g.x0 + r.poly_enc_cnt, n.activ.y1 + r.polycnt_to_act);
-    let ys = t.pin_track_ys();
+    poly(c, Rect::new(pad.x0, pad.y0, g.x1, pad.y0 + r.poly_width));
+    poly(c, Rect::new(g.x0, g.y1 - r.endcap, g.x1, pad.y0 + r.poly_width));
     let half = t.landing();
-    let track = t.track_near((cont.x0 + cont.x1) / 2);
+    let ys: Vec<i64> = t.pin_track_ys().into_iter().filter(|k| k - half >= cont.y0).collect();
+    if ys.len() < 2 {
+        return fail!("{name}: fewer than two pin tracks above A's gate contact");
+    }
     let (ax0, ax1) = strip_x(t, track, (cont.x0 - r.m1_endcap, cont.x1 + r.m1_endcap));
-    let pin = Rect::new(ax0, ys[0] - half, ax1, (ys[1] + half).max(cont.y1));
+    let pin = Rect::new(ax0, cont.y0, ax1, ys[1] + half);
     c.metal("A", "Metal1", pin);
     c.label("A", "Metal1", Point::new(track, ys[0]))?;
 
-    // A_N: from in_n's drain up over the VDDL strap to in_p's drain
+    // A under in_n's drain and the island's Activ to in_p's gate
+    let p = isl.pmos.gates[0];
+    let lower_y1 = n.activ.y0.min(isl.pmos.activ.y0).min(isl.tie.y0) - r.poly_to_activ;
+    let lower = Rect::new(g.x0, lower_y1 - r.poly_width, p.x1, lower_y1);
+    poly(c, lower);
+    poly(c, Rect::new(g.x0, lower.y0, g.x1, g.y0 + r.endcap));
+    poly(c, Rect::new(p.x0, lower.y0, p.x1, p.y0 + r.endcap));
+
+    // Output: from in_n's drain up over the VDDL strap to in_p's drain
     let (nd, pd) = (m1(&n.columns[1]), m1(&isl.pmos.columns[1]));
     if pin.x1 + r.m1_space > nd.x0 {
         return fail!("{name}: the A pin is closer than M1_b to Xin_n's drain");
     }
     let y0 = isl.strap.y1 + r.m1_space;
     let a_n = Rect::new(nd.x0, y0, pd.x1, y0 + r.m1_width);
-    c.metal("A_N", "Metal1", Rect::new(nd.x0, nd.y0, nd.x1, a_n.y1));
-    c.metal("A_N", "Metal1", a_n);
-    c.metal("A_N", "Metal1", Rect::new(pd.x0, pd.y0, pd.x1, a_n.y1));
-    Ok(Input { island: isl, lower, a_n })
+    c.metal(out, "Metal1", Rect::new(nd.x0, nd.y0, nd.x1, a_n.y1));
+    c.metal(out, "Metal1", a_n);
+    c.metal(out, "Metal1", Rect::new(pd.x0, pd.y0, pd.x1, a_n.y1));
+
+    // One hole over both devices
+    let island_hole = match isl.hole {
+        Some(h) => h,
+        None => return fail!("{name}: the island of a thin-oxide in_p has no ThickGateOx hole"),
+    };
+    let gate_y = (n.activ.y0 - r.tgo_to_gate, n.activ.y1 + r.tgo_to_gate);
+    let hole = Rect::new(hole_x0, gate_y.0.min(island_hole.y0), island_hole.x1, gate_y.1.max(island_hole.y1));
+    if hole.y0 + t.tgo_overhang < r.tgo_width {
+        return fail!("{name}: the ThickGateOx under the hole is narrower than TGO_f");
+    }
+    Ok(Input { island: isl, lower, a_n, hole })
 }
 
 struct Devices<'a> {
@@ -200,7 +269,7 @@ pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
     let s = ctx.schematic(name)?;
     let d = devices(name, &s)?;
     let mut c = new_cell(name, t, &[("A", Direction::Input), ("Y", Direction::Output)]);
-    let inp = input(&mut c, t, &s)?;
+    let inp = input(&mut c, t, &s, "A_N")?;
     let isl = &inp.island;
     let cut = isl.column;
 
@@ -209,10 +278,12 @@ pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
     let x = up5((isl.nwell.x1 + r.nwell_to_nactiv).max(cut.1 + r.nwell_enc_hv_p - pitch));
     let (m4, m2) = pull_downs(&mut c, t, (d.m4, d.m2), x, ("Q", "Q_N"))?;
     let p_y1 = t.pactiv_y1;
-    let p_y0 = p_y1 - d.m3.w;
-    let pw = Some((p_y0, p_y1));
-    let m3 = mos::place(&mut c, r, d.m3, x + pitch, p_y0, &[pw, pw], &["Q", "VDDH"])?;
-    let m1p = mos::place(&mut c, r, d.m1, m3.columns[1].x0 - r.act_enc_cnt, p_y0, &[None, pw], &["VDDH", "Q_N"])?;
+    let pw = |dev: &Device| Some((p_y1 - dev.w, p_y1));
+    let narrow = if d.m1.w < d.m3.w { d.m1 } else { d.m3 };
+    let shared = Some((p_y1 - narrow.w + r.act_enc_cnt, p_y1));
+    let m3 = mos::place(&mut c, r, d.m3, x + pitch, p_y1 - d.m3.w, &[pw(d.m3), shared], &["Q", "VDDH"])?;
+    let m1p = mos::place(&mut c, r, d.m1, m3.columns[1].x0 - r.act_enc_cnt, p_y1 - d.m1.w, &[None, pw(d.m1)], &["VDDH", "Q_N"])?;
+    step_chain(&mut c, r, &[&m3, &m1p])?;
     if m3.columns[0].x0 != m4.columns[1].x0 || m1p.columns[1].x0 != m2.columns[1].x0 {
         return fail!("{name}: m1 and m3 need m2's and m4's gate length for their drains to line up");
     }
@@ -241,7 +312,8 @@ pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
 
     // A: up from in_p's gate, over m4, down onto m2's gates
     let p = isl.pmos.gates[0];
-    let a = (an_pad.y1 + r.poly_space, an_pad.y1 + r.poly_space + r.poly_width);
+    let a0 = (an_pad.y1 + r.poly_space).max(isl.pmos.activ.y1.max(isl.tie.y1) + r.poly_to_activ);
+    let a = (a0, a0 + r.poly_width);
     let drop = m2.gates[0].x0;
     if drop - m4.gates[1].x1 < r.poly_space {
         return fail!("{name}: A's poly cannot pass between m4 and m2");
@@ -271,7 +343,7 @@ pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
     c.metal("Q", "Metal1", Rect::new(q.x0, q_cont.y0, q_cont.x1 + r.m1_endcap, q_cont.y1));
 
     let right = on.activ.x1.max(op.activ.x1) + t.pactiv_side;
-    finish(&mut c, t, right, (t.remnant, cut.1), isl.hole)?;
+    finish(&mut c, t, right, (t.remnant, cut.1), Some(inp.hole))?;
     Ok(c)
 }
 
@@ -288,7 +360,7 @@ pub fn ls_lh_cr_x1(ctx: &Ctx) -> Result<Cell> {
     expect_kind(name, m5d, Kind::HvPmos)?;
     expect_kind(name, m6d, Kind::HvPmos)?;
     let mut c = new_cell(name, t, &[("A", Direction::Input), ("Y", Direction::Output)]);
-    let inp = input(&mut c, t, &s)?;
+    let inp = input(&mut c, t, &s, "A_N")?;
     let isl = &inp.island;
     let cut = isl.column;
 
@@ -296,12 +368,14 @@ pub fn ls_lh_cr_x1(ctx: &Ctx) -> Result<Cell> {
     let x = up5((isl.nwell.x1 + r.nwell_to_nactiv).max(cut.1 + r.nwell_enc_hv_p));
     let (m2, m4) = pull_downs(&mut c, t, (d.m2, d.m4), x, ("Q_N", "Q"))?;
     let p_y1 = t.pactiv_y1;
-    let p_y0 = p_y1 - d.m1.w;
-    let pw = Some((p_y0, p_y1));
-    let m1p = mos::place(&mut c, r, d.m1, x, p_y0, &[pw, None], &["Q_N", "S1"])?;
-    let m5 = mos::place(&mut c, r, m5d, m1p.columns[1].x0 - r.act_enc_cnt, p_y0, &[None, pw], &["S1", "VDDH"])?;
-    let m6 = mos::place(&mut c, r, m6d, m5.columns[1].x0 - r.act_enc_cnt, p_y0, &[None, None], &["VDDH", "S3"])?;
-    let m3 = mos::place(&mut c, r, d.m3, m6.columns[1].x0 - r.act_enc_cnt, p_y0, &[None, pw], &["S3", "Q"])?;
+    let pw = |dev: &Device| Some((p_y1 - dev.w, p_y1));
+    let m1p = mos::place(&mut c, r, d.m1, x, p_y1 - d.m1.w, &[pw(d.m1), None], &["Q_N", "S1"])?;
+    let narrow = if m5d.w < m6d.w { m5d } else { m6d };
+    let shared = Some((p_y1 - narrow.w + r.act_enc_cnt, p_y1));
+    let m5 = mos::place(&mut c, r, m5d, m1p.columns[1].x0 - r.act_enc_cnt, p_y1 - m5d.w, &[None, shared], &["S1", "VDDH"])?;
+    let m6 = mos::place(&mut c, r, m6d, m5.columns[1].x0 - r.act_enc_cnt, p_y1 - m6d.w, &[None, None], &["VDDH", "S3"])?;
+    let m3 = mos::place(&mut c, r, d.m3, m6.columns[1].x0 - r.act_enc_cnt, p_y1 - d.m3.w, &[None, pw(d.m3)], &["S3", "Q"])?;
+    step_chain(&mut c, r, &[&m1p, &m5, &m6, &m3])?;
     if m6.gates[0].x0 != m4.gates[0].x0 || m6.gates[0].x1 != m4.gates[0].x1 {
         return fail!("{name}: m6 needs m4's gate length to stand over m4's first gate");
     }
@@ -316,8 +390,10 @@ pub fn ls_lh_cr_x1(ctx: &Ctx) -> Result<Cell> {
     let an = inp.a_n;
     let level = (bar.1 + r.poly_space, bar.1 + r.poly_space + r.poly_width);
     let (an_cont, an_pad) = poly_contact(&mut c, t, isl.pmos.activ.x1 + r.polycnt_to_act, level.0 + r.poly_enc_cnt);
+    // From in_p's drain column, so that no notch is left beside it
+    let pd = m1(&isl.pmos.columns[1]);
     c.metal("A_N", "Metal1", Rect::new(an.x0, an.y0, an_cont.x1 + r.m1_endcap, an.y1));
-    c.metal("A_N", "Metal1", Rect::new(an_cont.x0 - r.m1_endcap, an.y0, an_cont.x1 + r.m1_endcap, an_cont.y1));
+    c.metal("A_N", "Metal1", Rect::new(pd.x0, an.y0.min(an_cont.y0), an_cont.x1 + r.m1_endcap, an.y1.max(an_cont.y1)));
     let jog = an_pad.x1 + r.poly_space;
     if jog + r.poly_width + r.poly_to_activ > m2.activ.x0 {
         return fail!("{name}: no room for A's poly before m2");
@@ -369,7 +445,32 @@ pub fn ls_lh_cr_x1(ctx: &Ctx) -> Result<Cell> {
     c.metal("Q", "Metal1", Rect::new(q_cont.x0 - r.m1_endcap, q_cont.y0, q_p.x1, q_cont.y1));
 
     let right = on.activ.x1.max(op.activ.x1) + t.pactiv_side;
-    finish(&mut c, t, right, (t.remnant, cut.1), isl.hole)?;
+    finish(&mut c, t, right, (t.remnant, cut.1), Some(inp.hole))?;
+    Ok(c)
+}
+
+/// The thin-oxide island test cell: the up-shifters' input stage alone, an inverter on VDDL from A
+/// to Y.
+pub fn input_test(ctx: &Ctx, name: &str) -> Result<Cell> {
+    let t = &ctx.tpl;
+    let s = ctx.schematic(name)?;
+    let mut c = new_cell(name, t, &[("A", Direction::Input), ("Y", Direction::Output)]);
+    let inp = input(&mut c, t, &s, "Y")?;
+    let isl = &inp.island;
+
+    // Y: a strip on the track beside in_p's drain, from the output's Metal1 up over two tracks
+    let dr = m1(&isl.pmos.columns[1]);
+    let half = t.landing();
+    let track = t.track_near(dr.x1 + t.rules.m1_space + half);
+    let (x0, x1) = strip_x(t, track, (dr.x0, dr.x1));
+    let ys: Vec<i64> = t.pin_track_ys().into_iter().filter(|k| k - half >= inp.a_n.y0).collect();
+    if ys.len() < 2 {
+        return fail!("{name}: fewer than two pin tracks above the output's Metal1");
+    }
+    c.metal("Y", "Metal1", Rect::new(x0, inp.a_n.y0, x1, ys[1] + half));
+    c.label("Y", "Metal1", Point::new(track, ys[0]))?;
+
+    finish(&mut c, t, isl.pmos.activ.x1, isl.column, Some(inp.hole))?;
     Ok(c)
 }
 

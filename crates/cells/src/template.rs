@@ -38,6 +38,8 @@ pub struct Rules {
     pub poly_to_activ: i64,  // Gat_d
     pub psd_space: i64,      // pSD_b
     pub nwell_to_nactiv: i64, // NW_d1
+    pub nwell_to_lv_nactiv: i64, // NW_d
+    pub tgo_width: i64,      // TGO_f
 }
 
 impl Rules {
@@ -78,6 +80,8 @@ impl Rules {
             poly_to_activ: tech.rule_nm("Gat_d")?,
             psd_space: tech.rule_nm("pSD_b")?,
             nwell_to_nactiv: tech.rule_nm("NW_d1")?,
+            nwell_to_lv_nactiv: tech.rule_nm("NW_d")?,
+            tgo_width: tech.rule_nm("TGO_f")?,
         })
     }
 }

@@ -1,7 +1,7 @@
 # Review table
 
 The design review of the plan recorded nine findings on revision 1, DR-1 to DR-9, fixed in revision 2,
-and seven on revision 2, DR-10 to DR-16, fixed in revision 3. This table names, for each, the test or
+seven on revision 2, DR-10 to DR-16, fixed in revision 3, and five on revision 4, DR-17 to DR-21. This table names, for each, the test or
 run of this project that covers it now, or the step that will. "Now" means it was run in this
 revision; nothing else is claimed.
 
@@ -23,3 +23,8 @@ revision; nothing else is claimed.
 | DR-14 | one vddl_min bench for four cells is void while any of them is undrawn | the rows are one bench a cell in the configuration's locked part; `vddl_min_ls_lh_cc_x1` and `vddl_min_ls_lh_cr_x1` joined the configuration with their cells and pass; the rows of ls_lh_cc_x4 and ls_lh_cm_x1 stand in `signoff/pending` as `deltarail:spec:vddl_min_CELL` until their benches join; `benches/vddl_min.py` takes the cell by name | each remaining `vddl_min_CELL` bench in the change that lists its cell; fault 3 on its own cell's row |
 | DR-15 | grounds sampled the output late; R tuned on x1 alone would fail x4 | `benches/vddl_min.py` samples Y 20 ns after each input's 50 % point, with 10 bisection steps after a test at 1.32 V; `tests/test_vddl_min.py`: a search that lands within one step above a known edge, a cell that does not flip at the top printing no number, and two more runs 2 mV either side of a measured VDDL_min; on the extracted netlists of ls_lh_cc_x1 and ls_lh_cr_x1 VDDL_min at sf moved by -0.9 and +1.8 mV from the schematics (The study, section 3) | ls_lh_cc_x4 swept on its own variants, on extracted netlists |
 | DR-16 | an edge that moves no output never closes its window; iso_lo_x1 gets no Liberty | the rule is in the characterisation note, rule 3 | the characteriser, with a test on iso_lo_x1 with ISO = 1 |
+| DR-17 | a thick-oxide input inverter makes the up-shifters fall about four times slower than they rise, and sizing looked at VDDL_min alone | both schematics take a thin-oxide inverter (sg13_lv_nmos 0.50 um, sg13_lv_pmos 1.00 um, L = 0.13 um) in one ThickGateOx hole (The row template: checks and changes, section 7); `benches/edges.py` measures both edges, and the rows delay_ls_lh_cc_x1, delay_typ_ls_lh_cc_x1 and delay_ls_lh_cr_x1 pass on the extracted netlists at every corner (The study, section 4); the sizing run judges each variant by every locked row, and keeps the thick inverter as a reference variant (The study, section 3) | the delay rows of ls_lh_cc_x4 and ls_lh_cm_x1, with their cells |
+| DR-18 | N+ Activ from 0.31 um puts NMOS source Metal1 inside the VDDL keep-out; two thin-oxide holes close together leave ThickGateOx under TGO.f | N+ Activ from 0.30 um was already in the template; the input stage's two thin devices share one hole that starts TGO.f inside the cell's oxide edge, so mirrored neighbours keep 1.18 um of oxide between their holes; `cargo test`: `the_input_stage_shares_one_hole`; drc and abutment pass on both shifters and on island_lv_test, which now holds the whole input stage (`signoff run signoff/deltarail.toml`, `make template-test`) | |
+| DR-19 | the 0.63 ns bound at typ with a 10 % spare may have no qualifying ls_lh_cr_x1 variant, and the rule said nothing for that case | the typ row gates ls_lh_cc_x1 and is a stretch row for ls_lh_cr_x1 (the lock); `study/size_shifters.py` takes the largest least margin where no variant qualifies and marks the choice `qualifies = no`; `tests/test_sizing.py` holds that case with unequal margins in both orders; the two sides of the latch are sized apart (m1 and m3, m5 and m6) | the study on extracted variants |
+| DR-20 | no bench ramps VDDL with VDDH up, where a held latch draws contention current | nothing yet | the supply-state bench of the study's second part |
+| DR-21 | the budget table added up to 95 of 100 CPU-minutes before installs | the budgets are the plan's; CI's wall and CPU time for this revision are in the closing note of the change that made it | characterisation inside its 35 CPU-minutes |

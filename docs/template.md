@@ -57,7 +57,7 @@ hv_inv_x1 with this edge (section 3).
 |---|---|---|---|
 | drc: the kit's KLayout deck, main and maximal, each cell between hv_taps | hv_fill, hv_tap, hv_inv_x1, ls_lh_cc_x1, ls_lh_cr_x1 | no violation | `signoff run signoff/deltarail.toml` (drc) |
 | abutment: every pair and flip of the row cells, in rows that share rails | the same five | no violation | the same run (abutment) |
-| drc and abutment of the template's check (Architecture, section 4.3) | island_lv_test (sg13_lv_pmos, W = 0.50 um, in a ThickGateOx hole), island_hv_test (sg13_hv_pmos, W = 0.30 um), hv_inv_x1, hv_tap, hv_fill | no violation; 55 side-by-side junctions in 12 rows | `make template-test`, i.e. `signoff run signoff/template_test.toml --only drc,abutment` |
+| drc and abutment of the template's check (Architecture, section 4.3) | island_lv_test (the thin-oxide input stage of section 7: sg13_lv_pmos 1.00 um in the island, sg13_lv_nmos 0.50 um beside it, one ThickGateOx hole), island_hv_test (sg13_hv_pmos, W = 0.30 um), hv_inv_x1, hv_tap, hv_fill | no violation; 55 side-by-side junctions in 12 rows | `make template-test`, i.e. `signoff run signoff/template_test.toml --only drc,abutment` |
 
 The island test cells are drawn by the same island code as the shifters, from schematics of their
 own under `tests/cases/island/`; their GDS and LEF go to `build/island_test/`. Both runs are part of
@@ -113,3 +113,30 @@ that all bodies of one transistor model share; in a shifter the sg13_hv_pmos bod
 net and lvs failed. Every cell now carries a VDDH label on NWell.pin over its band, at (w / 2, H); the
 island is tied and named by its own tie. With the label, lvs compares each PMOS body with the
 schematic: `signoff run signoff/deltarail.toml` (lvs) passes all five cells.
+
+## 7 The thin-oxide input stage
+
+The up-shifters' input inverter is thin oxide (sg13_lv_nmos and sg13_lv_pmos). in_p sits in the
+VDDL island as before; in_n sits in the island column's left margin. Both lie in one ThickGateOx
+hole, drawn by `input` in `crates/cells/src/shifter.rs`. Three things set its shape; none needed a
+[template] number to change.
+
+- A thin NMOS cannot take its source contact below the VDDL band. The facing row's ThickGateOx
+  reaches 0.27 um (TGO.a) across the shared VSS edge, so thin Activ must start at least 0.54 um
+  from that edge (TGO.b), and the band starts at 0.53 um. in_n therefore stands above the band,
+  N+ Activ from y = 1.08 um, and its source reaches the VSS rail on a GatPoly jumper that passes
+  under the VDDL track, with a contact above the band and one below it.
+- The hole starts TGO.f (0.86 um) inside the cell's ThickGateOx edge, at x = 0.59 um, so that the
+  oxide left of it is wide enough alone; a neighbour mirrored against the same edge then keeps
+  1.18 um of ThickGateOx between the two holes. in_n's Activ starts TGO.b further in, at 0.86 um.
+- The hole's bottom lies TGO.d below in_n's gate, at y = 0.74 um: 1.48 um of oxide lie between it
+  and the hole of a facing row.
+
+in_n may be 0.41 to 0.98 um wide: below that A's gate contact above in_n comes closer than Gat.b
+to the jumper, above it in_n's Activ passes the row's N+ edge (y = 2.06 um). `cargo test` holds
+both limits one grid step past each, and that both thin devices lie TGO.b inside the one hole.
+
+island_lv_test is now this input stage alone (in_n 0.50 um, in_p 1.00 um), so the template's check
+covers the hole, the jumper and in_n. `make template-test` passes drc and abutment with it beside
+island_hv_test, hv_inv_x1, hv_tap and hv_fill, and `signoff run signoff/deltarail.toml` passes drc,
+abutment, lvs, pex and lef for both shifters drawn this way (runs of 2026-12-20).
