@@ -53,3 +53,24 @@ static current before the edge as switching energy (ls_lh_cm_x1, falling A: 20 u
 66 fJ too much) or subtracts current that did not flow (rising A: 66 fJ too little). Rule, for the
 characteriser and the benches: subtract the initial state's static current up to the input's 50 %
 point and the final state's after it. Pending rows: ``open:liberty:CORNER``, one a corner.
+
+Findings on revision 4
+----------------------
+
+One reviewer read revision 4 after the central shifters were measured on their extracted netlists.
+Each finding names what covers it now in this project, or the step that will.
+
+- DR-17. The thick-oxide input inverter lets A_N rise late, so Y falls about four times slower than
+  it rises; sizing saw VDDL_min alone. Covered now: a thin-oxide inverter in both cells; the
+  ``edges_CELL`` benches and the delay rows pass on the extracted netlists; the sizing run judges
+  every locked row (The study: sizing the up-shifters, sections 2 to 5).
+- DR-18. NMOS source Metal1 in the VDDL keep-out; two thin-oxide holes close together leave
+  ThickGateOx under TGO.f. Covered now: N+ Activ from 0.30 um; one hole for both thin devices, TGO.f
+  inside the oxide edge (The row template: checks and changes, section 7); drc and abutment pass.
+- DR-19. No ls_lh_cr_x1 variant may meet the typ bound with 10 % to spare, and the rule said nothing
+  for that case. Covered now: the typ row is a stretch row for ls_lh_cr_x1; the sizing rule takes the
+  largest least margin when nothing qualifies (``tests/test_sizing.py``).
+- DR-20. No bench ramps VDDL with VDDH up, where a held latch draws contention current. Still to
+  come: the supply-state bench of the study's second part.
+- DR-21. The budget table added up to 95 of 100 CPU-minutes. Covered now: the plan's budgets; CI's
+  time is in the closing note of each change.

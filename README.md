@@ -6,7 +6,7 @@ their level shifters. Layouts are drawn by the project's own generators (Rust), 
 DRC and LVS decks, extracted, characterised per supply, and placed and routed in a block.
 
 The plan is *deltarail: a two-supply cell library for IHP SG13G2, and the study behind it* (the
-architecture, revision 3); its design review's findings are tracked in [docs/review.md](docs/review.md).
+architecture, revision 4); its design review's findings are tracked in [docs/review.md](docs/review.md).
 
 ## 1 Commands
 
@@ -19,8 +19,8 @@ Per stage, for working loops: `make rules` (rewrite the rule table's kit section
 `make gds CELL=hv_inv_x1`, `make lef`, `make extract CELL=hv_inv_x1`, `make views` (copy the rebuilt
 LEF over the committed `lef/`), `make block` (the shifter bank: DEF, ODB and GDS under `build/block/`),
 `make template-test` (the island test cells beside the template cells
-through drc and abutment; part of `make test`). `make study` sizes the up-shifters' schematics at every locked corner
-(about 2 minutes on 8 cores; not in CI, its results are committed under `study/results/`).
+through drc and abutment; part of `make test`). `make study` sizes the up-shifters' schematics by every locked row at every locked corner
+(16 minutes on 8 cores; not in CI, its results are committed under `study/results/`).
 
 To see the routed block, run `make picture`: it builds the block and writes
 `build/block/shifter_bank.png` through KLayout with the kit's layer colours.
@@ -47,7 +47,7 @@ To see the routed block, run `make picture`: it builds the block and writes
 | `tech/shapes_to_gds.py` | the klayout.db fallback writer: GDS from `drcells shapes`; a test XORs it against gds21's |
 | `cells/CELL.spice`, `cells/CELL.v` | schematics written by hand (device sizes are read from here), Verilog functions |
 | `block/` | the shifter bank: its netlist, the OpenROAD flow (`flow.tcl`), the GDS writer (`def_to_gds.py`), the picture (`picture.py`) |
-| `benches/` | ngspice benches: `vddl_min.py`, the least VDDL at which an up-shifter flips both ways |
+| `benches/` | ngspice benches: `vddl_min.py`, the least VDDL at which an up-shifter flips both ways; `edges.py`, the delay of both edges |
 | `tests/cases/island/` | schematics of the row template's island test cells, island_lv_test and island_hv_test |
 | `tests/cases/block/` | a two-cell netlist for the flow's tests |
 | `tests/faults/` | the faults planted by signoff's faults check, each a patch whose first lines say it is a deliberate test bug |
@@ -65,12 +65,13 @@ To see the routed block, run `make picture`: it builds the block and writes
 | hv_inv_x1 | Y = !A on VDDH, sg13_hv_nmos W/L 1.08/0.45, sg13_hv_pmos 0.94/0.40 | 1.92 x 5.04 | 9.6768 |
 | hv_tap | VSS substrate tie and VDDH NWell tie | 1.44 x 5.04 | 7.2576 |
 | hv_fill | wells, implant, oxide and rails | 0.48 x 5.04 | 2.4192 |
-| ls_lh_cc_x1 | Y = A, A on VDDL, Y on VDDH: the six-transistor translator, R = 11, with an output inverter | 11.52 x 5.04 | 58.061 |
-| ls_lh_cr_x1 | as ls_lh_cc_x1, each pull-up in series with a PMOS gated as its branch's pull-down | 12.96 x 5.04 | 65.318 |
+| ls_lh_cc_x1 | Y = A, A on VDDL, Y on VDDH: the six-transistor translator, R = 10, with a thin-oxide input inverter and an output inverter | 10.56 x 5.04 | 53.222 |
+| ls_lh_cr_x1 | as ls_lh_cc_x1, each pull-up in series with a PMOS gated as its branch's pull-down; R = 7.33 | 12.00 x 5.04 | 60.480 |
 
 Areas are signoff's `CELL.area_um2` figures from `signoff run signoff/deltarail.toml`. Both shifters
 take VDDL on a full-width Metal1 pin strip on the VDDL track and hold their input PMOS in a VDDL
-island (The row template: checks and changes, section 4). Their schematics are sized at the typ,
-slow and sf corners (The study: sizing the up-shifters, section 2). All five row cells are placed
+island and their thin-oxide input NMOS beside it, both in one ThickGateOx hole (The row template:
+checks and changes, sections 4 and 7). Their schematics are sized by every locked row at the typ,
+slow and sf corners (The study: sizing the up-shifters, section 3). All five row cells are placed
 and routed in the shifter bank, with VDDL as a net of its own (The shifter bank); their
 characterisation follows (Architecture, section 8).

@@ -1,23 +1,17 @@
 # The study: sizing the up-shifters
 
-We size the two central up-shifters on their schematics first, so that they can be drawn, and leave
-the choice on extracted netlists to the ratio sweep (Architecture, section 5.5).
+We size the two central up-shifters on their schematics by every locked row at once, VDDL_min and
+both edges at the three corners, and check the drawn cells on their extracted netlists. The sweep
+of drawn, extracted variants follows (Architecture, section 5.5).
 
-| cell | circuit | R |
-|---|---|---|
-| ls_lh_cc_x1 | input inverter on VDDL; pull-downs m2 (gate A) and m4 (gate A_N); cross-fed pull-ups m1 and m3; output inverter on VDDH from Q_N, so Y = A | 11 |
-| ls_lh_cr_x1 | as ls_lh_cc_x1, with m1 in series with m5 (gate A) and m3 with m6 (gate A_N) | 11 |
+| cell | circuit | sizes (W/L, um) | R, m2 side / m4 side |
+|---|---|---|---|
+| ls_lh_cc_x1 | thin-oxide input inverter on VDDL; pull-downs m2 (gate A) and m4 (gate A_N); cross-fed pull-ups m1 and m3; output inverter on VDDH from Q_N, so Y = A | in_n 0.50/0.13, in_p 1.00/0.13; m2, m4 3.00/0.45 in two fingers; m1, m3 0.30/0.45 | 10 / 10 |
+| ls_lh_cr_x1 | as ls_lh_cc_x1, with m1 in series with m5 (gate A) and m3 with m6 (gate A_N) | inverters as cc; m2, m4 2.20/0.45 in two fingers; m1, m3, m6 0.30/0.45; m5 0.45/0.45 | 7.33 / 7.33 |
 
-Both use sg13_hv devices only. The pull-ups (m1, m3, m5, m6) are 0.30/0.45 um; m2 and m4 are
-R x 0.30 um wide at L = 0.45 um. The input inverter is 1.08/0.45 um (NMOS) and 0.40/0.40 um (PMOS,
-in the VDDL island), the output inverter 1.08/0.45 and 0.94/0.40 um, as hv_inv_x1. Ports: A, Y, VDDH,
-VDDL, VSS.
-
-The row draws an NMOS finger from 1.08 um (a source contact below the VDDL band and a drain contact
-above it) to 1.76 um (NW.d1 under the VDDH band) wide; a PMOS finger at most 0.94 um (The row
-template: checks and changes, sections 1 and 5). m2 widths that split into no whole number of such
-fingers on the 5 nm grid cannot be drawn: R = 6 and 7 (1.80 and 2.10 um) fall between one finger and
-two.
+in_n and in_p are sg13_lv devices in one ThickGateOx hole (The row template: checks and changes,
+section 7); every other device is sg13_hv. The output inverter is hv_inv_x1's, 1.08/0.45 and
+0.94/0.40 um. Ports: A, Y, VDDH, VDDL, VSS.
 
 ## 1 VDDL_min
 
@@ -30,73 +24,114 @@ of a cell with those ports:
   line, so a row on vddl_min fails; otherwise 10 bisection steps over [0.40, 1.32] V follow and the
   least passing VDDL is printed (0.9 mV resolution);
 - a run that ngspice ends with an error, or whose four measures are not one number each, stops the
-  bench with a non-zero exit.
+  bench with a non-zero exit and the ngspice line that caused it.
 
 It reads signoff's header and netlist from `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` when signoff runs
-it as a bench command (`command = "python3 benches/vddl_min.py CELL"`, `cell = "CELL"`), and takes
-`--header` and `--netlist` otherwise. Both cells' benches, `vddl_min_ls_lh_cc_x1` and
-`vddl_min_ls_lh_cr_x1`, are in the sign-off configuration and run on the extracted netlists (section
-3).
+it as a bench command, and takes `--header` and `--netlist` otherwise.
 
-## 2 Sizing run
+## 2 Edges
 
-`make study` (`study/size_shifters.py`) writes a variant of each schematic for R = 4 to 12, with m2
-and m4 resized and refingered, and runs the bench on each at the three locked corners, with the
-kit's mos_tt, mos_ss and mos_sf models. Results: `study/results/sizing.csv` (every variant, with
-whether the row can draw it) and `study/results/sizing_choice.csv` (the choice). Run of 2026-12-19,
-60 searches on 8 workers, on the schematics as committed here.
+`benches/edges.py` measures the delay rows' figure, one run a corner:
+- A is low for 5 ns, ramps to VDDL in 50 ps, stays high 10 ns and ramps back in 50 ps; Y carries
+  10 fF; the time step is at most 2 ps;
+- each delay runs from A's 50 % of VDDL to Y's 50 % of VDDH in the same sense;
+- an edge counts only where Y sat on the right rail before it (under 10 % of VDDH before the rise,
+  over 90 % before the fall) and crosses within 10 ns; one that does not prints no figure, and
+  then no `worst_edge_ns` either, so the row fails;
+- it prints `rise_ns`, `fall_ns`, `worst_edge_ns` (the greater) and `vddh_energy_fj`, the energy drawn
+  from VDDH over the whole cycle, which the sizing run uses as a tie-break and no row gates.
 
-Rule: the least R that the row can draw and whose worst corner meets the cell's locked row with 20 mV
-to spare sets the number of m2 fingers; we take the largest such R at that number of fingers, since a
-wider finger costs no area, and the margin it buys covers what extraction adds.
+`tests/test_edges.py` checks it against a closed form: an ideal cell of two switches, 20 kohm up
+and 45 kohm down, gives 0.1396 and 0.3129 ns against R C ln 2 = 0.1386 and 0.3119 ns, and
+108.76 fJ from VDDH against C VDDH^2 = 108.90 fJ at typ; swapping the two resistors swaps the
+printed edges.
 
-VDDL_min in V, from that run (sf is the worst corner at every R):
+## 3 Sizing run
 
-| cell | R | m2 fingers | drawn | typ | slow | sf | row |
-|---|---|---|---|---|---|---|---|
-| ls_lh_cc_x1 | 8 | 2 | yes | 0.8735 | 0.8699 | 0.9418 | 0.95 |
-| ls_lh_cc_x1 | 9 (least) | 2 | yes | 0.8564 | 0.8537 | 0.9220 | |
-| ls_lh_cc_x1 | 10 | 2 | yes | 0.8411 | 0.8393 | 0.9049 | |
-| ls_lh_cc_x1 | **11 (chosen)** | 2 | yes | 0.8295 | 0.8286 | 0.8914 | |
-| ls_lh_cc_x1 | 12 | 3 | yes | 0.8205 | 0.8187 | 0.8825 | |
-| ls_lh_cr_x1 | 5 | 1 | yes | 0.8277 | 0.8250 | 0.8941 | 0.90 |
-| ls_lh_cr_x1 | 6 | 2 | no | 0.8070 | 0.8025 | 0.8735 | |
-| ls_lh_cr_x1 | 7 | 2 | no | 0.7899 | 0.7863 | 0.8546 | |
-| ls_lh_cr_x1 | 8 (least) | 2 | yes | 0.7764 | 0.7738 | 0.8393 | |
-| ls_lh_cr_x1 | **11 (chosen)** | 2 | yes | 0.7513 | 0.7495 | 0.8079 | |
+`make study` (`study/size_shifters.py`) sweeps each cell's latch, keeping m2 = m4 in two fingers so
+that they share one Activ, and leaving the two sides of the latch free, since the side that pulls
+Q_N up (m1, with m5 in ls_lh_cr_x1) sets the falling edge:
 
-Both cells take R = 11, m2 and m4 in two fingers of 1.65 um; at sf the spare is 58.6 mV for
-ls_lh_cc_x1 and 92.1 mV for ls_lh_cr_x1. With the same pull-downs, the two cells differ only in the
-series pull-ups, which the study compares.
+| cell | m2 = m4 (um) | m1 | m3 | m5 | m6 | variants |
+|---|---|---|---|---|---|---|
+| ls_lh_cc_x1 | 2.20, 2.40, 2.70, 3.00, 3.30, 3.50 | 0.30 to 0.60 | 0.30, 0.40 | | | 48 |
+| ls_lh_cr_x1 | the same | 0.30, 0.45 | 0.30 | 0.30 to 0.80 | 0.30 to 0.60 | 144 |
 
-The input inverter is thick oxide. A thin-oxide one (sg13_lv, L = 0.13 um) lowers VDDL_min at sf by
-3.5 mV in ls_lh_cc_x1 and 7.2 mV in ls_lh_cr_x1 at R = 11, in the same run; we keep thick oxide, which
-needs no ThickGateOx hole around either of its devices.
+Each variant is first drawn by `drcells lef`; its area is the LEF's, and one the generator refuses
+is reported as not drawn and never measured. Then both benches run on its schematic at typ, slow
+and sf with the kit's models.
 
-## 3 On the extracted netlists
+Rule (Architecture, section 5.5): a variant qualifies when VDDL_min meets the cell's row with 20 mV
+to spare and the worst edge meets every gating delay row with 10 % to spare, at every corner; of
+those, the least area, then the least VDDH energy per cycle at typ. Where none qualifies, the
+largest least margin, each margin taken as a share of its row's limit. ls_lh_cr_x1's typ row is a
+stretch row and does not gate.
 
-`signoff run signoff/deltarail.toml` runs `vddl_min_ls_lh_cc_x1` and `vddl_min_ls_lh_cr_x1` on the
-netlists that `signoff extract` writes from the drawn cells (capacitance only), at the three corners.
-VDDL_min in V from `make test` (its signoff run, 2026-12-19), beside the schematic's at sf from the
-sizing run:
+Run of 2026-12-20 on the schematics as committed: 576 measured points on 8 workers, 972 s on the
+wall and 7376 s of CPU. Two ls_lh_cc_x1 variants (m2 3.50 um with m1 0.60 um) cannot be drawn:
+m1's gate contact has no room. Results: `study/results/sizing.csv`, `study/results/sizing_choice.csv`.
 
-| cell | typ | slow | sf | sf, schematic | row |
+| cell | qualify | chosen | least margin, set by |
+|---|---|---|---|
+| ls_lh_cc_x1 | 10 of 46 | m2 3.00, m1 0.30, m3 0.30 | 3.0 %, VDDL_min at sf |
+| ls_lh_cr_x1 | 126 of 144 | m2 2.20, m1 0.30, m3 0.30, m5 0.45, m6 0.30 | 2.4 %, VDDL_min at sf |
+
+Every 2-finger variant of a cell draws the same area (53.22 um2 and 60.48 um2), so the VDDH energy
+decides, and it varies little: among the qualifying ls_lh_cc_x1 variants, R = 9, 10 and 11 draw
+344.20, 344.02 and 345.25 fJ a cycle. sf sets VDDL_min in all 192 measured variants; slow sets the
+worst edge in 168 and sf in 24.
+
+The chosen variants on their schematics, from that run (VDDL_min in V, edges rise/fall in ns):
+
+| cell | VDDL_min typ / slow / sf | typ | slow | sf | VDDH energy at typ |
 |---|---|---|---|---|---|
-| ls_lh_cc_x1 | 0.8286 | 0.8277 | 0.8905 | 0.8914 | 0.95 |
-| ls_lh_cr_x1 | 0.7549 | 0.7558 | 0.8097 | 0.8079 | 0.90 |
+| ls_lh_cc_x1 | 0.8348 / 0.8304 / 0.9013 | 0.254 / 0.393 | 0.534 / 0.703 | 0.432 / 0.458 | 344.02 fJ |
+| ls_lh_cr_x1 | 0.7890 / 0.7827 / 0.8582 | 0.272 / 0.476 | 0.550 / 0.818 | 0.436 / 0.446 | 311.82 fJ |
 
-At sf extraction moved VDDL_min by -0.9 mV and +1.8 mV, far less than the 20 mV the sizing rule
-allowed for it. These are the locked rows' figures: both rows pass.
+In ls_lh_cr_x1 a wider m5 trades VDDL_min for the falling edge: at m2 2.20 um, m5 from 0.30 to
+0.80 um moves the typ fall from 0.522 to 0.432 ns and VDDL_min at sf from 0.845 to 0.885 V.
 
-## 4 Rules the study keeps
+## 4 On the extracted netlists
 
-These bind the ratio sweep and the benches when they are built, besides the plan's own.
+`signoff run signoff/deltarail.toml` runs `vddl_min_CELL` and `edges_CELL` on the netlists that
+`signoff extract` writes from the drawn cells (capacitance only). From `make test`, 2026-12-20:
 
-1. R is chosen at sf (mos_sf, VDDH 3.6 V, VDDL 1.08 V, -40 C) for each cell apart: the least R whose
-   VDDL_min on the extracted netlist meets the cell's locked row with 20 mV to spare (Design review,
-   revision 3: DR-10 and DR-15). ls_lh_cc_x4 is swept on its own variants, since its output stage
-   loads the latch.
-2. The schematics' R changes only by hand, after the sweep; `tests/test_sizing.py` holds each
-   schematic to the R in `study/results/sizing_choice.csv`.
-3. One bench a cell, `vddl_min_CELL`, printing `vddl_min`; each joins the sign-off configuration in
-   the change that lists its cell, and fault 3 points at its own cell's row (DR-14).
+| cell | corner | VDDL_min (V) | rise (ns) | fall (ns) |
+|---|---|---|---|---|
+| ls_lh_cc_x1 | typ | 0.8339 | 0.2533 | 0.3960 |
+| ls_lh_cc_x1 | slow | 0.8295 | 0.5387 | 0.7145 |
+| ls_lh_cc_x1 | sf | 0.9013 | 0.4322 | 0.4620 |
+| ls_lh_cr_x1 | typ | 0.7971 | 0.2841 | 0.5773 |
+| ls_lh_cr_x1 | slow | 0.7935 | 0.5887 | 1.0142 |
+| ls_lh_cr_x1 | sf | 0.8636 | 0.5168 | 0.5589 |
+
+Every gating row passes: VDDL_min at most 0.95 V (cc) and 0.90 V (cr), the worst edge at most
+1.32 ns at every corner and, for ls_lh_cc_x1, 0.63 ns at typ. ls_lh_cr_x1's stretch row is met at
+typ (0.5773 ns against 0.63 ns), though not with the 10 % spare.
+
+Extraction costs ls_lh_cc_x1 little: VDDL_min at sf is unchanged and the slow fall grows by 1.6 %.
+It costs ls_lh_cr_x1 more: VDDL_min at sf rises 5.4 mV, and the fall grows by 21 % at typ and 24 %
+at slow. Its Q_N rises through two weak PMOS in series, so the drain capacitance that the layout
+adds slows it most. The sweep of extracted variants sizes for this.
+
+## 5 Why the input inverter is thin oxide
+
+Until this revision both cells had a thick-oxide input inverter (sg13_hv, 1.08/0.45 and 0.40/0.40
+um). The first sizing run measured VDDL_min alone, found that a thin inverter lowered it at sf by
+only 3.5 mV (cc) and 7.2 mV (cr) at R = 11, and kept thick oxide to spare the ThickGateOx holes.
+That run never looked at the edges. At VDDL = 1.2 V the thick PMOS has a few hundred mV of gate
+drive, so A_N rises late, m4 turns on late, and Y falls late. The sizing run keeps that inverter as
+a reference variant of each cell at R = 11; on its schematic it falls in 1.535 ns (cc) and 1.669 ns
+(cr) at typ, and in 2.877 and 3.025 ns at slow, over both delay rows, where the thin inverter at the
+same R falls in 0.397 and 0.556 ns at typ (run of section 3).
+
+## 6 Rules the study keeps
+
+These bind the sweep of extracted variants and the benches, besides the plan's own.
+
+1. Each cell is sized apart on its extracted variants by the rule of section 3; ls_lh_cc_x4 is swept
+   on its own variants, since its output stage loads the latch (DR-10, DR-15, DR-17).
+2. The schematics change only by hand, after a sizing run; `tests/test_sizing.py` holds each
+   schematic to `study/results/sizing_choice.csv` and that choice to `study/results/sizing.csv`.
+3. One bench a cell and row, `vddl_min_CELL` and `edges_CELL`; each joins the sign-off
+   configuration in the change that lists its cell, and fault 3 points at its own cell's row (DR-14).
