@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-import argparse
 import importlib.util
-import os
 import re
 import subprocess
 import sys
@@ -143,15 +141,7 @@ def measure(cell, header, netlist, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="delay of each edge of an up-shifter and the VDDH energy of one cycle")
-    parser.add_argument("cell")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
-    for name in ("header", "netlist", "dir"):
-        if not getattr(args, name):
-            parser.error(f"--{name} is needed outside signoff")
+    args = vddl_min.arguments("delay of each edge of an up-shifter and the VDDH energy of one cycle", argv)
 
     try:
         found = measure(args.cell, args.header, args.netlist, args.dir)

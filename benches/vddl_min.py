@@ -124,8 +124,9 @@ def vddl_min(cell, header, netlist, folder):
     return search(flips)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="least VDDL at which an up-shifter flips both ways")
+# The cell, and signoff's header, netlist and run folder, or the same given by hand
+def arguments(description, argv):
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("cell")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -134,6 +135,11 @@ def main(argv=None):
     for name in ("header", "netlist", "dir"):
         if not getattr(args, name):
             parser.error(f"--{name} is needed outside signoff")
+    return args
+
+
+def main(argv=None):
+    args = arguments("least VDDL at which an up-shifter flips both ways", argv)
     for name in ("header", "netlist"):
         if not Path(getattr(args, name)).is_file():
             print(f"vddl_min: no {name} file {getattr(args, name)}", file=sys.stderr)

@@ -1,7 +1,6 @@
 import importlib.util
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ BENCH = ROOT / "benches" / "edges.py"
 CASES = ROOT / "tests" / "cases" / "edges"
 sys.path.insert(0, str(ROOT / "study"))
 
+import bench_run  # noqa: E402
 import kit  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("edges", BENCH)
@@ -126,11 +126,7 @@ def test_a_missing_or_garbled_log_fails(log):
 # THE COMMAND
 
 def run_bench(tmp_path, cell, netlist, corner=TYP):
-    header = tmp_path / "header.spice"
-    header.write_text(kit.header(kit.corners()[corner]))
-    env = kit.environment(tmp_path / "spiceinit")
-    return subprocess.run([sys.executable, str(BENCH), cell, "--header", str(header), "--netlist", str(netlist),
-                           "--dir", str(tmp_path / "run")], capture_output=True, text=True, env=env)
+    return bench_run.run(BENCH, tmp_path, cell, netlist, corner)
 
 
 def printed(done):

@@ -1,6 +1,5 @@
 import importlib.util
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "vddl_min.py"
 sys.path.insert(0, str(ROOT / "study"))
 
-import kit  # noqa: E402
+import bench_run  # noqa: E402
 import size_shifters  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("vddl_min", BENCH)
@@ -97,11 +96,7 @@ def test_a_missing_or_garbled_log_fails(log):
 # THE COMMAND
 
 def run_bench(tmp_path, cell, netlist, corner=SF):
-    header = tmp_path / "header.spice"
-    header.write_text(kit.header(kit.corners()[corner]))
-    env = kit.environment(tmp_path / "spiceinit")
-    return subprocess.run([sys.executable, str(BENCH), cell, "--header", str(header), "--netlist", str(netlist),
-                           "--dir", str(tmp_path / "run")], capture_output=True, text=True, env=env)
+    return bench_run.run(BENCH, tmp_path, cell, netlist, corner)
 
 
 def test_a_missing_netlist_fails(tmp_path):
