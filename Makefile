@@ -7,9 +7,9 @@ CELL ?=
 GENERATOR_RULES := grid,NW_a,NW_b1,NW_c,NW_c1,NW_d,NW_d1,NW_e,NW_e1,Act_c,Act_d,Gat_a,Gat_d,TGO_b,TGO_d,pSD_b,pSD_c,pSD_c1,pSD_d1,pSD_i,pSD_i1,pSD_j1,Act_b,Cnt_a,Cnt_b,Cnt_c,Cnt_d,Cnt_e,Cnt_f,Gat_a1,Gat_a2,Gat_a3,Gat_a4,Gat_b,Gat_c,M1_a,M1_b,M1_c1,V1_a,V1_c,TGO_a,TGO_f
 RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-.PHONY: all rules check-rules gds lef extract views block picture study template-test test cargo-test pytest signoff clean
+.PHONY: all rules check-rules gds lef extract lib verilog views block picture study template-test test cargo-test pytest signoff clean
 
-all: check-rules gds lef extract block
+all: check-rules gds lef extract lib block
 
 $(DRCELLS): $(RUST_SOURCES)
 	cargo build --release --locked
@@ -24,25 +24,37 @@ check-rules:
 gds: $(DRCELLS)
 	$(DRCELLS) gds $(CELL) --out build/gds
 
-# Built LEF goes to build/lef; `make views` copies it over the committed lef/, which [[rebuilt]] compares.
+# Built LEF and Liberty go to build/lef and build/lib; `make views` copies them over the committed
+# lef/ and lib/, which [[rebuilt]] compares.
 lef: $(DRCELLS)
 	$(DRCELLS) lef $(CELL) --out build/lef
 
-views: lef
+views: lef lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	$(MAKE) verilog
+
+# The specify block of each Verilog view, from the committed typ Liberty; the function stays as written.
+verilog:
+	$(PYTHON) char/specify.py
 
 # The netlist with parasitics that characterisation and the benches simulate: build/extracted/CELL.spice.
 extract: gds
 	signoff extract $(CONFIG) $(CELL)
+
+# Liberty of every cell at every locked corner, from the extracted netlists; the run count goes to the log.
+lib: extract lef
+	set -o pipefail; $(PYTHON) char/characterise.py --lef build/lef --out build/lib | tee build/char.log
 
 # The bank of shifters placed and routed on the committed LEF, then written to GDS with the cells' own.
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK := shifter_bank
 BLOCK_CELLS := hv_inv_x1 hv_tap hv_fill ls_lh_cc_x1 ls_lh_cr_x1
 BLOCK_LEF := $(KIT_LEF) lef/deltarail_site.lef $(BLOCK_CELLS:%=lef/%.lef)
+BLOCK_LIB := lib/deltarail_hv_typ_1p20V_3p30V_25C.lib
 block: gds
 	mkdir -p build/block
-	BLOCK_NETLIST=block/$(BLOCK).v BLOCK_TOP=$(BLOCK) BLOCK_LEF="$(BLOCK_LEF)" \
+	BLOCK_NETLIST=block/$(BLOCK).v BLOCK_TOP=$(BLOCK) BLOCK_LEF="$(BLOCK_LEF)" BLOCK_LIB="$(BLOCK_LIB)" \
 	    BLOCK_TABLE=tech/sg13g2.toml BLOCK_OUT=build/block \
 	    openroad -exit -no_init -log build/block/flow.log block/flow.tcl > /dev/null
 	$(PYTHON) block/def_to_gds.py build/block/$(BLOCK).def --table tech/sg13g2.toml --lef $(BLOCK_LEF) \

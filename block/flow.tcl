@@ -3,6 +3,7 @@ set design $::env(BLOCK_TOP)
 set out [file normalize $::env(BLOCK_OUT)]
 set table [file normalize $::env(BLOCK_TABLE)]
 set lefs $::env(BLOCK_LEF)
+set libs $::env(BLOCK_LIB)
 set utilisation 0.70
 set threads 2
 file mkdir $out
@@ -35,6 +36,9 @@ set latchup [expr {min([table_value rules LU_a], [table_value rules LU_b])}]
 # VIEWS
 foreach lef $lefs {
     read_lef $lef
+}
+foreach lib $libs {
+    read_liberty $lib
 }
 read_verilog $netlist
 link_design $design

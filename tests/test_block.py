@@ -16,7 +16,7 @@ import def_to_gds  # noqa: E402
 
 def run_flow(netlist, top, out, table=ROOT / "tech" / "sg13g2.toml"):
     env = dict(os.environ, BLOCK_NETLIST=str(netlist), BLOCK_TOP=top, BLOCK_LEF=" ".join(str(path.resolve()) for path in lefs()),
-               BLOCK_TABLE=str(table), BLOCK_OUT=str(out))
+               BLOCK_LIB=str(ROOT / "lib" / "deltarail_hv_typ_1p20V_3p30V_25C.lib"), BLOCK_TABLE=str(table), BLOCK_OUT=str(out))
     return subprocess.run(["openroad", "-exit", "-no_init", str(ROOT / "block" / "flow.tcl")],
                           capture_output=True, text=True, cwd=ROOT, env=env)
 

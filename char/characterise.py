@@ -1,0 +1,300 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+REPO = HERE.parent
+sys.path.insert(0, str(REPO / "study"))
+sys.path.insert(0, str(HERE))
+
+import kit  # noqa: E402
+import liberty  # noqa: E402
+import spice  # noqa: E402
+from spice import Failed  # noqa: E402
+
+CELLS = HERE / "cells.toml"
+AGREE_PCT = 1.0
+AGREE_FJ = 0.01
+
+
+# CELLS AND CORNERS
+
+def load_cells(path=CELLS):
+    try:
+        with open(path, "rb") as file:
+            table = tomllib.load(file)
+    except FileNotFoundError:
+        raise Failed(f"{path}: missing")
+    except tomllib.TOMLDecodeError as error:
+        raise Failed(f"{path}: garbled: {error}")
+    grid = table.get("grid", {})
+    for key in ("slews_ns", "loads_pf", "capacitance_at"):
+        if key not in grid:
+            raise Failed(f"{path}: [grid] has no {key}")
+    cells = {}
+    for entry in table.get("cell", []):
+        name = entry.get("name")
+        if not name or "supplies" not in entry:
+            raise Failed(f"{path}: a [[cell]] without a name or supplies")
+        if "no_logic" not in entry and not ("inputs" in entry and "outputs" in entry and "tail_ns" in entry):
+            raise Failed(f"{path}: {name} needs inputs, outputs and tail_ns, or a no_logic reason")
+        cells[name] = entry
+    return grid, cells
+
+
+def supply_volts(corner, supplies):
+    volts = {}
+    for name in supplies:
+        if name == "VDDH":
+            volts[name] = float(corner["vdd"])
+        elif name == "VDDL":
+            volts[name] = float(corner["params"]["vddl"])
+        else:
+            raise Failed(f"no voltage for supply {name} at {corner['name']}")
+    return volts
+
+
+def ports(netlist, cell):
+    path = Path(netlist)
+    if not path.is_file():
+        raise Failed(f"{cell}: no extracted netlist {path}")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found = re.search(rf"(?im)^\s*\.subckt\s+{re.escape(cell)}\s+(.*)$", text)
+    if not found:
+        raise Failed(f"{path}: no .subckt {cell}")
+    return [word for word in found[1].split() if "=" not in word]
+
+
+# FUNCTIONS
+
+def evaluate(function, values):
+    """A Liberty function of the cell's pins, with ! & | and brackets, on a dict of booleans."""
+    text = function
+    for name in sorted(values, key=len, reverse=True):
+        text = re.sub(rf"\b{re.escape(name)}\b", str(bool(values[name])), text)
+    text = text.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    if re.search(r"[A-Za-z_]\w*", re.sub(r"\b(True|False|not|and|or)\b", "", text)):
+        raise Failed(f"function {function!r} names a pin the cell does not have")
+    return eval(text, {"__builtins__": {}})
+
+
+def sense(function, pin):
+    """positive_unate or negative_unate for a single-input function."""
+    low, high = evaluate(function, {pin: False}), evaluate(function, {pin: True})
+    if low == high:
+        raise Failed(f"function {function!r} does not depend on {pin}")
+    return "positive_unate" if high else "negative_unate"
+
+
+def worst_state(states):
+    """The state that draws the most static power, whatever order the states come in."""
+    if not states:
+        raise Failed("no static state was measured")
+    return max(states, key=lambda item: (sum(item[1].values()), item[0]))
+
+
+# ENERGY
+
+def agree(first, second):
+    """Whether two integrals of one energy agree within AGREE_PCT or AGREE_FJ, whichever is larger."""
+    return abs(first - second) <= max(AGREE_PCT / 100 * max(abs(first), abs(second)), AGREE_FJ * 1e-15)
+
+
+def edge_energy(charge, volts, static_before, static_after, window, t_half):
+    """Energy a supply delivers over an edge's window (charge delivered, C), less its static current:
+    the state before the input's 50 % point up to it, the state after it from there on."""
+    w0, w1 = window
+    return volts * (charge - static_before * (t_half - w0) - static_after * (w1 - t_half))
+
+
+# ONE POINT
+
+def point(job):
+    cell, entry, corner, header, netlist, nodes, slew, load, folder = job
+    volts = supply_volts(corner, entry["supplies"])
+    (pin, supply), = entry["inputs"].items()
+    (out, spec), = entry["outputs"].items()
+    output = {"name": out, **spec}
+    deck, stop = spice.transient(cell, nodes, header, netlist, volts, pin, volts[supply], output, slew, load,
+                                 entry["tail_ns"])
+    text = spice.run(deck, folder, "edges")
+    sources = ["vpin"] + [f"v{name.lower()}" for name in volts]
+    names = [f"{what}_{edge}" for edge in "rf" for what in ("tin", "tout", "lo", "hi", "w0", "w1")]
+    names += [f"q_{source}_{edge}" for edge in "rf" for source in sources]
+    found = spice.printed(text, names)
+    data = spice.vectors(Path(folder) / "data.txt", stop * 1e-9)
+    time_s = data["time"]
+    result = {}
+    for edge in "rf":
+        window = (found[f"w0_{edge}"], found[f"w1_{edge}"])
+        next_start = spice.timeline(slew)[1 if edge == "r" else 2] * 1e-9
+        if window[1] + entry["tail_ns"] * 1e-9 > next_start - spice.OPEN_EARLY_NS * 1e-9:
+            raise Failed(f"{folder}: the {edge} window with its tail doubled runs into the next edge")
+        charges = {}
+        for source in sources:
+            measured = -found[f"q_{source}_{edge}"]
+            column = f"i({source})"
+            if column not in data:
+                raise Failed(f"{folder}: no vector {column}")
+            numeric = -spice.integral(time_s, data[column], *window)
+            charges[source] = (measured, numeric)
+        result[edge] = {"delay": found[f"tout_{edge}"] - found[f"tin_{edge}"],
+                        "slew": abs(found[f"hi_{edge}"] - found[f"lo_{edge}"]),
+                        "t_half": found[f"tin_{edge}"], "window": window, "charges": charges}
+    return result
+
+
+def static(job):
+    cell, entry, corner, header, netlist, nodes, levels, folder = job
+    volts = supply_volts(corner, entry["supplies"])
+    text = spice.run(spice.operating_point(cell, nodes, header, netlist, volts, levels), folder, "static")
+    found = spice.printed(text, [f"i(v{name.lower()})" for name in volts])
+    return {name: -found[f"i(v{name.lower()})"] for name in volts}
+
+
+# ONE CELL AT ONE CORNER
+
+def tables(cell, entry, corner, grid, results, statics):
+    """Liberty figures of a cell at a corner from its runs: delays, slews, E_int per supply and
+    output edge, pin capacitance, leakage per state and supply."""
+    volts = supply_volts(corner, entry["supplies"])
+    (pin, supply), = entry["inputs"].items()
+    (out, spec), = entry["outputs"].items()
+    unate = sense(spec["function"], pin)
+    vout = volts[spec["power"]]
+    state_of = {"r": True, "f": False}
+    out_edge = {"r": "rise" if unate == "positive_unate" else "fall", "f": "fall" if unate == "positive_unate" else "rise"}
+    shape = (len(grid["slews_ns"]), len(grid["loads_pf"]))
+    figures = {"delay": {}, "slew": {}, "energy": {}, "energy_numpy": {}, "sense": unate}
+    for edge in "rf":
+        rises = out_edge[edge]
+        delay = [[0.0] * shape[1] for _ in range(shape[0])]
+        slew = [[0.0] * shape[1] for _ in range(shape[0])]
+        energy = {name: [[0.0] * shape[1] for _ in range(shape[0])] for name in volts}
+        energy_numpy = {name: [[0.0] * shape[1] for _ in range(shape[0])] for name in volts}
+        for i, slew_ns in enumerate(grid["slews_ns"]):
+            for j, load in enumerate(grid["loads_pf"]):
+                run = results[(i, j)][edge]
+                delay[i][j] = run["delay"] * 1e9
+                slew[i][j] = run["slew"] * 1e9
+                before, after = statics[not state_of[edge]], statics[state_of[edge]]
+                for name, value in volts.items():
+                    measured, numeric = run["charges"][f"v{name.lower()}"]
+                    e_measured = edge_energy(measured, value, before[name], after[name], run["window"], run["t_half"])
+                    e_numeric = edge_energy(numeric, value, before[name], after[name], run["window"], run["t_half"])
+                    if not agree(e_measured, e_numeric):
+                        raise Failed(f"{cell} at {corner['name']}: {name} energy of the {edge} edge at slew {slew_ns} ns, "
+                                     f"load {load} pF is {e_measured:.6g} J by ngspice and {e_numeric:.6g} J by numpy")
+                    load_energy = load * 1e-12 * vout ** 2 if (rises == "rise" and name == spec["power"]) else 0.0
+                    energy[name][i][j] = (e_measured - load_energy) * 1e12
+                    energy_numpy[name][i][j] = (e_numeric - load_energy) * 1e12
+        figures["delay"][rises] = delay
+        figures["slew"][rises] = slew
+        figures["energy"][rises] = energy
+        figures["energy_numpy"][rises] = energy_numpy
+
+    i, j = grid["capacitance_at"]
+    swing = volts[supply]
+    figures["capacitance"] = {"rise": results[(i, j)]["r"]["charges"]["vpin"][0] / swing * 1e12,
+                              "fall": -results[(i, j)]["f"]["charges"]["vpin"][0] / swing * 1e12}
+    figures["leakage"] = {state: {name: current * volts[name] * 1e12 for name, current in statics[state].items()}
+                          for state in (False, True)}
+    figures["worst_leakage"] = worst_state(list(figures["leakage"].items()))
+    figures["volts"] = volts
+    return figures
+
+
+def characterise(cells, grid, corner, header, extracted, runs, jobs):
+    """Liberty figures of every cell with logic at one corner; the run count."""
+    points, statics_jobs = [], []
+    for name, entry in cells.items():
+        if "no_logic" in entry:
+            continue
+        netlist = Path(extracted) / f"{name}.spice"
+        nodes = ports(netlist, name)
+        (pin, supply), = entry["inputs"].items()
+        high = supply_volts(corner, entry["supplies"])[supply]
+        for level, state in ((0.0, False), (high, True)):
+            statics_jobs.append(((name, state), (name, entry, corner, header, netlist, nodes, {pin: level},
+                                                 Path(runs) / corner["name"] / name / f"static_{int(state)}")))
+        for i, slew in enumerate(grid["slews_ns"]):
+            for j, load in enumerate(grid["loads_pf"]):
+                points.append(((name, i, j), (name, entry, corner, header, netlist, nodes, slew, load,
+                                              Path(runs) / corner["name"] / name / f"s{i}_l{j}")))
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        static_found = dict(zip((key for key, _ in statics_jobs), pool.map(static, (job for _, job in statics_jobs))))
+        point_found = dict(zip((key for key, _ in points), pool.map(point, (job for _, job in points))))
+    figures = {}
+    for name, entry in cells.items():
+        if "no_logic" in entry:
+            continue
+        statics = {state: static_found[(name, state)] for state in (False, True)}
+        results = {(i, j): point_found[(name, i, j)] for i in range(len(grid["slews_ns"])) for j in range(len(grid["loads_pf"]))}
+        figures[name] = tables(name, entry, corner, grid, results, statics)
+    return figures, len(points) + len(statics_jobs)
+
+
+# AREAS
+
+def areas(lef_dir, names):
+    found = {}
+    for name in names:
+        path = Path(lef_dir) / f"{name}.lef"
+        if not path.is_file():
+            raise Failed(f"{name}: no LEF {path} for its area")
+        size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.M)
+        if not size:
+            raise Failed(f"{path}: no SIZE")
+        found[name] = round(float(size[1]) * float(size[2]), 6)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="characterise the library's cells and write Liberty at each locked corner")
+    parser.add_argument("--cells", type=Path, default=CELLS)
+    parser.add_argument("--extracted", type=Path, default=REPO / "build" / "extracted")
+    parser.add_argument("--lef", type=Path, default=REPO / "lef")
+    parser.add_argument("--runs", type=Path, default=REPO / "build" / "char")
+    parser.add_argument("--out", type=Path, default=REPO / "build" / "lib")
+    parser.add_argument("--corners", nargs="*")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    args = parser.parse_args(argv)
+
+    started = time.time()
+    try:
+        grid, cells = load_cells(args.cells)
+        corners = kit.corners()
+        chosen = args.corners or list(corners)
+        unknown = [name for name in chosen if name not in corners]
+        if unknown:
+            raise Failed(f"no locked corner {', '.join(unknown)}")
+        area = areas(args.lef, cells)
+        os.environ.update(kit.environment(args.runs / "spiceinit"))
+        args.out.mkdir(parents=True, exist_ok=True)
+        total = 0
+        for name in chosen:
+            corner = corners[name]
+            folder = args.runs / name
+            folder.mkdir(parents=True, exist_ok=True)
+            header = folder / "header.spice"
+            header.write_text(kit.header(corner))
+            figures, count = characterise(cells, grid, corner, header, args.extracted, args.runs, args.jobs)
+            total += count
+            path = args.out / f"deltarail_hv_{name}.lib"
+            path.write_text(liberty.library(name, corner, grid, cells, figures, area))
+            print(f"characterise: {path}, {count} runs")
+    except Failed as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 2
+    print(f"characterise: {total} runs over {len(chosen)} corners in {time.time() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -22,8 +22,8 @@ far.
 ## 2 Flow
 
 `make block` runs `block/flow.tcl` in OpenROAD, then `block/def_to_gds.py` in klayout.db. The flow
-reads the kit's technology LEF, `lef/deltarail_site.lef` and the committed LEF of each cell, and
-the template's numbers, LU.a, LU.b, V1.a and V1.b from the rule table.
+reads the kit's technology LEF, `lef/deltarail_site.lef`, the committed LEF of each cell and the
+cells' typ Liberty, and the template's numbers, LU.a, LU.b, V1.a and V1.b from the rule table.
 
 - **Floorplan.** Rows of hvsite, alternating R0 and MX, enough for a square core at 70 %
   utilisation. One row height of margin top and bottom, 12 sites left and right. Tracks follow the
@@ -77,9 +77,9 @@ view, with the kit's layer properties.
 
 ## 4 Not checked here
 
-- Timing, antennas and metal density: signoff's routed check leaves them out, and the cells have
-  no Liberty yet.
+- Timing, antennas and metal density: signoff's routed check leaves them out. The flow reads the
+  cells' typ Liberty, but no SDC is set and no timing is reported.
 - IR drop is not computed. The straps stand only in the margins; a wider block would want straps
   across its core.
-- The flow reads no Liberty, since the cells have none yet, so placement is not timing-driven.
+- Placement is not timing-driven.
 - The bank holds the five row cells drawn so far; the block of every row cell waits for the rest.

@@ -1,14 +1,108 @@
-# Characterisation: rules it must keep
+# Characterisation
 
-The characteriser (Architecture, section 5.4) is not built yet. These rules bind it when it is,
-besides the plan's own. Every cell gets Liberty at the three locked corners, typ, slow and sf, within
-35 CPU-minutes for all cells (Architecture, section 6).
+`char/characterise.py` writes `lib/deltarail_hv_CORNER.lib` for every cell at the three locked corners,
+from the netlists that `signoff extract` writes (`build/extracted/CELL.spice`) and with the same kit
+models and corner headers that signoff's benches get. `make lib` runs it into `build/lib/`; `make
+views` copies the result over the committed `lib/`, which [[rebuilt]] compares.
 
-1. The energy window opens before the input ramp starts, at every input slew, not 1 ns before the
-   input's 50 % point. A test at the slowest slew shows that an earlier opening moves E_L and E_H by
-   less than 1 % (Design review: cases of the second review, case 3; DR-12).
-2. Static current is subtracted by state: the initial state's static current up to the input's
-   50 % point, the final state's after it (the same review, case 4; DR-13).
+## 1 What each cell gets
+
+`char/cells.toml` names each cell's supplies, its inputs with the supply each swings to, and its
+outputs with function and supply. Ports and their order come from the extracted netlist.
+
+| Liberty item | how it is measured |
+|---|---|
+| voltage_map, pg_pin | VDDH (the corner's vdd), VDDL (the corner's vddl), VSS; every supply a primary_power pg_pin |
+| related_power_pin, related_ground_pin | the input's own supply (VDDL for A of an up-shifter), the output's supply; VSS |
+| is_level_shifter, level_shifter_type, input_signal_level, level_shifter_data_pin | on the up-shifters: LH, A at VDDL |
+| cell_rise, cell_fall | 50 % of the input's swing to 50 % of the output's |
+| rise_transition, fall_transition | 20 % to 80 % of the output's swing |
+| internal_power, per related_pg_pin | E_int of each supply on each output edge: the energy of section 2, less C_L x V^2 from the output's supply on a rising output |
+| pin capacitance | charge the input source delivers over each edge's window, over the swing, at slew 0.15 ns and 1 fF |
+| leakage_power, per state and related_pg_pin | V x I of each supply at a DC operating point with the input low, then high |
+| cell_leakage_power | the state with the most leakage, all supplies summed |
+
+The input is a straight ramp whose 20 % to 80 % time is the table's slew. The grid is five slews
+(0.02 to 1.00 ns) by five loads (0.001 to 0.060 pF); one transient per grid point carries both edges,
+the input rising at 1 ns and falling 12 ns after its ramp ends.
+
+hv_tap and hv_fill have no signal pin: their Liberty cells hold area and pg_pins only, marked
+dont_touch and dont_use, and signoff's logic and arcs notes say there is nothing to simulate.
+
+## 2 Energy
+
+Each edge has a window from 0.2 ns before the input ramp starts to a fixed tail after the output's
+50 % point (`tail_ns` in `char/cells.toml`: 2 ns for hv_inv_x1, 3 ns for the shifters). Over it:
+- the charge each supply delivers is integrated twice, by ngspice's `meas integ` and by numpy on
+  the written vectors, and the run fails where the two energies differ by more than 1 % or 0.01 fJ,
+  whichever is larger;
+- static current is subtracted by state: the initial state's current up to the input's 50 % point,
+  the final state's after it, each from that state's DC operating point;
+- a window whose tail, doubled, would reach the next edge fails the run.
+
+Rules the characteriser keeps, besides the plan's own:
+1. The window opens before the input ramp starts, at every slew (DR-12).
+2. Static current is subtracted by state (DR-13).
 3. Where an edge moves no output (A under ISO = 1 in iso_lo_x1), the window ends a fixed tail after
-   the input's 50 % point, and the energy of that edge is the input pin's internal_power, with a
-   `when` for the state that holds the output (DR-16). A test on iso_lo_x1 with ISO = 1 shows it.
+   the input's 50 % point, and that energy is the input pin's internal_power with a `when` for the
+   state that holds the output (DR-16). No cell drawn so far has such an edge; the rule binds
+   iso_lo_x1 when it is drawn.
+
+## 3 What signoff sees differently
+
+signoff's arcs check counts every source at a leakage state, the input's too. With A high, the thin
+gates of an up-shifter's input stage draw gate current from the input driver, about 15 pW at typ in
+ls_lh_cc_x1. That power belongs to the driving cell's supply, so our leakage_power leaves it out;
+the two figures still lie within the check's factor of 1.35.
+
+## 4 Failures
+
+A run stops the whole characterisation, naming the cell, corner and cause, where:
+- a cell's extracted netlist is missing or lacks its subcircuit;
+- ngspice prints an error or exits non-zero, or a measure is missing, doubled or not a number;
+- the written vectors hold an unreadable line, or end before the run's stop time;
+- the two integrals disagree, or a window runs into the next edge.
+No figure is ever written as a zero in place of one that was not measured.
+
+## 5 Results
+
+From `lib/` as `make views` wrote it on 2026-12-20 (243 runs, 65 to 70 s on 8 cores, 7.4 CPU-minutes;
+a second run gave byte-equal files). Each figure is the table entry at slew 0.06 ns and 10 fF. E_H
+and E_L are the supply's whole energy over the window, less static current; on a rising Y the load's
+C_L x VDDH^2 is in E_H, and Liberty's internal_power holds E_H less it. Y's rise is A's rise in the
+up-shifters and A's fall in hv_inv_x1.
+
+| cell | corner | rise (ns) | fall (ns) | E_H, Y rise (fJ) | E_H, Y fall (fJ) | E_L, Y rise (fJ) | E_L, Y fall (fJ) |
+|---|---|---|---|---|---|---|---|
+| ls_lh_cc_x1 | typ | 0.2690 | 0.4041 | 216.2 | 130.2 | -0.38 | 13.40 |
+| ls_lh_cc_x1 | slow | 0.5548 | 0.7210 | 193.4 | 111.9 | -0.17 | 10.42 |
+| ls_lh_cc_x1 | sf | 0.4498 | 0.4698 | 337.9 | 193.8 | -0.37 | 10.76 |
+| ls_lh_cr_x1 | typ | 0.2995 | 0.5873 | 219.7 | 144.5 | -0.33 | 12.71 |
+| ls_lh_cr_x1 | slow | 0.6049 | 1.0241 | 193.2 | 117.9 | -0.12 | 9.97 |
+| ls_lh_cr_x1 | sf | 0.5340 | 0.5706 | 362.0 | 190.3 | -0.30 | 10.21 |
+| hv_inv_x1 | typ | 0.1190 | 0.0573 | 144.3 | -6.1 | | |
+| hv_inv_x1 | slow | 0.1767 | 0.0776 | 119.4 | -4.8 | | |
+| hv_inv_x1 | sf | 0.0942 | 0.0534 | 172.7 | -7.2 | | |
+
+A negative energy is charge the input's edge pushes into a supply through gate capacitance: A
+rising lifts the gate of a PMOS whose source sits on VDDH (hv_inv_x1) or on VDDL (the shifters'
+in_p).
+
+Leakage in pW, A low / A high:
+
+| cell | corner | VDDH | VDDL |
+|---|---|---|---|
+| ls_lh_cc_x1 | typ | 1.93 / 1.86 | 27.71 / 49.36 |
+| ls_lh_cc_x1 | slow | 165.58 / 131.70 | 78.61 / 420.95 |
+| ls_lh_cc_x1 | sf | 0.53 / 0.18 | 12.10 / 4.10 |
+| ls_lh_cr_x1 | typ | 1.61 / 1.54 | 27.71 / 49.36 |
+| ls_lh_cr_x1 | slow | 146.69 / 112.81 | 78.61 / 420.95 |
+| ls_lh_cr_x1 | sf | 0.53 / 0.17 | 12.10 / 4.10 |
+| hv_inv_x1 | typ | 0.42 / 0.49 | |
+| hv_inv_x1 | slow | 28.07 / 61.94 | |
+| hv_inv_x1 | sf | 0.02 / 0.37 | |
+
+The VDDH energy of one cycle at typ, 216.2 + 130.2 = 346.4 fJ for ls_lh_cc_x1, agrees with a
+second simulation on the same netlist: the bench edges_ls_lh_cc_x1 prints 348.7 fJ with a 50 ps ramp
+(`signoff run signoff/deltarail.toml`, 2026-12-20). signoff's arcs check passes every delay, slew,
+capacitance, leakage and energy item of the three cells at the three corners.
