@@ -79,7 +79,7 @@ test: cargo-test pytest all template-test signoff
 cargo-test:
 	cargo test --release --locked
 
-pytest: $(DRCELLS)
+pytest: $(DRCELLS) extract
 	DRCELLS=$(DRCELLS) $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Sign-off, whole; then the list of what is not met, printed whole.
