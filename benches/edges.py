@@ -11,7 +11,6 @@ spec.loader.exec_module(vddl_min)
 
 Failed = vddl_min.Failed
 ports = vddl_min.ports
-NUMBER = vddl_min.NUMBER
 ERRORS = vddl_min.ERRORS
 line = vddl_min.line
 
@@ -64,13 +63,6 @@ def deck(cell, nodes, header, netlist):
     ])
 
 
-def single(text, name):
-    found = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)", text)
-    if len(found) != 1 or not re.fullmatch(NUMBER, found[0]):
-        raise Failed(f"ngspice printed no single number for {name}")
-    return float(found[0])
-
-
 def measured(text):
     missed = set()
     for name in EDGES:
@@ -82,10 +74,10 @@ def measured(text):
     if bad := ERRORS.search(text):
         raise Failed(f"ngspice: {line(text, bad.end() - 1)}")
 
-    values = {name: single(text, name) for name in SAMPLES}
+    values = vddl_min.spice.printed(text, SAMPLES)
     for name in EDGES:
         if name not in missed:
-            values[name] = single(text, name)
+            values[name] = vddl_min.spice.printed(text, [name])[name]
         elif re.search(rf"(?im)^\s*{name}\s*=", text):
             raise Failed(f"ngspice printed {name} and also reported its target missed")
         else:

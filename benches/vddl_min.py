@@ -6,6 +6,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "char"))
+
+import spice  # noqa: E402
+
 BOTTOM = 0.40
 TOP = 1.32
 STEPS = 10
@@ -22,13 +26,11 @@ LOAD = 10e-15
 
 NODES = {"A": "A", "Y": "Y", "VDDH": "VDDH", "VDDL": "VDDL", "VSS": "0"}
 MEASURES = ("vddh", "y_before", "y_rise", "y_fall")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|no such command",
                     re.I | re.M)
 
 
-class Failed(Exception):
-    pass
+Failed = spice.Failed
 
 
 def search(flips, bottom=BOTTOM, top=TOP, steps=STEPS):
@@ -92,13 +94,7 @@ def line(text, at):
 def measured(text):
     if bad := ERRORS.search(text):
         raise Failed(f"ngspice: {line(text, bad.end() - 1)}")
-    values = {}
-    for name in MEASURES:
-        found = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)", text)
-        if len(found) != 1 or not re.fullmatch(NUMBER, found[0]):
-            raise Failed(f"ngspice printed no single number for {name}")
-        values[name] = float(found[0])
-    return values
+    return spice.printed(text, MEASURES)
 
 
 def simulate(cell, nodes, header, netlist, folder, vddl, count):
