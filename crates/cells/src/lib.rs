@@ -322,6 +322,29 @@ mod tests {
         assert!(e.0.contains("Xin_n is sg13_hv_nmos"), "{e}");
     }
 
+    /// The second pull-down on the shared Activ may have one finger; ls_lh_cc_x1's output NMOS then
+    /// takes a source column of its own. The first needs two.
+    #[test]
+    fn a_one_finger_second_pull_down_is_drawn_and_a_first_is_refused() {
+        let halved = generate(&with(&["m2.w=1.50u", "m2.ng=1"]), "ls_lh_cc_x1").unwrap().pop().unwrap();
+        let full = generate(&ctx(), "ls_lh_cc_x1").unwrap().pop().unwrap();
+        // The last two NMOS on the row's N+ edge: m2, then the output NMOS
+        let gap = |c: &Cell| {
+            let mut nmos: Vec<Rect> = c.on_layer("Activ.drawing").map(|s| s.bbox()).filter(|a| a.y0 == 300).collect();
+            nmos.sort_by_key(|a| a.x0);
+            let (m2, out) = (nmos[nmos.len() - 2], nmos[nmos.len() - 1]);
+            out.x0 - m2.x1
+        };
+        assert!(gap(&full) <= 0, "the output NMOS shares m2's source column");
+        assert!(gap(&halved) >= ctx().tpl.rules.act_space, "{}", gap(&halved));
+        assert!(generate(&with(&["m4.w=1.10u", "m4.ng=1"]), "ls_lh_cr_x1").is_ok());
+        for (cell, first, finger) in [("ls_lh_cc_x1", "m4", "1.50u"), ("ls_lh_cr_x1", "m2", "1.10u")] {
+            let e = generate(&with(&[&format!("{first}.w={finger}"), &format!("{first}.ng=1")]), cell).unwrap_err();
+            assert!(e.0.contains("needs two fingers"), "{cell}: {e}");
+        }
+        assert!(generate(&with(&["m2.w=4.50u", "m2.ng=3"]), "ls_lh_cc_x1").unwrap_err().0.contains("one or two fingers"));
+    }
+
     /// Each pull-up and series PMOS is drawn at its own width, and a wider one's Activ keeps Gat_d
     /// from a narrower neighbour's gate.
     #[test]

@@ -174,7 +174,9 @@ impl Schematic {
         match param {
             "w" => d.w = um_to_nm(v * 1e6, &format!("--set {what}"))?,
             "l" => d.l = um_to_nm(v * 1e6, &format!("--set {what}"))?,
-            _ => return fail!("--set {what}: only w and l can be set"),
+            "ng" if v >= 1.0 && v.fract() == 0.0 => d.ng = v as i64,
+            "ng" => return fail!("--set {what}: a finger count is a whole number from 1"),
+            _ => return fail!("--set {what}: only w, l and ng can be set"),
         }
         Ok(())
     }

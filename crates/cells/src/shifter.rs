@@ -230,13 +230,14 @@ fn devices<'a>(name: &str, s: &'a Schematic) -> Result<Devices<'a>> {
     for (dev, kind) in [(d.m1, Kind::HvPmos), (d.m3, Kind::HvPmos), (d.out_p, Kind::HvPmos), (d.m2, Kind::HvNmos), (d.m4, Kind::HvNmos), (d.out_n, Kind::HvNmos)] {
         expect_kind(name, dev, kind)?;
     }
-    if d.m2.ng != 2 || d.m4.ng != 2 || d.m1.ng != 1 || d.m3.ng != 1 {
-        return fail!("{name}: the generator draws m2 and m4 in two fingers and m1 and m3 in one");
+    if ![1, 2].contains(&d.m2.ng) || ![1, 2].contains(&d.m4.ng) || d.m1.ng != 1 || d.m3.ng != 1 {
+        return fail!("{name}: the generator draws m2 and m4 in one or two fingers and m1 and m3 in one");
     }
     Ok(d)
 }
 
-/// m2 and m4 on one Activ from x, each in two fingers round its drain, sharing the source between them.
+/// m2 and m4 on one Activ from x, the first in two fingers round its drain, the second in one or two,
+/// sharing the source between them.
 fn pull_downs(c: &mut Cell, t: &Template, d: (&Device, &Device), x: i64, drains: (&str, &str)) -> Result<(Placed, Placed)> {
     let r = &t.rules;
     let name = c.name.clone();
@@ -244,9 +245,16 @@ fn pull_downs(c: &mut Cell, t: &Template, d: (&Device, &Device), x: i64, drains:
     if nmos_finger(&name, t, d.1)? != (y0, y1) {
         return fail!("{name}: X{} and X{} need fingers of one width to share their Activ", d.0.name, d.1.name);
     }
+    if d.0.ng != 2 {
+        return fail!("{name}: X{} comes first on the shared Activ and needs two fingers", d.0.name);
+    }
     let (src, drn) = (Some((y0, t.keepout.0)), Some((t.keepout.1, y1)));
     let first = mos::place(c, r, d.0, x, y0, &[src, drn, src], &["VSS", drains.0, "VSS"])?;
-    let second = mos::place(c, r, d.1, first.columns[2].x0 - r.act_enc_cnt, y0, &[None, drn, src], &["VSS", drains.1, "VSS"])?;
+    let x = first.columns[2].x0 - r.act_enc_cnt;
+    let second = match d.1.ng {
+        1 => mos::place(c, r, d.1, x, y0, &[None, drn], &["VSS", drains.1])?,
+        _ => mos::place(c, r, d.1, x, y0, &[None, drn, src], &["VSS", drains.1, "VSS"])?,
+    };
     Ok((first, second))
 }
 
@@ -287,17 +295,23 @@ pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
     if m3.columns[0].x0 != m4.columns[1].x0 || m1p.columns[1].x0 != m2.columns[1].x0 {
         return fail!("{name}: m1 and m3 need m2's and m4's gate length for their drains to line up");
     }
-    let (on, op) = output(&mut c, t, &d, m2.columns[2].x0 - r.act_enc_cnt, true)?;
-    // m2's wider Activ steps down to the output NMOS's Gat_d before the output gate
-    let step = on.gates[0].x0 - r.poly_to_activ;
-    if step - m2.gates[1].x1 < r.act_extension {
-        return fail!("{name}: no room for m2's Activ to step down before the output gate");
+    // The output NMOS shares m2's last source column; after a one-finger m2, which ends on its drain,
+    // it stands Act_b apart
+    let shared = d.m2.ng == 2;
+    let out_x = if shared { m2.columns[2].x0 - r.act_enc_cnt } else { m2.activ.x1 + r.act_space };
+    let (on, op) = output(&mut c, t, &d, out_x, shared)?;
+    if shared {
+        // m2's wider Activ steps down to the output NMOS's Gat_d before the output gate
+        let step = on.gates[0].x0 - r.poly_to_activ;
+        if step - m2.gates[1].x1 < r.act_extension {
+            return fail!("{name}: no room for m2's Activ to step down before the output gate");
+        }
+        reshape(&mut c, m2.activ, Rect::new(m2.activ.x0, m2.activ.y0, step, m2.activ.y1))?;
     }
-    reshape(&mut c, m2.activ, Rect::new(m2.activ.x0, m2.activ.y0, step, m2.activ.y1))?;
     if op.activ.x0 - m1p.activ.x1 < r.act_space {
         return fail!("{name}: Xout_p is closer than Act_b to m1");
     }
-    for col in [&m4.columns[0], &m4.columns[2], &m2.columns[2]] {
+    for col in m4.columns.iter().chain(m2.columns.iter().skip(1)).filter(|col| col.m1.is_some_and(|m| m.y1 <= t.keepout.0)) {
         to_vss(&mut c, col);
     }
     to_vddh(&mut c, t, &m3.columns[1]);
@@ -306,7 +320,7 @@ pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
     let bar = (m4.activ.y1 + r.poly_to_activ, m4.activ.y1 + r.poly_to_activ + r.poly_width);
     let mid = (bar.0 + bar.1) / 2 - r.cnt / 2;
     let (an_cont, an_pad) = poly_contact(&mut c, t, isl.pmos.activ.x1 + r.polycnt_to_act, mid);
-    poly(&mut c, Rect::new(an_pad.x0, bar.0, m4.gates[1].x1, bar.1));
+    poly(&mut c, Rect::new(an_pad.x0, bar.0, m4.gates.last().unwrap().x1, bar.1));
     let pd = m1(&isl.pmos.columns[1]);
     c.metal("A_N", "Metal1", Rect::new(pd.x0, an_cont.y0, an_cont.x1 + r.m1_endcap, an_cont.y1));
 
@@ -315,13 +329,13 @@ pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
     let a0 = (an_pad.y1 + r.poly_space).max(isl.pmos.activ.y1.max(isl.tie.y1) + r.poly_to_activ);
     let a = (a0, a0 + r.poly_width);
     let drop = m2.gates[0].x0;
-    if drop - m4.gates[1].x1 < r.poly_space {
+    if drop - m4.gates.last().unwrap().x1 < r.poly_space {
         return fail!("{name}: A's poly cannot pass between m4 and m2");
     }
     poly(&mut c, Rect::new(p.x0, p.y1 - r.endcap, p.x1, a.1));
     poly(&mut c, Rect::new(p.x0, a.0, drop + r.poly_width, a.1));
     poly(&mut c, Rect::new(drop, bar.0, drop + r.poly_width, a.1));
-    poly(&mut c, Rect::new(m2.gates[0].x0, bar.0, m2.gates[1].x1, bar.1));
+    poly(&mut c, Rect::new(m2.gates[0].x0, bar.0, m2.gates.last().unwrap().x1, bar.1));
 
     // Q_N: a contact under its strip, on poly from m3's gate to the output gates
     let (qn, q) = (m1(&m2.columns[1]), m1(&m4.columns[1]));
@@ -380,7 +394,7 @@ pub fn ls_lh_cr_x1(ctx: &Ctx) -> Result<Cell> {
         return fail!("{name}: m6 needs m4's gate length to stand over m4's first gate");
     }
     let (on, op) = output(&mut c, t, &d, m4.activ.x1.max(m3.activ.x1) + r.act_space, false)?;
-    for col in [&m2.columns[0], &m2.columns[2], &m4.columns[2]] {
+    for col in m2.columns.iter().chain(m4.columns.iter().skip(1)).filter(|col| col.m1.is_some_and(|m| m.y1 <= t.keepout.0)) {
         to_vss(&mut c, col);
     }
     to_vddh(&mut c, t, &m5.columns[1]);
@@ -400,13 +414,13 @@ pub fn ls_lh_cr_x1(ctx: &Ctx) -> Result<Cell> {
     }
     poly(&mut c, Rect::new(inp.lower.x0, inp.lower.y0, jog + r.poly_width, inp.lower.y1));
     poly(&mut c, Rect::new(jog, inp.lower.y0, jog + r.poly_width, bar.1));
-    poly(&mut c, Rect::new(jog, bar.0, m2.gates[1].x1, bar.1));
+    poly(&mut c, Rect::new(jog, bar.0, m2.gates.last().unwrap().x1, bar.1));
 
     // A_N: a contact above the end of its Metal1, on poly to m4's first gate, up to m6 and along m4
     let g4 = m4.gates[0];
     poly(&mut c, Rect::new(an_pad.x0, level.0, g4.x1, level.1));
     poly(&mut c, Rect::new(g4.x0, bar.0, g4.x1, m6.gates[0].y0 + r.endcap));
-    poly(&mut c, Rect::new(g4.x0, bar.0, m4.gates[1].x1, bar.1));
+    poly(&mut c, Rect::new(g4.x0, bar.0, m4.gates.last().unwrap().x1, bar.1));
 
     // A over the top: up from in_p's gate, across above the PMOS gates, down onto m5's gate
     let p = isl.pmos.gates[0];

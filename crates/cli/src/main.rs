@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use cells::{generate, lef, Ctx, NAMES};
 use geom::{dump, gds, Result, Tech};
 
-const USAGE: &str = "usage: drcells list | drcells gds|lef|shapes [CELL...] --out DIR [--tech FILE] [--cells DIR] [--set DEV.PARAM=VALUE]...";
+const USAGE: &str = "usage: drcells list | drcells gds|lef|shapes [CELL...] --out DIR [--tech FILE] [--cells DIR] [--set DEV.PARAM=VALUE]... [--as NAME]";
 
 fn write(path: &Path, text: &str) -> Result<()> {
     std::fs::write(path, text).map_err(|e| geom::Error(format!("{} cannot be written: {e}", path.display())))
@@ -14,6 +14,7 @@ fn run(args: Vec<String>) -> Result<()> {
     let mut it = args.into_iter();
     let command = it.next().unwrap_or_default();
     let (mut out, mut tech, mut cells_dir, mut sets, mut names) = (None, PathBuf::from("tech/sg13g2.toml"), PathBuf::from("cells"), vec![], vec![]);
+    let mut rename: Option<String> = None;
     while let Some(a) = it.next() {
         let mut value = |flag: &str| it.next().ok_or_else(|| geom::Error(format!("{flag} needs a value; {USAGE}")));
         match a.as_str() {
@@ -21,9 +22,14 @@ fn run(args: Vec<String>) -> Result<()> {
             "--tech" => tech = PathBuf::from(value("--tech")?),
             "--cells" => cells_dir = PathBuf::from(value("--cells")?),
             "--set" => sets.push(value("--set")?),
+            "--as" => rename = Some(value("--as")?),
             flag if flag.starts_with('-') => return geom::fail!("unknown option {flag}; {USAGE}"),
             name => names.push(name.to_string()),
         }
+    }
+    // A study variant is drawn from its cell's generator and schematic under a name of its own
+    if rename.is_some() && names.len() != 1 {
+        return geom::fail!("--as names one cell's variant; {USAGE}");
     }
     if command == "list" {
         for name in NAMES {
@@ -44,7 +50,11 @@ fn run(args: Vec<String>) -> Result<()> {
         write(&out.join("deltarail_site.lef"), &lef::site(&ctx.tpl))?;
     }
     for name in &names {
-        let drawn = generate(&ctx, name)?;
+        let mut drawn = generate(&ctx, name)?;
+        if let Some(new) = &rename {
+            drawn.last_mut().unwrap().name = new.clone();
+        }
+        let name = drawn.last().unwrap().name.clone();
         let refs: Vec<_> = drawn.iter().collect();
         let top = drawn.last().unwrap();
         match command.as_str() {
@@ -80,6 +90,7 @@ mod tests {
         assert!(run(args(&["gds", "hv_inv_x1"])).unwrap_err().0.contains("--out"));
         assert!(run(args(&["gds", "--bogus"])).unwrap_err().0.contains("unknown option --bogus"));
         assert!(run(args(&["gds", "--out"])).unwrap_err().0.contains("needs a value"));
+        assert!(run(args(&["gds", "--out", "/tmp", "--as", "v1"])).unwrap_err().0.contains("one cell"));
     }
 
     #[test]

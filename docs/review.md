@@ -20,7 +20,7 @@ revision; nothing else is claimed.
 | DR-11 | island columns cut to the top leave the band between two islands with no tie | ls_lh_cc_x1, ls_lh_cr_x1 and both island test cells keep the VDDH NWell strip from H - e_nw to H + e_nw across their island column (`cargo test`: `the_band_is_cut_over_the_island_column_and_kept_as_a_strip`) and pass drc and abutment beside hv_tap (`signoff run signoff/deltarail.toml`; `make template-test`); signoff's routed check labels only the block's pins, so in the shifter bank each VDDH band is tied by hv_tap alone, and every transistor's body matches in its LVS (`signoff run signoff/deltarail.toml`, routed) | |
 | DR-12 | the energy window opened after a slow input had already switched the output | the window opens 0.2 ns before the input ramp starts at every slew (Characterisation, section 2, rule 1); `tests/test_char.py`: opening it 0.6 ns early at the slowest slew moves ls_lh_cc_x1's energies by 0.0001 % | |
 | DR-13 | static current subtracted over the whole window billed the initial state to the edge | `characterise.edge_energy` subtracts the initial state's current up to the input's 50 % point and the final state's after it (Characterisation, section 2, rule 2); `tests/test_char.py`: an ideal gate that leaks 1.44 uW only while A is high, whose edge energies fail by about 30 % if the states are swapped | the same on ls_lh_cm_x1, whose static current is large |
-| DR-14 | one vddl_min bench for four cells is void while any of them is undrawn | the rows are one bench a cell in the configuration's locked part; `vddl_min_ls_lh_cc_x1` and `vddl_min_ls_lh_cr_x1` joined the configuration with their cells and pass; the rows of ls_lh_cc_x4 and ls_lh_cm_x1 stand in `signoff/pending` as `deltarail:spec:vddl_min_CELL` until their benches join; `benches/vddl_min.py` takes the cell by name | each remaining `vddl_min_CELL` bench in the change that lists its cell; fault 3 on its own cell's row |
+| DR-14 | one vddl_min bench for four cells is void while any of them is undrawn | the rows are one bench a cell in the configuration's locked part; `vddl_min_ls_lh_cc_x1` and `vddl_min_ls_lh_cr_x1` joined the configuration with their cells and pass; the rows of ls_lh_cc_x4 and ls_lh_cm_x1 stand in `signoff/pending` as `deltarail:spec:vddl_min_CELL` until their benches join; `benches/vddl_min.py` takes the cell by name; fault 3, the [[fault]] half_m2, fails the row vddl_min_ls_lh_cc_x1 alone, at 1.0307 V at sf (`signoff run signoff/deltarail.toml --only faults`) | each remaining `vddl_min_CELL` bench in the change that lists its cell |
 | DR-15 | grounds sampled the output late; R tuned on x1 alone would fail x4 | `benches/vddl_min.py` samples Y 20 ns after each input's 50 % point, with 10 bisection steps after a test at 1.32 V; `tests/test_vddl_min.py`: a search that lands within one step above a known edge, a cell that does not flip at the top printing no number, and two more runs 2 mV either side of a measured VDDL_min; on the extracted netlists of ls_lh_cc_x1 and ls_lh_cr_x1 VDDL_min at sf moved by 0.0 and +5.4 mV from the schematics (The study, section 4) | ls_lh_cc_x4 swept on its own variants, on extracted netlists |
 | DR-16 | an edge that moves no output never closes its window; iso_lo_x1 gets no Liberty | the rule is in the characterisation note, rule 3 | the characteriser, with a test on iso_lo_x1 with ISO = 1 |
 | DR-17 | a thick-oxide input inverter makes the up-shifters fall about four times slower than they rise, and sizing looked at VDDL_min alone | both schematics take a thin-oxide inverter (sg13_lv_nmos 0.50 um, sg13_lv_pmos 1.00 um, L = 0.13 um) in one ThickGateOx hole (The row template: checks and changes, section 7); `benches/edges.py` measures both edges, and the rows delay_ls_lh_cc_x1, delay_typ_ls_lh_cc_x1 and delay_ls_lh_cr_x1 pass on the extracted netlists at every corner (The study, section 4); the sizing run judges each variant by every locked row, and keeps the thick inverter as a reference variant (The study, section 3) | the delay rows of ls_lh_cc_x4 and ls_lh_cm_x1, with their cells |

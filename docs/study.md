@@ -135,3 +135,12 @@ These bind the sweep of extracted variants and the benches, besides the plan's o
    schematic to `study/results/sizing_choice.csv` and that choice to `study/results/sizing.csv`.
 3. One bench a cell and row, `vddl_min_CELL` and `edges_CELL`; each joins the sign-off
    configuration in the change that lists its cell, and fault 3 points at its own cell's row (DR-14).
+
+## 7 Fault 3: m2 halved
+
+`tests/faults/half_m2.patch` halves m2 of ls_lh_cc_x1 in the schematic, to one finger of 1.50 um;
+the generator draws the one-finger m2 with the output NMOS on a source column of its own, so the
+layout follows and lvs still matches (checked by hand on a patched copy). The [[fault]] half_m2
+(build `make gds CELL=ls_lh_cc_x1`) is caught by the row vddl_min_ls_lh_cc_x1: VDDL_min at sf rises
+to 1.0307 V against 0.95 V (`signoff run signoff/deltarail.toml --only faults`, 2026-12-20). The
+design keeps its own sizes; the fault is caught with 80 mV to spare.
