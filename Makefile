@@ -63,9 +63,12 @@ block: gds
 picture: block
 	$(PYTHON) block/picture.py build/block/$(BLOCK).gds --out build/block/$(BLOCK).png
 
-# Schematic sizing of the up-shifters at every locked corner; not in CI, its results are committed.
-study:
+# Schematic sizing of the up-shifters at every locked corner, then the sweep of drawn, extracted
+# variants against R and its plot; not in CI, its results are committed.
+study: $(DRCELLS) gds lef
 	$(PYTHON) study/size_shifters.py
+	$(PYTHON) study/ratio_sweep.py
+	$(PYTHON) study/plot_sweep.py
 
 # The row template's check: both island test cells beside the template cells, drc and abutment only.
 ISLAND_TESTS := island_lv_test island_hv_test

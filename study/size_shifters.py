@@ -85,7 +85,7 @@ def resized(text, sizes, thick=False):
     def edit(line):
         name = line.split()[0][1:].lower() if line.strip() and line[0] in "Xx" else ""
         if name in wanted:
-            line = re.sub(r"\bw=\S+", f"w={wanted[name]:.2f}u", line)
+            line = re.sub(r"\bw=\S+", f"w={wanted[name]:.3f}u", line)
         if thick and name in THICK:
             model, w, l = THICK[name]
             line = re.sub(r"\bsg13_lv_[np]mos\b", model, line)
