@@ -50,7 +50,7 @@ ls_lh_cr_x1 (the series pull-ups spend less contention). Below R = 6 ls_lh_cc_x1
 sf, where a weak m2 barely overpowers a fast pull-up: 9.5 ns at R = 4.
 
 sf sets VDDL_min at every R; slow sets the worst edge of ls_lh_cr_x1 at every R, and of
-ls_lh_cc_x1 from R = 9 up.
+ls_lh_cc_x1 from R = 7 up.
 
 ## 2 The sweep against the schematics
 
