@@ -322,12 +322,11 @@ mod tests {
         assert!(e.0.contains("Xin_n is sg13_hv_nmos"), "{e}");
     }
 
-    /// The second pull-down on the shared Activ may have one finger; ls_lh_cc_x1's output NMOS then
-    /// takes a source column of its own. The first needs two.
+    /// m2 and m4 take one to three fingers each. ls_lh_cc_x1's output NMOS shares m2's last source
+    /// column and stands Act_b apart where m2 ends on its drain; a device with two drains has them
+    /// joined in Metal1 above the VDDL band.
     #[test]
-    fn a_one_finger_second_pull_down_is_drawn_and_a_first_is_refused() {
-        let halved = generate(&with(&["m2.w=1.50u", "m2.ng=1"]), "ls_lh_cc_x1").unwrap().pop().unwrap();
-        let full = generate(&ctx(), "ls_lh_cc_x1").unwrap().pop().unwrap();
+    fn pull_downs_of_one_to_three_fingers_are_drawn_and_four_are_refused() {
         // The last two NMOS on the row's N+ edge: m2, then the output NMOS
         let gap = |c: &Cell| {
             let mut nmos: Vec<Rect> = c.on_layer("Activ.drawing").map(|s| s.bbox()).filter(|a| a.y0 == 300).collect();
@@ -335,14 +334,27 @@ mod tests {
             let (m2, out) = (nmos[nmos.len() - 2], nmos[nmos.len() - 1]);
             out.x0 - m2.x1
         };
-        assert!(gap(&full) <= 0, "the output NMOS shares m2's source column");
-        assert!(gap(&halved) >= ctx().tpl.rules.act_space, "{}", gap(&halved));
-        assert!(generate(&with(&["m4.w=1.10u", "m4.ng=1"]), "ls_lh_cr_x1").is_ok());
-        for (cell, first, finger) in [("ls_lh_cc_x1", "m4", "1.50u"), ("ls_lh_cr_x1", "m2", "1.10u")] {
-            let e = generate(&with(&[&format!("{first}.w={finger}"), &format!("{first}.ng=1")]), cell).unwrap_err();
-            assert!(e.0.contains("needs two fingers"), "{cell}: {e}");
+        let t = ctx().tpl;
+        for (m2, m4) in [(1, 1), (1, 2), (2, 1), (2, 3), (3, 2), (3, 3)] {
+            let sets = [format!("m2.w={}u", m2 as f64 * 1.5), format!("m2.ng={m2}"), format!("m4.w={}u", m4 as f64 * 1.5), format!("m4.ng={m4}")];
+            let sets: Vec<&str> = sets.iter().map(|s| s.as_str()).collect();
+            for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+                let c = generate(&with(&sets), cell).unwrap_or_else(|e| panic!("{cell} {sets:?}: {e}")).pop().unwrap();
+                // A join is one track of Metal1 over two finger pitches, among the NMOS drain contacts
+                let two_pitches = 2 * (t.rules.cnt + 2 * t.rules.cnt_to_gate + 450);
+                let joins = c
+                    .on_layer("Metal1.drawing")
+                    .map(|s| s.bbox())
+                    .filter(|m| m.y0 >= t.keepout.1 && m.y1 <= t.nactiv_y1 && m.height() == t.rules.m1_width && m.width() >= two_pitches)
+                    .count();
+                assert_eq!(joins, (m2 == 3) as usize + (m4 == 3) as usize, "{cell} {sets:?}");
+                if cell == "ls_lh_cc_x1" {
+                    assert_eq!(gap(&c) >= t.rules.act_space, m2 % 2 == 1, "{cell} {sets:?}: {}", gap(&c));
+                }
+            }
         }
-        assert!(generate(&with(&["m2.w=4.50u", "m2.ng=3"]), "ls_lh_cc_x1").unwrap_err().0.contains("one or two fingers"));
+        let e = generate(&with(&["m2.w=6.00u", "m2.ng=4", "m4.w=6.00u", "m4.ng=4"]), "ls_lh_cc_x1").unwrap_err();
+        assert!(e.0.contains("one to 3 fingers"), "{e}");
     }
 
     /// Each pull-up and series PMOS is drawn at its own width, and a wider one's Activ keeps Gat_d

@@ -230,14 +230,18 @@ fn devices<'a>(name: &str, s: &'a Schematic) -> Result<Devices<'a>> {
     for (dev, kind) in [(d.m1, Kind::HvPmos), (d.m3, Kind::HvPmos), (d.out_p, Kind::HvPmos), (d.m2, Kind::HvNmos), (d.m4, Kind::HvNmos), (d.out_n, Kind::HvNmos)] {
         expect_kind(name, dev, kind)?;
     }
-    if ![1, 2].contains(&d.m2.ng) || ![1, 2].contains(&d.m4.ng) || d.m1.ng != 1 || d.m3.ng != 1 {
-        return fail!("{name}: the generator draws m2 and m4 in one or two fingers and m1 and m3 in one");
+    if !(1..=MOST_FINGERS).contains(&d.m2.ng) || !(1..=MOST_FINGERS).contains(&d.m4.ng) || d.m1.ng != 1 || d.m3.ng != 1 {
+        return fail!("{name}: the generator draws m2 and m4 in one to {MOST_FINGERS} fingers and m1 and m3 in one");
     }
     Ok(d)
 }
 
-/// m2 and m4 on one Activ from x, the first in two fingers round its drain, the second in one or two,
-/// sharing the source between them.
+/// Up to this many fingers a pull-down; the row's NMOS finger window sets their width.
+const MOST_FINGERS: i64 = 3;
+
+/// m2 and m4 on one Activ from x, in one to three fingers each, sharing one source column: the first
+/// ends on a source and the second starts on it, so a first device with an odd finger count is drawn
+/// drain first. Where a device has two drains, Metal1 joins them above the VDDL band.
 fn pull_downs(c: &mut Cell, t: &Template, d: (&Device, &Device), x: i64, drains: (&str, &str)) -> Result<(Placed, Placed)> {
     let r = &t.rules;
     let name = c.name.clone();
@@ -245,17 +249,38 @@ fn pull_downs(c: &mut Cell, t: &Template, d: (&Device, &Device), x: i64, drains:
     if nmos_finger(&name, t, d.1)? != (y0, y1) {
         return fail!("{name}: X{} and X{} need fingers of one width to share their Activ", d.0.name, d.1.name);
     }
-    if d.0.ng != 2 {
-        return fail!("{name}: X{} comes first on the shared Activ and needs two fingers", d.0.name);
+    let windows = (Some((y0, t.keepout.0)), Some((t.keepout.1, y1)));
+    let (columns, nets) = alternate(d.0.ng, true, windows, drains.0);
+    let first = mos::place(c, r, d.0, x, y0, &columns, &nets)?;
+    let (mut columns, nets) = alternate(d.1.ng, false, windows, drains.1);
+    columns[0] = None;
+    let second = mos::place(c, r, d.1, first.columns.last().unwrap().x0 - r.act_enc_cnt, y0, &columns, &nets)?;
+    for (placed, net) in [(&first, drains.0), (&second, drains.1)] {
+        let tops: Vec<Rect> = placed.columns.iter().filter_map(|col| col.m1).filter(|m| m.y0 >= t.keepout.1).collect();
+        if tops.len() > 1 {
+            let top = tops[0].y1;
+            c.metal(net, "Metal1", Rect::new(tops[0].x0, top - r.m1_width, tops.last().unwrap().x1, top));
+        }
     }
-    let (src, drn) = (Some((y0, t.keepout.0)), Some((t.keepout.1, y1)));
-    let first = mos::place(c, r, d.0, x, y0, &[src, drn, src], &["VSS", drains.0, "VSS"])?;
-    let x = first.columns[2].x0 - r.act_enc_cnt;
-    let second = match d.1.ng {
-        1 => mos::place(c, r, d.1, x, y0, &[None, drn], &["VSS", drains.1])?,
-        _ => mos::place(c, r, d.1, x, y0, &[None, drn, src], &["VSS", drains.1, "VSS"])?,
-    };
     Ok((first, second))
+}
+
+type Window = Option<(i64, i64)>;
+
+/// Contact windows and nets of a device's columns, sources and drains alternating, from a source at
+/// the left or ending on one at the right.
+fn alternate<'a>(fingers: i64, source_last: bool, windows: (Window, Window), drain: &'a str) -> (Vec<Window>, Vec<&'a str>) {
+    (0..=fingers)
+        .map(|k| {
+            let source = if source_last { (fingers - k) % 2 == 0 } else { k % 2 == 0 };
+            if source { (windows.0, "VSS") } else { (windows.1, drain) }
+        })
+        .unzip()
+}
+
+/// The drain column of the first pull-down next to the shared source, over which its PMOS stands.
+fn inner_drain(first: &Placed) -> &Column {
+    &first.columns[first.columns.len() - 2]
 }
 
 /// The output inverter at x, drawn as hv_inv_x1's devices; its NMOS's source column is shared with
@@ -281,29 +306,30 @@ pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
     let isl = &inp.island;
     let cut = isl.column;
 
-    // NMOS at x, PMOS one finger pitch further, so that their drains line up
+    // NMOS at x, m3 over m4's drain next to the shared source, so that the drains line up
     let pitch = r.cnt + 2 * r.cnt_to_gate + d.m4.l;
-    let x = up5((isl.nwell.x1 + r.nwell_to_nactiv).max(cut.1 + r.nwell_enc_hv_p - pitch));
+    let x = up5((isl.nwell.x1 + r.nwell_to_nactiv).max(cut.1 + r.nwell_enc_hv_p - (d.m4.ng - 1) * pitch));
     let (m4, m2) = pull_downs(&mut c, t, (d.m4, d.m2), x, ("Q", "Q_N"))?;
     let p_y1 = t.pactiv_y1;
     let pw = |dev: &Device| Some((p_y1 - dev.w, p_y1));
     let narrow = if d.m1.w < d.m3.w { d.m1 } else { d.m3 };
     let shared = Some((p_y1 - narrow.w + r.act_enc_cnt, p_y1));
-    let m3 = mos::place(&mut c, r, d.m3, x + pitch, p_y1 - d.m3.w, &[pw(d.m3), shared], &["Q", "VDDH"])?;
+    let q_column = inner_drain(&m4).clone();
+    let m3 = mos::place(&mut c, r, d.m3, q_column.x0 - r.act_enc_cnt, p_y1 - d.m3.w, &[pw(d.m3), shared], &["Q", "VDDH"])?;
     let m1p = mos::place(&mut c, r, d.m1, m3.columns[1].x0 - r.act_enc_cnt, p_y1 - d.m1.w, &[None, pw(d.m1)], &["VDDH", "Q_N"])?;
     step_chain(&mut c, r, &[&m3, &m1p])?;
-    if m3.columns[0].x0 != m4.columns[1].x0 || m1p.columns[1].x0 != m2.columns[1].x0 {
+    if m3.columns[0].x0 != q_column.x0 || m1p.columns[1].x0 != m2.columns[1].x0 {
         return fail!("{name}: m1 and m3 need m2's and m4's gate length for their drains to line up");
     }
     // The output NMOS shares m2's last source column; after a one-finger m2, which ends on its drain,
     // it stands Act_b apart
-    let shared = d.m2.ng == 2;
-    let out_x = if shared { m2.columns[2].x0 - r.act_enc_cnt } else { m2.activ.x1 + r.act_space };
+    let shared = d.m2.ng % 2 == 0;
+    let out_x = if shared { m2.columns.last().unwrap().x0 - r.act_enc_cnt } else { m2.activ.x1 + r.act_space };
     let (on, op) = output(&mut c, t, &d, out_x, shared)?;
     if shared {
         // m2's wider Activ steps down to the output NMOS's Gat_d before the output gate
         let step = on.gates[0].x0 - r.poly_to_activ;
-        if step - m2.gates[1].x1 < r.act_extension {
+        if step - m2.gates.last().unwrap().x1 < r.act_extension {
             return fail!("{name}: no room for m2's Activ to step down before the output gate");
         }
         reshape(&mut c, m2.activ, Rect::new(m2.activ.x0, m2.activ.y0, step, m2.activ.y1))?;
@@ -338,7 +364,7 @@ pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
     poly(&mut c, Rect::new(m2.gates[0].x0, bar.0, m2.gates.last().unwrap().x1, bar.1));
 
     // Q_N: a contact under its strip, on poly from m3's gate to the output gates
-    let (qn, q) = (m1(&m2.columns[1]), m1(&m4.columns[1]));
+    let (qn, q) = (m1(&m2.columns[1]), m1(&q_column));
     let qn_y = a.1 + r.poly_space;
     let (_, qn_pad) = poly_contact(&mut c, t, m2.columns[1].x0, qn_y + r.poly_enc_cnt);
     let g3 = m3.gates[0];
@@ -378,12 +404,14 @@ pub fn ls_lh_cr_x1(ctx: &Ctx) -> Result<Cell> {
     let isl = &inp.island;
     let cut = isl.column;
 
-    // NMOS and PMOS both start at x
-    let x = up5((isl.nwell.x1 + r.nwell_to_nactiv).max(cut.1 + r.nwell_enc_hv_p));
+    // NMOS at x; the PMOS chain lies so that m6's gate stands over m4's first, two pitches after m1's
+    let pitch = r.cnt + 2 * r.cnt_to_gate + d.m2.l;
+    let x = up5((isl.nwell.x1 + r.nwell_to_nactiv).max(cut.1 + r.nwell_enc_hv_p - (d.m2.ng - 2) * pitch));
     let (m2, m4) = pull_downs(&mut c, t, (d.m2, d.m4), x, ("Q_N", "Q"))?;
     let p_y1 = t.pactiv_y1;
     let pw = |dev: &Device| Some((p_y1 - dev.w, p_y1));
-    let m1p = mos::place(&mut c, r, d.m1, x, p_y1 - d.m1.w, &[pw(d.m1), None], &["Q_N", "S1"])?;
+    let chain_x = x + (d.m2.ng - 2) * pitch;
+    let m1p = mos::place(&mut c, r, d.m1, chain_x, p_y1 - d.m1.w, &[pw(d.m1), None], &["Q_N", "S1"])?;
     let narrow = if m5d.w < m6d.w { m5d } else { m6d };
     let shared = Some((p_y1 - narrow.w + r.act_enc_cnt, p_y1));
     let m5 = mos::place(&mut c, r, m5d, m1p.columns[1].x0 - r.act_enc_cnt, p_y1 - m5d.w, &[None, shared], &["S1", "VDDH"])?;
@@ -430,7 +458,7 @@ pub fn ls_lh_cr_x1(ctx: &Ctx) -> Result<Cell> {
     poly(&mut c, Rect::new(m5.gates[0].x0, m5.gates[0].y1 - r.endcap, m5.gates[0].x1, top.1));
 
     // Q low on the right, Q_N across to m3's gate, Q high across to m1's gate
-    let (qn_n, q_n) = (m1(&m2.columns[1]), m1(&m4.columns[1]));
+    let (qn_n, q_n) = (m1(inner_drain(&m2)), m1(&m4.columns[1]));
     let (qn_p, q_p) = (m1(&m1p.columns[0]), m1(&m3.columns[1]));
     let q_low = an.y0;
     c.metal("Q", "Metal1", Rect::new(q_n.x0, q_n.y0, q_n.x1, q_low + r.m1_width));
