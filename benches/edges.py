@@ -28,7 +28,7 @@ LOAD = 10e-15
 SETTLED = 0.1
 
 EDGES = ("rise", "fall")
-SAMPLES = ("vddh", "y_before_rise", "y_before_fall", "vddh_charge")
+SAMPLES = ("vddh", "vddl", "y_before_rise", "y_before_fall", "vddh_charge", "vddl_charge")
 
 # ngspice 45 prints a TRIG/TARG measure whose target never crosses as this pair of lines on stderr and
 # no value line at all. Only the target's failure is an edge that does not count; a trigger that fails
@@ -51,6 +51,7 @@ def deck(cell, nodes, header, netlist):
         f"Cload Y 0 {LOAD:g}",
         f".tran {STEP:g} {STOP:g} 0 {STEP:g}",
         ".meas tran vddh find v(VDDH) at=1n",
+        ".meas tran vddl find v(VDDL) at=1n",
         f".meas tran y_before_rise find v(Y) at={RISE_START:g}",
         f".meas tran y_before_fall find v(Y) at={FALL_START:g}",
         f".meas tran rise trig v(A) val={{vddl/2}} rise=1 td={RISE_START:g}"
@@ -58,6 +59,7 @@ def deck(cell, nodes, header, netlist):
         f".meas tran fall trig v(A) val={{vddl/2}} fall=1 td={FALL_START:g}"
         f" targ v(Y) val={{vdd/2}} fall=1 td={FALL_START:g}",
         f".meas tran vddh_charge integ i(Vvddh) from={ENERGY_START:g} to={STOP:g}",
+        f".meas tran vddl_charge integ i(Vvddl) from={ENERGY_START:g} to={STOP:g}",
         ".end",
         "",
     ])
@@ -107,6 +109,7 @@ def figures(values):
         if delay is not None:
             found[name] = delay * 1e9
     found["vddh_energy_fj"] = 0.0 - values["vddh_charge"] * values["vddh"] * 1e15
+    found["vddl_energy_fj"] = 0.0 - values["vddl_charge"] * values["vddl"] * 1e15
     return found
 
 

@@ -69,11 +69,13 @@ LOG = """
   Measurements for Transient Analysis
 
 vddh                =  3.300000e+00
+vddl                =  1.200000e+00
 y_before_rise       =  3.522859e-10
 y_before_fall       =  3.300000e+00
 rise                =  2.311685e-10 targ=  5.256169e-09 trig=  5.025000e-09
 fall                =  1.534969e-09 targ=  1.660997e-08 trig=  1.507500e-08
 vddh_charge         =   -1.27646e-13 from=  4.80000e-09 to=  2.51000e-08
+vddl_charge         =   -1.11667e-14 from=  4.80000e-09 to=  2.51000e-08
 """
 
 # As ngspice 45 prints a target that never crosses: no value line, two lines on stderr
@@ -96,8 +98,9 @@ FALL_LINE = "fall                =  1.534969e-09 targ=  1.660997e-08 trig=  1.50
 
 
 def test_a_clean_log_is_read():
-    assert edges.measured(LOG) == {"vddh": 3.3, "y_before_rise": 3.522859e-10, "y_before_fall": 3.3,
-                                   "rise": 2.311685e-10, "fall": 1.534969e-09, "vddh_charge": -1.27646e-13}
+    assert edges.measured(LOG) == {"vddh": 3.3, "vddl": 1.2, "y_before_rise": 3.522859e-10, "y_before_fall": 3.3,
+                                   "rise": 2.311685e-10, "fall": 1.534969e-09, "vddh_charge": -1.27646e-13,
+                                   "vddl_charge": -1.11667e-14}
 
 
 def test_a_target_that_never_crosses_is_a_missing_edge():
@@ -159,7 +162,7 @@ def test_a_garbled_netlist_fails(tmp_path):
 
 def test_a_cell_that_never_switches_prints_no_edge(tmp_path):
     done = run_bench(tmp_path, "stuck_low", CASES / "stuck_low.spice")
-    assert set(printed(done)) == {"vddh_energy_fj"}
+    assert set(printed(done)) == {"vddh_energy_fj", "vddl_energy_fj"}
     assert "failed!" in (tmp_path / "run" / "edges.log").read_text()
 
 
@@ -190,6 +193,23 @@ def test_an_ideal_shifter_meets_the_closed_form(tmp_path):
     assert found["fall_ns"] == pytest.approx(R2 * C * math.log(2) * 1e9, rel=0.02)
     assert found["worst_edge_ns"] == found["fall_ns"]
     assert found["vddh_energy_fj"] == pytest.approx(C * vddh ** 2 * 1e15, rel=0.03)
+
+
+# The ideal gate of the characteriser's tests charges 10 fF from VDDL while A is high; with its leak cut
+# off, VDDL gives C x VDDL^2 over the cycle and VDDH only its load.
+def test_the_vddl_energy_of_an_ideal_gate_meets_the_closed_form(tmp_path):
+    netlist = tmp_path / "gate_case.spice"
+    netlist.write_text("\n".join([
+        f'.include "{ROOT / "tests" / "cases" / "char" / "ideal_gate.spice"}"',
+        ".subckt gate_case A Y VDDH VDDL VSS",
+        "Xgate A Y VDDH VDDL VSS ideal_gate r_leak=1e15",
+        ".ends gate_case",
+        "",
+    ]))
+    found = printed(run_bench(tmp_path, "gate_case", netlist))
+    corner = kit.corners()[TYP]
+    assert found["vddl_energy_fj"] == pytest.approx(10e-15 * corner["params"]["vddl"] ** 2 * 1e15, rel=0.03)
+    assert found["vddh_energy_fj"] == pytest.approx(C * corner["vdd"] ** 2 * 1e15, rel=0.03)
 
 
 def test_swapped_switches_swap_the_edges(tmp_path, monkeypatch):

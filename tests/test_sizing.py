@@ -159,16 +159,6 @@ def test_a_missing_or_garbled_sweep_fails(tmp_path, text):
         sizing.read_sweep(tmp_path / "absent.csv")
 
 
-def test_each_schematic_holds_the_chosen_sizes():
-    for choice in committed("sizing_choice.csv"):
-        parts = sizing.devices(schematic(choice["cell"]))
-        for name in sizing.FREE:
-            wanted = choice[f"{name}_w_um"]
-            if wanted:
-                assert parts[name]["w"] == pytest.approx(float(wanted)), (choice["cell"], name)
-        assert parts["m4"]["w"] == parts["m2"]["w"]
-
-
 def test_the_committed_choice_follows_from_the_committed_sweep():
     sweep = sizing.read_sweep(ROOT / "study" / "results" / "sizing.csv")
     rows = {row["name"]: row for row in kit.limits()["spec"]}

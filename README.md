@@ -18,10 +18,13 @@ architecture, revision 4); its design review's findings are tracked in [docs/rev
 Per stage, for working loops: `make rules` (rewrite the rule table's kit sections from the kit),
 `make gds CELL=hv_inv_x1`, `make lef`, `make extract CELL=hv_inv_x1`, `make lib` (all cells, all
 corners), `make views` (copy the rebuilt LEF and Liberty over the committed `lef/` and `lib/`, and
-write the Verilog views' specify blocks from the typ Liberty), `make block` (the shifter bank: DEF, ODB and GDS under `build/block/`),
-`make template-test` (the island test cells beside the template cells
-through drc and abutment; part of `make test`). `make study` sizes the up-shifters' schematics by every locked row at every locked corner
-(16 minutes on 8 cores; not in CI, its results are committed under `study/results/`).
+write the Verilog views' specify blocks from the typ Liberty), `make block` (the shifter bank: DEF,
+ODB and GDS under `build/block/`), `make template-test` (the island test cells beside the template
+cells through drc and abutment; part of `make test`).
+
+`make study` sizes the up-shifters' schematics by every locked row at every locked corner, then
+sweeps drawn, extracted variants against R and plots them (27 minutes on 8 cores; not in CI, its
+results are committed under `study/results/`).
 
 To see the routed block, run `make picture`: it builds the block and writes
 `build/block/shifter_bank.png` through KLayout with the kit's layer colours.
@@ -68,13 +71,13 @@ To see the routed block, run `make picture`: it builds the block and writes
 | hv_inv_x1 | Y = !A on VDDH, sg13_hv_nmos W/L 1.08/0.45, sg13_hv_pmos 0.94/0.40 | 1.92 x 5.04 | 9.6768 |
 | hv_tap | VSS substrate tie and VDDH NWell tie | 1.44 x 5.04 | 7.2576 |
 | hv_fill | wells, implant, oxide and rails | 0.48 x 5.04 | 2.4192 |
-| ls_lh_cc_x1 | Y = A, A on VDDL, Y on VDDH: the six-transistor translator, R = 10, with a thin-oxide input inverter and an output inverter | 10.56 x 5.04 | 53.222 |
-| ls_lh_cr_x1 | as ls_lh_cc_x1, each pull-up in series with a PMOS gated as its branch's pull-down; R = 7.33 | 12.00 x 5.04 | 60.480 |
+| ls_lh_cc_x1 | Y = A, A on VDDL, Y on VDDH: the six-transistor translator, R = 11, with a thin-oxide input inverter and an output inverter | 10.56 x 5.04 | 53.222 |
+| ls_lh_cr_x1 | as ls_lh_cc_x1, each pull-up in series with a PMOS gated as its branch's pull-down; R = 9 | 12.00 x 5.04 | 60.480 |
 
 Areas are signoff's `CELL.area_um2` figures from `signoff run signoff/deltarail.toml`. Both shifters
 take VDDL on a full-width Metal1 pin strip on the VDDL track and hold their input PMOS in a VDDL
 island and their thin-oxide input NMOS beside it, both in one ThickGateOx hole (The row template:
 checks and changes, sections 4 and 7). Their schematics are sized by every locked row at the typ,
-slow and sf corners (The study: sizing the up-shifters, section 3). All five row cells are placed
+slow and sf corners on drawn, extracted variants (The study: report, section 1). All five row cells are placed
 and routed in the shifter bank, with VDDL as a net of its own (The shifter bank), and have Liberty
 with both supplies at the three locked corners and Verilog views (Characterisation).

@@ -66,20 +66,20 @@ No figure is ever written as a zero in place of one that was not measured.
 
 ## 5 Results
 
-From `lib/` as `make views` wrote it on 2026-12-20 (243 runs, 65 to 70 s on 8 cores, 7.4 CPU-minutes;
-a second run gave byte-equal files). Each figure is the table entry at slew 0.06 ns and 10 fF. E_H
+From `lib/` as `make views` wrote it on 2026-12-20 for the sizes of the ratio sweep (243 runs, 65
+to 70 s on 8 cores, 7.4 CPU-minutes; two runs on the earlier sizes gave byte-equal files). Each figure is the table entry at slew 0.06 ns and 10 fF. E_H
 and E_L are the supply's whole energy over the window, less static current; on a rising Y the load's
 C_L x VDDH^2 is in E_H, and Liberty's internal_power holds E_H less it. Y's rise is A's rise in the
 up-shifters and A's fall in hv_inv_x1.
 
 | cell | corner | rise (ns) | fall (ns) | E_H, Y rise (fJ) | E_H, Y fall (fJ) | E_L, Y rise (fJ) | E_L, Y fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| ls_lh_cc_x1 | typ | 0.2690 | 0.4041 | 216.2 | 130.2 | -0.38 | 13.40 |
-| ls_lh_cc_x1 | slow | 0.5548 | 0.7210 | 193.4 | 111.9 | -0.17 | 10.42 |
-| ls_lh_cc_x1 | sf | 0.4498 | 0.4698 | 337.9 | 193.8 | -0.37 | 10.76 |
-| ls_lh_cr_x1 | typ | 0.2995 | 0.5873 | 219.7 | 144.5 | -0.33 | 12.71 |
-| ls_lh_cr_x1 | slow | 0.6049 | 1.0241 | 193.2 | 117.9 | -0.12 | 9.97 |
-| ls_lh_cr_x1 | sf | 0.5340 | 0.5706 | 362.0 | 190.3 | -0.30 | 10.21 |
+| ls_lh_cc_x1 | typ | 0.2507 | 0.4021 | 213.0 | 130.1 | -0.37 | 14.28 |
+| ls_lh_cc_x1 | slow | 0.5020 | 0.7063 | 188.4 | 110.9 | -0.16 | 11.09 |
+| ls_lh_cc_x1 | sf | 0.3928 | 0.4398 | 321.0 | 185.5 | -0.36 | 11.45 |
+| ls_lh_cr_x1 | typ | 0.2612 | 0.5848 | 215.8 | 146.4 | -0.33 | 14.10 |
+| ls_lh_cr_x1 | slow | 0.5052 | 1.0100 | 186.8 | 119.3 | -0.12 | 11.03 |
+| ls_lh_cr_x1 | sf | 0.4009 | 0.5390 | 323.5 | 188.7 | -0.30 | 11.30 |
 | hv_inv_x1 | typ | 0.1190 | 0.0573 | 144.3 | -6.1 | | |
 | hv_inv_x1 | slow | 0.1767 | 0.0776 | 119.4 | -4.8 | | |
 | hv_inv_x1 | sf | 0.0942 | 0.0534 | 172.7 | -7.2 | | |
@@ -92,17 +92,17 @@ Leakage in pW, A low / A high:
 
 | cell | corner | VDDH | VDDL |
 |---|---|---|---|
-| ls_lh_cc_x1 | typ | 1.93 / 1.86 | 27.71 / 49.36 |
-| ls_lh_cc_x1 | slow | 165.58 / 131.70 | 78.61 / 420.95 |
+| ls_lh_cc_x1 | typ | 2.05 / 1.98 | 27.71 / 49.36 |
+| ls_lh_cc_x1 | slow | 172.78 / 138.91 | 78.61 / 420.95 |
 | ls_lh_cc_x1 | sf | 0.53 / 0.18 | 12.10 / 4.10 |
-| ls_lh_cr_x1 | typ | 1.61 / 1.54 | 27.71 / 49.36 |
-| ls_lh_cr_x1 | slow | 146.69 / 112.81 | 78.61 / 420.95 |
-| ls_lh_cr_x1 | sf | 0.53 / 0.17 | 12.10 / 4.10 |
+| ls_lh_cr_x1 | typ | 1.81 / 1.74 | 27.71 / 49.36 |
+| ls_lh_cr_x1 | slow | 158.43 / 124.55 | 78.61 / 420.95 |
+| ls_lh_cr_x1 | sf | 0.53 / 0.18 | 12.10 / 4.10 |
 | hv_inv_x1 | typ | 0.42 / 0.49 | |
 | hv_inv_x1 | slow | 28.07 / 61.94 | |
 | hv_inv_x1 | sf | 0.02 / 0.37 | |
 
-The VDDH energy of one cycle at typ, 216.2 + 130.2 = 346.4 fJ for ls_lh_cc_x1, agrees with a
-second simulation on the same netlist: the bench edges_ls_lh_cc_x1 prints 348.7 fJ with a 50 ps ramp
+The VDDH energy of one cycle at typ, 213.0 + 130.1 = 343.1 fJ for ls_lh_cc_x1, agrees with a
+second simulation on the same netlist: the bench edges_ls_lh_cc_x1 prints 345.6 fJ with a 50 ps ramp
 (`signoff run signoff/deltarail.toml`, 2026-12-20). signoff's arcs check passes every delay, slew,
 capacitance, leakage and energy item of the three cells at the three corners.

@@ -1,13 +1,13 @@
 # The study: sizing the up-shifters
 
-We size the two central up-shifters on their schematics by every locked row at once, VDDL_min and
-both edges at the three corners, and check the drawn cells on their extracted netlists. The sweep
-of drawn, extracted variants follows (Architecture, section 5.5).
+We size the two central up-shifters by every locked row at once, VDDL_min and both edges at the
+three corners: first on their schematics, over a wide grid, then on drawn, extracted variants around
+that choice, which set the sizes (The study: report, section 1).
 
 | cell | circuit | sizes (W/L, um) | R, m2 side / m4 side |
 |---|---|---|---|
-| ls_lh_cc_x1 | thin-oxide input inverter on VDDL; pull-downs m2 (gate A) and m4 (gate A_N); cross-fed pull-ups m1 and m3; output inverter on VDDH from Q_N, so Y = A | in_n 0.50/0.13, in_p 1.00/0.13; m2, m4 3.00/0.45 in two fingers; m1, m3 0.30/0.45 | 10 / 10 |
-| ls_lh_cr_x1 | as ls_lh_cc_x1, with m1 in series with m5 (gate A) and m3 with m6 (gate A_N) | inverters as cc; m2, m4 2.20/0.45 in two fingers; m1, m3, m6 0.30/0.45; m5 0.45/0.45 | 7.33 / 7.33 |
+| ls_lh_cc_x1 | thin-oxide input inverter on VDDL; pull-downs m2 (gate A) and m4 (gate A_N); cross-fed pull-ups m1 and m3; output inverter on VDDH from Q_N, so Y = A | in_n 0.50/0.13, in_p 1.00/0.13; m2, m4 3.30/0.45 in two fingers; m1, m3 0.30/0.45 | 11 / 11 |
+| ls_lh_cr_x1 | as ls_lh_cc_x1, with m1 in series with m5 (gate A) and m3 with m6 (gate A_N) | inverters as cc; m2, m4 2.70/0.45 in two fingers; m1, m3, m6 0.30/0.45; m5 0.45/0.45 | 9 / 9 |
 
 in_n and in_p are sg13_lv devices in one ThickGateOx hole (The row template: checks and changes,
 section 7); every other device is sg13_hv. The output inverter is hv_inv_x1's, 1.08/0.45 and
@@ -38,13 +38,14 @@ it as a bench command, and takes `--header` and `--netlist` otherwise.
 - an edge counts only where Y sat on the right rail before it (under 10 % of VDDH before the rise,
   over 90 % before the fall) and crosses within 10 ns; one that does not prints no figure, and
   then no `worst_edge_ns` either, so the row fails;
-- it prints `rise_ns`, `fall_ns`, `worst_edge_ns` (the greater) and `vddh_energy_fj`, the energy drawn
-  from VDDH over the whole cycle, which the sizing run uses as a tie-break and no row gates.
+- it prints `rise_ns`, `fall_ns`, `worst_edge_ns` (the greater), and `vddh_energy_fj` and
+  `vddl_energy_fj`, the energy each supply gives over the whole cycle; the sizing rule breaks ties on
+  the first, and no row gates either.
 
 `tests/test_edges.py` checks it against a closed form: an ideal cell of two switches, 20 kohm up
 and 45 kohm down, gives 0.1396 and 0.3129 ns against R C ln 2 = 0.1386 and 0.3119 ns, and
 108.76 fJ from VDDH against C VDDH^2 = 108.90 fJ at typ; swapping the two resistors swaps the
-printed edges.
+printed edges. A second ideal cell that charges 10 fF from VDDL gives C VDDL^2 within 3 %.
 
 ## 3 Sizing run
 
@@ -91,28 +92,34 @@ The chosen variants on their schematics, from that run (VDDL_min in V, edges ris
 In ls_lh_cr_x1 a wider m5 trades VDDL_min for the falling edge: at m2 2.20 um, m5 from 0.30 to
 0.80 um moves the typ fall from 0.522 to 0.432 ns and VDDL_min at sf from 0.845 to 0.885 V.
 
+This run's choice is a first pass on schematics. The sweep of drawn, extracted variants around it
+(The study: report, section 1) chose R = 11 for ls_lh_cc_x1 and R = 9 for ls_lh_cr_x1, with 0.9 %
+and 0.5 % less VDDH energy than the variants above and more VDDL_min margin; the schematics hold
+those sizes.
+
 ## 4 On the extracted netlists
 
 `signoff run signoff/deltarail.toml` runs `vddl_min_CELL` and `edges_CELL` on the netlists that
-`signoff extract` writes from the drawn cells (capacitance only). From `make test`, 2026-12-20:
+`signoff extract` writes from the drawn cells (capacitance only). From `make test`, 2026-12-20, at the
+sizes of the table above:
 
 | cell | corner | VDDL_min (V) | rise (ns) | fall (ns) |
 |---|---|---|---|---|
-| ls_lh_cc_x1 | typ | 0.8339 | 0.2533 | 0.3960 |
-| ls_lh_cc_x1 | slow | 0.8295 | 0.5387 | 0.7145 |
-| ls_lh_cc_x1 | sf | 0.9013 | 0.4322 | 0.4620 |
-| ls_lh_cr_x1 | typ | 0.7971 | 0.2841 | 0.5773 |
-| ls_lh_cr_x1 | slow | 0.7935 | 0.5887 | 1.0142 |
-| ls_lh_cr_x1 | sf | 0.8636 | 0.5168 | 0.5589 |
+| ls_lh_cc_x1 | typ | 0.8205 | 0.2350 | 0.3942 |
+| ls_lh_cc_x1 | slow | 0.8169 | 0.4858 | 0.6999 |
+| ls_lh_cc_x1 | sf | 0.8870 | 0.3751 | 0.4310 |
+| ls_lh_cr_x1 | typ | 0.7729 | 0.2457 | 0.5749 |
+| ls_lh_cr_x1 | slow | 0.7693 | 0.4890 | 1.0006 |
+| ls_lh_cr_x1 | sf | 0.8375 | 0.3838 | 0.5275 |
 
 Every gating row passes: VDDL_min at most 0.95 V (cc) and 0.90 V (cr), the worst edge at most
 1.32 ns at every corner and, for ls_lh_cc_x1, 0.63 ns at typ. ls_lh_cr_x1's stretch row is met at
-typ (0.5773 ns against 0.63 ns), though not with the 10 % spare.
+typ (0.5749 ns against 0.63 ns), though not with the 10 % spare.
 
-Extraction costs ls_lh_cc_x1 little: VDDL_min at sf is unchanged and the slow fall grows by 1.6 %.
-It costs ls_lh_cr_x1 more: VDDL_min at sf rises 5.4 mV, and the fall grows by 21 % at typ and 24 %
-at slow. Its Q_N rises through two weak PMOS in series, so the drain capacitance that the layout
-adds slows it most. The sweep of extracted variants sizes for this.
+Against the same sizes on their schematics (section 3's run), extraction costs ls_lh_cc_x1 little:
+VDDL_min at sf is unchanged and the edges move by 1.3 % at most. It costs ls_lh_cr_x1 more: VDDL_min at
+sf rises 4.5 mV, and the fall grows by 18 % at typ and 20 % at slow. Its Q_N rises through two weak
+PMOS in series, so the drain capacitance that the layout adds slows it most.
 
 ## 5 Why the input inverter is thin oxide
 
@@ -131,16 +138,17 @@ These bind the sweep of extracted variants and the benches, besides the plan's o
 
 1. Each cell is sized apart on its extracted variants by the rule of section 3; ls_lh_cc_x4 is swept
    on its own variants, since its output stage loads the latch (DR-10, DR-15, DR-17).
-2. The schematics change only by hand, after a sizing run; `tests/test_sizing.py` holds each
-   schematic to `study/results/sizing_choice.csv` and that choice to `study/results/sizing.csv`.
+2. The schematics change only by hand, after a sizing run; `tests/test_ratio_sweep.py` holds each
+   schematic to `study/results/ratio_choice.csv` and that choice to `study/results/ratio_sweep.csv`,
+   and `tests/test_sizing.py` holds the schematic run's choice to its own table.
 3. One bench a cell and row, `vddl_min_CELL` and `edges_CELL`; each joins the sign-off
    configuration in the change that lists its cell, and fault 3 points at its own cell's row (DR-14).
 
 ## 7 Fault 3: m2 halved
 
-`tests/faults/half_m2.patch` halves m2 of ls_lh_cc_x1 in the schematic, to one finger of 1.50 um;
+`tests/faults/half_m2.patch` halves m2 of ls_lh_cc_x1 in the schematic, to one finger of 1.65 um;
 the generator draws the one-finger m2 with the output NMOS on a source column of its own, so the
 layout follows and lvs still matches (checked by hand on a patched copy). The [[fault]] half_m2
 (build `make gds CELL=ls_lh_cc_x1`) is caught by the row vddl_min_ls_lh_cc_x1: VDDL_min at sf rises
-to 1.0307 V against 0.95 V (`signoff run signoff/deltarail.toml --only faults`, 2026-12-20). The
-design keeps its own sizes; the fault is caught with 80 mV to spare.
+to 1.0073 V against 0.95 V (`signoff run signoff/deltarail.toml`, `make test` of 2026-12-20). The
+design keeps its own sizes; the fault is caught with 57 mV to spare.
