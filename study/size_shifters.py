@@ -125,27 +125,38 @@ def drawn_area(cell, text, folder):
                           cwd=REPO, capture_output=True, text=True)
     if done.returncode != 0:
         return None
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", (folder / f"{cell}.lef").read_text(), re.M)
+    return lef_area(folder / f"{cell}.lef")
+
+
+def lef_area(path):
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", Path(path).read_text(), re.M)
     if not size:
-        raise SystemExit(f"{folder}: drcells wrote a LEF without SIZE")
+        raise SystemExit(f"{path}: no SIZE")
     return float(size[1]) * float(size[2])
 
 
 # MEASURES
+
+def benches(cell, header, netlist, folder):
+    """Both benches on one netlist at the corner of its header: VDDL_min, the edges, each supply's
+    energy of one cycle."""
+    try:
+        found = edges.measure(cell, header, netlist, folder / "edges")
+        least = vddl_min.vddl_min(cell, header, netlist, folder / "vddl_min")
+    except (edges.Failed, vddl_min.Failed) as error:
+        raise SystemExit(f"{folder}: {error}")
+    return {"vddl_min": NO_FLIP if least is None else least,
+            "rise": found.get("rise_ns", NO_EDGE), "fall": found.get("fall_ns", NO_EDGE),
+            "worst": found.get("worst_edge_ns", NO_EDGE), "energy": found["vddh_energy_fj"],
+            "energy_l": found["vddl_energy_fj"]}
+
 
 def measure(job):
     cell, name, netlist, corner, folder = job
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "netlist.spice").write_text(netlist)
     (folder / "header.spice").write_text(kit.header(corner))
-    try:
-        found = edges.measure(cell, folder / "header.spice", folder / "netlist.spice", folder / "edges")
-        least = vddl_min.vddl_min(cell, folder / "header.spice", folder / "netlist.spice", folder / "vddl_min")
-    except (edges.Failed, vddl_min.Failed) as error:
-        raise SystemExit(f"{folder}: {error}")
-    return {"vddl_min": NO_FLIP if least is None else least,
-            "rise": found.get("rise_ns", NO_EDGE), "fall": found.get("fall_ns", NO_EDGE),
-            "worst": found.get("worst_edge_ns", NO_EDGE), "energy": found["vddh_energy_fj"]}
+    return benches(cell, folder / "header.spice", folder / "netlist.spice", folder)
 
 
 # CHOICE
