@@ -6,7 +6,7 @@ import numpy
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERRORS = re.compile(r"^[ \t]*(?:error|fatal)\b.*$|^.*(?:timestep too small|simulation\(s\) aborted|unable to open|"
-                    r"no such command|could not find a valid modelname|unknown subckt).*$", re.I | re.M)
+                    r"no such command|could not find a valid modelname|unknown subckt|undefined parameter).*$", re.I | re.M)
 
 # Each edge gets this long after its ramp before the next one starts; the energy window must close
 # inside it, doubled tail included.

@@ -377,3 +377,9 @@ def test_integrals_two_percent_apart_fail(source, edge):
     results = hand_results({(source, edge): 1.02})
     with pytest.raises(Failed, match="numpy"):
         characterise.tables("ideal_gate", HAND_ENTRY, kit.corners()[TYP], HAND_GRID, results, HAND_STATICS)
+
+
+def test_an_undefined_parameter_fails_naming_it(tmp_path):
+    deck = "* a deck whose source names a parameter nobody defines\nV1 a 0 {nokit_supply}\nR1 a 0 1k\n.op\n.end\n"
+    with pytest.raises(spice.Failed, match="(?i)undefined parameter"):
+        spice.run(deck, tmp_path, "undefined")
