@@ -128,9 +128,10 @@ um). The first sizing run measured VDDL_min alone, found that a thin inverter lo
 only 3.5 mV (cc) and 7.2 mV (cr) at R = 11, and kept thick oxide to spare the ThickGateOx holes.
 That run never looked at the edges. At VDDL = 1.2 V the thick PMOS has a few hundred mV of gate
 drive, so A_N rises late, m4 turns on late, and Y falls late. The sizing run keeps that inverter as
-a reference variant of each cell at R = 11; on its schematic it falls in 1.535 ns (cc) and 1.669 ns
-(cr) at typ, and in 2.877 and 3.025 ns at slow, over both delay rows, where the thin inverter at the
-same R falls in 0.397 and 0.556 ns at typ (run of section 3).
+a reference variant of each cell at the cell's own sizes (R = 11 and R = 9); on its schematic it
+falls in 1.535 ns (cc) and 1.501 ns (cr) at typ, and in 2.877 and 2.721 ns at slow, over both delay
+rows, where the thin inverter at the same sizes falls in 0.397 and 0.488 ns at typ (`make study` of
+2026-12-20).
 
 ## 6 Rules the study keeps
 
