@@ -23,8 +23,8 @@ ODB and GDS under `build/block/`), `make template-test` (the island test cells b
 cells through drc and abutment; part of `make test`).
 
 `make study` sizes the up-shifters' schematics by every locked row at every locked corner, then
-sweeps drawn, extracted variants against R and plots them (32 minutes and 3.4 CPU-hours on 8 cores, run of 2026-12-20; not in CI, its
-results are committed under `study/results/`).
+sweeps drawn, extracted variants against R and plots them (32 minutes and 3.4 CPU-hours on 8 cores,
+run of 2026-12-20; not in CI, its results are committed under `study/results/`).
 
 To see the routed block, run `make picture`: it builds the block and writes
 `build/block/shifter_bank.png` through KLayout with the kit's layer colours.
