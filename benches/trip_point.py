@@ -77,7 +77,8 @@ def measure(cell, header, netlist, folder, input_supply="VDDL", output_supply="V
     for name, path in (("header", header), ("netlist", netlist)):
         if not Path(path).is_file():
             raise Failed(f"no {name} file {path}")
-    nodes = ports(netlist, cell)
+    # A cell on one supply, such as an inverter on VDDL, has no port for the other
+    nodes = ports(netlist, cell, {"A", "Y", "VSS", input_supply, output_supply})
     text = spice.run(deck(cell, nodes, header, netlist, input_supply, output_supply), folder, "trip_point")
     return measured(text)
 

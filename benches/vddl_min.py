@@ -53,15 +53,17 @@ def judge(values):
             and values["y_fall"] <= 0.1 * vddh)
 
 
-def ports(netlist, cell):
+def ports(netlist, cell, needed=None):
+    """The deck's nodes in the order of the cell's ports: all five, or at least `needed` of them."""
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     found = re.search(rf"(?im)^\s*\.subckt\s+{re.escape(cell)}\s+(.*)$", text)
     if not found:
         raise Failed(f"{netlist}: no .subckt {cell}")
     names = [word for word in found[1].split() if "=" not in word]
-    unknown = [name for name in names if name.upper() not in NODES]
-    if unknown or {name.upper() for name in names} != set(NODES):
-        raise Failed(f"{netlist}: {cell} has ports {' '.join(names)}, not {' '.join(NODES)}")
+    have = {name.upper() for name in names}
+    wanted = set(NODES) if needed is None else set(needed)
+    if any(name.upper() not in NODES for name in names) or not wanted <= have or (needed is None and have != wanted):
+        raise Failed(f"{netlist}: {cell} has ports {' '.join(names)}, not {' '.join(sorted(wanted))}")
     return [NODES[name.upper()] for name in names]
 
 

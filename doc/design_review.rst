@@ -70,7 +70,8 @@ Each finding names what covers it now in this project, or the step that will.
 - DR-19. No ls_lh_cr_x1 variant may meet the typ bound with 10 % to spare, and the rule said nothing
   for that case. Covered now: the typ row is a stretch row for ls_lh_cr_x1; the sizing rule takes the
   largest least margin when nothing qualifies (``tests/test_sizing.py``).
-- DR-20. No bench ramps VDDL with VDDH up, where a held latch draws contention current. Still to
-  come: the supply-state bench of the study's second part.
+- DR-20. No bench ramps VDDL with VDDH up, where a held latch draws contention current. Covered
+  now: ``benches/supply_states.py`` ramps VDDL in 1 us in both input states and prints the peak
+  current and charge from VDDH (The study: report, section 5); no row limits them yet.
 - DR-21. The budget table added up to 95 of 100 CPU-minutes. Covered now: the plan's budgets; CI's
   time is in the closing note of each change.

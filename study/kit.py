@@ -30,13 +30,14 @@ def rows(path=LIMITS):
 
 
 # The same model sections, temperature and parameters that signoff gives a bench at this corner; only
-# the MOS libraries, since the shifters hold nothing else.
-def header(corner):
+# the MOS libraries, since the shifters hold nothing else. A kit cell with other devices names its
+# libraries as (file, section) pairs.
+def header(corner, libraries=()):
     models = kit() / "models"
     lines = [f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-             f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
-             f".temp {corner['temp']}",
-             f".param vdd={corner['vdd']}"]
+             f".lib {models}/cornerMOShv.lib mos_{corner['process']}"]
+    lines += [f".lib {models}/{file} {section}" for file, section in libraries]
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
     return "\n".join(lines) + "\n"
 

@@ -161,3 +161,13 @@ def test_the_figure_is_the_edge_between_two_more_runs(tmp_path, monkeypatch):
     below = vddl_min.simulate("ls_lh_cc_x1", nodes, header, netlist, check, found - 0.002, 2)
     assert vddl_min.judge(above)
     assert not vddl_min.judge(below)
+
+
+def test_a_bench_may_take_fewer_ports_where_it_names_them(tmp_path):
+    netlist = tmp_path / "inverter.spice"
+    netlist.write_text(".subckt nokit_inv Y A VDDL VSS\n.ends nokit_inv\n")
+    assert vddl_min.ports(netlist, "nokit_inv", {"A", "Y", "VDDL", "VSS"}) == ["Y", "A", "VDDL", "0"]
+    with pytest.raises(vddl_min.Failed):
+        vddl_min.ports(netlist, "nokit_inv")
+    with pytest.raises(vddl_min.Failed):
+        vddl_min.ports(netlist, "nokit_inv", {"A", "Y", "VDDH", "VSS"})

@@ -13,8 +13,8 @@ revision; nothing else is claimed.
 | DR-4 | internal_power held the load's CV^2 | `char/characterise.py` writes E_int per related_pg_pin, less C_L x V^2 from the output's supply on a rising output (Characterisation, sections 1 and 2); `tests/test_char.py`: an ideal gate whose VDDH energy on a rising Y is C_L x VDDH^2 and whose VDDL energy is its internal C x VDDL^2, within 0.2 %, with E_int from VDDH near 0; signoff's arcs check passes every cell's energy item at the three corners (`signoff run signoff/deltarail.toml`) | |
 | DR-5 | an energy window that ends "within 1 % of leakage" never closes | a fixed window per cell and edge, from 0.2 ns before the ramp to a tail after the output's 50 % point; both integrals, ngspice's and numpy's, must agree within max(1 %, 0.01 fJ) or the run fails (Characterisation, section 2); `tests/test_char.py`: doubling the tail on ls_lh_cc_x1 moves its energies by 0.0003 %, a pair of integrals 2 % apart fails, `agree` just inside and past both limits | |
 | DR-6 | a ratioed shifter may not flip at 1.08 V; a default VDDL_min of 0 passes | `benches/vddl_min.py`: bisection over [0.40, 1.32] V after a test at 1.32 V; a cell that does not flip there prints `flips_at_top = 0` and no vddl_min; `tests/test_vddl_min.py`: a search whose edge lies past the top, and an ls_lh_cc_x1 variant at R = 1 at sf, both give no number; the benches `vddl_min_ls_lh_cc_x1` and `vddl_min_ls_lh_cr_x1` run in signoff on the extracted netlists and their rows pass (`signoff run signoff/deltarail.toml`, spec) | the vddl_min benches of ls_lh_cc_x4 and ls_lh_cm_x1, with their cells |
-| DR-7 | no supply-off state is simulated | nothing yet | the shifters' benches in all three supply states |
-| DR-8 | a trip point at VDDH/2 is never crossed by outputs on VDDL | nothing yet | the trip-point bench at half the output's own supply |
+| DR-7 | no supply-off state is simulated | `benches/supply_states.py`, a [[bench]] of each up-shifter: both supplies up in each input state, VDDL off with VDDH up, VDDH off with VDDL up, printing I(VDDH), I(VDDL) and V(Y); `tests/test_supply_states.py` holds each state's currents to V/R on an ideal cell and the worst state in both orders; figures from `signoff sim` (The study: report, section 5) | the states of ls_lh_cm_x1 and ls_hl_x1, with their cells; the VDDL-off state reports only the latch state that ngspice settles in |
+| DR-8 | a trip point at VDDH/2 is never crossed by outputs on VDDL | `benches/trip_point.py` sweeps A over its own supply, up and down, against half of Y's own supply (`--input-supply`, `--output-supply`); a sweep that never crosses prints no number; `tests/test_trip_point.py` holds it to separate operating points 5 mV either side and to an ideal latch's thresholds; the rival table runs it on sg13g2_inv_1 and the LevelDown, whose outputs swing to VDDL (The study: report, section 4) | |
 | DR-9 | the budgets did not fit; each fault rebuilt everything | per-stage targets `make gds`, `make lef`, `make extract` take CELL=NAME; of the five [[fault]] entries, four build only ls_lh_cc_x1 (`make gds [lef] CELL=ls_lh_cc_x1`) and vddl_rail_unflipped only the block (`make block`, about 2 s); characterisation is 243 runs for three cells at three corners, 7.4 CPU-minutes on 8 cores (`char/characterise.py`, 2026-12-20), its run count in `build/char.log`; CI's wall and CPU time for this revision are in the closing note of the change that made it | `make lib` for one cell |
 | DR-10 | R chosen at ss; a ratioed shifter's hardest case is slow NMOS, fast PMOS at VDDH 3.6 V, -40 C | the sf corner is in the configuration (`signoff run signoff/deltarail.toml` passes its lock check with it); `make study` sized both central shifters' schematics at typ, slow and sf by every locked row, and sf set VDDL_min in all 192 variants it measured (The study, section 3); `tests/test_sizing.py` holds each schematic to that choice; the ratio sweep chose R on drawn, extracted variants, where sf set VDDL_min again (The study: report, section 1); the vddl_min rows of ls_lh_cc_x1 and ls_lh_cr_x1 pass at all three corners on the extracted netlists (The study, section 4); both cells have Liberty at sf | |
 | DR-11 | island columns cut to the top leave the band between two islands with no tie | ls_lh_cc_x1, ls_lh_cr_x1 and both island test cells keep the VDDH NWell strip from H - e_nw to H + e_nw across their island column (`cargo test`: `the_band_is_cut_over_the_island_column_and_kept_as_a_strip`) and pass drc and abutment beside hv_tap (`signoff run signoff/deltarail.toml`; `make template-test`); signoff's routed check labels only the block's pins, so in the shifter bank each VDDH band is tied by hv_tap alone, and every transistor's body matches in its LVS (`signoff run signoff/deltarail.toml`, routed) | |
@@ -26,5 +26,5 @@ revision; nothing else is claimed.
 | DR-17 | a thick-oxide input inverter makes the up-shifters fall about four times slower than they rise, and sizing looked at VDDL_min alone | both schematics take a thin-oxide inverter (sg13_lv_nmos 0.50 um, sg13_lv_pmos 1.00 um, L = 0.13 um) in one ThickGateOx hole (The row template: checks and changes, section 7); `benches/edges.py` measures both edges, and the rows delay_ls_lh_cc_x1, delay_typ_ls_lh_cc_x1 and delay_ls_lh_cr_x1 pass on the extracted netlists at every corner (The study, section 4); the sizing run judges each variant by every locked row, and keeps the thick inverter as a reference variant (The study, section 3) | the delay rows of ls_lh_cc_x4 and ls_lh_cm_x1, with their cells |
 | DR-18 | N+ Activ from 0.31 um puts NMOS source Metal1 inside the VDDL keep-out; two thin-oxide holes close together leave ThickGateOx under TGO.f | N+ Activ from 0.30 um was already in the template; the input stage's two thin devices share one hole that starts TGO.f inside the cell's oxide edge, so mirrored neighbours keep 1.18 um of oxide between their holes; `cargo test`: `the_input_stage_shares_one_hole`; drc and abutment pass on both shifters and on island_lv_test, which now holds the whole input stage (`signoff run signoff/deltarail.toml`, `make template-test`) | |
 | DR-19 | the 0.63 ns bound at typ with a 10 % spare may have no qualifying ls_lh_cr_x1 variant, and the rule said nothing for that case | the typ row gates ls_lh_cc_x1 and is a stretch row for ls_lh_cr_x1 (the lock); `study/size_shifters.py` takes the largest least margin where no variant qualifies and marks the choice `qualifies = no`; `tests/test_sizing.py` holds that case with unequal margins in both orders; the two sides of the latch are sized apart (m1 and m3, m5 and m6) | the study on extracted variants |
-| DR-20 | no bench ramps VDDL with VDDH up, where a held latch draws contention current | nothing yet | the supply-state bench of the study's second part |
+| DR-20 | no bench ramps VDDL with VDDH up, where a held latch draws contention current | `benches/supply_states.py` ramps VDDL in 1 us with VDDH up, A held low and A tied to VDDL, and prints the peak current and the charge from VDDH, that charge integrated twice; with A tied to VDDL both shifters draw 78 uA at typ and 115 uA at sf (The study: report, section 5) | a limit on the ramp's current, with the rows for supply states |
 | DR-21 | the budget table added up to 95 of 100 CPU-minutes before installs | the budgets are the plan's; CI's wall and CPU time for this revision are in the closing note of the change that made it | characterisation inside its 35 CPU-minutes |
