@@ -231,7 +231,8 @@ def row(cell, corner, entry, runs, area_um2):
             cells[f"trip_{direction}_v"] = "no crossing" if value is None else f"{value:.4f}"
         found = edges(cell, entry, corner, transient.result(), statics)
     except Failed as error:
-        return dict(cells, status="failed", cause=str(error))
+        # The table names files inside the project only
+        return dict(cells, status="failed", cause=str(error).replace(f"{REPO}/", ""))
     for edge in ("rise", "fall"):
         cells[f"{edge}_ns"] = f"{found[edge]['delay'] * 1e9:.4f}"
         for name in ("VDDL", "VDDH"):

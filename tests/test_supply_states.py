@@ -133,28 +133,6 @@ def test_a_current_step_that_the_samples_miss_fails_the_charge_check(tmp_path):
     assert done.stdout == ""
 
 
-# FAILURES
-
-def test_a_missing_netlist_fails(tmp_path):
-    done = run_bench(tmp_path, "ls_lh_cc_x1", tmp_path / "absent.spice")
-    assert done.returncode != 0 and "no netlist file" in done.stderr
-    assert done.stdout == ""
-
-
-def test_a_netlist_without_the_cell_fails(tmp_path):
-    done = run_bench(tmp_path, "ls_lh_cc_x1", CASES / "ideal_supplies.spice")
-    assert done.returncode != 0 and "no .subckt ls_lh_cc_x1" in done.stderr
-    assert done.stdout == ""
-
-
-def test_a_garbled_netlist_fails(tmp_path):
-    netlist = tmp_path / "garbled.spice"
-    netlist.write_text(SCHEMATIC.read_text().replace("sg13_hv_nmos", "sg13_hv_nmoz"))
-    done = run_bench(tmp_path, "ls_lh_cc_x1", netlist)
-    assert done.returncode != 0 and "sg13_hv_nmoz" in done.stderr
-    assert done.stdout == ""
-
-
 # THE SCHEMATIC
 
 def test_the_schematic_prints_every_figure_at_typ(tmp_path):

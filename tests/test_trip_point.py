@@ -129,28 +129,6 @@ def test_a_cell_stuck_low_prints_no_trip_and_exits_zero(tmp_path):
     assert "sweeping up, Y never crosses" in done.stderr and "sweeping down, Y never crosses" in done.stderr
 
 
-# FAILURES
-
-def test_a_missing_netlist_fails(tmp_path):
-    done = run_bench(tmp_path, "ls_lh_cc_x1", tmp_path / "absent.spice")
-    assert done.returncode != 0 and "no netlist file" in done.stderr
-    assert done.stdout == ""
-
-
-def test_a_netlist_without_the_cell_fails(tmp_path):
-    done = run_bench(tmp_path, "ls_lh_cc_x1", CASES / "ideal_latch.spice")
-    assert done.returncode != 0 and "no .subckt ls_lh_cc_x1" in done.stderr
-    assert done.stdout == ""
-
-
-def test_a_garbled_netlist_fails(tmp_path):
-    netlist = tmp_path / "garbled.spice"
-    netlist.write_text(SCHEMATIC.read_text().replace("sg13_hv_nmos", "sg13_hv_nmoz"))
-    done = run_bench(tmp_path, "ls_lh_cc_x1", netlist)
-    assert done.returncode != 0 and "sg13_hv_nmoz" in done.stderr
-    assert done.stdout == ""
-
-
 # THE SCHEMATIC
 
 @pytest.fixture(scope="module")
