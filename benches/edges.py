@@ -136,7 +136,7 @@ def measure(cell, header, netlist, folder):
 
 
 def main(argv=None):
-    args = vddl_min.arguments("delay of each edge of an up-shifter and the VDDH energy of one cycle", argv)
+    args = vddl_min.arguments("delay of each edge of an up-shifter and each supply's energy of one cycle", argv)
 
     try:
         found = measure(args.cell, args.header, args.netlist, args.dir)

@@ -62,7 +62,7 @@ def ports(netlist, cell, needed=None):
     names = [word for word in found[1].split() if "=" not in word]
     have = {name.upper() for name in names}
     wanted = set(NODES) if needed is None else set(needed)
-    if any(name.upper() not in NODES for name in names) or not wanted <= have or (needed is None and have != wanted):
+    if any(name.upper() not in NODES for name in names) or not wanted <= have:
         raise Failed(f"{netlist}: {cell} has ports {' '.join(names)}, not {' '.join(sorted(wanted))}")
     return [NODES[name.upper()] for name in names]
 
