@@ -50,8 +50,12 @@ def header(name, corner, grid, volts):
               "  }",
               f"  default_operating_conditions : {name};"]
     index = [f'    index_1 ("{row(grid["slews_ns"])}");', f'    index_2 ("{row(grid["loads_pf"])}");']
-    for kind, template in (("lu_table_template", "delay_template"), ("power_lut_template", "energy_template")):
-        lines += [f"  {kind} ({template}) {{", "    variable_1 : input_net_transition;",
+    # Name a power table's input slew input_transition_time: OpenSTA's report_power stops on
+    # input_net_transition.
+    templates = (("lu_table_template", "delay_template", "input_net_transition"),
+                 ("power_lut_template", "energy_template", "input_transition_time"))
+    for kind, template, slew in templates:
+        lines += [f"  {kind} ({template}) {{", f"    variable_1 : {slew};",
                   "    variable_2 : total_output_net_capacitance;", *index, "  }"]
     return lines
 
