@@ -4,7 +4,7 @@ DRCELLS := target/release/drcells
 CONFIG := signoff/deltarail.toml
 CELL ?=
 # The rules the cell generators read; the rule table must hold each of them.
-GENERATOR_RULES := grid,NW_a,NW_b1,NW_c,NW_c1,NW_d,NW_d1,NW_e,NW_e1,Act_c,Act_d,Gat_a,Gat_d,TGO_b,TGO_d,pSD_b,pSD_c,pSD_c1,pSD_d1,pSD_i,pSD_i1,pSD_j1,Act_b,Cnt_a,Cnt_b,Cnt_c,Cnt_d,Cnt_e,Cnt_f,Gat_a1,Gat_a2,Gat_a3,Gat_a4,Gat_b,Gat_c,M1_a,M1_b,M1_c1,V1_a,V1_c,TGO_a,TGO_f
+GENERATOR_RULES := grid,NW_a,NW_b1,NW_c,NW_c1,NW_d,NW_d1,NW_e,NW_e1,Act_c,Act_d,Gat_a,Gat_d,TGO_b,TGO_d,pSD_a,pSD_b,pSD_c,pSD_c1,pSD_d,pSD_d1,pSD_i,pSD_i1,pSD_j1,Act_b,Cnt_a,Cnt_b,Cnt_c,Cnt_d,Cnt_e,Cnt_f,Gat_a1,Gat_a2,Gat_a3,Gat_a4,Gat_b,Gat_c,M1_a,M1_b,M1_c1,V1_a,V1_c,TGO_a,TGO_f
 RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
 .PHONY: all rules check-rules gds lef extract lib verilog views block picture study template-test test cargo-test pytest signoff clean

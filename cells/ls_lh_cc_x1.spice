@@ -11,6 +11,8 @@ Xm1 Q_N Q VDDH VDDH sg13_hv_pmos w=0.30u l=0.45u ng=1
 Xm2 Q_N A VSS VSS sg13_hv_nmos w=3.30u l=0.45u ng=2
 Xm3 Q Q_N VDDH VDDH sg13_hv_pmos w=0.30u l=0.45u ng=1
 Xm4 Q A_N VSS VSS sg13_hv_nmos w=3.30u l=0.45u ng=2
+Xk1 Q_N Q VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1
+Xk2 Q Q_N VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1
 Xout_n Y Q_N VSS VSS sg13_hv_nmos w=1.08u l=0.45u ng=1
 Xout_p Y Q_N VDDH VDDH sg13_hv_pmos w=0.94u l=0.40u ng=1
 .ends ls_lh_cc_x1

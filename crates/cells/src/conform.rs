@@ -164,7 +164,7 @@ mod tests {
     fn island_probe(t: &Template, island: Rect) -> Cell {
         let mut c = Cell::new("probe", 15 * t.site, t.h);
         c.port("A", Direction::Input, PortUse::Signal);
-        t.frame_with(&mut c, Some((380, 6810)), None).unwrap();
+        t.frame_with(&mut c, Some((380, 6810)), None, None).unwrap();
         c.metal("A", "Metal1", Rect::new(615, 1155, 825, 1785));
         c.rect("NWell.drawing", island);
         c

@@ -325,6 +325,37 @@ mod tests {
     /// m2 and m4 take one to three fingers each. ls_lh_cc_x1's output NMOS shares m2's last source
     /// column and stands Act_b apart where m2 ends on its drain; a device with two drains has them
     /// joined in Metal1 above the VDDL band.
+    /// Above 0.585 um ls_lh_cc_x1's keepers reach Q_N's GatPoly under them, and above 0.66 um either
+    /// cell's reach NW_d1 of the island; one Activ needs both at one width.
+    #[test]
+    fn keepers_one_step_too_wide_or_unequal_are_refused() {
+        for (cell, widest, why) in [("ls_lh_cc_x1", "0.585u", "GatPoly"), ("ls_lh_cr_x1", "0.66u", "island")] {
+            let at = |w: &str| generate(&with(&[&format!("k1.w={w}"), &format!("k2.w={w}")]), cell);
+            let cell_drawn = at(widest).unwrap().pop().unwrap();
+            assert_eq!(conform::breaches(&cell_drawn, &ctx().tpl), Vec::<String>::new(), "{cell}");
+            let past = if cell == "ls_lh_cc_x1" { "0.59u" } else { "0.665u" };
+            let e = at(past).unwrap_err();
+            assert!(e.0.contains(why), "{cell}: {e}");
+            let e = generate(&with(&["k1.w=0.40u"]), cell).unwrap_err();
+            assert!(e.0.contains("one width"), "{cell}: {e}");
+        }
+    }
+
+    #[test]
+    fn a_latch_without_keepers_is_refused() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+            let dir = std::env::temp_dir().join(format!("drcells_no_keepers_{cell}"));
+            std::fs::create_dir_all(&dir).unwrap();
+            let text = std::fs::read_to_string(root.join(format!("cells/{cell}.spice"))).unwrap();
+            let kept: Vec<&str> = text.lines().filter(|l| !l.starts_with("Xk")).collect();
+            std::fs::write(dir.join(format!("{cell}.spice")), kept.join("\n")).unwrap();
+            let tech = Tech::load(&root.join("tech/sg13g2.toml")).unwrap();
+            let e = generate(&Ctx::new(tech, dir, vec![]).unwrap(), cell).unwrap_err();
+            assert!(e.0.contains("k1"), "{cell}: {e}");
+        }
+    }
+
     #[test]
     fn pull_downs_of_one_to_three_fingers_are_drawn_and_four_are_refused() {
         // The last two NMOS on the row's N+ edge: m2, then the output NMOS

@@ -85,12 +85,12 @@ fn new_cell(name: &str, t: &Template, signals: &[(&str, Direction)]) -> Cell {
 
 /// Width from the rightmost Activ, the frame with the island column, and the VDDL pin strip on its
 /// track across the whole cell.
-fn finish(c: &mut Cell, t: &Template, right: i64, column: (i64, i64), hole: Option<Rect>) -> Result<()> {
+fn finish(c: &mut Cell, t: &Template, right: i64, column: (i64, i64), hole: Option<Rect>, notch: Option<Rect>) -> Result<()> {
     let least = right.max(column.1 + t.remnant);
     c.width = (least + t.site - 1) / t.site * t.site;
     c.metal("VDDL", "Metal1", Rect::new(0, t.vddl.0, c.width, t.vddl.1));
     c.label("VDDL", "Metal1", Point::new(c.width / 2, (t.vddl.0 + t.vddl.1) / 2))?;
-    t.frame_with(c, Some(column), hole)
+    t.frame_with(c, Some(column), hole, notch)
 }
 
 fn nmos_finger(name: &str, t: &Template, dev: &Device) -> Result<(i64, i64)> {
@@ -117,6 +117,10 @@ struct Input {
     /// The output's Metal1 from in_n's drain to in_p's drain
     a_n: Rect,
     hole: Rect,
+    pin: Rect,
+    /// Metal1 of in_n's source and drain columns
+    source: Rect,
+    drain: Rect,
 }
 
 fn input(c: &mut Cell, t: &Template, s: &Schematic, out: &str) -> Result<Input> {
@@ -206,7 +210,7 @@ fn input(c: &mut Cell, t: &Template, s: &Schematic, out: &str) -> Result<Input> 
     if hole.y0 + t.tgo_overhang < r.tgo_width {
         return fail!("{name}: the ThickGateOx under the hole is narrower than TGO_f");
     }
-    Ok(Input { island: isl, lower, a_n, hole })
+    Ok(Input { island: isl, lower, a_n, hole, pin, source, drain: nd })
 }
 
 struct Devices<'a> {
@@ -292,6 +296,98 @@ fn output(c: &mut Cell, t: &Template, d: &Devices, x: i64, shared: bool) -> Resu
     Ok((inv.n, inv.p))
 }
 
+/// The keeper pair: two sg13_hv_nmos that pull the latch nodes down, each gated by the other.
+struct Keepers {
+    activ: Rect,
+    /// GatPoly of the net that arrives below the Activ, from the keeper it gates to its drain's contact
+    line: Rect,
+    /// Metal1 of the net that arrives above the Activ, from its drain to its gate's contact
+    metal: Rect,
+    /// pSD is cut from the band's lower edge up to here over the Activ
+    notch: Rect,
+}
+
+/// The keepers on one Activ in the PWell between the VDDL island and the band strip above it, at the
+/// top of the N+ window there: drain on `above`, gate on `below`, VSS, gate on `above`, drain on
+/// `below`. The net `below` arrives on GatPoly at poly_y, under the Activ, and `above` on Metal1
+/// over it. VSS rises from in_n's source between the A pin and in_n's drain and runs under
+/// the Activ. The Activ stands NW_d1 left of `column_end`, or right of `x_least` where that is further.
+fn keepers(c: &mut Cell, t: &Template, s: &Schematic, inp: &Input, x_least: i64, column_end: i64, poly_y: i64, nets: (&str, &str)) -> Result<Keepers> {
+    let r = &t.rules;
+    let name = c.name.clone();
+    let (below, above) = nets;
+    let pair = [s.device("k1")?, s.device("k2")?];
+    for dev in pair {
+        expect_kind(&name, dev, Kind::HvNmos)?;
+        if dev.ng != 1 || dev.nets.len() < 3 || !dev.nets[2].eq_ignore_ascii_case("VSS") {
+            return fail!("{name}: X{} must be one finger with its source on VSS", dev.name);
+        }
+    }
+    let gated = |net: &str| pair.iter().copied().find(|d| d.nets[1].eq_ignore_ascii_case(net) && !d.nets[0].eq_ignore_ascii_case(net));
+    let (Some(first), Some(second)) = (gated(below), gated(above)) else {
+        return fail!("{name}: Xk1 and Xk2 must each pull one of {below} and {above} down, gated by the other");
+    };
+    if first.w != second.w {
+        return fail!("{name}: Xk1 and Xk2 need one width to share their Activ");
+    }
+
+    // At the top of the window, NW_d1 under the band strip
+    let y1 = t.h - t.e_nw - r.nwell_to_nactiv;
+    let y0 = y1 - first.w;
+    if y0 - inp.island.nwell.y1 < r.nwell_to_nactiv {
+        return fail!("{name}: the keepers, {} nm wide, come closer than NW_d1 to the island", first.w);
+    }
+    if y0 - r.endcap - (poly_y + r.poly_width) < r.poly_space {
+        return fail!("{name}: the keepers, {} nm wide, leave no room for {below}'s GatPoly under them", first.w);
+    }
+    let pitch = |l: i64| r.cnt + 2 * r.cnt_to_gate + l;
+    let length = 2 * r.act_enc_cnt + r.cnt + pitch(first.l) + pitch(second.l);
+    let x = up5(x_least.max(column_end - r.nwell_to_nactiv - length));
+    let window = Some((y0, y1));
+    let left = mos::place(c, r, first, x, y0, &[window, window], &[above, "VSS"])?;
+    let right = mos::place(c, r, second, left.columns[1].x0 - r.act_enc_cnt, y0, &[None, window], &["VSS", below])?;
+    let activ = Rect::new(left.activ.x0, y0, right.activ.x1, y1);
+
+    // VSS from in_n's source, under the Activ to the shared column
+    let strip = (inp.pin.x1 + r.m1_space, inp.drain.x0 - r.m1_space);
+    if strip.1 - strip.0 < r.m1_width {
+        return fail!("{name}: no room for VSS between the A pin and Xin_n's drain");
+    }
+    let vss = m1(&left.columns[1]);
+    let v0 = inp.pin.y1.max(inp.a_n.y1) + r.m1_space;
+    let v1 = v0 + r.m1_width;
+    if v1 + r.m1_space > vss.y0 {
+        return fail!("{name}: no room for VSS under the keepers");
+    }
+    c.metal("VSS", "Metal1", Rect::new(strip.0, inp.source.y0, strip.1, v1));
+    c.metal("VSS", "Metal1", Rect::new(strip.0, v0, vss.x1, v1));
+    c.metal("VSS", "Metal1", Rect::new(vss.x0, v0, vss.x1, vss.y1));
+
+    // The metal net: a contact above its gate, Metal1 back over the first keeper to its drain
+    let g = right.gates[0];
+    let (cont, _) = poly_contact(c, t, ((g.x0 + g.x1) / 2 - r.cnt / 2) / 5 * 5, y1 + r.polycnt_to_act);
+    let drain = m1(&left.columns[0]);
+    c.metal(above, "Metal1", Rect::new(drain.x0, drain.y0, drain.x1, cont.y1));
+    let wire = Rect::new(drain.x0, cont.y0, cont.x1 + r.m1_endcap, cont.y1);
+    c.metal(above, "Metal1", wire);
+
+    // The poly net: its line under the Activ, a contact past the second gate up to that keeper's drain
+    let (pc, pad) = poly_contact(c, t, g.x1 + r.poly_space + r.poly_enc_cnt, poly_y + r.poly_enc_cnt);
+    if pad.y1 + r.poly_to_activ > y0 {
+        return fail!("{name}: {below}'s contact reaches the keepers' Activ");
+    }
+    let line = Rect::new(left.gates[0].x0, poly_y, pad.x1, poly_y + r.poly_width);
+    poly(c, line);
+    poly(c, Rect::new(left.gates[0].x0, poly_y, left.gates[0].x1, left.gates[0].y0 + r.endcap));
+    let dp = m1(&right.columns[1]);
+    c.metal(below, "Metal1", Rect::new(dp.x0, pc.y0, dp.x1, dp.y1));
+    c.metal(below, "Metal1", Rect::new(dp.x0.min(pc.x0 - r.m1_endcap), pc.y0, dp.x1.max(pc.x1 + r.m1_endcap), pc.y1));
+
+    let margin = r.psd_to_nactiv.max(r.psd_to_hv_ngate);
+    let notch = Rect::new(activ.x0 - r.psd_to_nactiv, t.psd.0, activ.x1 + r.psd_to_nactiv, y1 + margin);
+    Ok(Keepers { activ, line, metal: wire, notch })
+}
+
 /// ls_lh_cc_x1: m4, m2 and the output NMOS on one Activ; m3 and m1 above, their drains over m4's
 /// and m2's, so that Q and Q_N rise straight. A_N reaches m4's gates on poly at the Activ's edge, A
 /// crosses over it to m2's; Q_N joins m3's gate and the output gates on poly under Q's strip, and Q
@@ -368,7 +464,11 @@ pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
     let qn_y = a.1 + r.poly_space;
     let (_, qn_pad) = poly_contact(&mut c, t, m2.columns[1].x0, qn_y + r.poly_enc_cnt);
     let g3 = m3.gates[0];
-    poly(&mut c, Rect::new(g3.x0, qn_y, on.gates[0].x1, qn_y + r.poly_width));
+    let k = keepers(&mut c, t, &s, &inp, t.remnant + r.nwell_to_nactiv, cut.1, qn_y, ("Q_N", "Q"))?;
+    if k.activ.x1 + r.nwell_to_nactiv > cut.1 {
+        return fail!("{name}: the keepers reach closer than NW_d1 to the band beside the island column");
+    }
+    poly(&mut c, Rect::new(k.line.x0.min(g3.x0), qn_y, on.gates[0].x1, qn_y + r.poly_width));
     poly(&mut c, Rect::new(g3.x0, qn_y, g3.x1, g3.y0 + r.endcap));
     c.metal("Q_N", "Metal1", Rect::new(qn.x0, qn.y0, qn.x1, m1(&m1p.columns[1]).y1));
 
@@ -379,11 +479,12 @@ pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
         return fail!("{name}: no room for m1's gate contact");
     }
     poly(&mut c, Rect::new(g1.x0, q_pad.y0, g1.x1, g1.y0 + r.endcap));
-    c.metal("Q", "Metal1", Rect::new(q.x0, q.y0, q.x1, m1(&m3.columns[0]).y1));
+    c.metal("Q", "Metal1", Rect::new(q.x0, q.y0, q.x1, m1(&m3.columns[0]).y1.max(k.metal.y1)));
     c.metal("Q", "Metal1", Rect::new(q.x0, q_cont.y0, q_cont.x1 + r.m1_endcap, q_cont.y1));
+    c.metal("Q", "Metal1", Rect::new(k.metal.x0, k.metal.y0, q.x1, k.metal.y1));
 
     let right = on.activ.x1.max(op.activ.x1) + t.pactiv_side;
-    finish(&mut c, t, right, (t.remnant, cut.1), Some(inp.hole))?;
+    finish(&mut c, t, right, (t.remnant, cut.1), Some(inp.hole), Some(k.notch))?;
     Ok(c)
 }
 
@@ -402,7 +503,14 @@ pub fn ls_lh_cr_x1(ctx: &Ctx) -> Result<Cell> {
     let mut c = new_cell(name, t, &[("A", Direction::Input), ("Y", Direction::Output)]);
     let inp = input(&mut c, t, &s, "A_N")?;
     let isl = &inp.island;
-    let cut = isl.column;
+
+    // Keepers first, right of A's GatPoly over the island; they may widen the island column. Q
+    // reaches them on GatPoly above A_N's contact, which stands over the pull-downs' bars.
+    let (_, finger_top) = nmos_finger(name, t, d.m2)?;
+    let level_y0 = finger_top + r.poly_to_activ + r.poly_width + r.poly_space;
+    let q_line = level_y0 + 2 * r.poly_enc_cnt + r.cnt + r.poly_space;
+    let k = keepers(&mut c, t, &s, &inp, isl.pmos.gates[0].x1 + r.poly_to_activ, isl.column.1, q_line, ("Q", "Q_N"))?;
+    let cut = (isl.column.0, isl.column.1.max(k.activ.x1 + r.nwell_to_nactiv));
 
     // NMOS at x; the PMOS chain lies so that m6's gate stands over m4's first, two pitches after m1's
     let pitch = r.cnt + 2 * r.cnt_to_gate + d.m2.l;
@@ -432,6 +540,9 @@ pub fn ls_lh_cr_x1(ctx: &Ctx) -> Result<Cell> {
     let an = inp.a_n;
     let level = (bar.1 + r.poly_space, bar.1 + r.poly_space + r.poly_width);
     let (an_cont, an_pad) = poly_contact(&mut c, t, isl.pmos.activ.x1 + r.polycnt_to_act, level.0 + r.poly_enc_cnt);
+    if level.0 != level_y0 || an_pad.y1 + r.poly_space > q_line {
+        return fail!("{name}: A_N's contact reaches Q's GatPoly to the keepers");
+    }
     // From in_p's drain column, so that no notch is left beside it
     let pd = m1(&isl.pmos.columns[1]);
     c.metal("A_N", "Metal1", Rect::new(an.x0, an.y0, an_cont.x1 + r.m1_endcap, an.y1));
@@ -475,19 +586,21 @@ pub fn ls_lh_cr_x1(ctx: &Ctx) -> Result<Cell> {
     poly(&mut c, Rect::new(g3.x0, qn_pad.y0, on.gates[0].x1, qn_pad.y0 + r.poly_width));
     c.metal("Q_N", "Metal1", Rect::new(qn_n.x0, qn_n.y0, qn_n.x1, qn_cont.y1));
     c.metal("Q_N", "Metal1", Rect::new(qn_p.x0, qn_cont.y0, qn_cont.x1 + r.m1_endcap, qn_cont.y1));
-    c.metal("Q_N", "Metal1", Rect::new(qn_p.x0, qn_cont.y0, qn_p.x1, qn_p.y1));
+    c.metal("Q_N", "Metal1", Rect::new(qn_p.x0, qn_cont.y0, qn_p.x1, qn_p.y1.max(k.metal.y1)));
+    c.metal("Q_N", "Metal1", Rect::new(k.metal.x0, k.metal.y0, qn_p.x1, k.metal.y1));
 
     let g1 = m1p.gates[0];
     let q_y = (qn_cont.y1 + r.m1_space).max(level.1 + r.poly_space + r.poly_enc_cnt);
-    let (q_cont, q_pad) = poly_contact(&mut c, t, g1.x1 - r.poly_enc_cnt - r.cnt, q_y);
+    let (q_cont, _) = poly_contact(&mut c, t, g1.x1 - r.poly_enc_cnt - r.cnt, q_y);
     if q_cont.x0 - r.m1_endcap - r.m1_space < qn_p.x1 || q_cont.y1 + r.polycnt_to_act > m1p.activ.y0 {
         return fail!("{name}: no room for m1's gate contact");
     }
-    poly(&mut c, Rect::new(g1.x0, q_pad.y0, g1.x1, g1.y0 + r.endcap));
+    poly(&mut c, Rect::new(g1.x0, q_line, g1.x1, g1.y0 + r.endcap));
+    poly(&mut c, Rect::new(k.line.x0, q_line, g1.x1, q_line + r.poly_width));
     c.metal("Q", "Metal1", Rect::new(q_cont.x0 - r.m1_endcap, q_cont.y0, q_p.x1, q_cont.y1));
 
     let right = on.activ.x1.max(op.activ.x1) + t.pactiv_side;
-    finish(&mut c, t, right, (t.remnant, cut.1), Some(inp.hole))?;
+    finish(&mut c, t, right, (t.remnant, cut.1), Some(inp.hole), Some(k.notch))?;
     Ok(c)
 }
 
@@ -512,7 +625,7 @@ pub fn input_test(ctx: &Ctx, name: &str) -> Result<Cell> {
     c.metal("Y", "Metal1", Rect::new(x0, inp.a_n.y0, x1, ys[1] + half));
     c.label("Y", "Metal1", Point::new(track, ys[0]))?;
 
-    finish(&mut c, t, isl.pmos.activ.x1, isl.column, Some(inp.hole))?;
+    finish(&mut c, t, isl.pmos.activ.x1, isl.column, Some(inp.hole), None)?;
     Ok(c)
 }
 
@@ -548,6 +661,6 @@ pub fn island_test(ctx: &Ctx, name: &str) -> Result<Cell> {
     c.metal("A", "Metal1", Rect::new(x0, cont.y0, x1, above[1] + half));
     c.label("A", "Metal1", Point::new(track, above[0]))?;
 
-    finish(&mut c, t, isl.pmos.activ.x1, isl.column, isl.hole)?;
+    finish(&mut c, t, isl.pmos.activ.x1, isl.column, isl.hole, None)?;
     Ok(c)
 }

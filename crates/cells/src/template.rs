@@ -37,6 +37,9 @@ pub struct Rules {
     pub poly_width: i64,     // Gat_a
     pub poly_to_activ: i64,  // Gat_d
     pub psd_space: i64,      // pSD_b
+    pub psd_width: i64,      // pSD_a
+    pub psd_to_nactiv: i64,  // pSD_d
+    pub psd_to_hv_ngate: i64, // pSD_j1
     pub nwell_to_nactiv: i64, // NW_d1
     pub nwell_to_lv_nactiv: i64, // NW_d
     pub tgo_width: i64,      // TGO_f
@@ -79,6 +82,9 @@ impl Rules {
             poly_width: tech.rule_nm("Gat_a")?,
             poly_to_activ: tech.rule_nm("Gat_d")?,
             psd_space: tech.rule_nm("pSD_b")?,
+            psd_width: tech.rule_nm("pSD_a")?,
+            psd_to_nactiv: tech.rule_nm("pSD_d")?,
+            psd_to_hv_ngate: tech.rule_nm("pSD_j1")?,
             nwell_to_nactiv: tech.rule_nm("NW_d1")?,
             nwell_to_lv_nactiv: tech.rule_nm("NW_d")?,
             tgo_width: tech.rule_nm("TGO_f")?,
@@ -208,12 +214,13 @@ impl Template {
     /// Rails, wells, implant band, oxide and the outline of a row cell of width w. Every cell draws
     /// this, so that any two abut: the bands meet at the side edges and the rails join.
     pub fn frame(&self, cell: &mut Cell) -> Result<()> {
-        self.frame_with(cell, None, None)
+        self.frame_with(cell, None, None, None)
     }
 
     /// The frame of a cell with a VDDL island: the VDDH band cut over the island column (x0, x1) up
-    /// to H - e_nw, with the strip above it kept across the column, and ThickGateOx open over `hole`.
-    pub fn frame_with(&self, cell: &mut Cell, column: Option<(i64, i64)>, hole: Option<Rect>) -> Result<()> {
+    /// to H - e_nw, with the strip above it kept across the column, ThickGateOx open over `hole`,
+    /// and the pSD band notched from its lower edge up to the top of `notch` over N+ Activ.
+    pub fn frame_with(&self, cell: &mut Cell, column: Option<(i64, i64)>, hole: Option<Rect>, notch: Option<Rect>) -> Result<()> {
         let w = cell.width;
         if w % self.site != 0 {
             return fail!("{}: width {w} nm is not a whole number of sites", cell.name);
@@ -243,7 +250,18 @@ impl Template {
         }
         // The band is VDDH's body: name it, since the row's taps tie it and no tie lies in the cell
         cell.labels.push(Label { layer: "NWell.pin".into(), at: Point::new(w / 2, self.h), text: "VDDH".into() });
-        cell.rect("pSD.drawing", Rect::new(0, self.psd.0, w, self.psd.1));
+        match notch {
+            None => cell.rect("pSD.drawing", Rect::new(0, self.psd.0, w, self.psd.1)),
+            Some(n) => {
+                let least = self.rules.psd_width;
+                if n.x0 < least || w - n.x1 < least || self.psd.1 - n.y1 < least {
+                    return fail!("{}: the pSD notch ({}, {}; {}, {}) nm leaves the band narrower than pSD_a", cell.name, n.x0, n.y0, n.x1, n.y1);
+                }
+                cell.rect("pSD.drawing", Rect::new(0, self.psd.0, n.x0, self.psd.1));
+                cell.rect("pSD.drawing", Rect::new(n.x1, self.psd.0, w, self.psd.1));
+                cell.rect("pSD.drawing", Rect::new(n.x0, n.y1, n.x1, self.psd.1));
+            }
+        }
         let o = self.tgo_overhang;
         let oxide = Rect::new(-o, -o, w + o, self.h + o);
         match hole {
