@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "study"))
 import bench_run  # noqa: E402
 
 SCHEMATIC = ROOT / "cells" / "ls_lh_cc_x1.spice"
-BENCHES = ["trip_point.py", "supply_states.py"]
+BENCHES = ["trip_point.py", "supply_states.py", "stress.py"]
 TYP = "typ_1p20V_3p30V_25C"
 
 

@@ -3,12 +3,12 @@ import re
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "supply_states.py"
 CASES = ROOT / "tests" / "cases" / "supply_states"
-SCHEMATIC = ROOT / "cells" / "ls_lh_cc_x1.spice"
 sys.path.insert(0, str(ROOT / "study"))
 
 import bench_run  # noqa: E402
@@ -19,11 +19,12 @@ supply_states = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(supply_states)
 
 TYP = "typ_1p20V_3p30V_25C"
+SF = "sf_1p08V_3p60V_m40C"
 VDDH = kit.corners()[TYP]["vdd"]
-VDDL = kit.corners()[TYP]["params"]["vddl"]
 STATIC = {f"{state}_{name}" for state in supply_states.STATES for name in supply_states.READINGS}
-RAMPS = {f"ramp_{case}_{what}" for case in ("a0", "a1") for what in ("peak_i_vddh", "charge_vddh")}
-FIGURES = STATIC | RAMPS | {"leak_worst_w"}
+RAMPS = {f"ramp_{case}_{start}{what}" for case in ("a0", "a1") for start in ("", "from_y0_", "from_y1_")
+         for what in ("peak_i_vddh", "charge_vddh")}
+FIGURES = STATIC | RAMPS | {"leak_worst_w", "vddl_off_i_vddh"}
 
 
 def run_bench(tmp_path, cell, netlist, corner=TYP):
@@ -35,12 +36,17 @@ def printed(done):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
 
 
-def ideal(tmp_path, **values):
+def failed(done, words):
+    assert done.returncode != 0 and words in done.stderr, done.stderr
+    assert done.stdout == ""
+
+
+def ideal(tmp_path, case, **values):
     netlist = tmp_path / "ideal_case.spice"
     netlist.write_text("\n".join([
-        f'.include "{CASES / "ideal_supplies.spice"}"',
+        f'.include "{CASES / f"{case}.spice"}"',
         ".subckt ideal_case A Y VDDH VDDL VSS",
-        "Xideal A Y VDDH VDDL VSS ideal_supplies " + " ".join(f"{name}={value:g}" for name, value in values.items()),
+        f"Xideal A Y VDDH VDDL VSS {case} " + " ".join(f"{name}={value:g}" for name, value in values.items()),
         ".ends ideal_case",
         "",
     ]))
@@ -63,86 +69,97 @@ def test_charges_just_past_the_limit_fail_either_way(measured, integrated):
         supply_states.agree("q", integrated, measured)
 
 
-# READING THE LOG
+# READING NGSPICE
 
-def log(**changed):
-    lines = ["vdd_on = 3.3", "vddl_on = 1.2"]
-    for state, levels in supply_states.STATES.items():
-        volts = dict(zip(supply_states.LEVELS, levels))
-        values = {"i_vddh": 1e-12, "i_vddl": 2e-12, "v_y": 0.0}
-        values |= {name: {"vdd": 3.3, "vddl": 1.2, "0": 0.0}[level] for name, level in volts.items()}
-        values |= {name[len(state) + 1:]: value for name, value in changed.items() if name.startswith(state + "_")}
-        lines += [f"{state}_{name} = {value:e}" for name, value in values.items()]
-    return "\n".join(lines) + "\n"
+NODES = ["A", "Y", "VDDH", "VDDL", "0"]
+SUPPLY = {"vdd": 3.3, "vddl": 1.2}
 
 
-def test_a_clean_log_is_read():
-    found, vddh, vddl = supply_states.states(log())
-    assert (vddh, vddl) == (3.3, 1.2) and set(found) == STATIC
+def point(state, **changed):
+    values = {f"v(a_{state})": 0.0, f"v(y_{state})": 3.3, f"v(vddh_{state})": 3.3, f"v(vddl_{state})": 1.2,
+              f"v(x{state}.q)": 3.3, f"i(vvddh_{state})": -1e-12, f"i(vvddl_{state})": -2e-12} | changed
+    return {name: numpy.array([value]) for name, value in values.items()}
 
 
-@pytest.mark.parametrize("changed", [{"both_a1_v_a": 0.0}, {"vddl_off_v_vddl": 1.2}, {"vddh_off_a0_v_vddh": 3.3}])
-def test_a_state_whose_levels_were_not_applied_fails(changed):
+def raw_text(values):
+    head = ["Title: * case", "Plotname: Operating Point", "Flags: real", "No. Variables: 2", "No. Points: 1",
+            "Variables:", "\t0\tv(a)\tvoltage", "\t1\tv(y)\tvoltage", "Values:"]
+    return "\n".join(head + [f" 0\t{values[0]}", f"\t{values[1]}", ""])
+
+
+def test_a_clean_point_is_read():
+    found = supply_states.solution(point("both_a0"), NODES, SUPPLY, "vddl", "both_a0")
+    assert found["i_vddh"] == 1e-12 and found["volts"]["q"] == 3.3 and found["volts"]["vss"] == 0
+
+
+@pytest.mark.parametrize("vectors", [point("both_a1"), point("both_a0", **{"v(a_both_a0)": 1.2})])
+def test_a_missing_state_or_one_whose_levels_were_not_applied_fails(vectors):
     with pytest.raises(supply_states.Failed):
-        supply_states.states(log(**changed))
+        supply_states.solution(vectors, NODES, SUPPLY, "vddl", "both_a0")
 
 
-def test_a_log_without_a_state_fails():
+def test_a_garbled_line_and_a_missing_file_fail(tmp_path):
+    path = tmp_path / "case.raw"
+    path.write_text(raw_text(["0.0", "3.3e+00"]))
+    assert supply_states.raw(path)["v(y)"][0] == 3.3
+    path.write_text(raw_text(["0.0", "3.3e+0x"]))
     with pytest.raises(supply_states.Failed):
-        supply_states.states(re.sub(r"(?m)^vddl_off_i_vddh = .*\n", "", log()))
+        supply_states.raw(path)
+    with pytest.raises(supply_states.Failed):
+        supply_states.raw(tmp_path / "absent.raw")
 
 
-# AN IDEAL CELL
-
-# Each state's current is its supply over the resistors that it sees; a 1 % share covers the switches'
-# off resistance and the bleed.
-def expected(r_a0, r_a1, r_vddl=1e9):
-    return {
-        "both_a0": (VDDH / r_a0, VDDL / r_vddl, 0.0),
-        "both_a1": (VDDH / r_a1, VDDL / r_vddl, VDDL),
-        "vddl_off": (VDDH / r_a0, 0.0, 0.0),
-        "vddh_off_a0": (0.0, VDDL / r_vddl, 0.0),
-        "vddh_off_a1": (0.0, VDDL / r_vddl, VDDL),
-    }
+@pytest.mark.parametrize("line", ["Warning : Nodeset on non-existent node - xboth_a0.q, ignored",
+                                  "Note: Starting dynamic gmin stepping", "Note: Starting source stepping"])
+def test_a_seed_that_ngspice_drops_fails(line):
+    with pytest.raises(supply_states.Failed):
+        supply_states.honoured(f"Circuit: * case\n{line}\nvdd_on = 3.3\n", "both_a0")
 
 
-@pytest.mark.parametrize("r_a0, r_a1", [(10e6, 1e6), (1e6, 10e6)])
-def test_an_ideal_cell_draws_v_over_r_and_the_worst_state_is_picked_by_value(tmp_path, r_a0, r_a1):
-    found = printed(run_bench(tmp_path, "ideal_case", ideal(tmp_path, r_a0=r_a0, r_a1=r_a1)))
+# AN IDEAL LATCH
+
+# Each held state draws VDDH over its resistor; the ramp that flips the latch charges one capacitor,
+# set from Y low with A on VDDL and cleared from Y high with A low. The resistors draw under 1 % of
+# that charge over the ramp.
+@pytest.mark.parametrize("r_y0, r_y1, c_y0, c_y1", [(1e10, 1e11, 100e-15, 50e-15), (1e11, 1e10, 50e-15, 100e-15)])
+def test_the_worse_held_state_is_picked_either_way(tmp_path, r_y0, r_y1, c_y0, c_y1):
+    netlist = ideal(tmp_path, "ideal_latch", r_y0=r_y0, r_y1=r_y1, c_y0=c_y0, c_y1=c_y1, r_flip=500e3)
+    found = printed(run_bench(tmp_path, "ideal_case", netlist))
     assert set(found) == FIGURES
-    for state, values in expected(r_a0, r_a1).items():
-        for name, value in zip(supply_states.READINGS, values):
-            assert found[f"{state}_{name}"] == pytest.approx(value, rel=0.01, abs=1e-14), f"{state}_{name}"
-    assert found["leak_worst_w"] == pytest.approx(VDDH ** 2 / min(r_a0, r_a1) + VDDL ** 2 / 1e9, rel=0.01)
+    for start, r in (("y0", r_y0), ("y1", r_y1)):
+        assert found[f"vddl_off_{start}_i_vddh"] == pytest.approx(VDDH / r, rel=0.01)
+    assert found["vddl_off_i_vddh"] == pytest.approx(VDDH / min(r_y0, r_y1), rel=0.01)
+    assert found["leak_worst_w"] == pytest.approx(VDDH ** 2 / min(r_y0, r_y1), rel=0.01)
+    for case, flips, stays, c in (("a1", "y0", "y1", c_y1), ("a0", "y1", "y0", c_y0)):
+        assert found[f"ramp_{case}_from_{flips}_charge_vddh"] == pytest.approx(c * VDDH, rel=0.01)
+        assert 0 < found[f"ramp_{case}_from_{stays}_charge_vddh"] < 0.01 * c * VDDH
+        assert found[f"ramp_{case}_charge_vddh"] == found[f"ramp_{case}_from_{flips}_charge_vddh"]
+        assert found[f"ramp_{case}_peak_i_vddh"] == found[f"ramp_{case}_from_{flips}_peak_i_vddh"]
 
 
 # Only the ramp switch draws from VDDH: once VDDL passes half, 10 fF charges to VDDH through 10 Mohm.
-# The switch steps the current inside one 1 ns step, where ngspice's integ and the trapezoid part by
-# about a tenth of the jump times the step; 100 ns for the charge keeps that share near 0.1 %.
+# The bench has compared ngspice's integral with its own before it prints.
 def test_the_ramp_charges_an_ideal_capacitor_from_vddh(tmp_path):
-    found = printed(run_bench(tmp_path, "ideal_case", ideal(tmp_path, c_ramp=10e-15, r_ramp=10e6)))
+    found = printed(run_bench(tmp_path, "ideal_case", ideal(tmp_path, "ideal_supplies", c_ramp=10e-15, r_ramp=10e6)))
     for case in ("a0", "a1"):
         assert found[f"ramp_{case}_charge_vddh"] == pytest.approx(10e-15 * VDDH, rel=0.03)
         assert 0.9 * VDDH / 10e6 < found[f"ramp_{case}_peak_i_vddh"] <= 1.01 * VDDH / 10e6
 
 
-# With 3 ns for the charge the two integrals part by some 4 %, so the bench must stop.
-def test_a_current_step_that_the_samples_miss_fails_the_charge_check(tmp_path):
-    done = run_bench(tmp_path, "ideal_case", ideal(tmp_path, c_ramp=10e-15, r_ramp=0.3e6))
-    assert done.returncode != 0 and "ngspice integrates" in done.stderr
-    assert done.stdout == ""
+def test_a_hold_that_ends_unsettled_fails(tmp_path):
+    failed(run_bench(tmp_path, "unsettled", CASES / "unsettled.spice"), "has not settled")
 
 
-# THE SCHEMATIC
+def test_a_missing_netlist_fails(tmp_path):
+    failed(run_bench(tmp_path, "ideal_case", tmp_path / "absent.spice"), "no netlist file")
 
-def test_the_schematic_prints_every_figure_at_typ(tmp_path):
-    found = printed(run_bench(tmp_path, "ls_lh_cc_x1", SCHEMATIC))
+
+# THE LATCH WITHOUT KEEPERS
+
+# From Y high with VDDL off, Q_N floats; at sf it leaks up until the output stage conducts. From Y low
+# Q floats instead and nothing conducts, so the two starts part only where the seed held each latch.
+def test_the_latch_without_keepers_draws_from_vddh_with_vddl_off_at_sf(tmp_path):
+    found = printed(run_bench(tmp_path, "latch_no_keepers", CASES / "latch_no_keepers.spice", SF))
     assert set(found) == FIGURES
-    for state in ("both_a0", "both_a1", "vddl_off"):
-        assert 0 <= found[f"{state}_i_vddh"] < 1e-9
-    assert 0 < found["both_a0_i_vddl"] < 1e-9 and 0 < found["both_a1_i_vddl"] < 1e-9
-    assert found["both_a0_v_y"] < 0.1 * VDDH < 0.9 * VDDH < found["both_a1_v_y"]
-    assert 0 < found["leak_worst_w"] < 1e-8
-    for case in ("a0", "a1"):
-        assert 0 < found[f"ramp_{case}_peak_i_vddh"] < 1e-3
-        assert 0 < found[f"ramp_{case}_charge_vddh"] < 1e-10
+    assert found["vddl_off_y0_i_vddh"] < 1e-9
+    assert found["vddl_off_i_vddh"] == found["vddl_off_y1_i_vddh"] >= 10e-6
