@@ -65,9 +65,10 @@ def instance(cell, copy, renamed):
 
 
 # At ngspice's default trtol of 7 a latch flips inside one step of MAX_STEP, and the two integrals
-# of the ramp's charge part by percents; trtol=1 cuts the steps through the flip.
+# of the ramp's charge part by percents; trtol=1 cuts the steps through the flip. Gear integration,
+# since the trapezoidal rule at trtol=1 stops some flips with "Timestep too small" on A_N.
 def transient(stop):
-    return [".options trtol=1", f".tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}"]
+    return [".options trtol=1 method=gear", f".tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}"]
 
 
 def pwl(points):

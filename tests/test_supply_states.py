@@ -163,3 +163,11 @@ def test_the_latch_without_keepers_draws_from_vddh_with_vddl_off_at_sf(tmp_path)
     assert set(found) == FIGURES
     assert found["vddl_off_y0_i_vddh"] < 1e-9
     assert found["vddl_off_i_vddh"] == found["vddl_off_y1_i_vddh"] >= 10e-6
+
+
+# A contention-reduced latch at R = 14.7 whose flip on the ramp from Y low at sf stopped the
+# trapezoidal rule with "Timestep too small" on A_N
+def test_a_sharp_flip_on_the_ramp_completes(tmp_path):
+    found = printed(run_bench(tmp_path, "cr_step_case", CASES / "cr_step_case.spice", SF))
+    assert found["ramp_a1_from_y0_charge_vddh"] > 1e-12
+    assert found["vddl_off_i_vddh"] < 1e-9
