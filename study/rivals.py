@@ -2,6 +2,7 @@
 import argparse
 import csv
 import importlib.util
+import math
 import os
 import re
 import sys
@@ -16,9 +17,16 @@ sys.path.insert(0, str(REPO / "char"))
 
 import characterise  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("trip_point", REPO / "benches" / "trip_point.py")
-trip_point = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(trip_point)
+
+def bench(name):
+    spec = importlib.util.spec_from_file_location(name, REPO / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+trip_point = bench("trip_point")
+stress = bench("stress")
 from spice import Failed  # noqa: E402
 
 RUNS = REPO / "build" / "study" / "rivals"
@@ -29,15 +37,20 @@ SLEW_NS = 0.06
 LOAD_PF = 0.010
 TAIL_NS = 3.0
 NOT_IN_LEF = "not in the kit's LEF"
+NO_THIN = "none"
 PORTS = ("A", "Y", "VDDH", "VDDL", "VSS")
+OXIDE = ("thin_oxide_v", "thin_oxide_peak_v")
+INPUT_SUPPLIES = {"VDDL": "vddl", "VDDH": "vdd"}
 
 # ENTRIES
 
 OURS = ("ls_lh_cc_x1", "ls_lh_cr_x1")
 NOT_BUILT = ("ls_lh_cm_x1", "ls_hl_x1")
 
-# Each kit cell: its library, its ports onto the bench's, and the bench entry. vss and iovss of the
-# LevelDown both go to VSS, since the bench has one ground.
+# Each kit entry: its library, its ports onto the bench's, and the bench entry; an entry that is not
+# named after its cell names the cell and its label in the table. vss and iovss of the LevelDown both
+# go to VSS, since the bench has one ground. A bench port that the cell lacks but the bench drives is
+# open in the wrapper.
 KIT = {
     "sg13g2_LevelUp": {
         "library": "sg13g2_io",
@@ -59,6 +72,15 @@ KIT = {
         "entry": {"supplies": ["VDDL"], "inputs": {"A": "VDDL"},
                   "outputs": {"Y": {"function": "!A", "power": "VDDL"}}, "tail_ns": TAIL_NS},
     },
+    "sg13g2_inv_1_from_vddh": {
+        "cell": "sg13g2_inv_1",
+        "label": "sg13g2_inv_1 (A from VDDH)",
+        "library": "sg13g2_stdcell",
+        "ports": {"Y": "Y", "A": "A", "VDD": "VDDL", "VSS": "VSS"},
+        "open": ("VDDH",),
+        "entry": {"supplies": ["VDDH", "VDDL"], "inputs": {"A": "VDDH"},
+                  "outputs": {"Y": {"function": "!A", "power": "VDDL"}}, "tail_ns": TAIL_NS},
+    },
 }
 
 # The kit has no sf section for its resistors and diodes; sf takes the slow ones, as slow does.
@@ -66,6 +88,14 @@ SECTIONS = {
     "resistor": ("cornerRES.lib", {"tt": "res_typ", "ss": "res_wcs", "sf": "res_wcs"}),
     "diode": ("cornerDIO.lib", {"tt": "dio_tt", "ss": "dio_ss", "sf": "dio_ss"}),
 }
+
+
+def kit_cell(name):
+    return KIT[name].get("cell", name)
+
+
+def label(name):
+    return KIT.get(name, {}).get("label", name)
 
 
 def kit_netlist(library):
@@ -93,24 +123,60 @@ def libraries(cell, corner):
 
 # WRAPPERS
 
-def wrapper(cell, ports, netlist, folder, substrate=None):
-    """A subckt on the bench's ports that holds the kit cell, read from the kit's own file at run time."""
+def placed(cell, ports, netlist):
+    """The lines of the kit cell's subckt with its ports renamed to the bench's."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    body = re.search(rf"(?ims)^\s*\.subckt\s+{re.escape(cell)}\s.*?$(.*?)^\s*\.ends\b", text)
+    if not body:
+        raise Failed(f"{netlist}: no .subckt {cell}")
+    renamed = {port.lower(): bench for port, bench in ports.items()}
+    taken = {port.lower() for port in PORTS}
+    lines = []
+    for line in body[1].splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if kind == "x":
+            end = next((index for index, word in enumerate(words) if "=" in word), len(words)) - 1
+        elif kind in "rcld":
+            end = 3
+        else:
+            raise Failed(f"{netlist}: {cell}: cannot place the line {line.strip()!r} in a wrapper")
+        for index in range(1, end):
+            node = words[index].lower()
+            if node in renamed:
+                words[index] = renamed[node]
+            elif node in taken:
+                raise Failed(f"{netlist}: {cell} has an inner node {words[index]} named as a bench port")
+        lines.append(" ".join(words))
+    return lines
+
+
+def wrapper(cell, ports, netlist, folder, substrate=None, open_ports=(), flat=False):
+    """A subckt on the bench's ports that holds the kit cell, read from the kit's own file at run time:
+    an instance of it, or flat, its own lines."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise Failed(f"{cell}: no kit netlist {netlist}")
     order = characterise.ports(netlist, cell)
     if sorted(order) != sorted(ports):
         raise Failed(f"{netlist}: {cell} has ports {' '.join(order)}, the wrapper maps {' '.join(ports)}")
-    outer = [port for port in PORTS if port in ports.values()]
+    outer = [port for port in PORTS if port in ports.values() or port in open_ports]
     path = Path(folder) / f"{cell}_bench.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     # The substrate node (the LevelDown's sub!, its resistor's body) is made global and tied to VSS. The
     # kit's netlist means the substrate, but ngspice keeps it inside its subckt, floating, and the
     # operating point does not converge.
     lines = [f".global {substrate}"] if substrate else []
+    # The flat wrapper is the stress bench's, which puts several copies of the cell in one deck, each
+    # with VSS on ground. A tie in each copy would put sources in parallel on the global node and the
+    # matrix is singular, so the flat wrapper ties it once, to ground.
+    lines += [f"Vsubstrate {substrate} 0 0"] if substrate and flat else []
     lines += [f'.include "{netlist.resolve()}"', f".subckt {cell}_bench {' '.join(outer)}"]
-    lines += [f"Vsubstrate {substrate} VSS 0"] if substrate else []
-    lines += [f"Xkit {' '.join(ports[port] for port in order)} {cell}", f".ends {cell}_bench", ""]
+    lines += [f"Vsubstrate {substrate} VSS 0"] if substrate and not flat else []
+    lines += placed(cell, ports, netlist) if flat else [f"Xkit {' '.join(ports[port] for port in order)} {cell}"]
+    lines += [f".ends {cell}_bench", ""]
     path.write_text("\n".join(lines))
     return f"{cell}_bench", path, outer
 
@@ -164,17 +230,26 @@ def edges(cell, entry, corner, run, statics):
 # ONE ENTRY AT ONE CORNER
 
 def plan(cell, corner, runs, extracted=EXTRACTED):
-    """The bench of one entry at one corner: its static and transient jobs."""
+    """The bench of one entry at one corner: its static, transient and stress jobs."""
     folder = Path(runs) / corner["name"] / cell
     folder.mkdir(parents=True, exist_ok=True)
     if cell in KIT:
         spec = KIT[cell]
         entry = spec["entry"]
-        name, netlist, nodes = wrapper(cell, spec["ports"], kit_netlist(spec["library"]), folder, spec.get("substrate"))
+        source = kit_netlist(spec["library"])
+        name, netlist, nodes = wrapper(kit_cell(cell), spec["ports"], source, folder, spec.get("substrate"),
+                                       spec.get("open", ()))
+        # The stress bench looks for thin devices among the lines of the subckt it is given, not inside
+        # the subckts those lines name, so its wrapper holds the kit cell's own lines. It drives all five
+        # ports.
+        unused = [port for port in PORTS if port not in spec["ports"].values()]
+        oxide_name, oxide_netlist, _ = wrapper(kit_cell(cell), spec["ports"], source, folder / "stress",
+                                               spec.get("substrate"), unused, flat=True)
     else:
         entry = characterise.load_cells()[1][cell]
         name, netlist = cell, Path(extracted) / f"{cell}.spice"
         nodes = characterise.ports(netlist, cell)
+        oxide_name, oxide_netlist = name, netlist
     header = folder / "header.spice"
     header.write_text(kit.header(corner, libraries(cell, corner)))
     (pin, supply), = entry["inputs"].items()
@@ -182,7 +257,8 @@ def plan(cell, corner, runs, extracted=EXTRACTED):
     statics = [(name, entry, corner, header, netlist, nodes, {pin: level}, folder / f"static_{int(state)}")
                for state, level in ((False, 0.0), (True, high))]
     transient = (name, entry, corner, header, netlist, nodes, SLEW_NS, LOAD_PF, folder / "edges")
-    return entry, statics, transient
+    oxide = (oxide_name, header, oxide_netlist, folder / "stress", INPUT_SUPPLIES[supply])
+    return entry, statics, transient, oxide
 
 
 def trip(cell, entry, transient):
@@ -194,6 +270,42 @@ def trip(cell, entry, transient):
     return trips
 
 
+# OXIDE STRESS
+
+def thin(netlist, name):
+    """Whether the subckt holds a device of the stress bench's thin-oxide models."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    body = re.search(rf"(?ims)^\s*\.subckt\s+{re.escape(name)}\s.*?$(.*?)^\s*\.ends\b", text)
+    if not body:
+        raise Failed(f"{netlist}: no .subckt {name}")
+    return any(word.lower() in stress.THIN for line in body[1].splitlines() if not line.lstrip().startswith("*")
+               for word in line.split())
+
+
+def oxide_stress(job):
+    """The stress bench's figures for one entry, or None where it has no thin-oxide device."""
+    name, header, netlist, folder, input_supply = job
+    if not thin(netlist, name):
+        return None
+    return stress.measure(name, header, netlist, folder, input_supply)
+
+
+def oxide_cells(found):
+    """The stress columns: each figure in volts, or NO_THIN for an entry without a thin-oxide device."""
+    if found is None:
+        return dict.fromkeys(OXIDE, NO_THIN)
+    cells = {}
+    for figure in OXIDE:
+        if figure not in found:
+            raise Failed(f"the stress bench gave no {figure}")
+        value = found[figure]
+        volts = value[0] if isinstance(value, tuple) and len(value) == 4 else None
+        if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not math.isfinite(volts) or volts < 0:
+            raise Failed(f"the stress bench gave {figure} as {value!r}, not (volts, device, terminal, state)")
+        cells[figure] = f"{volts:.4f}"
+    return cells
+
+
 def sections(cell, corner):
     return ", ".join([f"mos_{corner['process']}"] + [section for _, section in libraries(cell, corner)])
 
@@ -203,39 +315,54 @@ def sections(cell, corner):
 COLUMNS = ["entry", "source", "status", "corner", "vddh_v", "vddl_v", "models", "rise_ns", "fall_ns",
            "e_l_rise_fj", "e_h_rise_fj", "e_l_fall_fj", "e_h_fall_fj",
            "leak_a0_vddh_pa", "leak_a0_vddl_pa", "leak_a1_vddh_pa", "leak_a1_vddl_pa",
-           "trip_up_v", "trip_down_v", "area_um2", "r_se", "e_l_over_e_h", "cause"]
+           "trip_up_v", "trip_down_v", "thin_oxide_v", "thin_oxide_peak_v", "area_um2", "r_se", "e_l_over_e_h",
+           "cause"]
 
 
 def blank(cell, corner, status):
     volts = characterise.supply_volts(corner, ["VDDH", "VDDL"])
     cells = dict.fromkeys(COLUMNS, "")
-    cells.update({"entry": cell, "source": "kit" if cell in KIT else "ours", "status": status, "corner": corner["name"],
-                  "vddh_v": f"{volts['VDDH']:g}", "vddl_v": f"{volts['VDDL']:g}", "r_se": f"{r_se(corner):.4f}"})
+    cells.update({"entry": label(cell), "source": "kit" if cell in KIT else "ours", "status": status,
+                  "corner": corner["name"], "vddh_v": f"{volts['VDDH']:g}", "vddl_v": f"{volts['VDDL']:g}",
+                  "r_se": f"{r_se(corner):.4f}"})
     return cells
 
 
 def row(cell, corner, entry, runs, area_um2):
     """One entry at one corner from its runs (futures); a failed run leaves its figures empty and its cause
     in the row."""
-    low, high, transient, trips = runs
+    low, high, transient, trips, oxide = runs
     cells = blank(cell, corner, "measured")
     cells.update({"models": sections(cell, corner),
                   "area_um2": area_um2 if isinstance(area_um2, str) else f"{area_um2:.4f}"})
+    causes = []
+    try:
+        cells.update(oxide_cells(oxide.result()))
+    except Failed as error:
+        cells.update(dict.fromkeys(OXIDE, "failed"))
+        causes.append(f"stress: {error}")
+
+    # An open port's source feeds nothing in the cell
+    drawn = [name for name in ("VDDH", "VDDL") if name not in KIT.get(cell, {}).get("open", ())]
     try:
         statics = {False: low.result(), True: high.result()}
         for state in (False, True):
-            for name in ("VDDH", "VDDL"):
+            for name in drawn:
                 current = statics[state].get(name)
                 cells[f"leak_a{int(state)}_{name.lower()}_pa"] = "" if current is None else f"{current * 1e12:.2f}"
         for direction, value in trips.result().items():
             cells[f"trip_{direction}_v"] = "no crossing" if value is None else f"{value:.4f}"
         found = edges(cell, entry, corner, transient.result(), statics)
     except Failed as error:
+        causes.insert(0, str(error))
+        found = None
+    if causes:
         # The table names files inside the project only
-        return dict(cells, status="failed", cause=str(error).replace(f"{REPO}/", ""))
+        return dict(cells, status="failed", cause="; ".join(causes).replace(f"{REPO}/", ""))
+
     for edge in ("rise", "fall"):
         cells[f"{edge}_ns"] = f"{found[edge]['delay'] * 1e9:.4f}"
-        for name in ("VDDL", "VDDH"):
+        for name in drawn:
             energy = found[edge]["energy"].get(name)
             cells[f"e_{name[-1].lower()}_{edge}_fj"] = "" if energy is None else f"{energy * 1e15:.2f}"
     if entry["supplies"] == ["VDDH", "VDDL"] and entry["inputs"]["A"] == "VDDL":
@@ -253,7 +380,7 @@ def not_built(cell, corner):
 
 def area(cell, lef=LEF):
     if cell in KIT:
-        return kit_area(kit_lef(KIT[cell]["library"]), cell)
+        return kit_area(kit_lef(KIT[cell]["library"]), kit_cell(cell))
     return characterise.areas(lef, [cell])[cell]
 
 
@@ -262,7 +389,7 @@ def write(rows, path=RESULTS):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as file:
         file.write("# generated by study/rivals.py: the up-shifters against the kit's LevelUp, LevelDown and inv_1 on "
-                   "one bench, 10 fF on Y and a 60 ps input slew\n")
+                   "one bench, 10 fF on Y and a 60 ps input slew; thin-oxide stress from benches/stress.py\n")
         out = csv.DictWriter(file, COLUMNS)
         out.writeheader()
         out.writerows(rows)
@@ -282,11 +409,12 @@ def main(argv=None):
         areas = {cell: area(cell) for cell in entries}
         os.environ.update(kit.environment(args.runs / "spiceinit"))
         plans = {(cell, name): plan(cell, corner, args.runs) for name, corner in corners.items() for cell in entries}
-        count = 4 * len(plans)
+        count = 5 * len(plans)
         with ThreadPoolExecutor(max(1, args.jobs)) as pool:
             runs = {(cell, name): (pool.submit(characterise.static, statics[0]), pool.submit(characterise.static, statics[1]),
-                          pool.submit(characterise.point, transient), pool.submit(trip, cell, entry, transient))
-                    for (cell, name), (entry, statics, transient) in plans.items()}
+                          pool.submit(characterise.point, transient), pool.submit(trip, cell, entry, transient),
+                          pool.submit(oxide_stress, oxide))
+                    for (cell, name), (entry, statics, transient, oxide) in plans.items()}
             rows = [row(cell, corners[name], plans[cell, name][0], runs[cell, name], areas[cell])
                     for cell, name in plans]
         rows += [not_built(cell, corner) for corner in corners.values() for cell in NOT_BUILT]

@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 import sys
@@ -33,9 +34,11 @@ SWAPS = {"sg13g2_LevelUp": ("vdd", "iovdd"), "sg13g2_LevelDown": ("pad", "core")
 
 # WRAPPERS
 
-def currents(cell, ports, folder):
+def currents(entry, ports, folder, flat):
     """The current that each bench port's source delivers into the wrapped stand-in."""
-    name, path, outer = rivals.wrapper(cell, ports, FAKES[cell], folder, rivals.KIT[cell].get("substrate"))
+    cell, spec = rivals.kit_cell(entry), rivals.KIT[entry]
+    unused = [port for port in rivals.PORTS if port not in ports.values()] if flat else spec.get("open", ())
+    name, path, outer = rivals.wrapper(cell, ports, FAKES[cell], folder, spec.get("substrate"), unused, flat)
     lines = [f"* {cell} ports", f'.include "{path}"']
     lines += [f"V{port} {port} 0 {VOLTS[port]}" for port in outer]
     lines += [f"Xdut {' '.join(outer)} {name}", ".control", "op"]
@@ -51,25 +54,31 @@ def currents(cell, ports, folder):
     return found
 
 
-def expected(cell):
-    found = {}
+# An open port draws nothing; the flat wrapper ties sub! to ground, so its stand-in resistor has 0 V across it
+def expected(entry, flat):
+    cell = rivals.kit_cell(entry)
+    outer = rivals.PORTS if flat else {*INTENDED[cell].values(), *rivals.KIT[entry].get("open", ())}
+    found = {port: 0.0 for port in rivals.PORTS if port in outer}
     for port, bench in INTENDED[cell].items():
-        found[bench] = found.get(bench, 0.0) + VOLTS[bench] / OHMS[port]
+        if not (flat and port == "sub!"):
+            found[bench] += VOLTS[bench] / OHMS[port]
     return found
 
 
-@pytest.mark.parametrize("cell", list(rivals.KIT))
-def test_each_bench_port_lands_on_its_kit_port(cell, tmp_path):
-    found = currents(cell, rivals.KIT[cell]["ports"], tmp_path)
-    assert found == pytest.approx(expected(cell), rel=1e-4)
+@pytest.mark.parametrize("flat", [False, True])
+@pytest.mark.parametrize("entry", list(rivals.KIT))
+def test_each_bench_port_lands_on_its_kit_port(entry, flat, tmp_path):
+    found = currents(entry, rivals.KIT[entry]["ports"], tmp_path, flat)
+    assert found == pytest.approx(expected(entry, flat), rel=1e-4)
 
 
-@pytest.mark.parametrize("cell", list(rivals.KIT))
-def test_a_swapped_port_is_seen(cell, tmp_path):
-    ports = dict(rivals.KIT[cell]["ports"])
-    first, second = SWAPS[cell]
+@pytest.mark.parametrize("flat", [False, True])
+@pytest.mark.parametrize("entry", list(rivals.KIT))
+def test_a_swapped_port_is_seen(entry, flat, tmp_path):
+    ports = dict(rivals.KIT[entry]["ports"])
+    first, second = SWAPS[rivals.kit_cell(entry)]
     ports[first], ports[second] = ports[second], ports[first]
-    assert currents(cell, ports, tmp_path) != pytest.approx(expected(cell), rel=1e-4)
+    assert currents(entry, ports, tmp_path, flat) != pytest.approx(expected(entry, flat), rel=1e-4)
 
 
 # OUTPUT EDGES
@@ -127,3 +136,33 @@ def test_a_cell_the_kit_lef_lacks_has_no_area():
 def test_r_se_at_typ_is_vddl_over_vddh_squared():
     assert rivals.r_se(kit.corners()[TYP]) == pytest.approx(1.2 ** 2 / 3.3 ** 2)
     assert rivals.r_se(kit.corners()[TYP]) == pytest.approx(0.1322, abs=5e-5)
+
+
+# OXIDE STRESS
+
+def test_the_inverter_driven_from_vddh_sees_vddh_on_its_thin_gate(tmp_path, monkeypatch):
+    for name, value in kit.environment(tmp_path / "spiceinit").items():
+        monkeypatch.setenv(name, value)
+    corner = kit.corners()[TYP]
+    assert corner["vdd"] == 3.3
+    *_, oxide = rivals.plan("sg13g2_inv_1_from_vddh", corner, tmp_path / "runs")
+    found = rivals.oxide_stress(oxide)
+    assert found["thin_oxide_v"][0] == pytest.approx(3.3, abs=3e-3)
+    assert found["thin_oxide_v"][1] == "XN0 (sg13_lv_nmos)"
+    assert rivals.oxide_cells(found)["thin_oxide_v"] == "3.3000"
+
+
+def test_an_entry_without_a_thin_device_reads_none(tmp_path):
+    oxide = ("sg13g2_inv_1", tmp_path / "header.spice", FAKES["sg13g2_inv_1"], tmp_path, "vddl")
+    assert rivals.oxide_cells(rivals.oxide_stress(oxide)) == {"thin_oxide_v": "none", "thin_oxide_peak_v": "none"}
+
+
+PEAK = (1.2, "X5 (sg13_lv_nmos)", "source", "edges")
+
+
+@pytest.mark.parametrize("held", [None, (math.nan, "X5 (sg13_lv_nmos)", "source", "both_a1"), ("1.2", "X5", "source"),
+                                  1.2])
+def test_a_missing_or_garbled_stress_figure_fails(held):
+    found = {"thin_oxide_peak_v": PEAK} if held is None else {"thin_oxide_v": held, "thin_oxide_peak_v": PEAK}
+    with pytest.raises(Failed, match="thin_oxide_v"):
+        rivals.oxide_cells(found)
