@@ -10,10 +10,11 @@ import size_shifters as sizing
 REPO = kit.REPO
 
 
-# The line through R at the cell's own pull-up and series widths
+# The line through R at 0.30 um pull-ups and keepers, hv_inv_x1's output PMOS and 0.45 um series devices
 def line(path):
     rows = ratio_sweep.read(path)
     return [r for r in rows if r["status"] == "measured" and r["pull_up_w_um"] == "0.300"
+            and r["keeper_w_um"] == "0.300" and r["output_p_w_um"] == "0.940"
             and r["series_w_um"] in ("", "0.450") and not r["variant"].endswith("_schematic")]
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import itertools
 import json
 import os
 import re
@@ -16,14 +17,19 @@ REPO = kit.REPO
 RUNS = REPO / "build" / "study" / "ratio"
 RESULTS = REPO / "study" / "results"
 CONFIG = REPO / "signoff" / "study.toml"
-RATIOS = tuple(range(4, 17))
+# The keepers hold the latch's low node, so a flip needs m2 to beat m1 outright: under R = 10 no
+# variant comes near the VDDL_min rows, and wider pull-ups only draw more charge on the ramp
+RATIOS = tuple(range(10, 17))
 CELLS = ("ls_lh_cc_x1", "ls_lh_cr_x1")
 PAPER_RATIO = 5
 TYP = "typ_1p20V_3p30V_25C"
 
 # Around each cell's chosen sizes: the pull-ups m1 = m3, and in ls_lh_cr_x1 the series m5 (m6 as chosen)
-PULL_UPS_UM = (0.30, 0.40)
+PULL_UPS_UM = (0.30,)
 SERIES_UM = (0.30, 0.45, 0.60)
+KEEPERS_UM = (0.30, 0.50)
+OUTPUT_P_UM = (0.94, 0.40)
+WEIGHED = ("vddl_min", "worst", "energy", "vddl_off", "ramp")
 FINGER_UM = (1.08, 1.76)
 MOST_FINGERS = 3
 
@@ -38,8 +44,8 @@ def fingers(width):
     return None
 
 
-def variant_name(cell, r, pull_up, series=None):
-    name = f"{cell}_r{r:02d}_p{round(pull_up * 100):03d}"
+def variant_name(cell, r, pull_up, keeper, output_p, series=None):
+    name = f"{cell}_r{r:02d}_p{round(pull_up * 100):03d}_k{round(keeper * 100):03d}_o{round(output_p * 100):03d}"
     return name + (f"_s{round(series * 100):03d}" if series is not None else "")
 
 
@@ -49,15 +55,16 @@ def variants(cell, base):
     parts = sizing.devices(base)
     series = SERIES_UM if "m5" in parts else (None,)
     found = []
-    for pull_up in PULL_UPS_UM:
-        for width in series:
-            for r in RATIOS:
-                drawn = fingers(pull_up * r * parts["m2"]["l"] / parts["m1"]["l"])
-                sizes = None if drawn is None else {"m2": drawn[1], "m1": pull_up, "m3": pull_up, "ng": drawn[0]}
-                if sizes and width is not None:
-                    sizes["m5"] = width
-                found.append((variant_name(cell, r, pull_up, width), r, sizes))
-    own = {"m2": parts["m2"]["w"], "m1": parts["m1"]["w"], "m3": parts["m3"]["w"], "ng": parts["m2"]["ng"]}
+    for pull_up, keeper, output_p, width in itertools.product(PULL_UPS_UM, KEEPERS_UM, OUTPUT_P_UM, series):
+        for r in RATIOS:
+            drawn = fingers(pull_up * r * parts["m2"]["l"] / parts["m1"]["l"])
+            sizes = None if drawn is None else {"m2": drawn[1], "m1": pull_up, "m3": pull_up, "k1": keeper,
+                                                "out_p": output_p, "ng": drawn[0]}
+            if sizes and width is not None:
+                sizes["m5"] = width
+            found.append((variant_name(cell, r, pull_up, keeper, output_p, width), r, sizes))
+    own = {"m2": parts["m2"]["w"], "m1": parts["m1"]["w"], "m3": parts["m3"]["w"], "k1": parts["k1"]["w"],
+           "out_p": parts["out_p"]["w"], "ng": parts["m2"]["ng"]}
     if "m5" in parts:
         own["m5"] = parts["m5"]["w"]
     found.append((f"{cell}_schematic", round(ratio_of(base)), own))
@@ -127,11 +134,16 @@ def measure(job):
     netlist = REPO / "build" / "extracted" / f"{name}.spice"
     if not netlist.is_file():
         raise SystemExit(f"{name}: signoff extract wrote no {netlist}")
-    return sizing.benches(name, folder / "header.spice", netlist, folder)
+    try:
+        found = sizing.benches(name, folder / "header.spice", netlist, folder)
+        return found | sizing.states(name, folder / "header.spice", netlist, folder)
+    except SystemExit as error:
+        return {"failed": str(error)}
 
 
-COLUMNS = ["cell", "variant", "ratio_target", "ratio", "m2_w_um", "pull_up_w_um", "series_w_um", "m2_fingers", "status",
-           "area_um2", "corner", "vddl_min_v", "rise_ns", "fall_ns", "worst_edge_ns", "vddh_energy_fj", "vddl_energy_fj"]
+COLUMNS = ["cell", "variant", "ratio_target", "ratio", "m2_w_um", "pull_up_w_um", "series_w_um", "keeper_w_um",
+           "output_p_w_um", "m2_fingers", "status", "area_um2", "corner", "vddl_min_v", "rise_ns", "fall_ns", "worst_edge_ns",
+           "vddh_energy_fj", "vddl_energy_fj", "vddl_off_i_vddh_a", "ramp_a1_charge_vddh_c", "leak_worst_w"]
 
 
 def read(path):
@@ -179,10 +191,12 @@ def least_meeting(table, cell):
 def choose_from(table, cell):
     """The sizing rule over the cell's measured variants: ((name, area, energy, least margin, set by),
     qualifies)."""
-    rows = sizing.gating_rows(cell, {row["name"]: row for row in kit.limits()["spec"]}, tuple(kit.corners()))
+    rows = sizing.gating_rows(cell, {row["name"]: row for row in kit.limits()["spec"]}, tuple(kit.corners()), WEIGHED)
     candidates, where = [], {}
     for name, points in figures(table, cell).items():
-        found = {corner: {"vddl_min": value(p["vddl_min_v"]), "worst": value(p["worst_edge_ns"])} for corner, p in points.items()}
+        found = {corner: {"vddl_min": value(p["vddl_min_v"]), "worst": value(p["worst_edge_ns"]),
+                          "energy": float(p["vddh_energy_fj"]), "vddl_off": float(p["vddl_off_i_vddh_a"]),
+                          "ramp": float(p["ramp_a1_charge_vddh_c"])} for corner, p in points.items()}
         least, where[name] = sizing.least_margin(found, rows)
         typ = points[TYP]
         candidates.append((name, float(typ["area_um2"]), float(typ["vddh_energy_fj"]), least))
@@ -233,39 +247,43 @@ def main(argv=None):
     with ThreadPoolExecutor(max(1, args.jobs)) as pool:
         found = dict(zip(((j[0], j[1]) for j in jobs), pool.map(measure, jobs)))
     print(f"ratio sweep: {len(plan)} variants, {len(good)} signed off and measured, {len(jobs)} measured points")
+    for (name, corner_name), f in found.items():
+        if "failed" in f:
+            refused.setdefault(name, f"bench failed at {corner_name}: {f['failed']}")
 
     areas = {name: sizing.lef_area(RUNS / "lef" / f"{name}.lef") for name in good}
     RESULTS.mkdir(parents=True, exist_ok=True)
     with open(RESULTS / "ratio_sweep.csv", "w", newline="") as file:
-        file.write("# generated by study/ratio_sweep.py: drawn, extracted variants against R, benches/vddl_min.py "
-                   "and benches/edges.py\n")
+        file.write("# generated by study/ratio_sweep.py: drawn, extracted variants against R, benches/vddl_min.py, "
+                   "benches/edges.py and benches/supply_states.py\n")
         out = csv.writer(file)
         out.writerow(COLUMNS)
         for cell, r, name, sizes, exact in plan:
             sizes = sizes or {}
-            head = [cell, name, r, f"{exact:.3f}", *(f"{sizes[k]:.3f}" if k in sizes else "" for k in ("m2", "m1", "m5")),
-                    sizes.get("ng", "")]
+            head = [cell, name, r, f"{exact:.3f}",
+                    *(f"{sizes[k]:.3f}" if k in sizes else "" for k in ("m2", "m1", "m5", "k1", "out_p")), sizes.get("ng", "")]
             if name in refused:
-                out.writerow(head + [refused[name], "", "", "", "", "", "", "", ""])
+                out.writerow(head + [refused[name]] + [""] * (len(COLUMNS) - len(head) - 1))
                 continue
             for corner_name in corners:
                 f = found[(name, corner_name)]
                 out.writerow(head + ["measured", f"{areas[name]:.4f}", corner_name, sizing.shown(f["vddl_min"], 4),
                                      sizing.shown(f["rise"], 4), sizing.shown(f["fall"], 4), sizing.shown(f["worst"], 4),
-                                     f"{f['energy']:.2f}", f"{f['energy_l']:.2f}"])
+                                     f"{f['energy']:.2f}", f"{f['energy_l']:.2f}", f"{f['vddl_off']:.4e}",
+                                     f"{f['ramp']:.4e}", f"{f['leak']:.4e}"])
 
     table = read(RESULTS / "ratio_sweep.csv")
     with open(RESULTS / "ratio_choice.csv", "w", newline="") as file:
         file.write("# generated by study/ratio_sweep.py: the variant chosen for each cell from ratio_sweep.csv\n")
         out = csv.writer(file)
-        out.writerow(["cell", "variant", "ratio", "m2_w_um", "m2_fingers", "pull_up_w_um", "series_w_um", "area_um2",
-                      "vddh_energy_typ_fj", "least_margin", "set_by", "qualifies", "least_ratio"])
+        out.writerow(["cell", "variant", "ratio", "m2_w_um", "m2_fingers", "pull_up_w_um", "series_w_um", "keeper_w_um",
+                      "output_p_w_um", "area_um2", "vddh_energy_typ_fj", "least_margin", "set_by", "qualifies", "least_ratio"])
         for cell in CELLS:
             (name, area, energy, least, where), qualifies = choose_from(table, cell)
             row = next(r for r in table if r["variant"] == name)
             least_r = least_meeting(table, cell)
             out.writerow([cell, name, row["ratio"], row["m2_w_um"], row["m2_fingers"], row["pull_up_w_um"], row["series_w_um"],
-                          f"{area:.4f}", f"{energy:.2f}", f"{least:.4f}", where, "yes" if qualifies else "no", least_r or "none"])
+                          row["keeper_w_um"], row["output_p_w_um"], f"{area:.4f}", f"{energy:.2f}", f"{least:.4f}", where, "yes" if qualifies else "no", least_r or "none"])
             print(f"{cell}: {name}, least margin {least:.4f} ({where}); the least R meeting the VDDL_min row with "
                   f"{sizing.SPARE_V * 1000:.0f} mV to spare is {least_r}")
     print(f"wrote {RESULTS / 'ratio_sweep.csv'}, {RESULTS / 'ratio_choice.csv'} and {CONFIG.relative_to(REPO)}")

@@ -23,9 +23,9 @@ NO_FLIP = "no flip"
 NO_EDGE = "no edge"
 TYP = "typ_1p20V_3p30V_25C"
 
-# m2 and m4 stay equal, in two fingers, so that they share one Activ; the pull-ups, and in
-# ls_lh_cr_x1 the series devices, are free on each side of the latch.
-PULL_DOWNS = (2.20, 2.40, 2.70, 3.00, 3.30, 3.50)
+# m2 and m4 stay equal, in the schematic's finger count, so that they share one Activ; the pull-ups,
+# and in ls_lh_cr_x1 the series devices, are free on each side of the latch.
+PULL_DOWNS = (2.20, 2.40, 2.70, 3.00, 3.30, 3.50, 4.20, 4.80)
 GRID = {
     "ls_lh_cc_x1": {"m1": (0.30, 0.40, 0.50, 0.60), "m3": (0.30, 0.40)},
     "ls_lh_cr_x1": {"m1": (0.30, 0.45), "m3": (0.30,), "m5": (0.30, 0.45, 0.60, 0.80), "m6": (0.30, 0.45, 0.60)},
@@ -46,6 +46,11 @@ def bench(name):
 
 edges = bench("edges")
 vddl_min = bench("vddl_min")
+supply_states = bench("supply_states")
+
+# Each locked figure the rule can weigh, by the short name the sweeps keep it under
+WEIGHED = {"vddl_min": "vddl_min", "worst_edge_ns": "worst", "vddh_energy_fj": "energy",
+           "vddl_off_i_vddh": "vddl_off", "ramp_a1_charge_vddh": "ramp"}
 
 
 # SCHEMATICS
@@ -72,11 +77,13 @@ def um(text):
 
 
 def resized(text, sizes, thick=False):
-    """The schematic with each device of `sizes` at that width (m4 follows m2), and with the thick
+    """The schematic with each device of `sizes` at that width (m4 follows m2, k2 k1), and with the thick
     input inverter where asked."""
     wanted = dict(sizes)
     if "m2" in wanted:
         wanted["m4"] = wanted["m2"]
+    if "k1" in wanted:
+        wanted["k2"] = wanted["k1"]
     parts = devices(text)
     missing = set(wanted) - set(parts)
     if missing:
@@ -151,6 +158,16 @@ def benches(cell, header, netlist, folder):
             "energy_l": found["vddl_energy_fj"]}
 
 
+def states(cell, header, netlist, folder):
+    """The supply-states bench on one netlist: VDDL-off current, ramp charge and leakage, each the
+    worse of its two held outputs or input states."""
+    try:
+        found = supply_states.measure(cell, header, netlist, folder / "supply_states")
+    except supply_states.Failed as error:
+        raise SystemExit(f"{folder}: {error}")
+    return {"vddl_off": found["vddl_off_i_vddh"], "ramp": found["ramp_a1_charge_vddh"], "leak": found["leak_worst_w"]}
+
+
 def measure(job):
     cell, name, netlist, corner, folder = job
     folder.mkdir(parents=True, exist_ok=True)
@@ -161,15 +178,16 @@ def measure(job):
 
 # CHOICE
 
-def gating_rows(cell, limits_rows, corner_names):
-    """(row name, figure, limit, spare, corners, stretch) for the cell's locked rows."""
+def gating_rows(cell, limits_rows, corner_names, weighed=("vddl_min", "worst")):
+    """(row name, figure, limit, spare, corners, stretch) for the cell's locked rows of the figures
+    weighed; VDDL_min keeps SPARE_V, the others SPARE_DELAY of their bound."""
     found = []
     for row in limits_rows.values():
         bench_name, figure = row["figure"].split(".", 1)
-        if bench_name not in (f"vddl_min_{cell}", f"edges_{cell}"):
+        if not bench_name.endswith(f"_{cell}") or WEIGHED.get(figure) not in weighed:
             continue
         spare = (SPARE_V, 0.0) if figure == "vddl_min" else (0.0, SPARE_DELAY)
-        found.append((row["name"], "vddl_min" if figure == "vddl_min" else "worst", row["max"], spare,
+        found.append((row["name"], WEIGHED[figure], row["max"], spare,
                       tuple(row.get("corners", corner_names)), bool(row.get("stretch", False))))
     if not found:
         raise SystemExit(f"the locked limits hold no row for {cell}")

@@ -1,4 +1,5 @@
 import csv
+import os
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "study"))
 
+import kit  # noqa: E402
 import plot_sweep  # noqa: E402
 import ratio_sweep as sweep  # noqa: E402
 import size_shifters as sizing  # noqa: E402
@@ -47,15 +49,18 @@ def test_the_variants_hold_their_ratio_and_the_schematic(cell):
 
 # PICKING
 
-def table(entries):
-    """Rows of a sweep table: (variant, target R, area, energy at typ, VDDL_min per corner, worst edge)."""
+def table(entries, vddl_off=1e-12, ramp=3e-12):
+    """Rows of a sweep table: (variant, target R, area, energy at every corner, VDDL_min per corner,
+    worst edge); the VDDL-off current and ramp charge at every corner, or per variant by name."""
     rows = []
     for name, r, area, energy, vddl, edge in entries:
         for corner, v in zip((TYP, SLOW, SF), vddl):
             rows.append(dict.fromkeys(sweep.COLUMNS, "") | {
                 "cell": "ls_lh_cc_x1", "variant": name, "ratio_target": str(r), "ratio": str(r), "status": "measured",
                 "area_um2": str(area), "corner": corner, "vddl_min_v": str(v), "worst_edge_ns": str(edge),
-                "vddh_energy_fj": str(energy)})
+                "vddh_energy_fj": str(energy),
+                "vddl_off_i_vddh_a": str(vddl_off[name] if isinstance(vddl_off, dict) else vddl_off),
+                "ramp_a1_charge_vddh_c": str(ramp[name] if isinstance(ramp, dict) else ramp)})
     return rows
 
 
@@ -81,6 +86,26 @@ def test_the_rule_picks_the_least_energy_among_equal_areas_in_either_order():
         assert (name, energy, qualifies) == ("b", 348.0, True)
 
 
+# With 10 % spare: 6.3 pC of ramp charge, 0.9 nA with VDDL off, 351 fJ at typ
+@pytest.mark.parametrize("figure, inside, past", [("ramp", 6.299e-12, 6.301e-12), ("vddl_off", 0.899e-9, 0.901e-9)])
+def test_a_supply_state_just_past_its_spare_does_not_qualify_in_either_order(figure, inside, past):
+    entries = [("a", 11, 53.2, 340.0, (0.85, 0.85, 0.90), 0.5), ("b", 11, 50.0, 340.0, (0.85, 0.85, 0.90), 0.5)]
+    for order in (entries, entries[::-1]):
+        values = {"a": inside, "b": past}
+        (name, _, _, least, where), qualifies = sweep.choose_from(table(order, **{figure: values}), "ls_lh_cc_x1")
+        assert (name, qualifies) == ("a", True)
+        values = {"a": past, "b": past}
+        (name, _, _, least, where), qualifies = sweep.choose_from(table(order, **{figure: values}), "ls_lh_cc_x1")
+        assert not qualifies and least < 0 and figure in where
+
+
+def test_energy_just_past_its_typ_spare_does_not_qualify():
+    entries = [("a", 11, 50.0, 351.1, (0.85, 0.85, 0.90), 0.5), ("b", 11, 53.2, 350.9, (0.85, 0.85, 0.90), 0.5)]
+    for order in (entries, entries[::-1]):
+        (name, _, energy, _, _), qualifies = sweep.choose_from(table(order), "ls_lh_cc_x1")
+        assert (name, energy, qualifies) == ("b", 350.9, True)
+
+
 def test_a_missing_or_garbled_table_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         sweep.read(tmp_path / "absent.csv")
@@ -100,13 +125,16 @@ def committed(name):
     return list(csv.DictReader(lines[1:]))
 
 
-# The variant of ls_lh_cc_x1 at R = 10 with 0.30 um pull-ups has the sizes that the schematic run
-# measured as m2w300_m1w030_m3w030: extracted, its VDDL_min at sf lies within 10 mV of the schematic's.
-def test_an_extracted_variant_against_its_schematic_run():
-    extracted = [r for r in committed("ratio_sweep.csv") if r["variant"] == "ls_lh_cc_x1_r10_p030" and r["corner"] == SF]
-    plain = [r for r in committed("sizing.csv") if r["variant"] == "m2w300_m1w030_m3w030" and r["corner"] == SF]
-    assert len(extracted) == len(plain) == 1
-    assert float(extracted[0]["vddl_min_v"]) == pytest.approx(float(plain[0]["vddl_min_v"]), abs=0.010)
+# A second simulation of the chosen ls_lh_cc_x1: its schematic, which holds the choice's sizes, flips
+# at sf within 10 mV of the extracted variant's VDDL_min in the committed sweep.
+def test_the_chosen_variant_against_its_schematic(tmp_path):
+    choice, = (c for c in committed("ratio_choice.csv") if c["cell"] == "ls_lh_cc_x1")
+    extracted, = (r for r in committed("ratio_sweep.csv") if r["variant"] == choice["variant"] and r["corner"] == SF)
+    header = tmp_path / "header.spice"
+    header.write_text(kit.header(kit.corners()[SF]))
+    os.environ.update(kit.environment(tmp_path / "spiceinit"))
+    plain = sizing.vddl_min.vddl_min("ls_lh_cc_x1", header, ROOT / "cells" / "ls_lh_cc_x1.spice", tmp_path / "run")
+    assert plain == pytest.approx(float(extracted["vddl_min_v"]), abs=0.010)
 
 
 def test_the_committed_choice_follows_from_the_committed_sweep():
@@ -126,3 +154,5 @@ def test_each_schematic_holds_the_choice_on_extracted_variants():
         assert parts["m1"]["w"] == parts["m3"]["w"] == pytest.approx(float(choice["pull_up_w_um"]))
         if choice["series_w_um"]:
             assert parts["m5"]["w"] == pytest.approx(float(choice["series_w_um"]))
+        assert parts["k1"]["w"] == parts["k2"]["w"] == pytest.approx(float(choice["keeper_w_um"]))
+        assert parts["out_p"]["w"] == pytest.approx(float(choice["output_p_w_um"]))

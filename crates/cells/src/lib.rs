@@ -273,11 +273,12 @@ mod tests {
 
     #[test]
     fn nmos_fingers_one_step_past_the_row_window_are_refused() {
+        let two = ["m2.ng=2", "m4.ng=2"];
         for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
-            assert!(generate(&with(&["m2.w=2.16u", "m4.w=2.16u"]), cell).is_ok(), "{cell}");
-            assert!(generate(&with(&["m2.w=3.52u", "m4.w=3.52u"]), cell).is_ok(), "{cell}");
+            assert!(generate(&with(&["m2.w=2.16u", "m4.w=2.16u", two[0], two[1]]), cell).is_ok(), "{cell}");
+            assert!(generate(&with(&["m2.w=3.52u", "m4.w=3.52u", two[0], two[1]]), cell).is_ok(), "{cell}");
             for w in ["2.15u", "3.53u"] {
-                let e = generate(&with(&[&format!("m2.w={w}"), &format!("m4.w={w}")]), cell).unwrap_err();
+                let e = generate(&with(&[&format!("m2.w={w}"), &format!("m4.w={w}"), two[0], two[1]]), cell).unwrap_err();
                 assert!(e.0.contains("fingers of") && e.0.contains("1080 to 1760"), "{cell} {w}: {e}");
             }
         }
@@ -325,12 +326,19 @@ mod tests {
     /// m2 and m4 take one to three fingers each. ls_lh_cc_x1's output NMOS shares m2's last source
     /// column and stands Act_b apart where m2 ends on its drain; a device with two drains has them
     /// joined in Metal1 above the VDDL band.
-    /// Above 0.585 um ls_lh_cc_x1's keepers reach Q_N's GatPoly under them, and above 0.66 um either
-    /// cell's reach NW_d1 of the island; one Activ needs both at one width.
+    /// With pull-downs in two fingers of 1.65 um, above 0.585 um ls_lh_cc_x1's keepers reach Q_N's
+    /// GatPoly under them; with fingers of 1.35 um, above 0.66 um ls_lh_cr_x1's reach NW_d1 of the
+    /// island. One Activ needs both keepers at one width.
     #[test]
     fn keepers_one_step_too_wide_or_unequal_are_refused() {
-        for (cell, widest, why) in [("ls_lh_cc_x1", "0.585u", "GatPoly"), ("ls_lh_cr_x1", "0.66u", "island")] {
-            let at = |w: &str| generate(&with(&[&format!("k1.w={w}"), &format!("k2.w={w}")]), cell);
+        for (cell, pull_down, widest, why) in [("ls_lh_cc_x1", "3.30u", "0.585u", "GatPoly"), ("ls_lh_cr_x1", "2.70u", "0.66u", "island")] {
+            let (m2, m4) = (format!("m2.w={pull_down}"), format!("m4.w={pull_down}"));
+            let pull_downs = [m2.as_str(), m4.as_str(), "m2.ng=2", "m4.ng=2"];
+            let at = |w: &str| {
+                let keepers = [format!("k1.w={w}"), format!("k2.w={w}")];
+                let sets: Vec<&str> = pull_downs.iter().copied().chain(keepers.iter().map(|k| k.as_str())).collect();
+                generate(&with(&sets), cell)
+            };
             let cell_drawn = at(widest).unwrap().pop().unwrap();
             assert_eq!(conform::breaches(&cell_drawn, &ctx().tpl), Vec::<String>::new(), "{cell}");
             let past = if cell == "ls_lh_cc_x1" { "0.59u" } else { "0.665u" };
