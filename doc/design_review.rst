@@ -75,3 +75,27 @@ Each finding names what covers it now in this project, or the step that will.
   current and charge from VDDH (The study: report, section 5); no row limits them yet.
 - DR-21. The budget table added up to 95 of 100 CPU-minutes. Covered now: the plan's budgets; CI's
   time is in the closing note of each change.
+
+Findings on revision 5
+----------------------
+
+One reviewer read revision 5, the lock and the benches, with short runs on the extracted cells. Each
+finding names what covers it now in this project, or the step that will.
+
+- DR-22. The supply-states bench solved an unseeded point with VDDL off, where both latch nodes sit
+  high; held high, the latch without keepers lets Q_N leak up and its output stage draws 96 uA at
+  sf. Covered now: ``benches/supply_states.py`` reaches every state by a transient from a held
+  output and solves the DC point seeded from its end; the keeper pair in both up-shifters (The row
+  template: checks and changes, section 8); the vddl_off rows pass; the fault no_keepers fails
+  vddl_off_ls_lh_cc_x1. Open: ls_lh_cc_x1's ramp rows (The study: report, section 2).
+- DR-23. A stress row over the down-shifter's input edges cannot be met together with its delay
+  rows. Covered now: ``benches/stress.py`` prints the settled figure and the edges' peak apart, and
+  the stress rows of both up-shifters pass. Waits for ls_hl_x1: its stretch row and the thin-input
+  fault.
+- DR-24. No x4 stage meets 800 fJ, and the sizing rule did not weigh energy at every corner.
+  Covered now: the ratio sweep weighs energy at every corner, the VDDL-off current and the ramp
+  charge (The study: report, section 2). Waits for ls_lh_cc_x4.
+- DR-25. Cells listed before the block places them fail routed. Covered now: this change adds no
+  cell, and the block places both redrawn shifters.
+- DR-26. The current-mirror row read the state that does not conduct. Covered now: ``leak_worst_w``
+  is the worse input state. Waits for ls_lh_cm_x1.

@@ -23,8 +23,9 @@ ODB and GDS under `build/block/`), `make template-test` (the island test cells b
 cells through drc and abutment; part of `make test`).
 
 `make study` sizes the up-shifters' schematics by every locked row at every locked corner, then
-sweeps drawn, extracted variants against R and plots them (32 minutes and 3.4 CPU-hours on 8 cores,
-run of 2026-12-20; not in CI, its results are committed under `study/results/`).
+sweeps drawn, extracted variants against R and plots them; not in CI, its results are committed under
+`study/results/`. Its ratio sweep alone took 43 minutes and 4.0 CPU-hours on 6 workers (run of
+2026-12-20, The study: report, section 1).
 
 To see the routed block, run `make picture`: it builds the block and writes
 `build/block/shifter_bank.png` through KLayout with the kit's layer colours.
@@ -35,7 +36,8 @@ To see the routed block, run `make picture`: it builds the block and writes
   `SIGNOFF PASS` is signed off**. `SIGNOFF OPEN` means that everything that fails is listed in
   `signoff/pending`, the one list of what is not met; no release while it holds a row.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (rule values, layer table, DRC deck, models).
-- OpenROAD, which places and routes the block.
+- OpenROAD, which places and routes the block, and OpenSTA (`sta`), which the tests run for
+  `report_power` on the Liberty.
 - Rust (cargo), Python 3.11 with klayout.db and pytest (`$PYTHON_EXE`), Magic, Netgen, KLayout and
   ngspice as signoff runs them. `.ci/run` installs what is missing from Debian's packages, PyPI and
   crates.io.
@@ -51,7 +53,7 @@ To see the routed block, run `make picture`: it builds the block and writes
 | `tech/shapes_to_gds.py` | the klayout.db fallback writer: GDS from `drcells shapes`; a test XORs it against gds21's |
 | `cells/CELL.spice`, `cells/CELL.v` | schematics written by hand (device sizes are read from here), Verilog functions |
 | `block/` | the shifter bank: its netlist, the OpenROAD flow (`flow.tcl`), the GDS writer (`def_to_gds.py`), the picture (`picture.py`) |
-| `benches/` | ngspice benches: `vddl_min.py`, the least VDDL at which an up-shifter flips both ways; `edges.py`, the delay of both edges and each supply's energy; `trip_point.py`, the DC trip point up and down; `supply_states.py`, leakage and the supply states with the VDDL ramp |
+| `benches/` | ngspice benches: `vddl_min.py`, the least VDDL at which an up-shifter flips both ways; `edges.py`, the delay of both edges and each supply's energy; `trip_point.py`, the DC trip point up and down; `supply_states.py`, leakage, the VDDL-off current and the VDDL ramp, each state reached by a transient from a held output; `stress.py`, the greatest voltage across any thin-oxide gate in those states and on the input edges |
 | `tests/cases/island/` | schematics of the row template's island test cells, island_lv_test and island_hv_test |
 | `tests/cases/block/` | a two-cell netlist for the flow's tests |
 | `tests/faults/` | the faults planted by signoff's faults check, each a patch whose first lines say it is a deliberate test bug |
@@ -71,13 +73,15 @@ To see the routed block, run `make picture`: it builds the block and writes
 | hv_inv_x1 | Y = !A on VDDH, sg13_hv_nmos W/L 1.08/0.45, sg13_hv_pmos 0.94/0.40 | 1.92 x 5.04 | 9.6768 |
 | hv_tap | VSS substrate tie and VDDH NWell tie | 1.44 x 5.04 | 7.2576 |
 | hv_fill | wells, implant, oxide and rails | 0.48 x 5.04 | 2.4192 |
-| ls_lh_cc_x1 | Y = A, A on VDDL, Y on VDDH: the six-transistor translator, R = 11, with a thin-oxide input inverter and an output inverter | 10.56 x 5.04 | 53.222 |
-| ls_lh_cr_x1 | as ls_lh_cc_x1, each pull-up in series with a PMOS gated as its branch's pull-down; R = 9 | 12.00 x 5.04 | 60.480 |
+| ls_lh_cc_x1 | Y = A, A on VDDL, Y on VDDH: the six-transistor translator, R = 16, with a keeper pair, a thin-oxide input inverter and an output inverter | 12.00 x 5.04 | 60.480 |
+| ls_lh_cr_x1 | as ls_lh_cc_x1, each pull-up in series with a PMOS gated as its branch's pull-down; R = 10 | 12.48 x 5.04 | 62.899 |
 
 Areas are signoff's `CELL.area_um2` figures from `signoff run signoff/deltarail.toml`. Both shifters
 take VDDL on a full-width Metal1 pin strip on the VDDL track and hold their input PMOS in a VDDL
-island and their thin-oxide input NMOS beside it, both in one ThickGateOx hole (The row template:
-checks and changes, sections 4 and 7). Their schematics are sized by every locked row at the typ,
-slow and sf corners on drawn, extracted variants (The study: report, section 1). All five row cells are placed
+island and their thin-oxide input NMOS beside it, both in one ThickGateOx hole, and their keeper
+pair in the PWell above the island (The row template: checks and changes, sections 4, 7 and 8). Their
+schematics are sized by every locked row at the typ, slow and sf corners on drawn, extracted variants
+(The study: report, sections 1 and 2). ls_lh_cc_x1 does not meet its ramp and typ energy rows; both
+stand open in `signoff/pending` with their figures. All five row cells are placed
 and routed in the shifter bank, with VDDL as a net of its own (The shifter bank), and have Liberty
 with both supplies at the three locked corners and Verilog views (Characterisation).

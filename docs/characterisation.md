@@ -26,6 +26,13 @@ The input is a straight ramp whose 20 % to 80 % time is the table's slew. The gr
 (0.02 to 1.00 ns) by five loads (0.001 to 0.060 pF); one transient per grid point carries both edges,
 the input rising at 1 ns and falling 12 ns after its ramp ends.
 
+The power tables' slew axis is `input_transition_time` and the delay tables' `input_net_transition`:
+OpenSTA's `report_power` stops on a power table with the second. `tests/test_power.py` runs
+`report_power` (OpenSTA) on one instance of every characterised cell at each corner, and checks
+ls_lh_cc_x1's internal power at typ against its table entries at slew 0.15 ns and 10 fF times the
+toggle rate, worked out by hand, within 5 %. OpenSTA adds the VDDH and VDDL entries as they stand and
+bills the load's C x V^2 as switching power at the output's related_power_pin.
+
 hv_tap and hv_fill have no signal pin: their Liberty cells hold area and pg_pins only, marked
 dont_touch and dont_use, and signoff's logic and arcs notes say there is nothing to simulate.
 

@@ -1,7 +1,7 @@
 # Review table
 
 The design review of the plan recorded nine findings on revision 1, DR-1 to DR-9, fixed in revision 2,
-seven on revision 2, DR-10 to DR-16, fixed in revision 3, and five on revision 4, DR-17 to DR-21. This table names, for each, the test or
+seven on revision 2, DR-10 to DR-16, fixed in revision 3, five on revision 4, DR-17 to DR-21, and five on revision 5, DR-22 to DR-26. This table names, for each, the test or
 run of this project that covers it now, or the step that will. "Now" means it was run in this
 revision; nothing else is claimed.
 
@@ -13,7 +13,7 @@ revision; nothing else is claimed.
 | DR-4 | internal_power held the load's CV^2 | `char/characterise.py` writes E_int per related_pg_pin, less C_L x V^2 from the output's supply on a rising output (Characterisation, sections 1 and 2); `tests/test_char.py`: an ideal gate whose VDDH energy on a rising Y is C_L x VDDH^2 and whose VDDL energy is its internal C x VDDL^2, within 0.2 %, with E_int from VDDH near 0; signoff's arcs check passes every cell's energy item at the three corners (`signoff run signoff/deltarail.toml`) | |
 | DR-5 | an energy window that ends "within 1 % of leakage" never closes | a fixed window per cell and edge, from 0.2 ns before the ramp to a tail after the output's 50 % point; both integrals, ngspice's and numpy's, must agree within max(1 %, 0.01 fJ) or the run fails (Characterisation, section 2); `tests/test_char.py`: doubling the tail on ls_lh_cc_x1 moves its energies by 0.0003 %, a pair of integrals 2 % apart fails, `agree` just inside and past both limits | |
 | DR-6 | a ratioed shifter may not flip at 1.08 V; a default VDDL_min of 0 passes | `benches/vddl_min.py`: bisection over [0.40, 1.32] V after a test at 1.32 V; a cell that does not flip there prints `flips_at_top = 0` and no vddl_min; `tests/test_vddl_min.py`: a search whose edge lies past the top, and an ls_lh_cc_x1 variant at R = 1 at sf, both give no number; the benches `vddl_min_ls_lh_cc_x1` and `vddl_min_ls_lh_cr_x1` run in signoff on the extracted netlists and their rows pass (`signoff run signoff/deltarail.toml`, spec) | the vddl_min benches of ls_lh_cc_x4 and ls_lh_cm_x1, with their cells |
-| DR-7 | no supply-off state is simulated | `benches/supply_states.py`, a [[bench]] of each up-shifter: both supplies up in each input state, VDDL off with VDDH up, VDDH off with VDDL up, printing I(VDDH), I(VDDL) and V(Y); `tests/test_supply_states.py` holds each state's currents to V/R on an ideal cell and the worst state in both orders; figures from `signoff sim` (The study: report, section 5) | the states of ls_lh_cm_x1 and ls_hl_x1, with their cells; the VDDL-off state reports only the latch state that ngspice settles in |
+| DR-7 | no supply-off state is simulated | `benches/supply_states.py`, a [[bench]] of each up-shifter: both supplies up in each input state, VDDL off and VDDH off, each reached by a transient from a held output and solved from a seeded point, printing I(VDDH), I(VDDL) and V(Y); `tests/test_supply_states.py` holds the worse state in both orders on an ideal latch; the rows leakage_CELL and vddl_off_CELL gate both up-shifters (The study: report, section 5) | the states of ls_lh_cm_x1 and ls_hl_x1, with their cells |
 | DR-8 | a trip point at VDDH/2 is never crossed by outputs on VDDL | `benches/trip_point.py` sweeps A over its own supply, up and down, against half of Y's own supply (`--input-supply`, `--output-supply`); a sweep that never crosses prints no number; `tests/test_trip_point.py` holds it to separate operating points 5 mV either side and to an ideal latch's thresholds; the rival table runs it on sg13g2_inv_1 and the LevelDown, whose outputs swing to VDDL (The study: report, section 4) | |
 | DR-9 | the budgets did not fit; each fault rebuilt everything | per-stage targets `make gds`, `make lef`, `make extract` take CELL=NAME; of the five [[fault]] entries, four build only ls_lh_cc_x1 (`make gds [lef] CELL=ls_lh_cc_x1`) and vddl_rail_unflipped only the block (`make block`, about 2 s); characterisation is 243 runs for three cells at three corners, 7.4 CPU-minutes on 8 cores (`char/characterise.py`, 2026-12-20), its run count in `build/char.log`; CI's wall and CPU time for this revision are in the closing note of the change that made it | `make lib` for one cell |
 | DR-10 | R chosen at ss; a ratioed shifter's hardest case is slow NMOS, fast PMOS at VDDH 3.6 V, -40 C | the sf corner is in the configuration (`signoff run signoff/deltarail.toml` passes its lock check with it); `make study` sized both central shifters' schematics at typ, slow and sf by every locked row, and sf set VDDL_min in all 192 variants it measured (The study, section 3); `tests/test_sizing.py` holds each schematic to that choice; the ratio sweep chose R on drawn, extracted variants, where sf set VDDL_min again (The study: report, section 1); the vddl_min rows of ls_lh_cc_x1 and ls_lh_cr_x1 pass at all three corners on the extracted netlists (The study, section 4); both cells have Liberty at sf | |
@@ -26,5 +26,10 @@ revision; nothing else is claimed.
 | DR-17 | a thick-oxide input inverter makes the up-shifters fall about four times slower than they rise, and sizing looked at VDDL_min alone | both schematics take a thin-oxide inverter (sg13_lv_nmos 0.50 um, sg13_lv_pmos 1.00 um, L = 0.13 um) in one ThickGateOx hole (The row template: checks and changes, section 7); `benches/edges.py` measures both edges, and the rows delay_ls_lh_cc_x1, delay_typ_ls_lh_cc_x1 and delay_ls_lh_cr_x1 pass on the extracted netlists at every corner (The study, section 4); the sizing run judges each variant by every locked row, and keeps the thick inverter as a reference variant (The study, section 3) | the delay rows of ls_lh_cc_x4 and ls_lh_cm_x1, with their cells |
 | DR-18 | N+ Activ from 0.31 um puts NMOS source Metal1 inside the VDDL keep-out; two thin-oxide holes close together leave ThickGateOx under TGO.f | N+ Activ from 0.30 um was already in the template; the input stage's two thin devices share one hole that starts TGO.f inside the cell's oxide edge, so mirrored neighbours keep 1.18 um of oxide between their holes; `cargo test`: `the_input_stage_shares_one_hole`; drc and abutment pass on both shifters and on island_lv_test, which now holds the whole input stage (`signoff run signoff/deltarail.toml`, `make template-test`) | |
 | DR-19 | the 0.63 ns bound at typ with a 10 % spare may have no qualifying ls_lh_cr_x1 variant, and the rule said nothing for that case | the typ row gates ls_lh_cc_x1 and is a stretch row for ls_lh_cr_x1 (the lock); `study/size_shifters.py` takes the largest least margin where no variant qualifies and marks the choice `qualifies = no`; `tests/test_sizing.py` holds that case with unequal margins in both orders; the two sides of the latch are sized apart (m1 and m3, m5 and m6) | the study on extracted variants |
-| DR-20 | no bench ramps VDDL with VDDH up, where a held latch draws contention current | `benches/supply_states.py` ramps VDDL in 1 us with VDDH up, A held low and A tied to VDDL, and prints the peak current and the charge from VDDH, that charge integrated twice; with A tied to VDDL both shifters draw 78 uA at typ and 115 uA at sf (The study: report, section 5) | a limit on the ramp's current, with the rows for supply states |
+| DR-20 | no bench ramps VDDL with VDDH up, where a held latch draws contention current | `benches/supply_states.py` ramps VDDL in 1 us with VDDH up from each VDDL-off equilibrium, A held low and A tied to VDDL, and prints the peak current and the charge from VDDH, that charge integrated twice; the row ramp_CELL gates it (DR-22) | |
 | DR-21 | the budget table added up to 95 of 100 CPU-minutes before installs | the budgets are the plan's; CI's wall and CPU time for this revision are in the closing note of the change that made it | characterisation inside its 35 CPU-minutes |
+| DR-22 | the supply-states bench solved an unseeded point with VDDL off; the latch without keepers lets its low node leak up and draws 96 uA at sf | `benches/supply_states.py` reaches each state by a transient from a held output and solves the DC point seeded from its end, failing where ngspice drops a seed or a hold ends unsettled; `tests/test_supply_states.py`: the latch without keepers (`tests/cases/supply_states/latch_no_keepers.spice`) draws at least 10 uA with VDDL off at sf; both shifters carry the keeper pair (The row template: checks and changes, section 8), and vddl_off_ls_lh_cc_x1 and vddl_off_ls_lh_cr_x1 pass at 0.83 and 0.61 pA at typ; the [[fault]] no_keepers fails vddl_off_ls_lh_cc_x1 | the ramp rows: ls_lh_cc_x1 draws 11.68 pC at sf against 7.0 pC, a listed shortfall (The study: report, section 2); the VDDL-off rows of ls_lh_cc_x4 and ls_lh_cm_x1, with their cells |
+| DR-23 | a stress row over the down-shifter's input edges cannot be met with its delay rows | `benches/stress.py` prints `thin_oxide_v` over the settled states and the ramp, and `thin_oxide_peak_v` over the edges; `tests/test_stress.py` checks a thin gate tied to VDDH at 3.3 V by hand, cases either side of 1.32 V and the greatest in both orders; stress_ls_lh_cc_x1 and stress_ls_lh_cr_x1 pass at VDDL (1.20 V at typ); the rival table reports the kit's sg13g2_inv_1 with its input from VDDH at 3.30 V (The study: report, section 4) | ls_hl_x1, its stretch row and the thin-input fault, with the cell |
+| DR-24 | no x4 stage meets 800 fJ; the sizing rule did not weigh energy at every corner | `study/ratio_sweep.py` weighs VDDL_min, the worst edge, energy at every corner, the VDDL-off current and the ramp charge (`tests/test_ratio_sweep.py`: each just past its spare, in both orders) | ls_lh_cc_x4 and its tapered stage, with the cell |
+| DR-25 | cells listed two steps before the block that places them fail routed | this change adds no cell; the shifter bank places both redrawn shifters and routed passes (The shifter bank) | each later cell joins the block in the change that lists it |
+| DR-26 | the current-mirror row read the state that does not conduct | `leak_worst_w` is the worse of both input states (`tests/test_supply_states.py`, in both orders) | ls_lh_cm_x1 and its stretch row, with the cell |

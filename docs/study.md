@@ -1,17 +1,18 @@
 # The study: sizing the up-shifters
 
-We size the two central up-shifters by every locked row at once, VDDL_min and both edges at the
-three corners: first on their schematics, over a wide grid, then on drawn, extracted variants around
-that choice, which set the sizes (The study: report, section 1).
+We size the two central up-shifters by every locked row at once, at the three corners: first on
+their schematics, over a wide grid, then on drawn, extracted variants, which set the sizes (The
+study: report, section 1). The extracted sweep was rerun after each cell took its keeper pair; the
+schematic run below came before the keepers and was not rerun.
 
 | cell | circuit | sizes (W/L, um) | R, m2 side / m4 side |
 |---|---|---|---|
-| ls_lh_cc_x1 | thin-oxide input inverter on VDDL; pull-downs m2 (gate A) and m4 (gate A_N); cross-fed pull-ups m1 and m3; output inverter on VDDH from Q_N, so Y = A | in_n 0.50/0.13, in_p 1.00/0.13; m2, m4 3.30/0.45 in two fingers; m1, m3 0.30/0.45 | 11 / 11 |
-| ls_lh_cr_x1 | as ls_lh_cc_x1, with m1 in series with m5 (gate A) and m3 with m6 (gate A_N) | inverters as cc; m2, m4 2.70/0.45 in two fingers; m1, m3, m6 0.30/0.45; m5 0.45/0.45 | 9 / 9 |
+| ls_lh_cc_x1 | thin-oxide input inverter on VDDL; pull-downs m2 (gate A) and m4 (gate A_N); cross-fed pull-ups m1 and m3; keepers k1 on Q_N (gate Q) and k2 on Q (gate Q_N); output inverter on VDDH from Q_N, so Y = A | in_n 0.50/0.13, in_p 1.00/0.13; m2, m4 4.80/0.45 in three fingers; m1, m3 0.30/0.45; k1, k2 0.30/0.45; out_n 1.08/0.45, out_p 0.40/0.40 | 16 / 16 |
+| ls_lh_cr_x1 | as ls_lh_cc_x1, with m1 in series with m5 (gate A) and m3 with m6 (gate A_N) | inverters and keepers as cc; m2, m4 3.00/0.45 in two fingers; m1, m3, m5, m6 0.30/0.45 | 10 / 10 |
 
 in_n and in_p are sg13_lv devices in one ThickGateOx hole (The row template: checks and changes,
-section 7); every other device is sg13_hv. The output inverter is hv_inv_x1's, 1.08/0.45 and
-0.94/0.40 um. Ports: A, Y, VDDH, VDDL, VSS.
+section 7); every other device is sg13_hv. The keepers stand in the PWell above the VDDL island
+(section 8 of the same note). Ports: A, Y, VDDH, VDDL, VSS.
 
 ## 1 VDDL_min
 
@@ -92,34 +93,32 @@ The chosen variants on their schematics, from that run (VDDL_min in V, edges ris
 In ls_lh_cr_x1 a wider m5 trades VDDL_min for the falling edge: at m2 2.20 um, m5 from 0.30 to
 0.80 um moves the typ fall from 0.522 to 0.432 ns and VDDL_min at sf from 0.845 to 0.885 V.
 
-This run's choice is a first pass on schematics. The sweep of drawn, extracted variants around it
-(The study: report, section 1) chose R = 11 for ls_lh_cc_x1 and R = 9 for ls_lh_cr_x1, with 0.9 %
-and 0.5 % less VDDH energy than the variants above and more VDDL_min margin; the schematics hold
-those sizes.
+This run's choice is a first pass on schematics, without keepers and by the rule as it then stood
+(VDDL_min and the worst edge only). The sweep of drawn, extracted variants first chose R = 11 for
+ls_lh_cc_x1 and R = 9 for ls_lh_cr_x1; rerun with keepers, it chose R = 16 and R = 10 (The study:
+report, sections 1 and 2), which the schematics now hold. The grid's pull-downs reach 4.80 um so
+that it still holds the schematics' sizes; the committed sizing tables predate that.
 
 ## 4 On the extracted netlists
 
-`signoff run signoff/deltarail.toml` runs `vddl_min_CELL` and `edges_CELL` on the netlists that
-`signoff extract` writes from the drawn cells (capacitance only). From `make test`, 2026-12-20, at the
-sizes of the table above:
+`signoff run signoff/deltarail.toml` runs `vddl_min_CELL`, `edges_CELL`, `supply_states_CELL` and
+`stress_CELL` on the netlists that `signoff extract` writes from the drawn cells (capacitance only).
+From `make all template-test signoff`, 2026-12-20, at the sizes of the table at the top; each figure
+at typ / slow / sf:
 
-| cell | corner | VDDL_min (V) | rise (ns) | fall (ns) |
-|---|---|---|---|---|
-| ls_lh_cc_x1 | typ | 0.8205 | 0.2350 | 0.3942 |
-| ls_lh_cc_x1 | slow | 0.8169 | 0.4858 | 0.6999 |
-| ls_lh_cc_x1 | sf | 0.8870 | 0.3751 | 0.4310 |
-| ls_lh_cr_x1 | typ | 0.7729 | 0.2457 | 0.5749 |
-| ls_lh_cr_x1 | slow | 0.7693 | 0.4890 | 1.0006 |
-| ls_lh_cr_x1 | sf | 0.8375 | 0.3838 | 0.5275 |
+| row's figure | ls_lh_cc_x1 | ls_lh_cr_x1 | bound |
+|---|---|---|---|
+| VDDL_min (V) | 0.8528 / 0.8438 / 0.9229 | 0.8196 / 0.8043 / 0.8950 | 0.95 (cc), 0.90 (cr) |
+| worst edge (ns) | 0.4442 / 0.7758 / 0.4427 | 0.6351 / 1.1212 / 0.5762 | 1.32; 0.63 at typ (a stretch row for cr) |
+| VDDH energy of one cycle (fJ) | **390.96** / 328.34 / 525.95 | 373.92 / 309.00 / 492.61 | 800; 390 at typ |
+| leakage, worst input state (pW) | 52.09 / 611.46 / 12.46 | 51.38 / 566.21 / 12.45 | 1000; 100 at typ |
+| I(VDDH) with VDDL off (pA) | 0.83 / 66.41 / 0.10 | 0.61 / 51.32 / 0.09 | 1000 |
+| VDDL ramp charge from VDDH (pC) | **7.05** / 4.36 / **11.68** | 3.69 / 2.17 / 6.52 | 7.0 |
+| greatest thin-oxide voltage (V) | 1.20 / 1.08 / 1.08 | 1.20 / 1.08 / 1.08 | 1.32 |
 
-Every gating row passes: VDDL_min at most 0.95 V (cc) and 0.90 V (cr), the worst edge at most
-1.32 ns at every corner and, for ls_lh_cc_x1, 0.63 ns at typ. ls_lh_cr_x1's stretch row is met at
-typ (0.5749 ns against 0.63 ns), though not with the 10 % spare.
-
-Against the same sizes on their schematics (section 3's run), extraction costs ls_lh_cc_x1 little:
-VDDL_min at sf is unchanged and the edges move by 1.3 % at most. It costs ls_lh_cr_x1 more: VDDL_min at
-sf rises 4.5 mV, and the fall grows by 18 % at typ and 20 % at slow. Its Q_N rises through two weak
-PMOS in series, so the drain capacitance that the layout adds slows it most.
+The figures in bold are over their rows; they stand open in `signoff/pending`, and The study:
+report, section 2, says why. ls_lh_cr_x1 passes every gating row; its worst edge at typ is over its
+stretch row by 5 ps.
 
 ## 5 Why the input inverter is thin oxide
 
@@ -137,19 +136,30 @@ rows, where the thin inverter at the same sizes falls in 0.397 and 0.488 ns at t
 
 These bind the sweep of extracted variants and the benches, besides the plan's own.
 
-1. Each cell is sized apart on its extracted variants by the rule of section 3; ls_lh_cc_x4 is swept
-   on its own variants, since its output stage loads the latch (DR-10, DR-15, DR-17).
+1. Each cell is sized apart on its extracted variants by the rule of section 3, which on extracted
+   variants also weighs energy at every corner, the VDDL-off current and the ramp charge, each with
+   10 % to spare (DR-24); ls_lh_cc_x4 is swept on its own variants, since its output stage loads the
+   latch (DR-10, DR-15, DR-17).
 2. The schematics change only by hand, after a sizing run; `tests/test_ratio_sweep.py` holds each
    schematic to `study/results/ratio_choice.csv` and that choice to `study/results/ratio_sweep.csv`,
    and `tests/test_sizing.py` holds the schematic run's choice to its own table.
-3. One bench a cell and row, `vddl_min_CELL` and `edges_CELL`; each joins the sign-off
-   configuration in the change that lists its cell, and fault 3 points at its own cell's row (DR-14).
+3. One bench a cell and row, `vddl_min_CELL`, `edges_CELL`, `supply_states_CELL` and `stress_CELL`;
+   each joins the sign-off configuration in the change that lists its cell, and each fault points at
+   its own cell's row (DR-14).
+4. A supply state is reached as a chip reaches it: a transient from a held output, then the DC point
+   seeded from its end; a bench fails where ngspice drops the seed (DR-22).
 
-## 7 Fault 3: m2 halved
+## 7 Fault 3: m2 weakened
 
-`tests/faults/half_m2.patch` halves m2 of ls_lh_cc_x1 in the schematic, to one finger of 1.65 um;
-the generator draws the one-finger m2 with the output NMOS on a source column of its own, so the
-layout follows and lvs still matches (checked by hand on a patched copy). The [[fault]] half_m2
+`tests/faults/half_m2.patch` cuts m2 of ls_lh_cc_x1 in the schematic from three fingers of 1.60 um to
+two. Half of m2 would need 1.20 um fingers, which cannot share m4's Activ, so a third is the nearest
+cut the row draws; the layout follows the schematic and lvs still matches. The [[fault]] half_m2
 (build `make gds CELL=ls_lh_cc_x1`) is caught by the row vddl_min_ls_lh_cc_x1: VDDL_min at sf rises
-to 1.0073 V against 0.95 V (`signoff run signoff/deltarail.toml`, `make test` of 2026-12-20). The
-design keeps its own sizes; the fault is caught with 57 mV to spare.
+from 0.9229 V to 0.9921 V against 0.95 V (`make all template-test signoff`, 2026-12-20, faults).
+
+## 8 The keepers' fault
+
+`tests/faults/no_keepers.patch` takes the keeper pair out of ls_lh_cc_x1's schematic and generator
+together, so lvs still matches. The [[fault]] no_keepers (build `make gds CELL=ls_lh_cc_x1`) is caught
+by the row vddl_off_ls_lh_cc_x1: held high with VDDL off, Q_N leaks up and the output stage draws
+54.4 uA from VDDH at sf against 1 nA (the same run).

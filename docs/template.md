@@ -140,3 +140,28 @@ island_lv_test is now this input stage alone (in_n 0.50 um, in_p 1.00 um), so th
 covers the hole, the jumper and in_n. `make template-test` passes drc and abutment with it beside
 island_hv_test, hv_inv_x1, hv_tap and hv_fill, and `signoff run signoff/deltarail.toml` passes drc,
 abutment, lvs, pex and lef for both shifters drawn this way (runs of 2026-12-20).
+
+## 8 The keeper pair
+
+Both up-shifters carry two sg13_hv_nmos keepers, k1 on Q_N and k2 on Q, each gated by the other
+node. They share one Activ, drawn by `keepers` in `crates/cells/src/shifter.rs`, in the PWell that
+NW.b1 leaves between the VDDL island and the band strip above it. No [template] number changed.
+
+- The Activ lies at the top of the N+ window there: its top NW.d1 under the strip (y = 3.80 um),
+  its bottom at least NW.d1 over the island. Left to right: the drain on the node that arrives on
+  Metal1 above, the gate on the node that arrives on GatPoly below, the shared VSS column, the other
+  gate, the other drain.
+- The pSD band is notched from its lower edge to 0.40 um (pSD.j1) over the Activ, 0.18 um (pSD.d)
+  beyond its ends. The band keeps its edges at the cell's sides, so abutment does not see the notch.
+- VSS reaches the shared column on Metal1 from in_n's source, up a 0.18 um strip between the A pin
+  and in_n's drain and along under the keepers; no Metal1 crosses the VDDL band.
+- ls_lh_cc_x1 takes the keepers inside its island column: Q_N comes over on the GatPoly that feeds
+  the output gates, Q on Metal1 from its column. In ls_lh_cr_x1, A's GatPoly rises over the island
+  to m5, so the keepers stand right of it and the island column widens by what they need past it;
+  Q comes on GatPoly from m1's gate and Q_N on Metal1.
+
+The widest keeper is 0.66 um, where the Activ comes within NW.d1 of the island, or less where the
+GatPoly under it rises with the pull-downs' fingers. `cargo test` holds both limits one grid step
+past each, refuses keepers of two widths, and refuses a schematic without them. drc, abutment, lvs,
+pex and lef pass for both shifters with keepers (`signoff run signoff/deltarail.toml`, run of
+2026-12-20).

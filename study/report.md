@@ -1,84 +1,102 @@
 # The study: report
 
-We compare the central up-shifters on their drawn, extracted netlists. The schematic sizing that came
-first is in The study: sizing the up-shifters; this report holds what the drawn variants show, and
-the sizes that the cells now have came from section 1.
+We compare the central up-shifters on their drawn, extracted netlists. Both now carry a keeper pair,
+two sg13_hv_nmos that pull Q and Q_N down, each gated by the other node, so that the latch holds its
+state with VDDL off (The row template: checks and changes, section 8). The schematic sizing that came
+first, without keepers, is in The study: sizing the up-shifters; the sizes the cells now have came
+from section 1.
 
 ## 1 The ratio sweep
 
-`study/ratio_sweep.py` (part of `make study`) draws each cell at R = 4 to 16, m2 = m4 = R times the
+`study/ratio_sweep.py` (part of `make study`) draws each cell at R = 10 to 16, m2 = m4 = R times the
 pull-up width (both at L = 0.45 um), in the fewest fingers, one to three, that the row's window of
-1.08 to 1.76 um takes on the 5 nm grid. It does so at pull-ups m1 = m3 of 0.30 and 0.40 um and, in
-ls_lh_cr_x1, with m5 at 0.30, 0.45 and 0.60 um (m6 at 0.30 um); each cell's own schematic is one more
-variant. Each variant gets a name of its own (`drcells --as`), is signed off with
-`signoff run signoff/study.toml --only drc,lvs,pex`, extracted with `signoff extract`, and measured by
-the vddl_min and edges benches at the three corners. Results: `study/results/ratio_sweep.csv` and
-`study/results/ratio_choice.csv`; plot: `python3 study/plot_sweep.py`, written to
-`build/study/ratio_sweep.png`.
+1.08 to 1.76 um takes on the 5 nm grid. Pull-ups m1 = m3 are 0.30 um; the keepers 0.30 or 0.50 um;
+the output PMOS 0.94 um (hv_inv_x1's) or 0.40 um; in ls_lh_cr_x1, m5 0.30, 0.45 or 0.60 um (m6 at
+0.30 um). Each cell's own schematic is one more variant. Each variant gets a name of its own
+(`drcells --as`), is signed off with `signoff run signoff/study.toml --only drc,lvs,pex`, extracted
+with `signoff extract`, and measured at the three corners by the vddl_min, edges and supply-states
+benches. Results: `study/results/ratio_sweep.csv` and `study/results/ratio_choice.csv`; plot:
+`python3 study/plot_sweep.py`, written to `build/study/ratio_sweep.png`.
 
-Run of 2026-12-20: 106 variants, 82 drawn, signed off and measured at 246 points, 568 s on the wall
-and 4244 s of CPU on 8 workers. Every drawn variant passed drc, lvs and pex. The 24 not drawn are the
-widths that no finger count fits, for example R = 6 and 7 at 0.30 um pull-ups (1.80 and 2.10 um).
+We start at R = 10: with keepers a flip needs m2 to beat m1 outright, since k2 holds Q low against
+m3 until Q_N has fallen most of the way, and the cells as they stood (R = 11 and 9) already needed
+0.9858 V and 0.9355 V at sf. Wider pull-ups only draw more charge on the ramp.
 
-The line through R at 0.30 um pull-ups (m5 0.45 um in ls_lh_cr_x1). VDDL_min in V; worst edge in ns
-at typ / slow / sf; energy of one cycle at typ in fJ; area in um2:
+Run of 2026-12-20: 114 variants, every one drawn, signed off (drc, lvs and pex passing) and measured
+at 342 points, 2581 s on the wall and 14413 s of CPU (13984 s user, 429 s system) on 6 workers, sharing the machine with the rival
+table's run for its first 15 minutes.
 
-| cell | R | m2 = m4 (um) | fingers | typ | slow | sf | worst edge | E_H | E_L | area |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ls_lh_cc_x1 | 4 | 1.20 | 1 | 1.0011 | 0.9894 | 1.0864 | 0.7859 / 2.5949 / no edge | 479.46 | 7.58 | 53.2224 |
-| ls_lh_cc_x1 | **5** | 1.50 | 1 | 0.9507 | 0.9427 | 1.0289 | 0.5435 / 1.4930 / 3.3082 | 417.61 | 8.61 | 53.2224 |
-| ls_lh_cc_x1 | 8 | 2.40 | 2 | 0.8690 | 0.8627 | 0.9382 | 0.4004 / 0.7659 / 0.6300 | 355.45 | 11.28 | 53.2224 |
-| ls_lh_cc_x1 | 9 | 2.70 | 2 | 0.8501 | 0.8447 | 0.9184 | 0.3949 / 0.7287 / 0.5075 | 349.67 | 12.19 | 53.2224 |
-| ls_lh_cc_x1 | 10 | 3.00 | 2 | 0.8339 | 0.8295 | 0.9013 | 0.3960 / 0.7145 / 0.4620 | 348.69 | 13.20 | 53.2224 |
-| ls_lh_cc_x1 | 11 | 3.30 | 2 | 0.8205 | 0.8169 | 0.8870 | 0.3942 / 0.6999 / 0.4310 | 345.58 | 14.09 | 53.2224 |
-| ls_lh_cc_x1 | 12 | 3.60 | 3 | 0.8124 | 0.8079 | 0.8789 | 0.4264 / 0.7575 / 0.4555 | 372.48 | 15.10 | 60.4800 |
-| ls_lh_cc_x1 | 14 | 4.20 | 3 | 0.7926 | 0.7881 | 0.8573 | 0.4287 / 0.7498 / 0.4303 | 371.55 | 16.93 | 60.4800 |
-| ls_lh_cc_x1 | 16 | 4.80 | 3 | 0.7764 | 0.7720 | 0.8411 | 0.4372 / 0.7582 / 0.4238 | 375.82 | 18.92 | 60.4800 |
-| ls_lh_cr_x1 | 4 | 1.20 | 1 | 0.8825 | 0.8789 | 0.9525 | 0.6253 / 1.2946 / 1.4276 | 401.91 | 9.26 | 60.4800 |
-| ls_lh_cr_x1 | **5** | 1.50 | 1 | 0.8465 | 0.8447 | 0.9139 | 0.6020 / 1.0993 / 0.9265 | 383.77 | 10.08 | 60.4800 |
-| ls_lh_cr_x1 | 8 | 2.40 | 2 | 0.7863 | 0.7827 | 0.8519 | 0.5753 / 1.0061 / 0.5424 | 363.43 | 13.15 | 60.4800 |
-| ls_lh_cr_x1 | 9 | 2.70 | 2 | 0.7729 | 0.7693 | 0.8375 | 0.5749 / 1.0006 / 0.5275 | 362.88 | 13.99 | 60.4800 |
-| ls_lh_cr_x1 | 10 | 3.00 | 2 | 0.7612 | 0.7576 | 0.8250 | 0.5794 / 1.0051 / 0.5223 | 365.16 | 14.87 | 60.4800 |
-| ls_lh_cr_x1 | 11 | 3.30 | 2 | 0.7504 | 0.7477 | 0.8142 | 0.5818 / 1.0067 / 0.5178 | 366.18 | 15.73 | 60.4800 |
-| ls_lh_cr_x1 | 12 | 3.60 | 3 | 0.7450 | 0.7414 | 0.8097 | 0.6226 / 1.0789 / 0.5488 | 390.77 | 17.04 | 65.3184 |
-| ls_lh_cr_x1 | 14 | 4.20 | 3 | 0.7297 | 0.7252 | 0.7935 | 0.6277 / 1.0848 / 0.5452 | 392.57 | 18.75 | 65.3184 |
-| ls_lh_cr_x1 | 16 | 4.80 | 3 | 0.7171 | 0.7136 | 0.7818 | 0.6403 / 1.1052 / 0.5513 | 398.78 | 20.51 | 65.3184 |
+The line through R at 0.30 um keepers (m5 0.30 um in ls_lh_cr_x1), with each output PMOS. VDDL_min
+in V, worst edge in ns, VDDH energy of one cycle in fJ and ramp charge in pC, each at
+typ / slow / sf; area in um2:
+
+| cell | R | out_p | VDDL_min | worst edge | E_H | ramp | area |
+|---|---|---|---|---|---|---|---|
+| ls_lh_cc_x1 | 10 | 0.94 | 0.9292 / 0.9184 / 1.0055 | 0.4495 / 0.8188 / 0.5563 | 393.0 / 345.1 / 695.6 | 8.65 / 5.43 / 15.13 | 53.2224 |
+| ls_lh_cc_x1 | 10 | 0.40 | the same | 0.4225 / 0.7763 / 0.6119 | 366.5 / 320.2 / 624.7 | 8.33 / 5.03 / 14.30 | 53.2224 |
+| ls_lh_cc_x1 | 11 | 0.94 | 0.9112 / 0.9013 / 0.9858 | 0.4436 / 0.7939 / 0.5048 | 388.3 / 336.1 / 627.0 | 8.31 / 5.25 / 14.72 | 53.2224 |
+| ls_lh_cc_x1 | 12 | 0.40 | 0.8995 / 0.8888 / 0.9741 | 0.4436 / 0.7983 / 0.5061 | 386.9 / 332.3 / 587.1 | 7.85 / 4.79 / 13.49 | 60.4800 |
+| ls_lh_cc_x1 | 14 | 0.40 | 0.8735 / 0.8636 / 0.9454 | 0.4407 / 0.7782 / 0.4578 | 386.4 / 327.4 / 543.4 | 7.39 / 4.54 / 12.38 | 60.4800 |
+| ls_lh_cc_x1 | 16 | 0.94 | 0.8528 / 0.8438 / 0.9229 | 0.4726 / 0.8204 / 0.4651 | 415.4 / 349.2 / 567.0 | 7.31 / 4.70 / 12.39 | 60.4800 |
+| ls_lh_cc_x1 | **16** | 0.40 | the same | 0.4442 / 0.7758 / 0.4427 | 391.0 / 328.3 / 526.0 | 7.05 / 4.36 / 11.68 | 60.4800 |
+| ls_lh_cr_x1 | 9, m5 0.45 | 0.94 | 0.8591 / 0.8465 / 0.9355 | 0.6278 / 1.1016 / 0.5968 | 404.7 / 339.1 / 574.7 | 5.39 / 3.26 / 9.44 | 62.8992 |
+| ls_lh_cr_x1 | **10** | 0.40 | 0.8196 / 0.8043 / 0.8950 | 0.6351 / 1.1212 / 0.5762 | 373.9 / 309.0 / 492.6 | 3.69 / 2.17 / 6.52 | 62.8992 |
+| ls_lh_cr_x1 | 10 | 0.94 | the same | 0.6897 / 1.2097 / 0.6166 | 409.6 / 339.2 / 547.3 | 4.39 / 2.62 / 7.68 | 62.8992 |
+| ls_lh_cr_x1 | 11 | 0.40 | 0.8070 / 0.7926 / 0.8825 | 0.6357 / 1.1167 / 0.5638 | 375.4 / 309.3 / 485.9 | 3.60 / 2.13 / 6.33 | 62.8992 |
+| ls_lh_cr_x1 | 12 | 0.40 | 0.7998 / 0.7836 / 0.8753 | 0.6718 / 1.1842 / 0.5939 | 397.9 / 328.1 / 511.7 | 3.59 / 2.12 / 6.26 | 65.3184 |
+| ls_lh_cr_x1 | 16 | 0.40 | 0.7675 / 0.7522 / 0.8411 | 0.6826 / 1.1931 / 0.5783 | 407.3 / 334.5 / 506.5 | 3.34 / 2.01 / 5.61 | 65.3184 |
+
+The lines at R = 11 for ls_lh_cc_x1 and R = 9 for ls_lh_cr_x1 are each cell's schematic as it stood
+before this sweep, keepers included. Every VDDL-off current is under 0.1 nA; each variant's CSV line
+holds its leakage too.
 
 What the sweep shows:
-- The paper's R = 5 (bold) does not carry over to SG13G2 at these pull-ups. ls_lh_cc_x1 needs
-  1.0289 V at sf against its 0.95 V row and falls in 3.3 ns there. ls_lh_cr_x1 needs 0.9139 V against
-  0.90 V.
-- The least R that meets the VDDL_min row with 20 mV to spare at every corner is 8 for ls_lh_cc_x1
-  and 6 for ls_lh_cr_x1, both with 0.40 um pull-ups: the series PMOS spend less contention.
-- sf sets VDDL_min at every R. Below R = 8 ls_lh_cc_x1 slows sharply at sf and slow, where a weak m2
-  barely overpowers a fast pull-up; at R = 4 it does not fall within 10 ns at sf.
-- A third finger costs ls_lh_cc_x1 three sites (7.26 um2) and ls_lh_cr_x1 two (4.84 um2), and slows
-  both edges by its drains' capacitance, so R above 11 buys VDDL_min margin with area, energy and
-  delay.
-- E_L rises with R, from the larger m2 and m4 gates that A and A_N drive; over all measured variants
-  it is 1.6 to 5.4 % of E_H.
+- The keepers cost VDDL_min about 0.10 V at sf: without them the same drawn ls_lh_cc_x1 at R = 11
+  needed 0.8870 V, with them 0.9858 V. ls_lh_cc_x1 meets its 0.95 V row from R = 14 and with 20 mV to
+  spare only at R = 16; ls_lh_cr_x1 meets 0.90 V from R = 10 and with the spare from R = 12.
+- The ramp charge is contention: from Y low, m1 fights m2 from where m2 starts to conduct until it
+  wins outright, and k2 keeps m3 from ending that early. No ls_lh_cc_x1 variant comes under 7.0 pC
+  at sf; its least is 11.68 pC. ls_lh_cr_x1's series m5 weakens that fight: with 0.30 um m5 and keepers and
+  the 0.40 um output PMOS it stays under 7.0 pC at every R.
+- 0.50 um keepers raise VDDL_min at sf by 6 to 11 mV, and the energy and the ramp charge with it.
+- The 0.40 um output PMOS loads Q_N less and conducts less while Q_N rises slowly on Y's falling
+  edge: 24 to 39 fJ less per cycle at typ, and a faster worst edge, at no cost to VDDL_min.
+- A third finger costs ls_lh_cc_x1 three sites and ls_lh_cr_x1 one, and 20 to 25 fJ of drain
+  charge per cycle at typ.
 
 ## 2 The choice
 
-By the sizing rule (The study: sizing the up-shifters, section 3) over the 82 measured variants,
-`study/results/ratio_choice.csv`:
+By the sizing rule (The study: sizing the up-shifters, section 6) over the 114 measured variants,
+`study/results/ratio_choice.csv`. No variant of either cell meets every gating row with its spare,
+so each takes the variant with the largest least margin:
 
-| cell | chosen | R | least margin, set by | E_H at typ | qualify |
-|---|---|---|---|---|---|
-| ls_lh_cc_x1 | m2 = m4 3.30 um in 2 fingers, m1 = m3 0.30 um | 11 | 4.5 %, VDDL_min at sf | 345.58 fJ | 15 of 21 |
-| ls_lh_cr_x1 | m2 = m4 2.70 um in 2 fingers, m1 = m3 0.30 um, m5 0.45 um | 9 | 4.7 %, VDDL_min at sf | 362.88 fJ | 46 of 61 |
+| cell | chosen | R | least margin, set by | E_H at typ |
+|---|---|---|---|---|
+| ls_lh_cc_x1 | m2 = m4 4.80 um in 3 fingers, m1 = m3 0.30 um, keepers 0.30 um, out_p 0.40 um | 16 | -76.9 %, ramp at sf | 390.96 fJ |
+| ls_lh_cr_x1 | m2 = m4 3.00 um in 2 fingers, m1 = m3 = m5 = m6 0.30 um, keepers 0.30 um, out_p 0.40 um | 10 | -5.9 %, energy at typ | 373.92 fJ |
 
-Every qualifying two-finger variant of a cell draws the same area, so the VDDH energy decides, by
-small steps: for ls_lh_cc_x1, R = 11 draws 345.58 fJ against 348.69 fJ at R = 10, the schematic
-run's choice. The two choices differ from the schematic run's (R = 10 and 7.33), so we changed the
-schematics to them, and the layouts, LEF and Liberty followed.
+We changed both schematics to these sizes; the layouts, LEF, Liberty and Verilog followed. Each
+shortfall of the chosen variants, against the row and against its spare, is a listed miss:
+
+| cell | row | figure | row's bound | with spare |
+|---|---|---|---|---|
+| ls_lh_cc_x1 | ramp_ls_lh_cc_x1 | 11.68 pC at sf, 7.05 pC at typ | 7.0 pC, not met | 6.3 pC |
+| ls_lh_cc_x1 | energy_typ_ls_lh_cc_x1 | 390.96 fJ | 390 fJ, not met | 351 fJ |
+| ls_lh_cc_x1 | vddl_min_ls_lh_cc_x1 | 0.9229 V at sf | met | 0.93 V, met |
+| ls_lh_cr_x1 | energy_typ_ls_lh_cr_x1 | 373.92 fJ | met | 351 fJ, not met |
+| ls_lh_cr_x1 | vddl_min_ls_lh_cr_x1 | 0.8950 V at sf | met | 0.88 V, not met |
+| ls_lh_cr_x1 | delay_ls_lh_cr_x1 | 1.1212 ns at slow | met | 1.188 ns, met |
+| ls_lh_cr_x1 | ramp_ls_lh_cr_x1 | 6.52 pC at sf | met | 6.3 pC, not met |
+
+ls_lh_cr_x1's worst edge at typ, 0.6351 ns, is over its stretch row of 0.63 ns. The two rows that
+ls_lh_cc_x1 does not meet stay open in signoff/pending with these figures.
 
 ## 3 The sweep against the schematics
 
-The variant of ls_lh_cc_x1 at R = 10 with 0.30 um pull-ups has the sizes that the schematic run
-measured as m2w300_m1w030_m3w030; extracted, its VDDL_min at sf is 0.9013 V, as on the schematic.
-`tests/test_ratio_sweep.py` holds that point to within 10 mV, the most extraction moved VDDL_min at
-sf in either cell (The study: sizing the up-shifters, section 4).
+`tests/test_ratio_sweep.py` simulates ls_lh_cc_x1's schematic, which holds the chosen sizes, at sf
+and holds its VDDL_min within 10 mV of the extracted variant's in the committed sweep. Before the
+keepers, extraction moved VDDL_min at sf by 0.0 to 4.5 mV (The study: sizing the up-shifters,
+section 4).
 
 ## 4 The rivals
 
@@ -183,50 +201,44 @@ For context, not as pass marks: the paper measures 1.08 ns rise, 1.18 ns fall an
 current in a 2 um process at 3 V and 5 V. At typ ours switch faster and leak more, in SG13G2 at
 1.2 V and 3.3 V.
 
-## 5 Trip point, leakage and supply states
+## 5 Supply states and oxide stress
 
-Two benches run on the extracted netlists, at the three corners:
-- benches/trip_point.py sweeps A over VDDL in 1 mV steps, up from 0 and then down from VDDL, and
-  prints where Y crosses VDDH/2 each way;
-- benches/supply_states.py prints the current each supply delivers, and V(Y), at DC in each supply
-  state. It also ramps VDDL from 0 to its value in 1 us with VDDH up, once with A held at 0 and once
-  with A tied to VDDL, and prints the peak current and the charge drawn from VDDH. That charge is
-  integrated twice, by ngspice and numpy, which must agree within 1 %.
+Two benches run on the extracted netlists at the three corners, each a [[bench]] that the rows
+leakage_CELL, vddl_off_CELL, ramp_CELL and stress_CELL read:
+- `benches/supply_states.py` holds Y low (A low) and Y high (A high) with both supplies up, each
+  latched by an input edge and held 500 ns; takes VDDL, or VDDH, to 0 V by a transient; and solves
+  the DC point seeded from the transient's end, failing where ngspice drops the seed or a hold ends
+  with a node still moving 10 mV over its last 20 ns. From each VDDL-off point it ramps VDDL back in
+  1 us with VDDH up, A tied to VDDL and A held low, and integrates the charge from VDDH twice (ngspice
+  and numpy, within 1 %). Each figure the rows read is the worse of the two held outputs.
+- `benches/stress.py` takes every sg13_lv device of the netlist and prints the greatest voltage from
+  its gate to its source, drain or body, settled in each supported state (both supplies up, VDDL off
+  from each held output) and along the ramps, and apart from that over the edges bench's 50 ps input
+  edges.
 
-Both are [[bench]] entries of the sign-off configuration with no row on their figures yet, so
-`signoff run` leaves them out. The figures below are from
-`signoff sim signoff/deltarail.toml BENCH` (2026-12-20).
-
-Trip point in V, up / down, and the hysteresis between them:
-
-| cell | typ | slow | sf |
-|---|---|---|---|
-| ls_lh_cc_x1 | 0.6605 / 0.6085 (52 mV) | 0.6115 / 0.5445 (67 mV) | 0.6595 / 0.5745 (85 mV) |
-| ls_lh_cr_x1 | 0.6525 / 0.6125 (40 mV) | 0.6015 / 0.5495 (52 mV) | 0.6535 / 0.5785 (75 mV) |
-
-Both cells flip near half of VDDL, and the latch's hold gives them 40 to 85 mV of hysteresis at the
-input; ls_lh_cr_x1 has less, since its series pull-ups let the latch give way sooner.
-
-Supply states at typ (ls_lh_cc_x1 / ls_lh_cr_x1; currents drawn from each supply):
+Supply states at typ (ls_lh_cc_x1 / ls_lh_cr_x1; currents drawn from each supply), from `make all
+template-test signoff` of 2026-12-20:
 
 | state | I(VDDH) | I(VDDL) | V(Y) |
 |---|---|---|---|
-| both up, A low | 0.62 / 0.55 pA | 23.1 / 23.1 pA | 0 V |
-| both up, A high | 0.60 / 0.53 pA | 41.1 / 41.1 pA | 3.3 V |
-| VDDL off, VDDH up, A low | 2.25 / 1.85 pA | 0 | 0 V |
-| VDDH off, VDDL up, A low / high | 0 | 23.1 / 41.1 pA | 0 V |
-| VDDL ramp in 1 us, A low: peak I(VDDH), charge | 84 / 107 nA, 3.5 / 5.1 fC | | |
-| VDDL ramp in 1 us, A tied to VDDL: peak I(VDDH), charge | 78 / 78 uA, 2.12 / 2.06 pC | | |
+| both up, A low | 0.81 / 0.59 pA | 23.1 / 23.1 pA | 0 V |
+| both up, A high | 0.83 / 0.61 pA | 41.1 / 41.1 pA | 3.3 V |
+| VDDL off from Y low | 0.81 / 0.59 pA | 0 | 0 V |
+| VDDL off from Y high | 0.83 / 0.61 pA | 0 | 3.3 V |
+| VDDH off, A low / high | 0 | 23.1 / 41.1 pA | 0 V |
+| VDDL ramp, A tied to VDDL: peak I(VDDH), charge | 112 / 84 uA, 7.05 / 3.69 pC | | |
+| VDDL ramp, A low: peak I(VDDH), charge | 119 / 88 uA, 6.60 / 3.10 pC | | |
 
-- Leakage is tens of pA at typ, most of it gate and junction current of the thin input stage on
-  VDDL. The worst state, all supplies summed, is A high at typ and slow (51 pW and 0.55 to 0.56 nW) and A
-  low at sf (12.6 pW), the same in both cells.
-- With VDDL off, both cells hold Y low and draw only leakage from VDDH, as the supported state asks.
-  The latch can also hold Y high there: a DC point started from that state draws 8.2 pA from VDDH
-  in ls_lh_cc_x1 at typ. The bench reports only the state that ngspice settles in.
+- With VDDL off, each cell keeps the output it held and draws only leakage from VDDH: the keepers hold
+  the low node that the pull-downs no longer hold. Without them the same cells held high at sf let
+  Q_N leak up until the output stage conducts, 96 uA (cc) and 98 uA (cr) from VDDH with Y at 2.93 and 2.89 V
+  (the supply-states bench on the drawn cells as they were before the keepers, run by hand on
+  2026-12-20). The unseeded bench of the previous revision read picoamps there.
+- The ramp: from Y low, as VDDL rises with A on it, m2 turns on and fights m1 until it wins outright,
+  and only then does the latch flip; from Y high nothing moves. At sf the peaks are 150 and 129 uA
+  and the charges 11.68 and 6.52 pC. Before the keepers the worse start was Y high, whose leaked-up
+  Q_N let the output stage conduct through the whole ramp: 54.6 and 55.9 pC at sf.
 - With VDDH off the output cannot be driven; it is unsupported, and reported only.
-- The ramp with A tied to VDDL draws 78 uA at its peak from VDDH at typ, and 115 uA at sf. As VDDL
-  crosses about 0.6 V, m2 only just overpowers m1, and Q_N passes mid-rail slowly while the output
-  inverter conducts through. This is well above the 0.7 to 27 uA that the plan quotes from a
-  reviewer's schematic run of the latch alone, and wants a limit once the rows for supply states are
-  set. With A held low, the latch is never driven against itself, and the peak stays under 0.15 uA.
+- Every thin-oxide device sees at most VDDL in every supported state and along the ramps: 1.20 V at
+  typ and 1.08 V at slow and sf, in both cells, set by the input inverter's NMOS. Over the input edges
+  ls_lh_cr_x1's reaches 1.2021 V at typ, from gate to drain, for a moment.
