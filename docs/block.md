@@ -57,20 +57,21 @@ signoff/deltarail.toml` (routed):
 
 | figure | value |
 |---|---|
-| core | 37.92 x 40.32 um = 1528.934 um2, 8 rows |
-| die | 49.44 x 50.40 um |
-| cells and taps | 1137.024 um2: 32 cells and 10 hv_tap |
-| utilisation | 74.4 % |
-| routed_instances | 204, hv_fill included |
+| core | 40.80 x 40.32 um = 1645.056 um2, 8 rows |
+| die | 52.32 x 50.40 um |
+| cells and taps | 1214.438 um2: 32 cells and 10 hv_tap |
+| utilisation | 73.8 % |
+| routed_instances | 220, hv_fill included |
 | routed drc (kit's main and maximal decks) | no violation |
-| routed lvs | 176 devices match, VDDL a net of its own |
+| routed lvs | 208 devices match, VDDL a net of its own |
 
 The [[fault]] vddl_rail_unflipped draws each MX row's VDDL rail as if the row were R0; routed's lvs
 catches it, with VDDH and VDDL shorted (`signoff run signoff/deltarail.toml --only faults`).
 
-The area and utilisation agree with a hand sum: 8 x 53.2224 + 8 x 60.48 + 16 x 9.6768 +
-10 x 7.2576 = 1137.024 um2, over 37.92 x 40.32 um. These figures are from the shifters with the
-thin-oxide input inverter (run of 2026-12-20, `make test`).
+The area and utilisation agree with a hand sum: 8 x 60.48 + 8 x 62.8992 + 16 x 9.6768 +
+10 x 7.2576 = 1214.438 um2, over 40.80 x 40.32 um. These figures are from the shifters with their
+keeper pairs (run of 2026-12-20, `make all template-test signoff`); the 32 more devices in LVS are the
+keepers.
 
 `make picture` writes `build/block/shifter_bank.png` from the block's GDS through KLayout's layout
 view, with the kit's layer properties.

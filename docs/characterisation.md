@@ -73,20 +73,20 @@ No figure is ever written as a zero in place of one that was not measured.
 
 ## 5 Results
 
-From `lib/` as `make views` wrote it on 2026-12-20 for the sizes of the ratio sweep (243 runs, 65
-to 70 s on 8 cores, 7.4 CPU-minutes; two runs on the earlier sizes gave byte-equal files). Each figure is the table entry at slew 0.06 ns and 10 fF. E_H
-and E_L are the supply's whole energy over the window, less static current; on a rising Y the load's
+From `lib/` as `make views` wrote it on 2026-12-20 for the sizes of the keeper sweep (243 runs, 158 s
+on 8 cores shared with other runs). Each figure is the table entry at slew 0.06 ns and 10 fF. E_H and
+E_L are the supply's whole energy over the window, less static current; on a rising Y the load's
 C_L x VDDH^2 is in E_H, and Liberty's internal_power holds E_H less it. Y's rise is A's rise in the
 up-shifters and A's fall in hv_inv_x1.
 
 | cell | corner | rise (ns) | fall (ns) | E_H, Y rise (fJ) | E_H, Y fall (fJ) | E_L, Y rise (fJ) | E_L, Y fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| ls_lh_cc_x1 | typ | 0.2507 | 0.4021 | 213.0 | 130.1 | -0.37 | 14.28 |
-| ls_lh_cc_x1 | slow | 0.5020 | 0.7063 | 188.4 | 110.9 | -0.16 | 11.09 |
-| ls_lh_cc_x1 | sf | 0.3928 | 0.4398 | 321.0 | 185.5 | -0.36 | 11.45 |
-| ls_lh_cr_x1 | typ | 0.2612 | 0.5848 | 215.8 | 146.4 | -0.33 | 14.10 |
-| ls_lh_cr_x1 | slow | 0.5052 | 1.0100 | 186.8 | 119.3 | -0.12 | 11.03 |
-| ls_lh_cr_x1 | sf | 0.4009 | 0.5390 | 323.5 | 188.7 | -0.30 | 11.30 |
+| ls_lh_cc_x1 | typ | 0.3381 | 0.4565 | 232.6 | 157.9 | -0.30 | 19.53 |
+| ls_lh_cc_x1 | slow | 0.6052 | 0.7886 | 196.8 | 131.1 | -0.11 | 15.11 |
+| ls_lh_cc_x1 | sf | 0.3907 | 0.4565 | 314.7 | 210.9 | -0.31 | 15.61 |
+| ls_lh_cr_x1 | typ | 0.3696 | 0.6477 | 221.1 | 152.7 | -0.38 | 16.23 |
+| ls_lh_cr_x1 | slow | 0.6709 | 1.1343 | 185.2 | 123.7 | -0.16 | 12.70 |
+| ls_lh_cr_x1 | sf | 0.4449 | 0.5900 | 297.0 | 195.5 | -0.35 | 13.11 |
 | hv_inv_x1 | typ | 0.1190 | 0.0573 | 144.3 | -6.1 | | |
 | hv_inv_x1 | slow | 0.1767 | 0.0776 | 119.4 | -4.8 | | |
 | hv_inv_x1 | sf | 0.0942 | 0.0534 | 172.7 | -7.2 | | |
@@ -99,17 +99,23 @@ Leakage in pW, A low / A high:
 
 | cell | corner | VDDH | VDDL |
 |---|---|---|---|
-| ls_lh_cc_x1 | typ | 2.05 / 1.98 | 27.71 / 49.36 |
-| ls_lh_cc_x1 | slow | 172.78 / 138.91 | 78.61 / 420.95 |
-| ls_lh_cc_x1 | sf | 0.53 / 0.18 | 12.10 / 4.10 |
-| ls_lh_cr_x1 | typ | 1.81 / 1.74 | 27.71 / 49.36 |
-| ls_lh_cr_x1 | slow | 158.43 / 124.55 | 78.61 / 420.95 |
-| ls_lh_cr_x1 | sf | 0.53 / 0.18 | 12.10 / 4.10 |
+| ls_lh_cc_x1 | typ | 2.67 / 2.73 | 27.71 / 49.36 |
+| ls_lh_cc_x1 | slow | 199.22 / 190.51 | 78.61 / 420.95 |
+| ls_lh_cc_x1 | sf | 0.36 / 0.21 | 12.10 / 4.10 |
+| ls_lh_cr_x1 | typ | 1.96 / 2.01 | 27.71 / 49.36 |
+| ls_lh_cr_x1 | slow | 153.97 / 145.26 | 78.61 / 420.95 |
+| ls_lh_cr_x1 | sf | 0.34 / 0.19 | 12.10 / 4.10 |
 | hv_inv_x1 | typ | 0.42 / 0.49 | |
 | hv_inv_x1 | slow | 28.07 / 61.94 | |
 | hv_inv_x1 | sf | 0.02 / 0.37 | |
 
-The VDDH energy of one cycle at typ, 213.0 + 130.1 = 343.1 fJ for ls_lh_cc_x1, agrees with a
-second simulation on the same netlist: the bench edges_ls_lh_cc_x1 prints 345.6 fJ with a 50 ps ramp
-(`signoff run signoff/deltarail.toml`, 2026-12-20). signoff's arcs check passes every delay, slew,
-capacitance, leakage and energy item of the three cells at the three corners.
+The VDDH energy of one cycle at typ, 232.6 + 157.9 = 390.5 fJ for ls_lh_cc_x1, agrees with a second
+simulation on the same netlist: the bench edges_ls_lh_cc_x1 prints 390.96 fJ with a 50 ps ramp
+(`make all template-test signoff`, 2026-12-20). signoff's arcs check passes every delay, slew,
+capacitance, leakage and energy item of the three cells at the three corners (81 of 81, the same
+run).
+
+The Liberty leakage comes from operating points with both supplies up and A held, where the driven
+latch has one solution. The supply-states bench, which reaches each state by a transient from a held
+output, agrees: ls_lh_cc_x1 with A low draws 0.8106 pA from VDDH at typ, 2.675 pW, the table's entry
+(the same run).

@@ -8,7 +8,7 @@ revision; nothing else is claimed.
 | id | finding, in short | covered now by | still to come |
 |---|---|---|---|
 | DR-1 | the VDDL island does not fit at 11 tracks; islands must keep NW.b1 (1.80 um) from every VDDH NWell and 0.90 um from the VSS edge | the template's numbers (12 tracks, e_nw = 0.62 um, the band from y = 2.68 um after the change in The row template: checks and changes, section 5) are in the rule table's [template]; the island test cells island_lv_test (thin PMOS in a ThickGateOx hole) and island_hv_test pass drc and abutment beside hv_inv_x1, hv_tap and hv_fill (`make template-test`, i.e. `signoff run signoff/template_test.toml --only drc,abutment`); ls_lh_cc_x1 and ls_lh_cr_x1, each with its island, pass drc and abutment with the template cells (`signoff run signoff/deltarail.toml`); `cargo test` holds the island's limits (y 0.90 to 2.62 um, NW.b1 from every VDDH NWell) one grid step past each; in the shifter bank six pairs of shifters face each other across a shared VSS rail, and the block passes the kit's DRC decks (`make block`, then `signoff run signoff/deltarail.toml`, routed) | islands of the cells still to draw, in the block of every row cell |
-| DR-2 | a 0.20 um VDDL track cannot hold a Via1, so the block's VDDL straps cannot land | `cargo test`: `vddl_track_holds_a_via1` (the track, 0.26 um, is at least V1.a + 2 V1.c read from the rule table) and `every_cell_is_drawn_and_keeps_the_template` (no other Metal1 in y 0.53 to 1.15 um in any cell, with a case one grid step inside the band that fails); the shifter bank (`make block`, The shifter bank) carries VDDL as a net of its own: a 0.26 um Metal1 rail on each row's VDDL track, Metal2 straps landing on it with two Via1 cuts, a VDDL block pin; signoff's routed check passes it with no DRC violation and 176 devices matching in LVS (`signoff run signoff/deltarail.toml`); `tests/test_block.py` holds the rail on the track in an R0 and an MX row and each rail's Via1 cuts under the straps | the block of every row cell |
+| DR-2 | a 0.20 um VDDL track cannot hold a Via1, so the block's VDDL straps cannot land | `cargo test`: `vddl_track_holds_a_via1` (the track, 0.26 um, is at least V1.a + 2 V1.c read from the rule table) and `every_cell_is_drawn_and_keeps_the_template` (no other Metal1 in y 0.53 to 1.15 um in any cell, with a case one grid step inside the band that fails); the shifter bank (`make block`, The shifter bank) carries VDDL as a net of its own: a 0.26 um Metal1 rail on each row's VDDL track, Metal2 straps landing on it with two Via1 cuts, a VDDL block pin; signoff's routed check passes it with no DRC violation and 208 devices matching in LVS (`signoff run signoff/deltarail.toml`); `tests/test_block.py` holds the rail on the track in an R0 and an MX row and each rail's Via1 cuts under the straps | the block of every row cell |
 | DR-3 | `make` ran the study, which wrote the chosen R into the schematic | the generators only read cells/; `make` has no study stage; `cargo test`: `a_schematic_size_moves_the_layout` (a size set on the command line moves the layout without touching the schematic); `make study` runs outside CI, writes its variants under build/study/ and its results under study/results/, never cells/; `tests/test_ratio_sweep.py`: each schematic's sizes equal the choice on drawn, extracted variants, and that choice follows from the committed sweep; the ratio sweep draws its variants with `drcells --set --as` under build/study/ratio/ and signs them off through signoff/study.toml (The study: report) | |
 | DR-4 | internal_power held the load's CV^2 | `char/characterise.py` writes E_int per related_pg_pin, less C_L x V^2 from the output's supply on a rising output (Characterisation, sections 1 and 2); `tests/test_char.py`: an ideal gate whose VDDH energy on a rising Y is C_L x VDDH^2 and whose VDDL energy is its internal C x VDDL^2, within 0.2 %, with E_int from VDDH near 0; signoff's arcs check passes every cell's energy item at the three corners (`signoff run signoff/deltarail.toml`) | |
 | DR-5 | an energy window that ends "within 1 % of leakage" never closes | a fixed window per cell and edge, from 0.2 ns before the ramp to a tail after the output's 50 % point; both integrals, ngspice's and numpy's, must agree within max(1 %, 0.01 fJ) or the run fails (Characterisation, section 2); `tests/test_char.py`: doubling the tail on ls_lh_cc_x1 moves its energies by 0.0003 %, a pair of integrals 2 % apart fails, `agree` just inside and past both limits | |
