@@ -138,30 +138,38 @@ a wrapper subckt onto the bench's ports:
   The kit's `sg13g2_io.lef` (and `sg13g2_io_notracks.lef`) holds only the pads, fillers and corner, so
   the LevelUp's and LevelDown's areas are not in the kit's LEF.
 
-Run of 2026-12-20, `python3 study/rivals.py`: 60 runs (a transient, two operating points and a trip
-point sweep for each entry and corner), 480 s on the wall on 8 workers; it exits with 2 for the three
-LevelDown rows. Results: `study/results/rivals.csv`. Delays in ns, energies in fJ by Y's edge,
-leakage in pA as VDDH / VDDL, area in um2:
+Run of 2026-12-20, `python3 study/rivals.py --jobs 4`, after the keepers: 90 runs (a transient, two
+operating points, a trip point sweep and the stress bench for each entry and corner), 1133 s on the
+wall on 4 workers, most of it the LevelDown's transients grinding before they stop; it exits with 2
+for the three LevelDown rows. Results: `study/results/rivals.csv`. Delays in ns, energies in fJ by
+Y's edge, leakage in pA as VDDH / VDDL, trip points and thin-oxide voltages in V, area in um2:
 
-| entry | corner | rise | fall | E_L rise | E_H rise | E_L fall | E_H fall | leakage A = 0 | leakage A = 1 | trip up / down | area |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ls_lh_cc_x1 | typ | 0.2507 | 0.4021 | -0.37 | 213.04 | 14.28 | 130.11 | 0.62 / 23.09 | 0.60 / 41.14 | 0.6605 / 0.6085 | 53.2224 |
-| ls_lh_cc_x1 | slow | 0.5020 | 0.7063 | -0.16 | 188.41 | 11.09 | 110.93 | 57.59 / 72.79 | 46.30 / 389.77 | 0.6115 / 0.5445 | 53.2224 |
-| ls_lh_cc_x1 | sf | 0.3928 | 0.4398 | -0.36 | 320.95 | 11.45 | 185.48 | 0.15 / 11.21 | 0.05 / 3.80 | 0.6595 / 0.5745 | 53.2224 |
-| ls_lh_cr_x1 | typ | 0.2612 | 0.5848 | -0.33 | 215.78 | 14.10 | 146.38 | 0.55 / 23.09 | 0.53 / 41.14 | 0.6525 / 0.6125 | 60.4800 |
-| ls_lh_cr_x1 | slow | 0.5052 | 1.0100 | -0.12 | 186.78 | 11.03 | 119.32 | 52.81 / 72.79 | 41.52 / 389.77 | 0.6015 / 0.5495 | 60.4800 |
-| ls_lh_cr_x1 | sf | 0.4009 | 0.5389 | -0.30 | 323.50 | 11.30 | 188.67 | 0.15 / 11.21 | 0.05 / 3.80 | 0.6535 / 0.5785 | 60.4800 |
-| ls_lh_cm_x1 | | not built | | | | | | | | | |
-| ls_hl_x1 | | not built | | | | | | | | | |
-| sg13g2_LevelUp | typ | 0.5531 | 0.6371 | -5.78 | 442.85 | 24.47 | 334.22 | 1.19 / 169.67 | 0.58 / 154.28 | 0.6535 / 0.5815 | not in the kit's LEF |
-| sg13g2_LevelUp | slow | 1.3363 | 1.2580 | -4.02 | 436.82 | 18.97 | 281.12 | 91.76 / 713.13 | 41.23 / 1761.26 | 0.6015 / 0.5135 | not in the kit's LEF |
-| sg13g2_LevelUp | sf | 1.4720 | 1.4496 | -5.13 | 928.98 | 19.93 | 668.48 | 1.46 / 67.79 | 0.12 / 11.67 | 0.6335 / 0.5515 | not in the kit's LEF |
-| sg13g2_LevelDown | typ | fails | | | | | | 9.90 / 250.65 | 0.00 / 169.91 | 0.5886 / 0.5886 | not in the kit's LEF |
-| sg13g2_LevelDown | slow | fails | | | | | | 9.05 / 1791.73 | 0.00 / 726.03 | 0.5605 / 0.5605 | not in the kit's LEF |
-| sg13g2_LevelDown | sf | fails | | | | | | 10.80 / 30.40 | 0.00 / 68.20 | 0.5585 / 0.5585 | not in the kit's LEF |
-| sg13g2_inv_1 | typ | 0.0628 | 0.0572 | 18.81 | - | -1.09 | - | - / 33.88 | - / 45.08 | 0.6059 / 0.6059 | 5.4432 |
-| sg13g2_inv_1 | slow | 0.0852 | 0.0780 | 15.20 | - | -0.68 | - | - / 123.11 | - / 435.89 | 0.5453 / 0.5453 | 5.4432 |
-| sg13g2_inv_1 | sf | 0.0666 | 0.0732 | 15.35 | - | -0.91 | - | - / 14.75 | - / 4.06 | 0.5806 / 0.5806 | 5.4432 |
+| entry | corner | rise | fall | E_L rise | E_H rise | E_L fall | E_H fall | leakage A = 0 | leakage A = 1 | trip up / down | thin oxide, settled / edges | area |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ls_lh_cc_x1 | typ | 0.3381 | 0.4565 | -0.30 | 232.63 | 19.53 | 157.86 | 0.81 / 23.09 | 0.83 / 41.14 | 0.8515 / 0.6075 | 1.2000 / 1.2000 | 60.4800 |
+| ls_lh_cc_x1 | slow | 0.6052 | 0.7886 | -0.11 | 196.79 | 15.11 | 131.14 | 66.41 / 72.79 | 63.50 / 389.77 | 0.8425 / 0.5425 | 1.0800 / 1.0800 | 60.4800 |
+| ls_lh_cc_x1 | sf | 0.3907 | 0.4565 | -0.31 | 314.71 | 15.61 | 210.92 | 0.10 / 11.21 | 0.06 / 3.80 | 0.9225 / 0.5715 | 1.0800 / 1.0800 | 60.4800 |
+| ls_lh_cr_x1 | typ | 0.3696 | 0.6477 | -0.38 | 221.09 | 16.23 | 152.69 | 0.59 / 23.09 | 0.61 / 41.14 | 0.8185 / 0.6095 | 1.2000 / 1.2038 | 62.8992 |
+| ls_lh_cr_x1 | slow | 0.6709 | 1.1343 | -0.16 | 185.18 | 12.70 | 123.71 | 51.32 / 72.79 | 48.42 / 389.77 | 0.8025 / 0.5455 | 1.0800 / 1.0819 | 62.8992 |
+| ls_lh_cr_x1 | sf | 0.4449 | 0.5900 | -0.35 | 297.00 | 13.11 | 195.48 | 0.09 / 11.21 | 0.05 / 3.80 | 0.8945 / 0.5725 | 1.0800 / 1.0815 | 62.8992 |
+| ls_lh_cm_x1 | | not built | | | | | | | | | | |
+| ls_hl_x1 | | not built | | | | | | | | | | |
+| sg13g2_LevelUp | typ | 0.5531 | 0.6371 | -5.78 | 442.85 | 24.47 | 334.22 | 1.19 / 169.67 | 0.58 / 154.28 | 0.6535 / 0.5815 | 1.2000 / 1.2000 | not in the kit's LEF |
+| sg13g2_LevelUp | slow | 1.3363 | 1.2580 | -4.02 | 436.82 | 18.97 | 281.12 | 91.76 / 713.13 | 41.23 / 1761.26 | 0.6015 / 0.5135 | 1.0800 / 1.0800 | not in the kit's LEF |
+| sg13g2_LevelUp | sf | 1.4720 | 1.4496 | -5.13 | 928.98 | 19.93 | 668.48 | 1.46 / 67.79 | 0.12 / 11.67 | 0.6335 / 0.5515 | 1.0800 / 1.0802 | not in the kit's LEF |
+| sg13g2_LevelDown | typ | fails | | | | | | 9.90 / 250.65 | 0.00 / 169.91 | 0.5886 / 0.5886 | fails | not in the kit's LEF |
+| sg13g2_LevelDown | slow | fails | | | | | | 9.05 / 1791.73 | 0.00 / 726.03 | 0.5605 / 0.5605 | fails | not in the kit's LEF |
+| sg13g2_LevelDown | sf | fails | | | | | | 10.80 / 30.40 | 0.00 / 68.20 | 0.5585 / 0.5585 | fails | not in the kit's LEF |
+| sg13g2_inv_1 | typ | 0.0628 | 0.0572 | 18.81 | - | -1.09 | - | - / 33.88 | - / 45.08 | 0.6059 / 0.6059 | 1.2000 / 1.2000 | 5.4432 |
+| sg13g2_inv_1 | slow | 0.0852 | 0.0780 | 15.20 | - | -0.68 | - | - / 123.11 | - / 435.89 | 0.5453 / 0.5453 | 1.0800 / 1.0800 | 5.4432 |
+| sg13g2_inv_1 | sf | 0.0666 | 0.0732 | 15.35 | - | -0.91 | - | - / 14.75 | - / 4.06 | 0.5806 / 0.5806 | 1.0800 / 1.0800 | 5.4432 |
+| sg13g2_inv_1 (A from VDDH) | typ | 0.0790 | 0.0020 | 21.62 | - | -3.38 | - | - / 33.88 | - / 6701.00 | 0.6059 / 0.6059 | 3.3000 / 3.3000 | 5.4432 |
+| sg13g2_inv_1 (A from VDDH) | slow | 0.1020 | 0.0103 | 17.54 | - | -2.52 | - | - / 123.11 | - / 8202.01 | 0.5453 / 0.5453 | 3.0000 / 3.0000 | 5.4432 |
+| sg13g2_inv_1 (A from VDDH) | sf | 0.0833 | -0.0009 | 18.56 | - | -3.57 | - | - / 14.75 | - / 6129.40 | 0.5806 / 0.5806 | 3.6000 / 3.6000 | 5.4432 |
+
+`benches/stress.py` reads the kit cells through a flat copy of the kit's own subckt lines, made at
+run time, so that it sees their sg13_lv devices. The stress bench needs a transient even for its
+settled states, so the LevelDown has no stress figure either.
 
 The LevelDown's operating points solve, but ngspice 45 stops each of its transients with "Timestep too
 small": at 1.17 ns (typ) and 1.24 ns (slow), on A's rise, with trouble at VDDL's source, and at
@@ -175,25 +183,31 @@ r_SE = VDDL^2 / VDDH^2 against the measured E_L / E_H of each up-shifter, both e
 
 | corner | VDDL / VDDH (V) | r_SE | ls_lh_cc_x1 | ls_lh_cr_x1 | sg13g2_LevelUp |
 |---|---|---|---|---|---|
-| typ | 1.2 / 3.3 | 0.1322 | 0.0405 | 0.0380 | 0.0241 |
-| slow | 1.08 / 3.0 | 0.1296 | 0.0365 | 0.0356 | 0.0208 |
-| sf | 1.08 / 3.6 | 0.0900 | 0.0219 | 0.0215 | 0.0093 |
+| typ | 1.2 / 3.3 | 0.1322 | 0.0492 | 0.0424 | 0.0241 |
+| slow | 1.08 / 3.0 | 0.1296 | 0.0457 | 0.0406 | 0.0208 |
+| sf | 1.08 / 3.6 | 0.0900 | 0.0291 | 0.0259 | 0.0093 |
 
 What the table shows:
 - r_SE is what E_L / E_H would be if both rails switched the same capacitance and nothing fought.
-  The measured ratios lie well below it: at typ VDDH gives 3.3 times its share in ls_lh_cc_x1, 3.5
-  in ls_lh_cr_x1 and 5.5 in the LevelUp. Part of that is the VDDH side's larger capacitance, the
-  10 fF load first, which hardly moves between corners. What moves is contention: at sf,
-  where a slow NMOS pull-down must overpower a fast PMOS pull-up, the factors rise to 4.1, 4.2 and
-  9.7. The LevelUp, whose pull-downs are only R = 6.3 times its pull-ups (1.9 against 0.3 um at
-  L = 0.45 um), loses most: its VDDH gives 1597 fJ a cycle at sf against 506 fJ in ls_lh_cc_x1.
-- ls_lh_cc_x1 is 2.2 (rise) and 1.6 (fall) times as fast as the LevelUp at typ, and 3.7 and 3.3
+  The measured ratios lie below it: at typ VDDH gives 2.7 times its share in ls_lh_cc_x1, 3.1 in
+  ls_lh_cr_x1 and 5.5 in the LevelUp. Part of that is the VDDH side's larger capacitance, the 10 fF
+  load first, which hardly moves between corners. What moves is contention: at sf the factors rise to
+  3.1, 3.5 and 9.7. The LevelUp, whose pull-downs are only R = 6.3 times its pull-ups (1.9 against
+  0.3 um at L = 0.45 um), loses most: its VDDH gives 1597 fJ a cycle at sf against 526 fJ in
+  ls_lh_cc_x1.
+- ls_lh_cc_x1 is 1.6 (rise) and 1.4 (fall) times as fast as the LevelUp at typ, and 3.8 and 3.2
   times at sf. The LevelUp's worst edges, 0.6371 ns at typ and 1.3363 ns at slow, are within 1.3 %
   of the 0.63 and 1.32 ns that the delay rows take from it.
-- ls_lh_cr_x1's series PMOS do not cut its VDDH energy on this bench: its fall is the slowest of our
-  cells and its E_H on it the larger.
-- The three latches flip near half of VDDL with 40 to 88 mV of hysteresis (the LevelUp 72 mV at
-  typ); sg13g2_inv_1 and the LevelDown's input inverter have none.
+- With keepers our latches trip up where m2 beats m1 outright, 0.8515 V (cc) and 0.8185 V (cr) at
+  typ, against 0.6535 V for the LevelUp; they trip down near half of VDDL, so each holds about
+  0.21 to 0.35 V of hysteresis at the input. sg13g2_inv_1 and the LevelDown's input inverter have
+  none.
+- Every thin gate of our cells, the LevelUp and sg13g2_inv_1 on VDDL sees at most VDDL, settled and
+  on the edges within 4 mV. sg13g2_inv_1 with its input from VDDH, the paper's "no shifter" path for
+  a 3.3 V signal into the core, puts the whole VDDH across its thin gates: 3.30 V at typ and 3.60 V
+  at sf, against 1.32 V. It also leaks 6.7 nA from VDDL with A high at typ, 150 times the inverter
+  driven from VDDL; we have not traced that current to a device. Its fall delay is timed from A's
+  50 % of VDDH while it switches near half of VDDL, so that figure means little.
 - The LevelUp's thin-oxide input NMOS is 5.5 times as wide as ours (2.75 against 0.50 um); with A
   low at typ it leaks 169.67 pA from VDDL against our 23.09 pA.
 
