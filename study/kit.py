@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import tomllib
 from pathlib import Path
@@ -14,6 +15,14 @@ def kit():
     if not folder.is_dir():
         raise SystemExit(f"no ngspice models under {folder}")
     return folder
+
+
+def bench(name):
+    """One of benches/ loaded as a module, since the benches are scripts and not a package."""
+    spec = importlib.util.spec_from_file_location(name, REPO / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def limits(path=LIMITS):

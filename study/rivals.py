@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import csv
-import importlib.util
 import math
 import os
 import re
@@ -18,15 +17,8 @@ sys.path.insert(0, str(REPO / "char"))
 import characterise  # noqa: E402
 
 
-def bench(name):
-    spec = importlib.util.spec_from_file_location(name, REPO / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-trip_point = bench("trip_point")
-stress = bench("stress")
+trip_point = kit.bench("trip_point")
+stress = kit.bench("stress")
 from spice import Failed  # noqa: E402
 
 RUNS = REPO / "build" / "study" / "rivals"

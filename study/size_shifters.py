@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import csv
-import importlib.util
 import itertools
 import math
 import os
@@ -37,16 +36,9 @@ FREE = ("m2", "m1", "m3", "m5", "m6")
 THICK = {"in_n": ("sg13_hv_nmos", 1.08, 0.45), "in_p": ("sg13_hv_pmos", 0.40, 0.40)}
 
 
-def bench(name):
-    spec = importlib.util.spec_from_file_location(name, REPO / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-edges = bench("edges")
-vddl_min = bench("vddl_min")
-supply_states = bench("supply_states")
+edges = kit.bench("edges")
+vddl_min = kit.bench("vddl_min")
+supply_states = kit.bench("supply_states")
 
 # Each locked figure the rule can weigh, by the short name the sweeps keep it under
 WEIGHED = {"vddl_min": "vddl_min", "worst_edge_ns": "worst", "vddh_energy_fj": "energy",
