@@ -70,7 +70,7 @@ catches it, with VDDH and VDDL shorted (`signoff run signoff/deltarail.toml --on
 
 The area and utilisation agree with a hand sum: 8 x 60.48 + 8 x 62.8992 + 16 x 9.6768 +
 10 x 7.2576 = 1214.438 um2, over 40.80 x 40.32 um. These figures are from the shifters with their
-keeper pairs (run of 2026-12-20, `make all template-test signoff`); the 32 more devices in LVS are the
+keeper pairs (`make test` in a clean-clone CI run of 2026-12-20); the 32 more devices in LVS are the
 keepers.
 
 `make picture` writes `build/block/shifter_bank.png` from the block's GDS through KLayout's layout

@@ -73,7 +73,7 @@ No figure is ever written as a zero in place of one that was not measured.
 
 ## 5 Results
 
-From `lib/` as `make views` wrote it on 2026-12-20 for the sizes of the keeper sweep (243 runs, 158 s
+From `lib/` as `make views` wrote it on 2026-12-20 for the sizes of the keeper sweep (243 runs, 125 s
 on 8 cores shared with other runs). Each figure is the table entry at slew 0.06 ns and 10 fF. E_H and
 E_L are the supply's whole energy over the window, less static current; on a rising Y the load's
 C_L x VDDH^2 is in E_H, and Liberty's internal_power holds E_H less it. Y's rise is A's rise in the
@@ -84,9 +84,9 @@ up-shifters and A's fall in hv_inv_x1.
 | ls_lh_cc_x1 | typ | 0.3381 | 0.4565 | 232.6 | 157.9 | -0.30 | 19.53 |
 | ls_lh_cc_x1 | slow | 0.6052 | 0.7886 | 196.8 | 131.1 | -0.11 | 15.11 |
 | ls_lh_cc_x1 | sf | 0.3907 | 0.4565 | 314.7 | 210.9 | -0.31 | 15.61 |
-| ls_lh_cr_x1 | typ | 0.3696 | 0.6477 | 221.1 | 152.7 | -0.38 | 16.23 |
-| ls_lh_cr_x1 | slow | 0.6709 | 1.1343 | 185.2 | 123.7 | -0.16 | 12.70 |
-| ls_lh_cr_x1 | sf | 0.4449 | 0.5900 | 297.0 | 195.5 | -0.35 | 13.11 |
+| ls_lh_cr_x1 | typ | 0.4287 | 0.6377 | 219.4 | 147.9 | -0.38 | 16.23 |
+| ls_lh_cr_x1 | slow | 0.7677 | 1.1179 | 183.5 | 119.8 | -0.16 | 12.70 |
+| ls_lh_cr_x1 | sf | 0.4890 | 0.5826 | 292.2 | 190.0 | -0.35 | 13.11 |
 | hv_inv_x1 | typ | 0.1190 | 0.0573 | 144.3 | -6.1 | | |
 | hv_inv_x1 | slow | 0.1767 | 0.0776 | 119.4 | -4.8 | | |
 | hv_inv_x1 | sf | 0.0942 | 0.0534 | 172.7 | -7.2 | | |
@@ -102,16 +102,16 @@ Leakage in pW, A low / A high:
 | ls_lh_cc_x1 | typ | 2.67 / 2.73 | 27.71 / 49.36 |
 | ls_lh_cc_x1 | slow | 199.22 / 190.51 | 78.61 / 420.95 |
 | ls_lh_cc_x1 | sf | 0.36 / 0.21 | 12.10 / 4.10 |
-| ls_lh_cr_x1 | typ | 1.96 / 2.01 | 27.71 / 49.36 |
-| ls_lh_cr_x1 | slow | 153.97 / 145.26 | 78.61 / 420.95 |
-| ls_lh_cr_x1 | sf | 0.34 / 0.19 | 12.10 / 4.10 |
+| ls_lh_cr_x1 | typ | 1.99 / 2.01 | 27.71 / 49.36 |
+| ls_lh_cr_x1 | slow | 151.44 / 145.26 | 78.61 / 420.95 |
+| ls_lh_cr_x1 | sf | 0.30 / 0.19 | 12.10 / 4.10 |
 | hv_inv_x1 | typ | 0.42 / 0.49 | |
 | hv_inv_x1 | slow | 28.07 / 61.94 | |
 | hv_inv_x1 | sf | 0.02 / 0.37 | |
 
 The VDDH energy of one cycle at typ, 232.6 + 157.9 = 390.5 fJ for ls_lh_cc_x1, agrees with a second
 simulation on the same netlist: the bench edges_ls_lh_cc_x1 prints 390.96 fJ with a 50 ps ramp
-(`make all template-test signoff`, 2026-12-20). signoff's arcs check passes every delay, slew,
+(`make test` in a clean-clone CI run, 2026-12-20). signoff's arcs check passes every delay, slew,
 capacitance, leakage and energy item of the three cells at the three corners (81 of 81, the same
 run).
 

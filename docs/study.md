@@ -8,7 +8,7 @@ schematic run below came before the keepers and was not rerun.
 | cell | circuit | sizes (W/L, um) | R, m2 side / m4 side |
 |---|---|---|---|
 | ls_lh_cc_x1 | thin-oxide input inverter on VDDL; pull-downs m2 (gate A) and m4 (gate A_N); cross-fed pull-ups m1 and m3; keepers k1 on Q_N (gate Q) and k2 on Q (gate Q_N); output inverter on VDDH from Q_N, so Y = A | in_n 0.50/0.13, in_p 1.00/0.13; m2, m4 4.80/0.45 in three fingers; m1, m3 0.30/0.45; k1, k2 0.30/0.45; out_n 1.08/0.45, out_p 0.40/0.40 | 16 / 16 |
-| ls_lh_cr_x1 | as ls_lh_cc_x1, with m1 in series with m5 (gate A) and m3 with m6 (gate A_N) | inverters and keepers as cc; m2, m4 3.00/0.45 in two fingers; m1, m3, m5, m6 0.30/0.45 | 10 / 10 |
+| ls_lh_cr_x1 | as ls_lh_cc_x1, with m1 in series with m5 (gate A) and m3 with m6 (gate A_N) | input inverter and keepers as cc; m2, m4 3.00/0.45 in two fingers; m1, m3, m5, m6 0.30/0.45; out_n 1.08/0.45, out_p 0.30/0.40 | 10 / 10 |
 
 in_n and in_p are sg13_lv devices in one ThickGateOx hole (The row template: checks and changes,
 section 7); every other device is sg13_hv. The keepers stand in the PWell above the VDDL island
@@ -103,22 +103,22 @@ that it still holds the schematics' sizes; the committed sizing tables predate t
 
 `signoff run signoff/deltarail.toml` runs `vddl_min_CELL`, `edges_CELL`, `supply_states_CELL` and
 `stress_CELL` on the netlists that `signoff extract` writes from the drawn cells (capacitance only).
-From `make all template-test signoff`, 2026-12-20, at the sizes of the table at the top; each figure
+From `make test` in a clean-clone CI run of 2026-12-20, at the sizes of the table at the top; each figure
 at typ / slow / sf:
 
 | row's figure | ls_lh_cc_x1 | ls_lh_cr_x1 | bound |
 |---|---|---|---|
 | VDDL_min (V) | 0.8528 / 0.8438 / 0.9229 | 0.8196 / 0.8043 / 0.8950 | 0.95 (cc), 0.90 (cr) |
-| worst edge (ns) | 0.4442 / 0.7758 / 0.4427 | 0.6351 / 1.1212 / 0.5762 | 1.32; 0.63 at typ (a stretch row for cr) |
-| VDDH energy of one cycle (fJ) | **390.96** / 328.34 / 525.95 | 373.92 / 309.00 / 492.61 | 800; 390 at typ |
-| leakage, worst input state (pW) | 52.09 / 611.46 / 12.46 | 51.38 / 566.21 / 12.45 | 1000; 100 at typ |
-| I(VDDH) with VDDL off (pA) | 0.83 / 66.41 / 0.10 | 0.61 / 51.32 / 0.09 | 1000 |
-| VDDL ramp charge from VDDH (pC) | **7.05** / 4.36 / **11.68** | 3.69 / 2.17 / 6.52 | 7.0 |
+| worst edge (ns) | 0.4442 / 0.7758 / 0.4427 | 0.6251 / 1.1048 / 0.5688 | 1.32; 0.63 at typ (a stretch row for cr) |
+| VDDH energy of one cycle (fJ) | **390.96** / 328.34 / 525.95 | 367.39 / 303.37 / 482.28 | 800; 390 at typ |
+| leakage, worst input state (pW) | 52.09 / 611.46 / 12.46 | 51.38 / 566.21 / 12.41 | 1000; 100 at typ |
+| I(VDDH) with VDDL off (pA) | 0.83 / 66.41 / 0.10 | 0.61 / 50.48 / 0.08 | 1000 |
+| VDDL ramp charge from VDDH (pC) | **7.05** / 4.36 / **11.68** | 3.56 / 2.09 / 6.31 | 7.0 |
 | greatest thin-oxide voltage (V) | 1.20 / 1.08 / 1.08 | 1.20 / 1.08 / 1.08 | 1.32 |
 
 The figures in bold are over their rows; they stand open in `signoff/pending`, and The study:
-report, section 2, says why. ls_lh_cr_x1 passes every gating row; its worst edge at typ is over its
-stretch row by 5 ps.
+report, section 2, says why. ls_lh_cr_x1 passes every gating row, and its stretch row at typ by
+5 ps.
 
 ## 5 Why the input inverter is thin oxide
 
@@ -155,7 +155,7 @@ These bind the sweep of extracted variants and the benches, besides the plan's o
 two. Half of m2 would need 1.20 um fingers, which cannot share m4's Activ, so a third is the nearest
 cut the row draws; the layout follows the schematic and lvs still matches. The [[fault]] half_m2
 (build `make gds CELL=ls_lh_cc_x1`) is caught by the row vddl_min_ls_lh_cc_x1: VDDL_min at sf rises
-from 0.9229 V to 0.9921 V against 0.95 V (`make all template-test signoff`, 2026-12-20, faults).
+from 0.9229 V to 0.9921 V against 0.95 V (`make test` in a clean-clone CI run of 2026-12-20, faults).
 
 ## 8 The keepers' fault
 

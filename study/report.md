@@ -11,8 +11,8 @@ from section 1.
 `study/ratio_sweep.py` (part of `make study`) draws each cell at R = 10 to 16, m2 = m4 = R times the
 pull-up width (both at L = 0.45 um), in the fewest fingers, one to three, that the row's window of
 1.08 to 1.76 um takes on the 5 nm grid. Pull-ups m1 = m3 are 0.30 um; the keepers 0.30 or 0.50 um;
-the output PMOS 0.94 um (hv_inv_x1's) or 0.40 um; in ls_lh_cr_x1, m5 0.30, 0.45 or 0.60 um (m6 at
-0.30 um). Each cell's own schematic is one more variant. Each variant gets a name of its own
+the output PMOS 0.94 um (hv_inv_x1's), 0.40 or 0.30 um; in ls_lh_cr_x1, m5 0.30, 0.45 or 0.60 um
+(m6 at 0.30 um). Each cell's own schematic is one more variant. Each variant gets a name of its own
 (`drcells --as`), is signed off with `signoff run signoff/study.toml --only drc,lvs,pex`, extracted
 with `signoff extract`, and measured at the three corners by the vddl_min, edges and supply-states
 benches. Results: `study/results/ratio_sweep.csv` and `study/results/ratio_choice.csv`; plot:
@@ -22,11 +22,16 @@ We start at R = 10: with keepers a flip needs m2 to beat m1 outright, since k2 h
 m3 until Q_N has fallen most of the way, and the cells as they stood (R = 11 and 9) already needed
 0.9858 V and 0.9355 V at sf. Wider pull-ups only draw more charge on the ramp.
 
-Run of 2026-12-20: 114 variants, every one drawn, signed off (drc, lvs and pex passing) and measured
-at 342 points, 2581 s on the wall and 14413 s of CPU (13984 s user, 429 s system) on 6 workers, sharing the machine with the rival
-table's run for its first 15 minutes.
+Run of 2026-12-20: 170 variants, every one drawn and signed off (drc, lvs and pex passing), 168
+measured at 504 points, 4010 s on the wall and 24179 s of CPU (23434 s user, 745 s system) on 7
+workers, sharing the machine with a CI run for its first 11 minutes. The supply-states bench cannot
+finish two ls_lh_cr_x1 variants, R = 14 and 16 with 0.60 um m5 and the 0.30 um output PMOS: at sf
+the ramp from Y high with A low stops with "Timestep too small" on S1, though their schematics run.
+The sweep lists both as not measured, and so does signoff/pending. A first run of the same day
+without the 0.30 um output PMOS (114 variants) chose the same ls_lh_cc_x1 and ls_lh_cr_x1 with the
+0.40 um output PMOS; the figures below are the second run's.
 
-The line through R at 0.30 um keepers (m5 0.30 um in ls_lh_cr_x1), with each output PMOS. VDDL_min
+The line through R at 0.30 um keepers (m5 0.30 um in ls_lh_cr_x1), with some of the output PMOS. VDDL_min
 in V, worst edge in ns, VDDH energy of one cycle in fJ and ramp charge in pC, each at
 typ / slow / sf; area in um2:
 
@@ -39,11 +44,13 @@ typ / slow / sf; area in um2:
 | ls_lh_cc_x1 | 14 | 0.40 | 0.8735 / 0.8636 / 0.9454 | 0.4407 / 0.7782 / 0.4578 | 386.4 / 327.4 / 543.4 | 7.39 / 4.54 / 12.38 | 60.4800 |
 | ls_lh_cc_x1 | 16 | 0.94 | 0.8528 / 0.8438 / 0.9229 | 0.4726 / 0.8204 / 0.4651 | 415.4 / 349.2 / 567.0 | 7.31 / 4.70 / 12.39 | 60.4800 |
 | ls_lh_cc_x1 | **16** | 0.40 | the same | 0.4442 / 0.7758 / 0.4427 | 391.0 / 328.3 / 526.0 | 7.05 / 4.36 / 11.68 | 60.4800 |
+| ls_lh_cc_x1 | 16 | 0.30 | the same | 0.4389 / 0.7676 / 0.4386 | 386.5 / 324.5 / 518.1 | 6.80 / 4.29 / 11.75 | 60.4800 |
 | ls_lh_cr_x1 | 9, m5 0.45 | 0.94 | 0.8591 / 0.8465 / 0.9355 | 0.6278 / 1.1016 / 0.5968 | 404.7 / 339.1 / 574.7 | 5.39 / 3.26 / 9.44 | 62.8992 |
-| ls_lh_cr_x1 | **10** | 0.40 | 0.8196 / 0.8043 / 0.8950 | 0.6351 / 1.1212 / 0.5762 | 373.9 / 309.0 / 492.6 | 3.69 / 2.17 / 6.52 | 62.8992 |
+| ls_lh_cr_x1 | **10** | 0.30 | 0.8196 / 0.8043 / 0.8950 | 0.6251 / 1.1048 / 0.5688 | 367.4 / 303.4 / 482.3 | 3.56 / 2.09 / 6.31 | 62.8992 |
+| ls_lh_cr_x1 | 10 | 0.40 | the same | 0.6351 / 1.1212 / 0.5762 | 373.9 / 309.0 / 492.6 | 3.69 / 2.17 / 6.52 | 62.8992 |
 | ls_lh_cr_x1 | 10 | 0.94 | the same | 0.6897 / 1.2097 / 0.6166 | 409.6 / 339.2 / 547.3 | 4.39 / 2.62 / 7.68 | 62.8992 |
-| ls_lh_cr_x1 | 11 | 0.40 | 0.8070 / 0.7926 / 0.8825 | 0.6357 / 1.1167 / 0.5638 | 375.4 / 309.3 / 485.9 | 3.60 / 2.13 / 6.33 | 62.8992 |
-| ls_lh_cr_x1 | 12 | 0.40 | 0.7998 / 0.7836 / 0.8753 | 0.6718 / 1.1842 / 0.5939 | 397.9 / 328.1 / 511.7 | 3.59 / 2.12 / 6.26 | 65.3184 |
+| ls_lh_cr_x1 | 11 | 0.30 | 0.8070 / 0.7926 / 0.8825 | 0.6256 / 1.1002 / 0.5563 | 368.9 / 303.8 / 476.1 | 3.48 / 2.05 / 6.13 | 62.8992 |
+| ls_lh_cr_x1 | 12 | 0.30 | 0.7998 / 0.7836 / 0.8753 | 0.6613 / 1.1670 / 0.5861 | 391.1 / 322.3 / 501.6 | 3.46 / 2.05 / 6.06 | 65.3184 |
 | ls_lh_cr_x1 | 16 | 0.40 | 0.7675 / 0.7522 / 0.8411 | 0.6826 / 1.1931 / 0.5783 | 407.3 / 334.5 / 506.5 | 3.34 / 2.01 / 5.61 | 65.3184 |
 
 The lines at R = 11 for ls_lh_cc_x1 and R = 9 for ls_lh_cr_x1 are each cell's schematic as it stood
@@ -60,20 +67,22 @@ What the sweep shows:
   the 0.40 um output PMOS it stays under 7.0 pC at every R.
 - 0.50 um keepers raise VDDL_min at sf by 6 to 11 mV, and the energy and the ramp charge with it.
 - The 0.40 um output PMOS loads Q_N less and conducts less while Q_N rises slowly on Y's falling
-  edge: 24 to 39 fJ less per cycle at typ, and a faster worst edge, at no cost to VDDL_min.
+  edge: 24 to 39 fJ less per cycle at typ than hv_inv_x1's 0.94 um, and a faster worst edge, at no
+  cost to VDDL_min. Going on to 0.30 um saves 4.5 to 7.2 fJ more; in ls_lh_cc_x1 it draws a little
+  more ramp charge at sf (11.75 against 11.68 pC at R = 16), so the rule keeps 0.40 um there.
 - A third finger costs ls_lh_cc_x1 three sites and ls_lh_cr_x1 one, and 20 to 25 fJ of drain
   charge per cycle at typ.
 
 ## 2 The choice
 
-By the sizing rule (The study: sizing the up-shifters, section 6) over the 114 measured variants,
+By the sizing rule (The study: sizing the up-shifters, section 6) over the 168 measured variants,
 `study/results/ratio_choice.csv`. No variant of either cell meets every gating row with its spare,
 so each takes the variant with the largest least margin:
 
 | cell | chosen | R | least margin, set by | E_H at typ |
 |---|---|---|---|---|
 | ls_lh_cc_x1 | m2 = m4 4.80 um in 3 fingers, m1 = m3 0.30 um, keepers 0.30 um, out_p 0.40 um | 16 | -76.9 %, ramp at sf | 390.96 fJ |
-| ls_lh_cr_x1 | m2 = m4 3.00 um in 2 fingers, m1 = m3 = m5 = m6 0.30 um, keepers 0.30 um, out_p 0.40 um | 10 | -5.9 %, energy at typ | 373.92 fJ |
+| ls_lh_cr_x1 | m2 = m4 3.00 um in 2 fingers, m1 = m3 = m5 = m6 0.30 um, keepers 0.30 um, out_p 0.30 um | 10 | -4.2 %, energy at typ | 367.39 fJ |
 
 We changed both schematics to these sizes; the layouts, LEF, Liberty and Verilog followed. Each
 shortfall of the chosen variants, against the row and against its spare, is a listed miss:
@@ -83,12 +92,12 @@ shortfall of the chosen variants, against the row and against its spare, is a li
 | ls_lh_cc_x1 | ramp_ls_lh_cc_x1 | 11.68 pC at sf, 7.05 pC at typ | 7.0 pC, not met | 6.3 pC |
 | ls_lh_cc_x1 | energy_typ_ls_lh_cc_x1 | 390.96 fJ | 390 fJ, not met | 351 fJ |
 | ls_lh_cc_x1 | vddl_min_ls_lh_cc_x1 | 0.9229 V at sf | met | 0.93 V, met |
-| ls_lh_cr_x1 | energy_typ_ls_lh_cr_x1 | 373.92 fJ | met | 351 fJ, not met |
+| ls_lh_cr_x1 | energy_typ_ls_lh_cr_x1 | 367.39 fJ | met | 351 fJ, not met |
 | ls_lh_cr_x1 | vddl_min_ls_lh_cr_x1 | 0.8950 V at sf | met | 0.88 V, not met |
-| ls_lh_cr_x1 | delay_ls_lh_cr_x1 | 1.1212 ns at slow | met | 1.188 ns, met |
-| ls_lh_cr_x1 | ramp_ls_lh_cr_x1 | 6.52 pC at sf | met | 6.3 pC, not met |
+| ls_lh_cr_x1 | delay_ls_lh_cr_x1 | 1.1048 ns at slow | met | 1.188 ns, met |
+| ls_lh_cr_x1 | ramp_ls_lh_cr_x1 | 6.31 pC at sf | met | 6.3 pC, not met |
 
-ls_lh_cr_x1's worst edge at typ, 0.6351 ns, is over its stretch row of 0.63 ns. The two rows that
+ls_lh_cr_x1's worst edge at typ, 0.6251 ns, meets its stretch row of 0.63 ns, without the spare. The two rows that
 ls_lh_cc_x1 does not meet stay open in signoff/pending with these figures.
 
 ## 3 The sweep against the schematics
@@ -230,18 +239,18 @@ leakage_CELL, vddl_off_CELL, ramp_CELL and stress_CELL read:
   from each held output) and along the ramps, and apart from that over the edges bench's 50 ps input
   edges.
 
-Supply states at typ (ls_lh_cc_x1 / ls_lh_cr_x1; currents drawn from each supply), from `make all
-template-test signoff` of 2026-12-20:
+Supply states at typ (ls_lh_cc_x1 / ls_lh_cr_x1; currents drawn from each supply), from the signoff
+run inside a clean-clone CI run of 2026-12-20 at the final sizes:
 
 | state | I(VDDH) | I(VDDL) | V(Y) |
 |---|---|---|---|
-| both up, A low | 0.81 / 0.59 pA | 23.1 / 23.1 pA | 0 V |
+| both up, A low | 0.81 / 0.60 pA | 23.1 / 23.1 pA | 0 V |
 | both up, A high | 0.83 / 0.61 pA | 41.1 / 41.1 pA | 3.3 V |
-| VDDL off from Y low | 0.81 / 0.59 pA | 0 | 0 V |
+| VDDL off from Y low | 0.81 / 0.60 pA | 0 | 0 V |
 | VDDL off from Y high | 0.83 / 0.61 pA | 0 | 3.3 V |
 | VDDH off, A low / high | 0 | 23.1 / 41.1 pA | 0 V |
-| VDDL ramp, A tied to VDDL: peak I(VDDH), charge | 112 / 84 uA, 7.05 / 3.69 pC | | |
-| VDDL ramp, A low: peak I(VDDH), charge | 119 / 88 uA, 6.60 / 3.10 pC | | |
+| VDDL ramp, A tied to VDDL: peak I(VDDH), charge | 112 / 75 uA, 7.05 / 3.56 pC | | |
+| VDDL ramp, A low: peak I(VDDH), charge | 119 / 80 uA, 6.60 / 3.10 pC | | |
 
 - With VDDL off, each cell keeps the output it held and draws only leakage from VDDH: the keepers hold
   the low node that the pull-downs no longer hold. Without them the same cells held high at sf let
@@ -249,10 +258,10 @@ template-test signoff` of 2026-12-20:
   (the supply-states bench on the drawn cells as they were before the keepers, run by hand on
   2026-12-20). The unseeded bench of the previous revision read picoamps there.
 - The ramp: from Y low, as VDDL rises with A on it, m2 turns on and fights m1 until it wins outright,
-  and only then does the latch flip; from Y high nothing moves. At sf the peaks are 150 and 129 uA
-  and the charges 11.68 and 6.52 pC. Before the keepers the worse start was Y high, whose leaked-up
+  and only then does the latch flip; from Y high nothing moves. At sf the peaks are 150 and 116 uA
+  and the charges 11.68 and 6.31 pC. Before the keepers the worse start was Y high, whose leaked-up
   Q_N let the output stage conduct through the whole ramp: 54.6 and 55.9 pC at sf.
 - With VDDH off the output cannot be driven; it is unsupported, and reported only.
 - Every thin-oxide device sees at most VDDL in every supported state and along the ramps: 1.20 V at
   typ and 1.08 V at slow and sf, in both cells, set by the input inverter's NMOS. Over the input edges
-  ls_lh_cr_x1's reaches 1.2021 V at typ, from gate to drain, for a moment.
+  ls_lh_cr_x1's reaches 1.2040 V at typ, from gate to drain, for a moment.
