@@ -147,9 +147,9 @@ a wrapper subckt onto the bench's ports:
   The kit's `sg13g2_io.lef` (and `sg13g2_io_notracks.lef`) holds only the pads, fillers and corner, so
   the LevelUp's and LevelDown's areas are not in the kit's LEF.
 
-Run of 2026-12-20, `python3 study/rivals.py --jobs 4`, after the keepers: 90 runs (a transient, two
-operating points, a trip point sweep and the stress bench for each entry and corner), 1133 s on the
-wall on 4 workers, most of it the LevelDown's transients grinding before they stop; it exits with 2
+Run of 2026-12-20, `python3 study/rivals.py --jobs 3`, on the final cells: 90 runs (a transient, two
+operating points, a trip point sweep and the stress bench for each entry and corner), 1465 s on the
+wall on 3 workers, most of it the LevelDown's transients grinding before they stop; it exits with 2
 for the three LevelDown rows. Results: `study/results/rivals.csv`. Delays in ns, energies in fJ by
 Y's edge, leakage in pA as VDDH / VDDL, trip points and thin-oxide voltages in V, area in um2:
 
@@ -158,9 +158,9 @@ Y's edge, leakage in pA as VDDH / VDDL, trip points and thin-oxide voltages in V
 | ls_lh_cc_x1 | typ | 0.3381 | 0.4565 | -0.30 | 232.63 | 19.53 | 157.86 | 0.81 / 23.09 | 0.83 / 41.14 | 0.8515 / 0.6075 | 1.2000 / 1.2000 | 60.4800 |
 | ls_lh_cc_x1 | slow | 0.6052 | 0.7886 | -0.11 | 196.79 | 15.11 | 131.14 | 66.41 / 72.79 | 63.50 / 389.77 | 0.8425 / 0.5425 | 1.0800 / 1.0800 | 60.4800 |
 | ls_lh_cc_x1 | sf | 0.3907 | 0.4565 | -0.31 | 314.71 | 15.61 | 210.92 | 0.10 / 11.21 | 0.06 / 3.80 | 0.9225 / 0.5715 | 1.0800 / 1.0800 | 60.4800 |
-| ls_lh_cr_x1 | typ | 0.3696 | 0.6477 | -0.38 | 221.09 | 16.23 | 152.69 | 0.59 / 23.09 | 0.61 / 41.14 | 0.8185 / 0.6095 | 1.2000 / 1.2038 | 62.8992 |
-| ls_lh_cr_x1 | slow | 0.6709 | 1.1343 | -0.16 | 185.18 | 12.70 | 123.71 | 51.32 / 72.79 | 48.42 / 389.77 | 0.8025 / 0.5455 | 1.0800 / 1.0819 | 62.8992 |
-| ls_lh_cr_x1 | sf | 0.4449 | 0.5900 | -0.35 | 297.00 | 13.11 | 195.48 | 0.09 / 11.21 | 0.05 / 3.80 | 0.8945 / 0.5725 | 1.0800 / 1.0815 | 62.8992 |
+| ls_lh_cr_x1 | typ | 0.4287 | 0.6377 | -0.38 | 219.39 | 16.23 | 147.86 | 0.60 / 23.09 | 0.61 / 41.14 | 0.8185 / 0.6095 | 1.2000 / 1.2040 | 62.8992 |
+| ls_lh_cr_x1 | slow | 0.7677 | 1.1179 | -0.16 | 183.48 | 12.70 | 119.77 | 50.48 / 72.79 | 48.42 / 389.77 | 0.8025 / 0.5455 | 1.0800 / 1.0819 | 62.8992 |
+| ls_lh_cr_x1 | sf | 0.4890 | 0.5826 | -0.35 | 292.16 | 13.11 | 189.99 | 0.08 / 11.21 | 0.05 / 3.80 | 0.8945 / 0.5725 | 1.0800 / 1.0815 | 62.8992 |
 | ls_lh_cm_x1 | | not built | | | | | | | | | | |
 | ls_hl_x1 | | not built | | | | | | | | | | |
 | sg13g2_LevelUp | typ | 0.5531 | 0.6371 | -5.78 | 442.85 | 24.47 | 334.22 | 1.19 / 169.67 | 0.58 / 154.28 | 0.6535 / 0.5815 | 1.2000 / 1.2000 | not in the kit's LEF |
@@ -192,16 +192,16 @@ r_SE = VDDL^2 / VDDH^2 against the measured E_L / E_H of each up-shifter, both e
 
 | corner | VDDL / VDDH (V) | r_SE | ls_lh_cc_x1 | ls_lh_cr_x1 | sg13g2_LevelUp |
 |---|---|---|---|---|---|
-| typ | 1.2 / 3.3 | 0.1322 | 0.0492 | 0.0424 | 0.0241 |
-| slow | 1.08 / 3.0 | 0.1296 | 0.0457 | 0.0406 | 0.0208 |
-| sf | 1.08 / 3.6 | 0.0900 | 0.0291 | 0.0259 | 0.0093 |
+| typ | 1.2 / 3.3 | 0.1322 | 0.0492 | 0.0432 | 0.0241 |
+| slow | 1.08 / 3.0 | 0.1296 | 0.0457 | 0.0414 | 0.0208 |
+| sf | 1.08 / 3.6 | 0.0900 | 0.0291 | 0.0265 | 0.0093 |
 
 What the table shows:
 - r_SE is what E_L / E_H would be if both rails switched the same capacitance and nothing fought.
   The measured ratios lie below it: at typ VDDH gives 2.7 times its share in ls_lh_cc_x1, 3.1 in
   ls_lh_cr_x1 and 5.5 in the LevelUp. Part of that is the VDDH side's larger capacitance, the 10 fF
   load first, which hardly moves between corners. What moves is contention: at sf the factors rise to
-  3.1, 3.5 and 9.7. The LevelUp, whose pull-downs are only R = 6.3 times its pull-ups (1.9 against
+  3.1, 3.4 and 9.7. The LevelUp, whose pull-downs are only R = 6.3 times its pull-ups (1.9 against
   0.3 um at L = 0.45 um), loses most: its VDDH gives 1597 fJ a cycle at sf against 526 fJ in
   ls_lh_cc_x1.
 - ls_lh_cc_x1 is 1.6 (rise) and 1.4 (fall) times as fast as the LevelUp at typ, and 3.8 and 3.2
@@ -212,7 +212,7 @@ What the table shows:
   0.21 to 0.35 V of hysteresis at the input. sg13g2_inv_1 and the LevelDown's input inverter have
   none.
 - Every thin gate of our cells, the LevelUp and sg13g2_inv_1 on VDDL sees at most VDDL, settled and
-  on the edges within 4 mV. sg13g2_inv_1 with its input from VDDH, the paper's "no shifter" path for
+  on the edges within 5 mV. sg13g2_inv_1 with its input from VDDH, the paper's "no shifter" path for
   a 3.3 V signal into the core, puts the whole VDDH across its thin gates: 3.30 V at typ and 3.60 V
   at sf, against 1.32 V. It also leaks 6.7 nA from VDDL with A high at typ, 150 times the inverter
   driven from VDDL; we have not traced that current to a device. Its fall delay is timed from A's
