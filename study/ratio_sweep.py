@@ -249,7 +249,7 @@ def main(argv=None):
     print(f"ratio sweep: {len(plan)} variants, {len(good)} signed off and measured, {len(jobs)} measured points")
     for (name, corner_name), f in found.items():
         if "failed" in f:
-            refused.setdefault(name, f"bench failed at {corner_name}: {f['failed']}")
+            refused.setdefault(name, f"bench failed at {corner_name}: {f['failed']}".replace(f"{REPO}/", ""))
 
     areas = {name: sizing.lef_area(RUNS / "lef" / f"{name}.lef") for name in good}
     RESULTS.mkdir(parents=True, exist_ok=True)
