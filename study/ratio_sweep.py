@@ -17,8 +17,9 @@ REPO = kit.REPO
 RUNS = REPO / "build" / "study" / "ratio"
 RESULTS = REPO / "study" / "results"
 CONFIG = REPO / "signoff" / "study.toml"
-# The keepers hold the latch's low node, so a flip needs m2 to beat m1 outright: under R = 10 no
-# variant comes near the VDDL_min rows, and wider pull-ups only draw more charge on the ramp
+# The keepers hold the latch's low node, so a flip needs m2 to beat m1 outright: the cells at R = 11
+# and 9 with keepers miss their VDDL_min rows at sf, so the sweep starts at R = 10; wider pull-ups
+# only draw more charge on the ramp
 RATIOS = tuple(range(10, 17))
 CELLS = ("ls_lh_cc_x1", "ls_lh_cr_x1")
 PAPER_RATIO = 5

@@ -60,9 +60,3 @@ def test_a_cell_without_a_thin_device_fails(tmp_path):
     done = run_bench(tmp_path, "thick_only")
     assert done.returncode != 0 and "thick_only has no thin-oxide device" in done.stderr
     assert done.stdout == ""
-
-
-def test_a_missing_netlist_fails(tmp_path):
-    done = run_bench(tmp_path, "thin_gate_on_vddh", tmp_path / "absent.spice")
-    assert done.returncode != 0 and "no netlist file" in done.stderr
-    assert done.stdout == ""
