@@ -490,6 +490,19 @@ mod tests {
     }
 
     #[test]
+    fn longer_pull_ups_move_m2_and_shorter_ones_are_refused() {
+        let activ = |cell: &Cell| cell.on_layer("Activ.drawing").map(|s| s.bbox()).filter(|r| r.y1 < 2500).map(|r| r.x1).max().unwrap();
+        let base = generate(&with(&[]), "ls_lh_cc_x1").unwrap().pop().unwrap();
+        for (m1, m3, moved) in [("0.80u", "0.65u", 550), ("0.50u", "0.40u", 0)] {
+            let long = generate(&with(&[&format!("m1.l={m1}"), &format!("m3.l={m3}")]), "ls_lh_cc_x1").unwrap().pop().unwrap();
+            assert_eq!(conform::breaches(&long, &with(&[]).tpl), Vec::<String>::new());
+            assert_eq!(activ(&long) - activ(&base), moved, "{m1} {m3}");
+        }
+        let e = generate(&with(&["m1.l=0.45u", "m3.l=0.40u"]), "ls_lh_cc_x1").unwrap_err();
+        assert!(e.0.contains("gate length"), "{e}");
+    }
+
+    #[test]
     fn an_unknown_cell_is_refused() {
         assert!(generate(&ctx(), "nokit_inv").unwrap_err().0.contains("no generator"));
     }

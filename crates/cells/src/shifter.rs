@@ -245,8 +245,9 @@ const MOST_FINGERS: i64 = 3;
 
 /// m2 and m4 on one Activ from x, in one to three fingers each, sharing one source column: the first
 /// ends on a source and the second starts on it, so a first device with an odd finger count is drawn
-/// drain first. Where a device has two drains, Metal1 joins them above the VDDL band.
-fn pull_downs(c: &mut Cell, t: &Template, d: (&Device, &Device), x: i64, drains: (&str, &str)) -> Result<(Placed, Placed)> {
+/// drain first. A gap moves the second device right, its first column then bare diffusion on the
+/// shared source. Where a device has two drains, Metal1 joins them above the VDDL band.
+fn pull_downs(c: &mut Cell, t: &Template, d: (&Device, &Device), x: i64, gap: i64, drains: (&str, &str)) -> Result<(Placed, Placed)> {
     let r = &t.rules;
     let name = c.name.clone();
     let (y0, y1) = nmos_finger(&name, t, d.0)?;
@@ -258,7 +259,10 @@ fn pull_downs(c: &mut Cell, t: &Template, d: (&Device, &Device), x: i64, drains:
     let first = mos::place(c, r, d.0, x, y0, &columns, &nets)?;
     let (mut columns, nets) = alternate(d.1.ng, false, windows, drains.1);
     columns[0] = None;
-    let second = mos::place(c, r, d.1, first.columns.last().unwrap().x0 - r.act_enc_cnt, y0, &columns, &nets)?;
+    let second = mos::place(c, r, d.1, first.columns.last().unwrap().x0 - r.act_enc_cnt + gap, y0, &columns, &nets)?;
+    if second.activ.x0 > first.activ.x1 {
+        c.rect("Activ.drawing", Rect::new(first.activ.x1, y0, second.activ.x0, y1));
+    }
     for (placed, net) in [(&first, drains.0), (&second, drains.1)] {
         let tops: Vec<Rect> = placed.columns.iter().filter_map(|col| col.m1).filter(|m| m.y0 >= t.keepout.1).collect();
         if tops.len() > 1 {
@@ -402,10 +406,15 @@ pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
     let isl = &inp.island;
     let cut = isl.column;
 
-    // NMOS at x, m3 over m4's drain next to the shared source, so that the drains line up
+    // NMOS at x, m3 over m4's drain next to the shared source, so that the drains line up; pull-ups
+    // longer than the pull-downs move m2 right by the difference
     let pitch = r.cnt + 2 * r.cnt_to_gate + d.m4.l;
     let x = up5((isl.nwell.x1 + r.nwell_to_nactiv).max(cut.1 + r.nwell_enc_hv_p - (d.m4.ng - 1) * pitch));
-    let (m4, m2) = pull_downs(&mut c, t, (d.m4, d.m2), x, ("Q", "Q_N"))?;
+    let gap = d.m3.l + d.m1.l - d.m4.l - d.m2.l;
+    if gap < 0 {
+        return fail!("{name}: m1 and m3 together need at least m2's and m4's gate length for their drains to line up");
+    }
+    let (m4, m2) = pull_downs(&mut c, t, (d.m4, d.m2), x, gap, ("Q", "Q_N"))?;
     let p_y1 = t.pactiv_y1;
     let pw = |dev: &Device| Some((p_y1 - dev.w, p_y1));
     let narrow = if d.m1.w < d.m3.w { d.m1 } else { d.m3 };
@@ -415,7 +424,7 @@ pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
     let m1p = mos::place(&mut c, r, d.m1, m3.columns[1].x0 - r.act_enc_cnt, p_y1 - d.m1.w, &[None, pw(d.m1)], &["VDDH", "Q_N"])?;
     step_chain(&mut c, r, &[&m3, &m1p])?;
     if m3.columns[0].x0 != q_column.x0 || m1p.columns[1].x0 != m2.columns[1].x0 {
-        return fail!("{name}: m1 and m3 need m2's and m4's gate length for their drains to line up");
+        return fail!("{name}: m1's and m3's drains do not stand over m2's and m4's");
     }
     // The output NMOS shares m2's last source column; after a one-finger m2, which ends on its drain,
     // it stands Act_b apart
@@ -515,7 +524,7 @@ pub fn ls_lh_cr_x1(ctx: &Ctx) -> Result<Cell> {
     // NMOS at x; the PMOS chain lies so that m6's gate stands over m4's first, two pitches after m1's
     let pitch = r.cnt + 2 * r.cnt_to_gate + d.m2.l;
     let x = up5((isl.nwell.x1 + r.nwell_to_nactiv).max(cut.1 + r.nwell_enc_hv_p - (d.m2.ng - 2) * pitch));
-    let (m2, m4) = pull_downs(&mut c, t, (d.m2, d.m4), x, ("Q_N", "Q"))?;
+    let (m2, m4) = pull_downs(&mut c, t, (d.m2, d.m4), x, 0, ("Q_N", "Q"))?;
     let p_y1 = t.pactiv_y1;
     let pw = |dev: &Device| Some((p_y1 - dev.w, p_y1));
     let chain_x = x + (d.m2.ng - 2) * pitch;
