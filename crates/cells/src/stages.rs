@@ -1,0 +1,288 @@
+use geom::{fail, Cell, Direction, Point, PortUse, Rect, Result, Shape};
+
+use crate::island::{island, Island};
+use crate::mos::{self, Column, Kind, Placed};
+use crate::schematic::{self, Device, Schematic};
+use crate::template::{Rules, Template};
+
+/// A Metal1 pin strip on a Metal2 track: wide enough for a Via1 with V1_c on both sides, and
+/// covering the x range `cover` of the metal it joins.
+pub(crate) fn strip_x(t: &Template, track: i64, cover: (i64, i64)) -> (i64, i64) {
+    let half = t.landing();
+    (cover.0.min(track - half), cover.1.max(track + half))
+}
+
+/// The Metal2 track nearest to x inside a cell of width w.
+pub(crate) fn nearest_track(t: &Template, w: i64, x: i64) -> Result<i64> {
+    match t.m2_tracks(w).last() {
+        Some(&last) => Ok(t.track_near(x).min(last)),
+        None => fail!("a cell {w} nm wide holds no Metal2 track"),
+    }
+}
+
+/// An inverter's devices at x, drawn as in hv_inv_x1.
+pub(crate) struct Inverter {
+    pub n: mos::Placed,
+    pub p: mos::Placed,
+    /// The output strip over both drains
+    pub out: Rect,
+    /// The Metal2 track the output strip covers
+    pub track: i64,
+}
+
+/// The NMOS and PMOS at x, one gate over the other: the NMOS takes its source contact below the
+/// VDDL band (none where `shared_source`, its Activ joining the one before) and its drain contact
+/// above it; the PMOS's top edge lies pSD_i1 inside the pSD band and its source takes one contact at
+/// the top. Rail straps, the poly bridge between the gates, and the output strip on net `out` over
+/// both drains and the Metal2 track beside them; no labels.
+pub(crate) fn inverter(c: &mut Cell, t: &Template, mn: &schematic::Device, mp: &schematic::Device, x: i64, out: &str, shared_source: bool) -> Result<Inverter> {
+    let r = &t.rules;
+    let name = c.name.clone();
+    let n_y0 = t.nactiv_y0;
+    if n_y0 + mn.w > t.nactiv_y1 {
+        return fail!("{name}: X{} w = {} nm does not fit under the NWell band (N+ Activ y {n_y0} to {})", mn.name, mn.w, t.nactiv_y1);
+    }
+    let source = if shared_source { None } else { Some((n_y0, t.keepout.0)) };
+    let n = mos::place(c, r, mn, x, n_y0, &[source, Some((t.keepout.1, n_y0 + mn.w))], &["VSS", out])?;
+    let p_y1 = t.pactiv_y1;
+    let p_y0 = p_y1 - mp.w;
+    if p_y0 < t.pactiv_y0 {
+        return fail!("{name}: X{} w = {} nm does not fit in the band (P+ Activ y {} to {p_y1})", mp.name, mp.w, t.pactiv_y0);
+    }
+    let top_cont = (p_y1 - r.act_enc_cnt - r.cnt, p_y1);
+    let p = mos::place(c, r, mp, x, p_y0, &[Some(top_cont), Some((p_y0, p_y1))], &["VDDH", out])?;
+
+    if !shared_source {
+        let ns = n.columns[0].m1.unwrap();
+        c.metal("VSS", "Metal1", Rect::new(ns.x0, 0, ns.x1, ns.y1));
+    }
+    let ps = p.columns[0].m1.unwrap();
+    c.metal("VDDH", "Metal1", Rect::new(ps.x0, ps.y0, ps.x1, t.h));
+    let (ng, pg) = (n.gates[0], p.gates[0]);
+    c.rect("GatPoly.drawing", Rect::new(ng.x0.max(pg.x0), ng.y1 - r.endcap, ng.x1.min(pg.x1), pg.y0 + r.endcap));
+
+    let (nd, pd) = (n.columns[1].m1.unwrap(), p.columns[1].m1.unwrap());
+    let cover = (nd.x0.min(pd.x0), nd.x1.max(pd.x1));
+    let track = t.track_near((cover.0 + cover.1) / 2);
+    let (yx0, yx1) = strip_x(t, track, cover);
+    if yx0 - ps.x1 < r.m1_space {
+        return fail!("{name}: the output strip is closer than M1_b to X{}'s source", mp.name);
+    }
+    let out_strip = Rect::new(yx0, nd.y0, yx1, pd.y1);
+    c.metal(out, "Metal1", out_strip);
+    Ok(Inverter { n, p, out: out_strip, track })
+}
+
+pub(crate) fn expect_kind(cell: &str, dev: &schematic::Device, kind: Kind) -> Result<()> {
+    if Kind::of(&dev.model)? != kind {
+        return fail!("{cell}: X{} is {}, and the generator draws it as {kind:?}", dev.name, dev.model);
+    }
+    Ok(())
+}
+
+pub(crate) fn poly(c: &mut Cell, r: Rect) {
+    c.rect("GatPoly.drawing", r);
+}
+
+/// A contact on GatPoly with its lower left corner at (x, y), in a pad of Cnt_d around it.
+pub(crate) fn poly_contact(c: &mut Cell, t: &Template, x: i64, y: i64) -> (Rect, Rect) {
+    let r = &t.rules;
+    let cont = Rect::new(x, y, x + r.cnt, y + r.cnt);
+    let pad = cont.grown(r.poly_enc_cnt);
+    c.rect("Cont.drawing", cont);
+    poly(c, pad);
+    (cont, pad)
+}
+
+/// Redraw one rectangle of Activ.
+pub(crate) fn reshape(c: &mut Cell, from: Rect, to: Rect) -> Result<()> {
+    match c.shapes.iter_mut().find(|(layer, shape)| layer == "Activ.drawing" && *shape == Shape::Rect(from)) {
+        Some((_, shape)) => {
+            *shape = Shape::Rect(to);
+            Ok(())
+        }
+        None => fail!("{}: no Activ at ({}, {}; {}, {}) nm to redraw", c.name, from.x0, from.y0, from.x1, from.y1),
+    }
+}
+
+/// Redraw the Activ of a chain of top-aligned PMOS that share columns, left to right: beside a
+/// narrower neighbour a device's Activ ends Gat_d short of that neighbour's gate, which still covers
+/// the shared column, since Gat_d is less than Cnt_f; it keeps Act_c beyond its own gate.
+pub(crate) fn step_chain(c: &mut Cell, r: &Rules, chain: &[&Placed]) -> Result<()> {
+    for (i, device) in chain.iter().enumerate() {
+        let mut activ = device.activ;
+        if let Some(left) = i.checked_sub(1).map(|j| chain[j]) {
+            if left.activ.y0 > activ.y0 {
+                activ.x0 = left.gates.last().unwrap().x1 + r.poly_to_activ;
+            }
+        }
+        if let Some(right) = chain.get(i + 1) {
+            if right.activ.y0 > activ.y0 {
+                activ.x1 = right.gates[0].x0 - r.poly_to_activ;
+            }
+        }
+        let gates = (device.gates[0].x0, device.gates.last().unwrap().x1);
+        if gates.0 - activ.x0 < r.act_extension || activ.x1 - gates.1 < r.act_extension {
+            return fail!("{}: no room for a step in the PMOS Activ at x = {} nm", c.name, device.activ.x0);
+        }
+        if activ != device.activ {
+            reshape(c, device.activ, activ)?;
+        }
+    }
+    Ok(())
+}
+
+pub(crate) fn m1(col: &Column) -> Rect {
+    col.m1.expect("a column placed with a contact window has Metal1")
+}
+
+pub(crate) fn to_vss(c: &mut Cell, col: &Column) {
+    let m = m1(col);
+    c.metal("VSS", "Metal1", Rect::new(m.x0, 0, m.x1, m.y1));
+}
+
+pub(crate) fn to_vddh(c: &mut Cell, t: &Template, col: &Column) {
+    let m = m1(col);
+    c.metal("VDDH", "Metal1", Rect::new(m.x0, m.y0, m.x1, t.h));
+}
+
+pub(crate) fn new_cell(name: &str, t: &Template, signals: &[(&str, Direction)]) -> Cell {
+    let mut c = Cell::new(name, t.site, t.h);
+    for (net, direction) in signals {
+        c.port(net, *direction, PortUse::Signal);
+    }
+    c.port("VDDH", Direction::Inout, PortUse::Power);
+    c.port("VDDL", Direction::Inout, PortUse::Power);
+    c.port("VSS", Direction::Inout, PortUse::Ground);
+    c
+}
+
+/// Width from the rightmost Activ, the frame with the island column, and the VDDL pin strip on its
+/// track across the whole cell.
+pub(crate) fn finish(c: &mut Cell, t: &Template, right: i64, column: (i64, i64), hole: Option<Rect>, notch: Option<Rect>) -> Result<()> {
+    let least = right.max(column.1 + t.remnant);
+    c.width = (least + t.site - 1) / t.site * t.site;
+    c.metal("VDDL", "Metal1", Rect::new(0, t.vddl.0, c.width, t.vddl.1));
+    c.label("VDDL", "Metal1", Point::new(c.width / 2, (t.vddl.0 + t.vddl.1) / 2))?;
+    t.frame_with(c, Some(column), hole, notch)
+}
+
+pub(crate) fn nmos_finger(name: &str, t: &Template, dev: &Device) -> Result<(i64, i64)> {
+    let finger = dev.w / dev.ng.max(1);
+    let y0 = t.nactiv_y0;
+    let least = t.keepout.1 + t.rules.cnt + t.rules.act_enc_cnt - y0;
+    if finger < least || y0 + finger > t.nactiv_y1 {
+        return fail!(
+            "{name}: X{} has fingers of {finger} nm; the row draws NMOS fingers from {least} to {} nm",
+            dev.name,
+            t.nactiv_y1 - y0
+        );
+    }
+    Ok((y0, y0 + finger))
+}
+
+/// The input stage, thin oxide: in_n in the island column's left margin and in_p in the VDDL island,
+/// both in one ThickGateOx hole; A on poly from in_n's gate under the island's Activ to in_p's gate,
+/// the inverter's output on Metal1 over the VDDL strap.
+pub(crate) struct Input {
+    pub(crate) island: Island,
+    /// A's poly under the island's Activ, ending at in_p's gate
+    pub(crate) lower: Rect,
+    /// The output's Metal1 from in_n's drain to in_p's drain
+    pub(crate) a_n: Rect,
+    pub(crate) hole: Rect,
+    pub(crate) pin: Rect,
+    /// Metal1 of in_n's source and drain columns
+    pub(crate) source: Rect,
+    pub(crate) drain: Rect,
+}
+
+pub(crate) fn input(c: &mut Cell, t: &Template, s: &Schematic, out: &str) -> Result<Input> {
+    let r = &t.rules;
+    let name = c.name.clone();
+    let (in_n, in_p) = (s.device("in_n")?, s.device("in_p")?);
+    expect_kind(&name, in_n, Kind::LvNmos)?;
+    expect_kind(&name, in_p, Kind::LvPmos)?;
+    if in_n.ng != 1 {
+        return fail!("{name}: Xin_n has {} fingers; the input stage draws one", in_n.ng);
+    }
+
+    // in_n above the VDDL band, its left edge TGO_b inside a hole that leaves TGO_f of ThickGateOx
+    // to the cell's oxide edge, so that a neighbour's hole, mirrored, still keeps TGO_f from it
+    let hole_x0 = r.tgo_width - t.tgo_overhang;
+    let n_y0 = t.keepout.1 - r.act_enc_cnt;
+    let window = Some((t.keepout.1, n_y0 + in_n.w));
+    if n_y0 + in_n.w > t.nactiv_y1 {
+        return fail!("{name}: Xin_n w = {} nm reaches above the row's N+ Activ at y = {} nm", in_n.w, t.nactiv_y1);
+    }
+    let n = mos::place(c, r, in_n, hole_x0 + r.tgo_to_activ, n_y0, &[window, window], &["VSS", out])?;
+    let x0 = t.remnant + t.nw_b1;
+    if n.activ.x1 + r.nwell_to_lv_nactiv > x0 {
+        return fail!("{name}: Xin_n ends at x = {} nm, closer than NW_d to the island at {x0} nm", n.activ.x1);
+    }
+    let isl = island(c, t, in_p, x0, out)?;
+
+    // VSS jumper: no Metal1 crosses the VDDL band and the neighbour row's ThickGateOx keeps thin
+    // Activ away from the VSS edge, so in_n's source reaches the rail on GatPoly under the track
+    let jx0 = n.activ.x0 - r.polycnt_to_act.max(r.poly_to_activ + r.poly_enc_cnt) - r.cnt;
+    let below = Rect::new(jx0, t.keepout.0 - r.cnt, jx0 + r.cnt, t.keepout.0);
+    let above = Rect::new(jx0, t.keepout.1, jx0 + r.cnt, t.keepout.1 + r.cnt);
+    c.rect("Cont.drawing", below);
+    c.rect("Cont.drawing", above);
+    let jumper = Rect::new(below.x0, below.y0, above.x1, above.y1).grown(r.poly_enc_cnt);
+    poly(c, jumper);
+    let source = m1(&n.columns[0]);
+    c.metal("VSS", "Metal1", Rect::new(below.x0 - r.m1_endcap, 0, below.x1 + r.m1_endcap, below.y1));
+    c.metal("VSS", "Metal1", Rect::new(above.x0 - r.m1_endcap, above.y0, source.x1, above.y1));
+
+    // A pin: a contact above in_n, on poly to in_n's gate, on a strip over two track crossings
+    let g = n.gates[0];
+    let track = t.track_near((above.x0 + above.x1) / 2);
+    let cont_y = n.activ.y1 + r.polycnt_to_act;
+    let (cont, pad) = poly_contact(c, t, track - r.cnt / 2, cont_y);
+    if pad.y0 - jumper.y1 < r.poly_space {
+        return fail!("{name}: Xin_n is too narrow to part A's gate contact from the VSS jumper");
+    }
+    poly(c, Rect::new(pad.x0, pad.y0, g.x1, pad.y0 + r.poly_width));
+    poly(c, Rect::new(g.x0, g.y1 - r.endcap, g.x1, pad.y0 + r.poly_width));
+    let half = t.landing();
+    let ys: Vec<i64> = t.pin_track_ys().into_iter().filter(|k| k - half >= cont.y0).collect();
+    if ys.len() < 2 {
+        return fail!("{name}: fewer than two pin tracks above A's gate contact");
+    }
+    let (ax0, ax1) = strip_x(t, track, (cont.x0 - r.m1_endcap, cont.x1 + r.m1_endcap));
+    let pin = Rect::new(ax0, cont.y0, ax1, ys[1] + half);
+    c.metal("A", "Metal1", pin);
+    c.label("A", "Metal1", Point::new(track, ys[0]))?;
+
+    // A under in_n's drain and the island's Activ to in_p's gate
+    let p = isl.pmos.gates[0];
+    let lower_y1 = n.activ.y0.min(isl.pmos.activ.y0).min(isl.tie.y0) - r.poly_to_activ;
+    let lower = Rect::new(g.x0, lower_y1 - r.poly_width, p.x1, lower_y1);
+    poly(c, lower);
+    poly(c, Rect::new(g.x0, lower.y0, g.x1, g.y0 + r.endcap));
+    poly(c, Rect::new(p.x0, lower.y0, p.x1, p.y0 + r.endcap));
+
+    // Output: from in_n's drain up over the VDDL strap to in_p's drain
+    let (nd, pd) = (m1(&n.columns[1]), m1(&isl.pmos.columns[1]));
+    if pin.x1 + r.m1_space > nd.x0 {
+        return fail!("{name}: the A pin is closer than M1_b to Xin_n's drain");
+    }
+    let y0 = isl.strap.y1 + r.m1_space;
+    let a_n = Rect::new(nd.x0, y0, pd.x1, y0 + r.m1_width);
+    c.metal(out, "Metal1", Rect::new(nd.x0, nd.y0, nd.x1, a_n.y1));
+    c.metal(out, "Metal1", a_n);
+    c.metal(out, "Metal1", Rect::new(pd.x0, pd.y0, pd.x1, a_n.y1));
+
+    // One hole over both devices
+    let island_hole = match isl.hole {
+        Some(h) => h,
+        None => return fail!("{name}: the island of a thin-oxide in_p has no ThickGateOx hole"),
+    };
+    let gate_y = (n.activ.y0 - r.tgo_to_gate, n.activ.y1 + r.tgo_to_gate);
+    let hole = Rect::new(hole_x0, gate_y.0.min(island_hole.y0), island_hole.x1, gate_y.1.max(island_hole.y1));
+    if hole.y0 + t.tgo_overhang < r.tgo_width {
+        return fail!("{name}: the ThickGateOx under the hole is narrower than TGO_f");
+    }
+    Ok(Input { island: isl, lower, a_n, hole, pin, source, drain: nd })
+}

@@ -1,0 +1,169 @@
+use geom::{fail, Cell, Class, Direction, Point, PortUse, Rect, Result};
+
+use crate::island::island;
+use crate::mos::Kind;
+use crate::stages::{expect_kind, finish, input, inverter, m1, nearest_track, new_cell, poly, poly_contact, strip_x};
+use crate::template::up5;
+use crate::Ctx;
+
+/// hv_inv_x1: Y = !A on VDDH, one sg13_hv_nmos and one sg13_hv_pmos.
+pub(crate) fn hv_inv_x1(ctx: &Ctx) -> Result<Cell> {
+    let (t, r) = (&ctx.tpl, &ctx.tpl.rules);
+    let name = "hv_inv_x1";
+    let s = ctx.schematic(name)?;
+    let (mn, mp) = (s.device("mn")?, s.device("mp")?);
+    expect_kind(name, mn, Kind::HvNmos)?;
+    expect_kind(name, mp, Kind::HvPmos)?;
+    let mut c = Cell::new(name, 4 * t.site, t.h);
+    c.port("A", Direction::Input, PortUse::Signal);
+    c.port("Y", Direction::Output, PortUse::Signal);
+    t.frame(&mut c)?;
+
+    let inv = inverter(&mut c, t, mn, mp, t.pactiv_side, "Y", false)?;
+    let (n, p) = (&inv.n, &inv.p);
+    let right = n.activ.x1.max(p.activ.x1);
+    if right + t.pactiv_side > c.width || inv.track >= c.width {
+        return fail!("{name}: the devices end at x = {right} nm, closer than {} to the side edge", t.pactiv_side);
+    }
+
+    // Input: a contact on the poly bridge, midway, on a strip from the VDDL band's upper edge to M1_b
+    // below the PMOS source strap
+    let ng = n.gates[0];
+    let a_track = nearest_track(t, c.width, ng.x0)?;
+    let mid = up5((n.activ.y1 + p.activ.y0 - r.cnt) / 2);
+    let pc = Rect::new(a_track - r.cnt / 2, mid, a_track + r.cnt / 2, mid + r.cnt);
+    if pc.y0 - n.activ.y1 < r.polycnt_to_act || p.activ.y0 - pc.y1 < r.polycnt_to_act {
+        return fail!("{name}: the gate contact is closer than Cnt_e to Activ");
+    }
+    c.rect("Cont.drawing", pc);
+    c.rect("GatPoly.drawing", pc.grown(r.poly_enc_cnt));
+    let ps = p.columns[0].m1.unwrap();
+    let (ax0, ax1) = strip_x(t, a_track, (pc.x0 - r.m1_endcap, pc.x1 + r.m1_endcap));
+    if inv.out.x0 - ax1 < r.m1_space {
+        return fail!("{name}: the output strip is closer than M1_b to the input strip");
+    }
+    let a = Rect::new(ax0, t.keepout.1, ax1, ps.y0 - r.m1_space);
+    c.metal("A", "Metal1", a);
+    c.label("A", "Metal1", Point::new(a_track, pc.center().y))?;
+    c.label("Y", "Metal1", Point::new(inv.track, pc.center().y))?;
+    Ok(c)
+}
+
+/// hv_tap: the VSS substrate tie and the VDDH NWell tie, both inside the outline; no logic.
+pub(crate) fn hv_tap(ctx: &Ctx) -> Result<Cell> {
+    let (t, r) = (&ctx.tpl, &ctx.tpl.rules);
+    let name = "hv_tap";
+    ctx.schematic(name)?;
+    let mut c = Cell::new(name, 3 * t.site, t.h);
+    c.class = Class::WellTap;
+    t.frame(&mut c)?;
+    let (x0, x1) = (t.pactiv_side, c.width - t.pactiv_side);
+    let conts = |c: &mut Cell, y0: i64, net: &str, strap_to: i64| -> Result<()> {
+        let n = (x1 - x0 - 2 * r.act_enc_cnt + r.cnt_space) / (r.cnt + r.cnt_space);
+        if n < 1 {
+            return fail!("{name}: no contact fits in a tie {} nm wide", x1 - x0);
+        }
+        let used = n * r.cnt + (n - 1) * r.cnt_space;
+        let start = x0 + r.act_enc_cnt + (x1 - x0 - 2 * r.act_enc_cnt - used) / 2 / 5 * 5;
+        for i in 0..n {
+            let cx = start + i * (r.cnt + r.cnt_space);
+            c.rect("Cont.drawing", Rect::new(cx, y0, cx + r.cnt, y0 + r.cnt));
+        }
+        let last = start + (n - 1) * (r.cnt + r.cnt_space) + r.cnt;
+        let (ya, yb) = (y0.min(strap_to), (y0 + r.cnt).max(strap_to));
+        c.metal(net, "Metal1", Rect::new(start - r.m1_endcap, ya, last + r.m1_endcap, yb));
+        Ok(())
+    };
+    // Substrate tie: P+ Activ under pSD that starts pSD_b / 2 above the VSS edge, so that the ties of
+    // two facing rows keep pSD_b, and the other row's NMOS gates keep pSD_j1.
+    let psd_y0 = t.ptap_psd_y0;
+    let act_y0 = psd_y0 + t.psd_enc_ptap;
+    let cont_y0 = act_y0 + r.act_enc_cnt;
+    let act_y1 = cont_y0 + r.cnt + r.act_enc_cnt;
+    if cont_y0 + r.cnt > t.keepout.0 {
+        return fail!("{name}: the substrate tie's contact reaches the VDDL band");
+    }
+    c.rect("Activ.drawing", Rect::new(x0, act_y0, x1, act_y1));
+    c.rect("pSD.drawing", Rect::new(x0 - t.psd_enc_ptap, psd_y0, x1 + t.psd_enc_ptap, act_y1 + t.psd_enc_ptap));
+    conts(&mut c, cont_y0, "VSS", 0)?;
+    // NWell tie: N+ Activ from pSD_d1 above the pSD band to the VDDH edge, where a facing tie merges.
+    let n_y0 = t.ntie_y0;
+    let ncont_y0 = n_y0 + r.act_enc_cnt;
+    if ncont_y0 + r.cnt + r.act_enc_cnt > t.h {
+        return fail!("{name}: the NWell tie's contact does not fit under the VDDH edge");
+    }
+    c.rect("Activ.drawing", Rect::new(x0, n_y0, x1, t.h));
+    conts(&mut c, ncont_y0, "VDDH", t.h)?;
+    Ok(c)
+}
+
+/// hv_fill: one site of wells, implant, oxide and rails; no devices.
+pub(crate) fn hv_fill(ctx: &Ctx) -> Result<Cell> {
+    let t = &ctx.tpl;
+    ctx.schematic("hv_fill")?;
+    let mut c = Cell::new("hv_fill", t.site, t.h);
+    c.class = Class::Spacer;
+    t.frame(&mut c)?;
+    Ok(c)
+}
+
+/// The thin-oxide island test cell: the up-shifters' input stage alone, an inverter on VDDL from A
+/// to Y.
+pub fn input_test(ctx: &Ctx, name: &str) -> Result<Cell> {
+    let t = &ctx.tpl;
+    let s = ctx.schematic(name)?;
+    let mut c = new_cell(name, t, &[("A", Direction::Input), ("Y", Direction::Output)]);
+    let inp = input(&mut c, t, &s, "Y")?;
+    let isl = &inp.island;
+
+    // Y: a strip on the track beside in_p's drain, from the output's Metal1 up over two tracks
+    let dr = m1(&isl.pmos.columns[1]);
+    let half = t.landing();
+    let track = t.track_near(dr.x1 + t.rules.m1_space + half);
+    let (x0, x1) = strip_x(t, track, (dr.x0, dr.x1));
+    let ys: Vec<i64> = t.pin_track_ys().into_iter().filter(|k| k - half >= inp.a_n.y0).collect();
+    if ys.len() < 2 {
+        return fail!("{name}: fewer than two pin tracks above the output's Metal1");
+    }
+    c.metal("Y", "Metal1", Rect::new(x0, inp.a_n.y0, x1, ys[1] + half));
+    c.label("Y", "Metal1", Point::new(track, ys[0]))?;
+
+    finish(&mut c, t, isl.pmos.activ.x1, isl.column, Some(inp.hole), None)?;
+    Ok(c)
+}
+
+/// An island test cell: the VDDL island alone, its PMOS's gate on A and drain on Y.
+pub fn island_test(ctx: &Ctx, name: &str) -> Result<Cell> {
+    let (t, r) = (&ctx.tpl, &ctx.tpl.rules);
+    let s = ctx.schematic(name)?;
+    let dev = s.device("p")?;
+    let mut c = new_cell(name, t, &[("A", Direction::Input), ("Y", Direction::Output)]);
+    let isl = island(&mut c, t, dev, t.remnant + t.nw_b1, "Y")?;
+    let ys = t.pin_track_ys();
+    let half = t.landing();
+
+    // Y: the drain's strip over tracks 3 and 4
+    let dr = m1(&isl.pmos.columns[1]);
+    let track = t.track_near((dr.x0 + dr.x1) / 2);
+    let (x0, x1) = strip_x(t, track, (dr.x0, dr.x1));
+    let y = Rect::new(x0, (ys[0] - half).min(dr.y0), x1, (ys[1] + half).max(dr.y1));
+    c.metal("Y", "Metal1", y);
+    c.label("Y", "Metal1", Point::new(track, ys[0]))?;
+
+    // A: a gate contact above Y's strip, on a strip over the next two tracks
+    let g = isl.pmos.gates[0];
+    let cont_y = (isl.pmos.activ.y1 + r.polycnt_to_act).max(y.y1 + r.m1_space);
+    let (cont, pad) = poly_contact(&mut c, t, (g.x0 + g.x1) / 2 / 5 * 5 - r.cnt / 2, cont_y);
+    poly(&mut c, Rect::new(g.x0, g.y1 - r.endcap, g.x1, pad.y1));
+    let above: Vec<i64> = ys.iter().copied().filter(|k| k - half >= cont.y0).collect();
+    if above.len() < 2 {
+        return fail!("{name}: fewer than two pin tracks above the gate contact");
+    }
+    let track = t.track_near((cont.x0 + cont.x1) / 2);
+    let (x0, x1) = strip_x(t, track, (cont.x0 - r.m1_endcap, cont.x1 + r.m1_endcap));
+    c.metal("A", "Metal1", Rect::new(x0, cont.y0, x1, above[1] + half));
+    c.label("A", "Metal1", Point::new(track, above[0]))?;
+
+    finish(&mut c, t, isl.pmos.activ.x1, isl.column, isl.hole, None)?;
+    Ok(c)
+}

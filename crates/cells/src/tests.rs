@@ -1,0 +1,267 @@
+use super::*;
+use geom::Rect;
+use std::path::Path;
+
+fn ctx() -> Ctx {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+    Ctx::new(Tech::load(&root.join("tech/sg13g2.toml")).unwrap(), root.join("cells"), vec![]).unwrap()
+}
+
+#[test]
+fn every_cell_is_drawn_and_keeps_the_template() {
+    let ctx = ctx();
+    for name in NAMES {
+        let cell = generate(&ctx, name).unwrap().pop().unwrap();
+        assert_eq!(conform::breaches(&cell, &ctx.tpl), Vec::<String>::new());
+    }
+    for name in TEST_NAMES {
+        let cell = generate(&with(&["--cells-island"]), name).unwrap().pop().unwrap();
+        assert_eq!(conform::breaches(&cell, &ctx.tpl), Vec::<String>::new());
+    }
+}
+
+/// A context with size overrides; "--cells-island" reads the island test cells' schematics.
+fn with(sets: &[&str]) -> Ctx {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+    let tech = Tech::load(&root.join("tech/sg13g2.toml")).unwrap();
+    let island = sets.contains(&"--cells-island");
+    let dir = if island { root.join("tests/cases/island") } else { root.join("cells") };
+    let sets = sets.iter().filter(|s| !s.starts_with("--")).map(|s| s.to_string()).collect();
+    Ctx::new(tech, dir, sets).unwrap()
+}
+
+#[test]
+fn nmos_fingers_one_step_past_the_row_window_are_refused() {
+    let two = ["m2.ng=2", "m4.ng=2"];
+    for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+        assert!(generate(&with(&["m2.w=2.16u", "m4.w=2.16u", two[0], two[1]]), cell).is_ok(), "{cell}");
+        assert!(generate(&with(&["m2.w=3.52u", "m4.w=3.52u", two[0], two[1]]), cell).is_ok(), "{cell}");
+        for w in ["2.15u", "3.53u"] {
+            let e = generate(&with(&[&format!("m2.w={w}"), &format!("m4.w={w}"), two[0], two[1]]), cell).unwrap_err();
+            assert!(e.0.contains("fingers of") && e.0.contains("1080 to 1760"), "{cell} {w}: {e}");
+        }
+    }
+}
+
+#[test]
+fn an_island_pmos_one_step_too_wide_is_refused() {
+    for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+        assert!(generate(&with(&["in_p.w=1.10u"]), cell).is_ok(), "{cell}");
+        assert!(generate(&with(&["in_p.w=1.105u"]), cell).unwrap_err().0.contains("island"), "{cell}");
+    }
+    assert!(generate(&with(&["--cells-island", "p.w=0.48u"]), "island_hv_test").is_ok());
+    assert!(generate(&with(&["--cells-island", "p.w=0.485u"]), "island_hv_test").unwrap_err().0.contains("island"));
+    assert!(generate(&with(&["--cells-island", "in_p.w=1.10u"]), "island_lv_test").is_ok());
+    assert!(generate(&with(&["--cells-island", "in_p.w=1.105u"]), "island_lv_test").unwrap_err().0.contains("island"));
+}
+
+/// From 0.41 um in_n parts A's gate contact from the VSS jumper by Gat_b; up to 0.98 um it stays
+/// under the row's N+ Activ edge.
+#[test]
+fn a_thin_in_n_one_step_past_either_limit_is_refused() {
+    for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+        assert!(generate(&with(&["in_n.w=0.41u"]), cell).is_ok(), "{cell}");
+        assert!(generate(&with(&["in_n.w=0.405u"]), cell).unwrap_err().0.contains("too narrow"), "{cell}");
+        assert!(generate(&with(&["in_n.w=0.98u"]), cell).is_ok(), "{cell}");
+        assert!(generate(&with(&["in_n.w=0.985u"]), cell).unwrap_err().0.contains("N+ Activ"), "{cell}");
+    }
+}
+
+#[test]
+fn a_thick_input_inverter_is_refused() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+    let text = std::fs::read_to_string(root.join("cells/ls_lh_cc_x1.spice")).unwrap();
+    let thick = text.replace("sg13_lv_nmos w=0.50u l=0.13u", "sg13_hv_nmos w=1.08u l=0.45u");
+    assert_ne!(thick, text);
+    let dir = std::env::temp_dir().join(format!("drcells_thick_{}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    std::fs::write(dir.join("ls_lh_cc_x1.spice"), thick).unwrap();
+    let ctx = Ctx::new(Tech::load(&root.join("tech/sg13g2.toml")).unwrap(), dir.clone(), vec![]).unwrap();
+    let e = generate(&ctx, "ls_lh_cc_x1").unwrap_err();
+    std::fs::remove_dir_all(&dir).unwrap();
+    assert!(e.0.contains("Xin_n is sg13_hv_nmos"), "{e}");
+}
+
+/// m2 and m4 take one to three fingers each. ls_lh_cc_x1's output NMOS shares m2's last source
+/// column and stands Act_b apart where m2 ends on its drain; a device with two drains has them
+/// joined in Metal1 above the VDDL band.
+/// With pull-downs in two fingers of 1.65 um, above 0.585 um ls_lh_cc_x1's keepers reach Q_N's
+/// GatPoly under them; with fingers of 1.35 um, above 0.66 um ls_lh_cr_x1's reach NW_d1 of the
+/// island. One Activ needs both keepers at one width.
+#[test]
+fn keepers_one_step_too_wide_or_unequal_are_refused() {
+    for (cell, pull_down, widest, why) in [("ls_lh_cc_x1", "3.30u", "0.585u", "GatPoly"), ("ls_lh_cr_x1", "2.70u", "0.66u", "island")] {
+        let (m2, m4) = (format!("m2.w={pull_down}"), format!("m4.w={pull_down}"));
+        let pull_downs = [m2.as_str(), m4.as_str(), "m2.ng=2", "m4.ng=2"];
+        let at = |w: &str| {
+            let keepers = [format!("k1.w={w}"), format!("k2.w={w}")];
+            let sets: Vec<&str> = pull_downs.iter().copied().chain(keepers.iter().map(|k| k.as_str())).collect();
+            generate(&with(&sets), cell)
+        };
+        let cell_drawn = at(widest).unwrap().pop().unwrap();
+        assert_eq!(conform::breaches(&cell_drawn, &ctx().tpl), Vec::<String>::new(), "{cell}");
+        let past = if cell == "ls_lh_cc_x1" { "0.59u" } else { "0.665u" };
+        let e = at(past).unwrap_err();
+        assert!(e.0.contains(why), "{cell}: {e}");
+        let e = generate(&with(&["k1.w=0.40u"]), cell).unwrap_err();
+        assert!(e.0.contains("one width"), "{cell}: {e}");
+    }
+}
+
+#[test]
+fn a_latch_without_keepers_is_refused() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+    for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+        let dir = std::env::temp_dir().join(format!("drcells_no_keepers_{cell}"));
+        std::fs::create_dir_all(&dir).unwrap();
+        let text = std::fs::read_to_string(root.join(format!("cells/{cell}.spice"))).unwrap();
+        let kept: Vec<&str> = text.lines().filter(|l| !l.starts_with("Xk")).collect();
+        std::fs::write(dir.join(format!("{cell}.spice")), kept.join("\n")).unwrap();
+        let tech = Tech::load(&root.join("tech/sg13g2.toml")).unwrap();
+        let e = generate(&Ctx::new(tech, dir, vec![]).unwrap(), cell).unwrap_err();
+        assert!(e.0.contains("k1"), "{cell}: {e}");
+    }
+}
+
+#[test]
+fn pull_downs_of_one_to_three_fingers_are_drawn_and_four_are_refused() {
+    // The last two NMOS on the row's N+ edge: m2, then the output NMOS
+    let gap = |c: &Cell| {
+        let mut nmos: Vec<Rect> = c.on_layer("Activ.drawing").map(|s| s.bbox()).filter(|a| a.y0 == 300).collect();
+        nmos.sort_by_key(|a| a.x0);
+        let (m2, out) = (nmos[nmos.len() - 2], nmos[nmos.len() - 1]);
+        out.x0 - m2.x1
+    };
+    let t = ctx().tpl;
+    for (m2, m4) in [(1, 1), (1, 2), (2, 1), (2, 3), (3, 2), (3, 3)] {
+        let sets = [format!("m2.w={}u", m2 as f64 * 1.5), format!("m2.ng={m2}"), format!("m4.w={}u", m4 as f64 * 1.5), format!("m4.ng={m4}")];
+        let sets: Vec<&str> = sets.iter().map(|s| s.as_str()).collect();
+        for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+            let c = generate(&with(&sets), cell).unwrap_or_else(|e| panic!("{cell} {sets:?}: {e}")).pop().unwrap();
+            // A join is one track of Metal1 over two finger pitches, among the NMOS drain contacts
+            let two_pitches = 2 * (t.rules.cnt + 2 * t.rules.cnt_to_gate + 450);
+            let joins = c
+                .on_layer("Metal1.drawing")
+                .map(|s| s.bbox())
+                .filter(|m| m.y0 >= t.keepout.1 && m.y1 <= t.nactiv_y1 && m.height() == t.rules.m1_width && m.width() >= two_pitches)
+                .count();
+            assert_eq!(joins, (m2 == 3) as usize + (m4 == 3) as usize, "{cell} {sets:?}");
+            if cell == "ls_lh_cc_x1" {
+                assert_eq!(gap(&c) >= t.rules.act_space, m2 % 2 == 1, "{cell} {sets:?}: {}", gap(&c));
+            }
+        }
+    }
+    let e = generate(&with(&["m2.w=6.00u", "m2.ng=4", "m4.w=6.00u", "m4.ng=4"]), "ls_lh_cc_x1").unwrap_err();
+    assert!(e.0.contains("one to 3 fingers"), "{e}");
+}
+
+/// Each pull-up and series PMOS is drawn at its own width, and a wider one's Activ keeps Gat_d
+/// from a narrower neighbour's gate.
+#[test]
+fn unequal_pmos_in_a_chain_are_drawn_each_at_its_width() {
+    for (cell, sets, widths) in [
+        ("ls_lh_cc_x1", vec!["m1.w=0.50u"], vec![300, 500]),
+        ("ls_lh_cc_x1", vec!["m3.w=0.40u"], vec![300, 400]),
+        ("ls_lh_cr_x1", vec!["m5.w=0.80u", "m6.w=0.60u", "m1.w=0.45u"], vec![300, 450, 600, 800]),
+    ] {
+        let ctx = with(&sets);
+        let t = &ctx.tpl;
+        let c = generate(&ctx, cell).unwrap().pop().unwrap();
+        let band: Vec<Rect> = c.on_layer("Activ.drawing").map(|s| s.bbox()).filter(|a| a.y1 == t.pactiv_y1).collect();
+        let mut found: Vec<i64> = band.iter().map(|a| a.height()).collect();
+        found.sort();
+        found.dedup();
+        for w in &widths {
+            assert!(found.contains(w), "{cell} {sets:?}: {found:?}");
+        }
+        // Only Activ that reaches below the gate's own device can come too close to its end cap
+        for gate in c.on_layer("GatPoly.drawing").map(|s| s.bbox()) {
+            let Some(own) = band.iter().find(|a| a.x0 < gate.x1 && gate.x0 < a.x1 && a.y0 < gate.y1 && gate.y0 < a.y1) else { continue };
+            for a in band.iter().filter(|a| a.y0 < own.y0) {
+                let gap = (a.x0 - gate.x1).max(gate.x0 - a.x1);
+                assert!(gap <= 0 || gap >= t.rules.poly_to_activ, "{cell} {sets:?}: gate {gate:?} {gap} nm from {a:?}");
+            }
+        }
+    }
+}
+
+/// Both thin devices of the input stage lie in the one ThickGateOx hole, TGO_b inside it.
+#[test]
+fn the_input_stage_shares_one_hole() {
+    let ctx = ctx();
+    let margin = ctx.tpl.rules.tgo_to_activ;
+    for name in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+        let cell = generate(&ctx, name).unwrap().pop().unwrap();
+        let oxide: Vec<Rect> = cell.on_layer("ThickGateOx.drawing").map(|s| s.bbox()).collect();
+        assert_eq!(oxide.len(), 4, "{name}");
+        let hole = Rect::new(oxide[2].x1, oxide[0].y1, oxide[3].x0, oxide[1].y0);
+        let inside: Vec<Rect> = cell
+            .on_layer("Activ.drawing")
+            .map(|s| s.bbox())
+            .filter(|a| a.x0 >= hole.x0 + margin && a.x1 <= hole.x1 - margin && a.y0 >= hole.y0 + margin && a.y1 <= hole.y1 - margin)
+            .collect();
+        // in_n, in_p and the island's tie
+        assert_eq!(inside.len(), 3, "{name}: {inside:?} in {hole:?}");
+    }
+}
+
+#[test]
+fn a_thin_oxide_island_opens_thickgateox_and_a_thick_one_does_not() {
+    let thin = generate(&with(&["--cells-island"]), "island_lv_test").unwrap().pop().unwrap();
+    let thick = generate(&with(&["--cells-island"]), "island_hv_test").unwrap().pop().unwrap();
+    assert_eq!(thin.on_layer("ThickGateOx.drawing").count(), 4);
+    assert_eq!(thick.on_layer("ThickGateOx.drawing").count(), 1);
+}
+
+#[test]
+fn the_band_is_cut_over_the_island_column_and_kept_as_a_strip() {
+    let ctx = ctx();
+    for name in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+        let cell = generate(&ctx, name).unwrap().pop().unwrap();
+        let band: Vec<Rect> = cell.on_layer("NWell.drawing").map(|s| s.bbox()).filter(|r| r.y0 >= ctx.tpl.nwell_y0).collect();
+        let t = &ctx.tpl;
+        assert!(band.iter().any(|r| r.x0 == -t.nwell_side && r.x1 == t.remnant), "{name}: {band:?}");
+        assert!(band.iter().any(|r| r.y0 == t.h - t.e_nw && r.y1 == t.h + t.e_nw), "{name}: no strip across the column");
+    }
+}
+
+/// The VDDL track holds a Via1 (V1_a) with V1_c on both sides, read from the rule table.
+#[test]
+fn vddl_track_holds_a_via1() {
+    let ctx = ctx();
+    let need = ctx.tech.rule_nm("V1_a").unwrap() + 2 * ctx.tech.rule_nm("V1_c").unwrap();
+    let (y0, y1) = ctx.tpl.vddl;
+    assert!(y1 - y0 >= need, "VDDL track {} nm, a Via1 needs {need} nm", y1 - y0);
+    assert_eq!((y0, y1), (710, 970));
+    assert_eq!(ctx.tpl.keepout, (530, 1150));
+}
+
+#[test]
+fn a_schematic_size_moves_the_layout() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+    let tech = Tech::load(&root.join("tech/sg13g2.toml")).unwrap();
+    let narrow = Ctx::new(tech.clone(), root.join("cells"), vec!["mp.w=0.8u".into()]).unwrap();
+    let cell = generate(&narrow, "hv_inv_x1").unwrap().pop().unwrap();
+    let pmos = cell.on_layer("Activ.drawing").map(|s| s.bbox()).find(|r| r.y0 > 2000).unwrap();
+    assert_eq!(pmos.height(), 800);
+    let too_wide = Ctx::new(tech, root.join("cells"), vec!["mn.w=1.8u".into()]).unwrap();
+    assert!(generate(&too_wide, "hv_inv_x1").unwrap_err().0.contains("does not fit"));
+}
+
+#[test]
+fn longer_pull_ups_move_m2_and_shorter_ones_are_refused() {
+    let activ = |cell: &Cell| cell.on_layer("Activ.drawing").map(|s| s.bbox()).filter(|r| r.y1 < 2500).map(|r| r.x1).max().unwrap();
+    let base = generate(&with(&[]), "ls_lh_cc_x1").unwrap().pop().unwrap();
+    for (m1, m3, moved) in [("0.80u", "0.65u", 550), ("0.50u", "0.40u", 0)] {
+        let long = generate(&with(&[&format!("m1.l={m1}"), &format!("m3.l={m3}")]), "ls_lh_cc_x1").unwrap().pop().unwrap();
+        assert_eq!(conform::breaches(&long, &with(&[]).tpl), Vec::<String>::new());
+        assert_eq!(activ(&long) - activ(&base), moved, "{m1} {m3}");
+    }
+    let e = generate(&with(&["m1.l=0.45u", "m3.l=0.40u"]), "ls_lh_cc_x1").unwrap_err();
+    assert!(e.0.contains("gate length"), "{e}");
+}
+
+#[test]
+fn an_unknown_cell_is_refused() {
+    assert!(generate(&ctx(), "nokit_inv").unwrap_err().0.contains("no generator"));
+}

@@ -48,7 +48,7 @@ To see the routed block, run `make picture`: it builds the block and writes
 |---|---|
 | `tech/sg13g2.toml` | the one rule table: `[layers]` and `[rules]` written by `tech/import_kit.py` from the kit; `[template]`, the row template, the project's own |
 | `crates/geom` | geometry in integer nm on the 5 nm grid, the rule-table loader, GDS through gds21, the shape dump |
-| `crates/cells` | the row template, the MOS placer, the VDDL island, one generator per cell, LEF writer, the template's own checks |
+| `crates/cells` | the row template, the MOS placer, the VDDL island, one generator per cell in a file per cell family (`template_cells.rs`, `up_shifters.rs`) with the shared stages in `stages.rs`, LEF writer, the template's own checks |
 | `crates/cli` | the binary `drcells`: `drcells list`, `drcells gds|lef|shapes [CELL...] --out DIR [--set DEV.w=...|DEV.l=...|DEV.ng=...] [--as NAME]`, the last drawing a study variant under a name of its own |
 | `tech/shapes_to_gds.py` | the klayout.db fallback writer: GDS from `drcells shapes`; a test XORs it against gds21's |
 | `cells/CELL.spice`, `cells/CELL.v` | schematics written by hand (device sizes are read from here), Verilog functions |

@@ -118,7 +118,7 @@ schematic: `signoff run signoff/deltarail.toml` (lvs) passes all five cells.
 
 The up-shifters' input inverter is thin oxide (sg13_lv_nmos and sg13_lv_pmos). in_p sits in the
 VDDL island as before; in_n sits in the island column's left margin. Both lie in one ThickGateOx
-hole, drawn by `input` in `crates/cells/src/shifter.rs`. Three things set its shape; none needed a
+hole, drawn by `input` in `crates/cells/src/stages.rs`. Three things set its shape; none needed a
 [template] number to change.
 
 - A thin NMOS cannot take its source contact below the VDDL band. The facing row's ThickGateOx
@@ -144,7 +144,7 @@ abutment, lvs, pex and lef for both shifters drawn this way (runs of 2026-12-20)
 ## 8 The keeper pair
 
 Both up-shifters carry two sg13_hv_nmos keepers, k1 on Q_N and k2 on Q, each gated by the other
-node. They share one Activ, drawn by `keepers` in `crates/cells/src/shifter.rs`, in the PWell that
+node. They share one Activ, drawn by `keepers` in `crates/cells/src/up_shifters.rs`, in the PWell that
 NW.b1 leaves between the VDDL island and the band strip above it. No [template] number changed.
 
 - The Activ lies at the top of the N+ window there: its top NW.d1 under the strip (y = 3.80 um),
