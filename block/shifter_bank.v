@@ -1,11 +1,17 @@
-module shifter_bank (a_cc, a_cr, y_cc, y_cr);
+module shifter_bank (a_cc, a_cr, a_x4, a_cm, y_cc, y_cr, y_x4, y_cm);
   input [7:0] a_cc;
   input [7:0] a_cr;
   output [7:0] y_cc;
   output [7:0] y_cr;
+  input [3:0] a_x4;
+  input [3:0] a_cm;
+  output [3:0] y_x4;
+  output [3:0] y_cm;
 
   wire [7:0] s_cc;
   wire [7:0] s_cr;
+  wire [3:0] s_x4;
+  wire [3:0] s_cm;
 
   ls_lh_cc_x1 cc0 (.A(a_cc[0]), .Y(s_cc[0]));
   hv_inv_x1 cc0_out (.A(s_cc[0]), .Y(y_cc[0]));
@@ -40,4 +46,22 @@ module shifter_bank (a_cc, a_cr, y_cc, y_cr);
   hv_inv_x1 cr6_out (.A(s_cr[6]), .Y(y_cr[6]));
   ls_lh_cr_x1 cr7 (.A(a_cr[7]), .Y(s_cr[7]));
   hv_inv_x1 cr7_out (.A(s_cr[7]), .Y(y_cr[7]));
+
+  ls_lh_cc_x4 x40 (.A(a_x4[0]), .Y(s_x4[0]));
+  hv_inv_x1 x40_out (.A(s_x4[0]), .Y(y_x4[0]));
+  ls_lh_cc_x4 x41 (.A(a_x4[1]), .Y(s_x4[1]));
+  hv_inv_x1 x41_out (.A(s_x4[1]), .Y(y_x4[1]));
+  ls_lh_cc_x4 x42 (.A(a_x4[2]), .Y(s_x4[2]));
+  hv_inv_x1 x42_out (.A(s_x4[2]), .Y(y_x4[2]));
+  ls_lh_cc_x4 x43 (.A(a_x4[3]), .Y(s_x4[3]));
+  hv_inv_x1 x43_out (.A(s_x4[3]), .Y(y_x4[3]));
+
+  ls_lh_cm_x1 cm0 (.A(a_cm[0]), .Y(s_cm[0]));
+  hv_inv_x1 cm0_out (.A(s_cm[0]), .Y(y_cm[0]));
+  ls_lh_cm_x1 cm1 (.A(a_cm[1]), .Y(s_cm[1]));
+  hv_inv_x1 cm1_out (.A(s_cm[1]), .Y(y_cm[1]));
+  ls_lh_cm_x1 cm2 (.A(a_cm[2]), .Y(s_cm[2]));
+  hv_inv_x1 cm2_out (.A(s_cm[2]), .Y(y_cm[2]));
+  ls_lh_cm_x1 cm3 (.A(a_cm[3]), .Y(s_cm[3]));
+  hv_inv_x1 cm3_out (.A(s_cm[3]), .Y(y_cm[3]));
 endmodule

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
 import sys
@@ -37,6 +38,9 @@ def load_cells(path=CELLS):
     for key in ("slews_ns", "loads_pf", "capacitance_at"):
         if key not in grid:
             raise Failed(f"{path}: [grid] has no {key}")
+    for key in ("slews_ns", "loads_pf"):
+        grid[key] = index_line(grid[key], f"{path}: [grid] {key}")
+    point_inside(grid["capacitance_at"], grid["slews_ns"], grid["loads_pf"], f"{path}: [grid]")
     cells = {}
     for entry in table.get("cell", []):
         name = entry.get("name")
@@ -44,8 +48,38 @@ def load_cells(path=CELLS):
             raise Failed(f"{path}: a [[cell]] without a name or supplies")
         if "no_logic" not in entry and not ("inputs" in entry and "outputs" in entry and "tail_ns" in entry):
             raise Failed(f"{path}: {name} needs inputs, outputs and tail_ns, or a no_logic reason")
+        if grid_only := [key for key in ("slews_ns", "capacitance_at") if key in entry]:
+            raise Failed(f"{path}: {name}: only [grid] sets {' and '.join(grid_only)}; a cell may set its own loads_pf")
+        if "loads_pf" in entry:
+            entry["loads_pf"] = index_line(entry["loads_pf"], f"{path}: {name}: loads_pf")
+            point_inside(grid["capacitance_at"], grid["slews_ns"], entry["loads_pf"], f"{path}: {name}")
         cells[name] = entry
+    try:
+        liberty.templates(grid, cells)
+    except Failed as error:
+        raise Failed(f"{path}: {error}")
     return grid, cells
+
+
+def index_line(values, where):
+    """A table index as floats: a list of one or more positive numbers, each above the one before."""
+    if not isinstance(values, list) or not values:
+        raise Failed(f"{where} is {values!r}, not a list of one or more numbers")
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in values):
+        raise Failed(f"{where} {values!r} holds a value that is no number")
+    if any(not math.isfinite(value) or value <= 0 for value in values):
+        raise Failed(f"{where} {values!r} holds a value that is not a positive number")
+    if any(second <= first for first, second in zip(values, values[1:])):
+        raise Failed(f"{where} {values!r} does not rise strictly")
+    return [float(value) for value in values]
+
+
+def point_inside(at, slews, loads, where):
+    fits = (isinstance(at, list) and len(at) == 2 and all(type(index) is int for index in at)
+            and 0 <= at[0] < len(slews) and 0 <= at[1] < len(loads))
+    if not fits:
+        raise Failed(f"{where}: capacitance_at {at!r} is not a slew and a load index inside "
+                     f"{len(slews)} slews by {len(loads)} loads")
 
 
 def supply_volts(corner, supplies):
@@ -170,7 +204,8 @@ def tables(cell, entry, corner, grid, results, statics):
     vout = volts[spec["power"]]
     state_of = {"r": True, "f": False}
     out_edge = {"r": "rise" if unate == "positive_unate" else "fall", "f": "fall" if unate == "positive_unate" else "rise"}
-    shape = (len(grid["slews_ns"]), len(grid["loads_pf"]))
+    loads = liberty.loads_of(grid, entry)
+    shape = (len(grid["slews_ns"]), len(loads))
     figures = {"delay": {}, "slew": {}, "energy": {}, "energy_numpy": {}, "sense": unate}
     for edge in "rf":
         rises = out_edge[edge]
@@ -179,7 +214,7 @@ def tables(cell, entry, corner, grid, results, statics):
         energy = {name: [[0.0] * shape[1] for _ in range(shape[0])] for name in volts}
         energy_numpy = {name: [[0.0] * shape[1] for _ in range(shape[0])] for name in volts}
         for i, slew_ns in enumerate(grid["slews_ns"]):
-            for j, load in enumerate(grid["loads_pf"]):
+            for j, load in enumerate(loads):
                 run = results[(i, j)][edge]
                 delay[i][j] = run["delay"] * 1e9
                 slew[i][j] = run["slew"] * 1e9
@@ -224,7 +259,7 @@ def characterise(cells, grid, corner, header, extracted, runs, jobs):
             statics_jobs.append(((name, state), (name, entry, corner, header, netlist, nodes, {pin: level},
                                                  Path(runs) / corner["name"] / name / f"static_{int(state)}")))
         for i, slew in enumerate(grid["slews_ns"]):
-            for j, load in enumerate(grid["loads_pf"]):
+            for j, load in enumerate(liberty.loads_of(grid, entry)):
                 points.append(((name, i, j), (name, entry, corner, header, netlist, nodes, slew, load,
                                               Path(runs) / corner["name"] / name / f"s{i}_l{j}")))
     with ThreadPoolExecutor(max(1, jobs)) as pool:
@@ -235,7 +270,8 @@ def characterise(cells, grid, corner, header, extracted, runs, jobs):
         if "no_logic" in entry:
             continue
         statics = {state: static_found[(name, state)] for state in (False, True)}
-        results = {(i, j): point_found[(name, i, j)] for i in range(len(grid["slews_ns"])) for j in range(len(grid["loads_pf"]))}
+        loads = liberty.loads_of(grid, entry)
+        results = {(i, j): point_found[(name, i, j)] for i in range(len(grid["slews_ns"])) for j in range(len(loads))}
         figures[name] = tables(name, entry, corner, grid, results, statics)
     return figures, len(points) + len(statics_jobs)
 

@@ -21,7 +21,7 @@ CONFIG = REPO / "signoff" / "study.toml"
 # and 9 with keepers miss their VDDL_min rows at sf, so the sweep starts at R = 10; wider pull-ups
 # only draw more charge on the ramp
 RATIOS = tuple(range(10, 17))
-CELLS = ("ls_lh_cc_x1", "ls_lh_cr_x1")
+CELLS = ("ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4")
 PAPER_RATIO = 5
 TYP = "typ_1p20V_3p30V_25C"
 
@@ -30,6 +30,18 @@ PULL_UPS_UM = (0.30,)
 SERIES_UM = (0.30, 0.45, 0.60)
 KEEPERS_UM = (0.30, 0.50)
 OUTPUT_P_UM = (0.94, 0.40, 0.30)
+# Longer pull-ups in ls_lh_cc_x1, (m1, m3) in um: m1's current sets the ramp charge and m1 alone pulls Q_N
+# up on the falling edge, so the ramp row and the typ delay row pull m1's length apart; a longer m3 gives
+# VDDL_min spare. Only near the top of R, where VDDL_min leaves room for them
+BASE_LENGTH_UM = 0.45
+LENGTHS_UM = {"ls_lh_cc_x1": ((0.75, 0.80), (0.80, 0.65), (0.80, 0.80), (0.85, 0.80), (0.90, 0.80))}
+LONG_RATIOS = (14, 15, 16)
+LONG_KEEPERS_UM = (0.30,)
+LONG_OUTPUT_P_UM = (0.40, 0.30)
+# ls_lh_cc_x4's own variants: its output stage as drawn, and m1 alone longer, since its slow edge is
+# the rise, after m3 pulls Q up
+OWN_GRID = {"ls_lh_cc_x4": {"ratios": (12, 13, 14, 15, 16),
+                            "lengths": (None, (0.70, 0.45), (0.85, 0.45), (1.00, 0.45), (0.85, 0.65))}}
 WEIGHED = ("vddl_min", "worst", "energy", "vddl_off", "ramp")
 FINGER_UM = (1.08, 1.76)
 MOST_FINGERS = 3
@@ -45,37 +57,55 @@ def fingers(width):
     return None
 
 
-def variant_name(cell, r, pull_up, keeper, output_p, series=None):
+def variant_name(cell, r, pull_up, keeper, output_p, series=None, lengths=None):
     name = f"{cell}_r{r:02d}_p{round(pull_up * 100):03d}_k{round(keeper * 100):03d}_o{round(output_p * 100):03d}"
-    return name + (f"_s{round(series * 100):03d}" if series is not None else "")
+    name += f"_s{round(series * 100):03d}" if series is not None else ""
+    return name + (f"_l{round(lengths[0] * 100):03d}x{round(lengths[1] * 100):03d}" if lengths else "")
 
 
 def variants(cell, base):
     """(name, R, sizes) for every R and the widths around the chosen ones; sizes are None where no
-    finger count fits m2."""
+    finger count fits m2. R is m2's W/L over a pull-up of BASE_LENGTH_UM: a longer pull-up keeps m2 and
+    weakens itself by its length."""
     parts = sizing.devices(base)
     series = SERIES_UM if "m5" in parts else (None,)
+    if cell in OWN_GRID:
+        own_grid = OWN_GRID[cell]
+        grid = [(r, pull_up, keeper, parts["out_p"]["w"], None, lengths)
+                for lengths, pull_up, keeper in itertools.product(own_grid["lengths"], PULL_UPS_UM, LONG_KEEPERS_UM)
+                for r in own_grid["ratios"]]
+    else:
+        grid = [(r, pull_up, keeper, output_p, width, None)
+                for pull_up, keeper, output_p, width in itertools.product(PULL_UPS_UM, KEEPERS_UM, OUTPUT_P_UM, series)
+                for r in RATIOS]
+        grid += [(r, pull_up, keeper, output_p, width, lengths)
+                 for lengths, pull_up, keeper, output_p, width in itertools.product(
+                     LENGTHS_UM.get(cell, ()), PULL_UPS_UM, LONG_KEEPERS_UM, LONG_OUTPUT_P_UM, series)
+                 for r in LONG_RATIOS]
     found = []
-    for pull_up, keeper, output_p, width in itertools.product(PULL_UPS_UM, KEEPERS_UM, OUTPUT_P_UM, series):
-        for r in RATIOS:
-            drawn = fingers(pull_up * r * parts["m2"]["l"] / parts["m1"]["l"])
-            sizes = None if drawn is None else {"m2": drawn[1], "m1": pull_up, "m3": pull_up, "k1": keeper,
-                                                "out_p": output_p, "ng": drawn[0]}
-            if sizes and width is not None:
-                sizes["m5"] = width
-            found.append((variant_name(cell, r, pull_up, keeper, output_p, width), r, sizes))
+    for r, pull_up, keeper, output_p, width, lengths in grid:
+        drawn = fingers(pull_up * r * parts["m2"]["l"] / BASE_LENGTH_UM)
+        sizes = None if drawn is None else {"m2": drawn[1], "m1": pull_up, "m3": pull_up, "k1": keeper,
+                                            "out_p": output_p, "ng": drawn[0],
+                                            "m1_l": (lengths or (BASE_LENGTH_UM,))[0],
+                                            "m3_l": (lengths or (None, BASE_LENGTH_UM))[1]}
+        if sizes and width is not None:
+            sizes["m5"] = width
+        found.append((variant_name(cell, r, pull_up, keeper, output_p, width, lengths), r, sizes))
     own = {"m2": parts["m2"]["w"], "m1": parts["m1"]["w"], "m3": parts["m3"]["w"], "k1": parts["k1"]["w"],
-           "out_p": parts["out_p"]["w"], "ng": parts["m2"]["ng"]}
+           "out_p": parts["out_p"]["w"], "ng": parts["m2"]["ng"], "m1_l": parts["m1"]["l"], "m3_l": parts["m3"]["l"]}
     if "m5" in parts:
         own["m5"] = parts["m5"]["w"]
-    found.append((f"{cell}_schematic", round(ratio_of(base)), own))
+    found.append((f"{cell}_schematic", round(ratio_of(base) * BASE_LENGTH_UM / parts["m1"]["l"]), own))
     return found
 
 
 def schematic(base, cell, name, sizes):
-    text = sizing.resized(base, {k: v for k, v in sizes.items() if k != "ng"})
+    text = sizing.resized(base, {k: v for k, v in sizes.items() if k not in ("ng", "m1_l", "m3_l")})
     for device in ("m2", "m4"):
         text = re.sub(rf"(?m)^(X{device}\s.*\bng=)\S+", rf"\g<1>{sizes['ng']}", text)
+    for device in ("m1", "m3"):
+        text = re.sub(rf"(?m)^(X{device}\s.*\bl=)\S+", rf"\g<1>{sizes[device + '_l']:.3f}u", text)
     return re.sub(rf"\b{cell}\b", name, text)
 
 
@@ -143,18 +173,20 @@ def measure(job):
 
 
 COLUMNS = ["cell", "variant", "ratio_target", "ratio", "m2_w_um", "pull_up_w_um", "series_w_um", "keeper_w_um",
-           "output_p_w_um", "m2_fingers", "status", "area_um2", "corner", "vddl_min_v", "rise_ns", "fall_ns", "worst_edge_ns",
+           "output_p_w_um", "m1_l_um", "m3_l_um", "m2_fingers", "status", "area_um2", "corner", "vddl_min_v", "rise_ns", "fall_ns", "worst_edge_ns",
            "vddh_energy_fj", "vddl_energy_fj", "vddl_off_i_vddh_a", "ramp_a1_charge_vddh_c", "leak_worst_w"]
 
 
 def read(path):
-    lines = Path(path).read_text().splitlines()
-    if not lines or not lines[0].startswith("# generated by study/ratio_sweep.py"):
-        raise SystemExit(f"{path}: not the ratio sweep's table")
-    rows = list(csv.DictReader(lines[1:]))
-    if not rows or list(rows[0]) != COLUMNS:
-        raise SystemExit(f"{path}: the columns are not {', '.join(COLUMNS)}")
-    return rows
+    return kit.table(path, "study/ratio_sweep.py", "the ratio sweep's table", COLUMNS)
+
+
+def kept_rows(path, swept):
+    """The rows of the table at path of every cell not swept again; the table must be readable
+    unless every cell is swept."""
+    if set(swept) == set(CELLS):
+        return []
+    return [row for row in read(path) if row["cell"] not in swept]
 
 
 def figures(table, cell):
@@ -191,32 +223,64 @@ def least_meeting(table, cell):
 
 def choose_from(table, cell):
     """The sizing rule over the cell's measured variants: ((name, area, energy, least margin, set by),
-    qualifies)."""
+    qualifies, meets every row). Where no variant meets every spare, the largest least margin is taken
+    among the variants that meet every row at its bound, and among all only where none does: a margin
+    set by one unreachable spare must not buy a variant that fails another row."""
     rows = sizing.gating_rows(cell, {row["name"]: row for row in kit.limits()["spec"]}, tuple(kit.corners()), WEIGHED)
-    candidates, where = [], {}
+    bounds = [(name, figure, limit, (0.0, 0.0), corners, stretch) for name, figure, limit, _, corners, stretch in rows]
+    candidates, where, meets = [], {}, {}
     for name, points in figures(table, cell).items():
         found = {corner: {"vddl_min": value(p["vddl_min_v"]), "worst": value(p["worst_edge_ns"]),
                           "energy": float(p["vddh_energy_fj"]), "vddl_off": float(p["vddl_off_i_vddh_a"]),
                           "ramp": float(p["ramp_a1_charge_vddh_c"])} for corner, p in points.items()}
         least, where[name] = sizing.least_margin(found, rows)
+        meets[name] = sizing.least_margin(found, bounds)[0] >= 0
         typ = points[TYP]
         candidates.append((name, float(typ["area_um2"]), float(typ["vddh_energy_fj"]), least))
     best, qualifies = sizing.choose(candidates)
-    return (*best, where[best[0]]), qualifies
+    if not qualifies and any(meets[c[0]] for c in candidates):
+        best = max((c for c in candidates if meets[c[0]]), key=lambda c: (c[3], c[0]))
+    return (*best, where[best[0]]), qualifies, meets[best[0]]
+
+
+def write_choice():
+    table = read(RESULTS / "ratio_sweep.csv")
+    with open(RESULTS / "ratio_choice.csv", "w", newline="") as file:
+        file.write("# generated by study/ratio_sweep.py: the variant chosen for each cell from ratio_sweep.csv\n")
+        out = csv.writer(file)
+        out.writerow(["cell", "variant", "ratio", "m2_w_um", "m2_fingers", "pull_up_w_um", "series_w_um", "keeper_w_um",
+                      "output_p_w_um", "m1_l_um", "m3_l_um", "area_um2", "vddh_energy_typ_fj", "least_margin", "set_by", "qualifies",
+                      "meets_rows", "least_ratio"])
+        for cell in CELLS:
+            (name, area, energy, least, where), qualifies, meets = choose_from(table, cell)
+            row = next(r for r in table if r["variant"] == name)
+            least_r = least_meeting(table, cell)
+            out.writerow([cell, name, row["ratio"], row["m2_w_um"], row["m2_fingers"], row["pull_up_w_um"], row["series_w_um"],
+                          row["keeper_w_um"], row["output_p_w_um"], row["m1_l_um"], row["m3_l_um"], f"{area:.4f}", f"{energy:.2f}", f"{least:.4f}", where, "yes" if qualifies else "no",
+                          "yes" if meets else "no", least_r or "none"])
+            print(f"{cell}: {name}, least margin {least:.4f} ({where}); the least R meeting the VDDL_min row with "
+                  f"{sizing.SPARE_V * 1000:.0f} mV to spare is {least_r}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="VDDL_min, edges and energy of drawn, extracted variants against R")
     parser.add_argument("--ratios", nargs="+", type=int, default=list(RATIOS))
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--cells", nargs="+", choices=CELLS, default=list(CELLS),
+                        help="cells to sweep; the other cells keep their rows of the committed table")
+    parser.add_argument("--choose", action="store_true", help="only choose again from the committed table")
     args = parser.parse_args(argv)
+    if args.choose:
+        write_choice()
+        return 0
+    kept = kept_rows(RESULTS / "ratio_sweep.csv", args.cells)
     if not sizing.DRCELLS.is_file():
         raise SystemExit(f"{sizing.DRCELLS} is missing: run `cargo build --release`")
 
     for folder in ("gds", "lef", "cells"):
         (RUNS / folder).mkdir(parents=True, exist_ok=True)
     plan, refused = [], {}
-    for cell in CELLS:
+    for cell in args.cells:
         base = (REPO / "cells" / f"{cell}.spice").read_text()
         for name, r, sizes in variants(cell, base):
             if r not in args.ratios and not name.endswith("_schematic"):
@@ -254,39 +318,30 @@ def main(argv=None):
 
     areas = {name: sizing.lef_area(RUNS / "lef" / f"{name}.lef") for name in good}
     RESULTS.mkdir(parents=True, exist_ok=True)
+    lines = [(row["cell"], [row[column] for column in COLUMNS]) for row in kept]
+    for cell, r, name, sizes, exact in plan:
+        sizes = sizes or {}
+        head = [cell, name, r, f"{exact:.3f}",
+                *(f"{sizes[k]:.3f}" if k in sizes else "" for k in ("m2", "m1", "m5", "k1", "out_p", "m1_l", "m3_l")),
+                sizes.get("ng", "")]
+        if name in refused:
+            lines.append((cell, head + [refused[name]] + [""] * (len(COLUMNS) - len(head) - 1)))
+            continue
+        for corner_name in corners:
+            f = found[(name, corner_name)]
+            lines.append((cell, head + ["measured", f"{areas[name]:.4f}", corner_name, sizing.shown(f["vddl_min"], 4),
+                                        sizing.shown(f["rise"], 4), sizing.shown(f["fall"], 4), sizing.shown(f["worst"], 4),
+                                        f"{f['energy']:.2f}", f"{f['energy_l']:.2f}", f"{f['vddl_off']:.4e}",
+                                        f"{f['ramp']:.4e}", f"{f['leak']:.4e}"]))
     with open(RESULTS / "ratio_sweep.csv", "w", newline="") as file:
         file.write("# generated by study/ratio_sweep.py: drawn, extracted variants against R, benches/vddl_min.py, "
                    "benches/edges.py and benches/supply_states.py\n")
         out = csv.writer(file)
         out.writerow(COLUMNS)
-        for cell, r, name, sizes, exact in plan:
-            sizes = sizes or {}
-            head = [cell, name, r, f"{exact:.3f}",
-                    *(f"{sizes[k]:.3f}" if k in sizes else "" for k in ("m2", "m1", "m5", "k1", "out_p")), sizes.get("ng", "")]
-            if name in refused:
-                out.writerow(head + [refused[name]] + [""] * (len(COLUMNS) - len(head) - 1))
-                continue
-            for corner_name in corners:
-                f = found[(name, corner_name)]
-                out.writerow(head + ["measured", f"{areas[name]:.4f}", corner_name, sizing.shown(f["vddl_min"], 4),
-                                     sizing.shown(f["rise"], 4), sizing.shown(f["fall"], 4), sizing.shown(f["worst"], 4),
-                                     f"{f['energy']:.2f}", f"{f['energy_l']:.2f}", f"{f['vddl_off']:.4e}",
-                                     f"{f['ramp']:.4e}", f"{f['leak']:.4e}"])
+        for _, line in sorted(lines, key=lambda entry: CELLS.index(entry[0])):
+            out.writerow(line)
 
-    table = read(RESULTS / "ratio_sweep.csv")
-    with open(RESULTS / "ratio_choice.csv", "w", newline="") as file:
-        file.write("# generated by study/ratio_sweep.py: the variant chosen for each cell from ratio_sweep.csv\n")
-        out = csv.writer(file)
-        out.writerow(["cell", "variant", "ratio", "m2_w_um", "m2_fingers", "pull_up_w_um", "series_w_um", "keeper_w_um",
-                      "output_p_w_um", "area_um2", "vddh_energy_typ_fj", "least_margin", "set_by", "qualifies", "least_ratio"])
-        for cell in CELLS:
-            (name, area, energy, least, where), qualifies = choose_from(table, cell)
-            row = next(r for r in table if r["variant"] == name)
-            least_r = least_meeting(table, cell)
-            out.writerow([cell, name, row["ratio"], row["m2_w_um"], row["m2_fingers"], row["pull_up_w_um"], row["series_w_um"],
-                          row["keeper_w_um"], row["output_p_w_um"], f"{area:.4f}", f"{energy:.2f}", f"{least:.4f}", where, "yes" if qualifies else "no", least_r or "none"])
-            print(f"{cell}: {name}, least margin {least:.4f} ({where}); the least R meeting the VDDL_min row with "
-                  f"{sizing.SPARE_V * 1000:.0f} mV to spare is {least_r}")
+    write_choice()
     print(f"wrote {RESULTS / 'ratio_sweep.csv'}, {RESULTS / 'ratio_choice.csv'} and {CONFIG.relative_to(REPO)}")
     return 0
 

@@ -36,8 +36,8 @@ INPUT_SUPPLIES = {"VDDL": "vddl", "VDDH": "vdd"}
 
 # ENTRIES
 
-OURS = ("ls_lh_cc_x1", "ls_lh_cr_x1")
-NOT_BUILT = ("ls_lh_cm_x1", "ls_hl_x1")
+OURS = ("ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4", "ls_lh_cm_x1")
+NOT_BUILT = ("ls_hl_x1",)
 
 # Each kit entry: its library, its ports onto the bench's, and the bench entry; an entry that is not
 # named after its cell names the cell and its label in the table. vss and iovss of the LevelDown both

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,6 +16,8 @@ sys.path.insert(0, str(ROOT / "study"))
 
 import characterise  # noqa: E402
 import kit  # noqa: E402
+import liberty  # noqa: E402
+import specify  # noqa: E402
 import spice  # noqa: E402
 from spice import Failed  # noqa: E402
 
@@ -383,3 +386,255 @@ def test_an_undefined_parameter_fails_naming_it(tmp_path):
     deck = "* a deck whose source names a parameter nobody defines\nV1 a 0 {nokit_supply}\nR1 a 0 1k\n.op\n.end\n"
     with pytest.raises(spice.Failed, match="(?i)undefined parameter"):
         spice.run(deck, tmp_path, "undefined")
+
+
+# LOAD INDEXES
+
+GRID_CELLS = CASES / "grid_cells.toml"
+OWN_LOADS = {"last": CASES / "own_loads_last.toml", "first": CASES / "own_loads_first.toml"}
+X4 = "ls_lh_cc_x4"
+X4_LOADS = [0.004, 0.016, 0.040, 0.100, 0.240]
+GRID_LOADS = [0.001, 0.004, 0.010, 0.025, 0.060]
+# liberty.library reads only the temperature and the two supplies of a corner.
+CORNER = {"name": TYP, "temp": 25, "vdd": 3.3, "params": {"vddl": 1.2}}
+
+
+def made_figures(grid, cells):
+    """Figures of every cell with logic over its own loads, each entry telling its cell, slew and load apart."""
+    figures = {}
+    for name, entry in cells.items():
+        if "no_logic" in entry:
+            continue
+        (pin, _), = entry["inputs"].items()
+        (_, spec), = entry["outputs"].items()
+        seed = 1 + sum(map(ord, name)) % 11
+        slews, loads = range(len(grid["slews_ns"])), range(len(liberty.loads_of(grid, entry)))
+
+        def made(scale):
+            return [[scale * seed * (1 + i) * (3 + 7 * j) / 17 for j in loads] for i in slews]
+
+        leakage = {state: {supply: (seed + 5 * state) / (3 + s) for s, supply in enumerate(entry["supplies"])}
+                   for state in (False, True)}
+        figures[name] = {
+            "sense": characterise.sense(spec["function"], pin),
+            "delay": {"rise": made(0.011), "fall": made(0.013)},
+            "slew": {"rise": made(0.007), "fall": made(0.005)},
+            "energy": {edge: {supply: made(scale / (2 + s)) for s, supply in enumerate(entry["supplies"])}
+                       for edge, scale in (("rise", 0.0003), ("fall", -0.00002))},
+            "capacitance": {"rise": 0.005 * seed / 3, "fall": 0.005 * seed / 7},
+            "leakage": leakage,
+            "worst_leakage": characterise.worst_state(list(leakage.items()))}
+    return figures
+
+
+def written(path):
+    grid, cells = characterise.load_cells(path)
+    figures = made_figures(grid, cells)
+    areas = {name: 1.25 * (1 + sum(map(ord, name)) % 7) for name in cells}
+    return grid, cells, figures, liberty.library(TYP, CORNER, grid, cells, figures, areas)
+
+
+def blocks(text):
+    """The header and each cell's text of a written library."""
+    header, *cells = text.split("\n  cell (")
+    return header, {block.split(")", 1)[0]: block for block in cells}
+
+
+def templates(library, kind):
+    found = {}
+    for group in library.named(kind):
+        assert group.args[0] not in found, f"{kind} {group.args[0]} is declared twice"
+        found[group.args[0]] = [specify.numbers(group.complex[f"index_{n}"][0][0], f"index_{n}") for n in (1, 2)]
+    return found
+
+
+def table_names(library, cell):
+    group, = (group for group in library.named("cell") if group.args == [cell])
+    output, = (pin for pin in group.named("pin") if pin.attributes.get("direction") == "output")
+    timing, = output.named("timing")
+    delays = {table.args[0] for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+              for table in timing.named(kind)}
+    energies = {table.args[0] for power in output.named("internal_power") for kind in ("rise_power", "fall_power")
+                for table in power.named(kind)}
+    return delays, energies, float(output.attributes["max_capacitance"])
+
+
+def test_cells_on_the_grid_write_the_text_they_wrote_before_own_loads():
+    *_, text = written(GRID_CELLS)
+    assert text == (CASES / "grid_cells.lib").read_text()
+
+
+@pytest.mark.parametrize("order", OWN_LOADS)
+def test_a_cell_with_its_own_loads_gets_its_own_templates(order):
+    grid, _, _, text = written(OWN_LOADS[order])
+    library = specify.parse(text)
+    slews = grid["slews_ns"]
+    assert templates(library, "lu_table_template") == {"delay_template": [slews, GRID_LOADS],
+                                                       "delay_template_240ff": [slews, X4_LOADS]}
+    assert templates(library, "power_lut_template") == {"energy_template": [slews, GRID_LOADS],
+                                                        "energy_template_240ff": [slews, X4_LOADS]}
+    assert table_names(library, X4) == ({"delay_template_240ff"}, {"energy_template_240ff"}, 0.24)
+    for name in ("hv_inv_x1", "ls_lh_cc_x1"):
+        assert table_names(library, name) == ({"delay_template"}, {"energy_template"}, 0.06)
+
+
+def test_the_order_of_cells_changes_no_cell_text():
+    last, first = (blocks(written(OWN_LOADS[order])[3]) for order in ("last", "first"))
+    assert last[0] == first[0]
+    assert last[1] == first[1]
+
+
+def test_cells_on_the_grid_write_the_same_text_beside_a_cell_with_its_own_loads():
+    _, grid_only = blocks((CASES / "grid_cells.lib").read_text())
+    header, mixed = blocks(written(OWN_LOADS["last"])[3])
+    for name in ("hv_inv_x1", "ls_lh_cc_x1"):
+        assert mixed[name] == grid_only[name]
+    assert header.startswith(blocks((CASES / "grid_cells.lib").read_text())[0])
+
+
+def test_a_cell_without_loads_keeps_the_grid_loads():
+    grid, cells = characterise.load_cells(OWN_LOADS["last"])
+    assert "loads_pf" not in cells["ls_lh_cc_x1"]
+    assert liberty.loads_of(grid, cells["ls_lh_cc_x1"]) == GRID_LOADS
+    assert liberty.loads_of(grid, cells[X4]) == X4_LOADS
+
+
+def test_cells_sharing_a_load_index_share_its_templates():
+    grid, cells = characterise.load_cells(OWN_LOADS["last"])
+    cells["ls_lh_cr_x4"] = dict(cells[X4])
+    cells["hv_inv_x1"] = dict(cells["hv_inv_x1"], loads_pf=list(GRID_LOADS))
+    assert liberty.templates(grid, cells) == {"": GRID_LOADS, "_240ff": X4_LOADS}
+    text = liberty.library(TYP, CORNER, grid, cells, made_figures(grid, cells), dict.fromkeys(cells, 1.0))
+    library = specify.parse(text)
+    assert list(templates(library, "lu_table_template")) == ["delay_template", "delay_template_240ff"]
+    assert table_names(library, "ls_lh_cr_x4")[:2] == ({"delay_template_240ff"}, {"energy_template_240ff"})
+    assert table_names(library, "hv_inv_x1")[:2] == ({"delay_template"}, {"energy_template"})
+
+
+# The x4 index has 0.004 and 0.016 pF at the same distance from 0.01 pF; specify.py takes the smaller.
+@pytest.mark.parametrize("cell, column", [(X4, 0), ("ls_lh_cc_x1", 2)])
+def test_specify_reads_each_cell_at_the_nearest_point_of_its_own_index(cell, column):
+    grid, _, figures, text = written(OWN_LOADS["first"])
+    library = specify.parse(text)
+    group, = (group for group in library.named("cell") if group.args == [cell])
+    output, = (pin for pin in group.named("pin") if pin.attributes.get("direction") == "output")
+    timing, = output.named("timing")
+    row = grid["slews_ns"].index(0.06)
+    for kind, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
+        picked = specify.entry(library, "own_loads_first", cell, timing, kind)
+        assert picked == pytest.approx(figures[cell]["delay"][edge][row][column], rel=1e-5)
+
+
+def test_tables_that_do_not_fit_the_cells_loads_fail():
+    grid, cells = characterise.load_cells(OWN_LOADS["last"])
+    figures = made_figures(grid, cells)
+    cells[X4] = dict(cells[X4], loads_pf=X4_LOADS[:4])
+    with pytest.raises(Failed, match=rf"{X4}: a table is not 5 slews by 4 loads"):
+        liberty.library(TYP, CORNER, grid, cells, figures, dict.fromkeys(cells, 1.0))
+
+
+def test_a_cell_with_logic_and_no_figures_fails_naming_it():
+    grid, cells = characterise.load_cells(OWN_LOADS["last"])
+    figures = made_figures(grid, cells)
+    del figures[X4]
+    with pytest.raises(Failed, match=rf"{X4}: no figures"):
+        liberty.library(TYP, CORNER, grid, cells, figures, dict.fromkeys(cells, 1.0))
+
+
+X4_LINE = "loads_pf = [0.004, 0.016, 0.040, 0.100, 0.240]"
+
+
+@pytest.mark.parametrize("line", [
+    "loads_pf = [0.004, 0.016, 0.100, 0.040, 0.240]",
+    "loads_pf = [0.004, 0.016, 0.016, 0.100, 0.240]",
+    "loads_pf = [0.240, 0.100, 0.040, 0.016, 0.004]",
+    "loads_pf = []",
+    'loads_pf = ["0.004", "0.016", "0.040", "0.100", "0.240"]',
+    "loads_pf = [0.004, 0.016, 0.040, true, 0.240]",
+    'loads_pf = "0.004, 0.016, 0.040, 0.100, 0.240"',
+    "loads_pf = 0.240",
+    "loads_pf = [0.0, 0.016, 0.040, 0.100, 0.240]",
+    "loads_pf = [-0.004, 0.016, 0.040, 0.100, 0.240]",
+    "loads_pf = [0.004, 0.016, 0.040, 0.100, inf]",
+    "loads_pf = [nan, 0.016, 0.040, 0.100, 0.240]",
+    "loads_pf = [[0.004], [0.016]]",
+    X4_LINE + "\nslews_ns = [0.02, 0.06, 0.15, 0.40, 1.00]",
+    X4_LINE + "\ncapacitance_at = [2, 0]",
+], ids=["decreasing_pair", "repeated", "falling", "empty", "strings", "boolean", "one_string", "bare_number",
+        "zero", "negative", "infinite", "not_a_number", "nested", "own_slews", "own_capacitance_point"])
+def test_a_bad_load_index_fails_naming_the_file_and_cell(tmp_path, line):
+    path = tmp_path / "cells.toml"
+    path.write_text(OWN_LOADS["last"].read_text().replace(X4_LINE, line))
+    with pytest.raises(Failed, match=rf"^{re.escape(str(path))}: {X4}: "):
+        characterise.load_cells(path)
+
+
+def test_a_capacitance_point_past_the_cells_loads_fails_naming_it(tmp_path):
+    path = tmp_path / "cells.toml"
+    text = OWN_LOADS["last"].read_text().replace("capacitance_at = [2, 0]", "capacitance_at = [2, 1]")
+    path.write_text(text.replace(X4_LINE, "loads_pf = [0.004]"))
+    with pytest.raises(Failed, match=rf"^{re.escape(str(path))}: {X4}: capacitance_at"):
+        characterise.load_cells(path)
+    path.write_text(text.replace(X4_LINE, "loads_pf = [0.004, 0.016]"))
+    assert characterise.load_cells(path)[1][X4]["loads_pf"] == [0.004, 0.016]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("loads_pf = [0.001, 0.004, 0.010, 0.025, 0.060]", "loads_pf = [0.001, 0.010, 0.004, 0.025, 0.060]"),
+    ("slews_ns = [0.02, 0.06, 0.15, 0.40, 1.00]", "slews_ns = [0.02, 0.06, 0.15, 0.40, -1.00]"),
+    ("capacitance_at = [2, 0]", "capacitance_at = [5, 0]"),
+    ("capacitance_at = [2, 0]", "capacitance_at = [2.0, 0]"),
+], ids=["loads", "slews", "capacitance_point", "capacitance_point_float"])
+def test_a_bad_grid_fails_naming_it(tmp_path, old, new):
+    path = tmp_path / "cells.toml"
+    path.write_text(OWN_LOADS["last"].read_text().replace(old, new))
+    with pytest.raises(Failed, match=rf"^{re.escape(str(path))}: \[grid\]"):
+        characterise.load_cells(path)
+
+
+def test_two_load_indexes_that_would_share_template_names_fail_naming_both(tmp_path):
+    path = tmp_path / "cells.toml"
+    text = OWN_LOADS["last"].read_text()
+    path.write_text(text.replace('tail_ns = 2.0', 'tail_ns = 2.0\nloads_pf = [0.008, 0.016, 0.040, 0.100, 0.240]'))
+    with pytest.raises(Failed, match=rf"^{re.escape(str(path))}: hv_inv_x1 and {X4} .* 0.24 pF"):
+        characterise.load_cells(path)
+
+
+# CHARACTERISING OVER OWN LOADS
+
+def test_each_cell_runs_over_its_own_loads(typ, tmp_path, monkeypatch):
+    corner, header = typ
+    grid, cells = characterise.load_cells(OWN_LOADS["first"])
+    cells = {name: entry for name, entry in cells.items() if name in (X4, "ls_lh_cc_x1")}
+    for name in cells:
+        (tmp_path / f"{name}.spice").write_text(f".subckt {name} A Y VDDH VDDL VSS\n.ends {name}\n")
+    loads = {}
+
+    def point(job):
+        name, *_, load, folder = job
+        loads.setdefault(name, []).append(load)
+        results = hand_results({})[(0, 0)]
+        if folder.name == "s2_l0":
+            results = {edge: dict(run, charges=dict(run["charges"], vpin=(2 * run["charges"]["vpin"][0],) * 2))
+                       for edge, run in results.items()}
+        return results
+
+    monkeypatch.setattr(characterise, "point", point)
+    monkeypatch.setattr(characterise, "static", lambda job: dict(HAND_STATICS[False]))
+    figures, count = characterise.characterise(cells, grid, corner, header, tmp_path, tmp_path / "runs", 1)
+    slews = len(grid["slews_ns"])
+    assert loads == {X4: X4_LOADS * slews, "ls_lh_cc_x1": GRID_LOADS * slews}
+    assert count == 2 * (slews * 5 + 2)
+    for name in cells:
+        assert [len(line) for line in figures[name]["delay"]["rise"]] == [5] * slews
+        assert figures[name]["capacitance"]["rise"] == pytest.approx(2 * C_PIN * 1e12)
+
+
+def test_the_ideal_gate_runs_at_its_own_load(typ, tmp_path):
+    corner, header = typ
+    grid, cells = characterise.load_cells(CASES / "ideal_own_loads.toml")
+    figures, count = characterise.characterise(cells, grid, corner, header, CASES, tmp_path, 1)
+    assert count == 3
+    tau_ns = 0.008e-12 * math.log(2) * 1e9
+    assert figures["ideal_gate"]["delay"]["rise"] == [[pytest.approx(R_UP * tau_ns, rel=0.02)]]
+    assert figures["ideal_gate"]["delay"]["fall"] == [[pytest.approx(R_DOWN * tau_ns, rel=0.02)]]

@@ -171,3 +171,17 @@ def test_a_sharp_flip_on_the_ramp_completes(tmp_path):
     found = printed(run_bench(tmp_path, "cr_step_case", CASES / "cr_step_case.spice", SF))
     assert found["ramp_a1_from_y0_charge_vddh"] > 1e-12
     assert found["vddl_off_i_vddh"] < 1e-9
+
+
+# THE CURRENT MIRROR
+
+# ls_lh_cm_x1 conducts by design with A low. Its static current at the DC point seeded from the held
+# state and the current that the held transient settles to are two simulations of one state.
+def test_the_mirror_current_at_its_dc_point_matches_the_held_transient(tmp_path):
+    done = run_bench(tmp_path, "ls_lh_cm_x1", ROOT / "cells" / "ls_lh_cm_x1.spice")
+    found = printed(done)
+    vectors = supply_states.raw(tmp_path / "run" / "held.raw")
+    tail = -supply_states.vector(vectors, "i(vvddh_both_a0)", "held")[-1]
+    assert found["both_a0_i_vddh"] > 10e-6
+    assert found["both_a0_i_vddh"] == pytest.approx(tail, rel=0.01)
+    assert found["both_a1_i_vddh"] < 1e-3 * found["both_a0_i_vddh"]

@@ -17,7 +17,7 @@ use template::Template;
 use template_cells::{hv_fill, hv_inv_x1, hv_tap};
 
 /// Every cell the generators draw, in library order.
-pub const NAMES: &[&str] = &["hv_inv_x1", "hv_tap", "hv_fill", "ls_lh_cc_x1", "ls_lh_cr_x1"];
+pub const NAMES: &[&str] = &["hv_inv_x1", "hv_tap", "hv_fill", "ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4", "ls_lh_cm_x1"];
 
 /// The template's island test cells, drawn from schematics of their own (tests/cases/island).
 pub const TEST_NAMES: &[&str] = &["island_lv_test", "island_hv_test"];
@@ -53,6 +53,8 @@ pub fn generate(ctx: &Ctx, name: &str) -> Result<Vec<Cell>> {
         "hv_fill" => hv_fill(ctx)?,
         "ls_lh_cc_x1" => up_shifters::ls_lh_cc_x1(ctx)?,
         "ls_lh_cr_x1" => up_shifters::ls_lh_cr_x1(ctx)?,
+        "ls_lh_cc_x4" => up_shifters::ls_lh_cc_x4(ctx)?,
+        "ls_lh_cm_x1" => up_shifters::ls_lh_cm_x1(ctx)?,
         "island_lv_test" => template_cells::input_test(ctx, name)?,
         "island_hv_test" => template_cells::island_test(ctx, name)?,
         _ => return fail!("no generator draws a cell named {name}"),

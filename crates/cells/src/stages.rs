@@ -73,6 +73,135 @@ pub(crate) fn inverter(c: &mut Cell, t: &Template, mn: &schematic::Device, mp: &
     Ok(Inverter { n, p, out: out_strip, track })
 }
 
+/// An inverter of several fingers, drawn by `fingers`.
+pub(crate) struct Fingers {
+    pub n: Placed,
+    pub p: Placed,
+    /// The output strip between the NMOS drains' join and the PMOS drains' join
+    pub out: Rect,
+    /// The Metal2 track the output strip covers
+    pub track: i64,
+    /// GatPoly from each NMOS gate to the PMOS gate over it
+    pub bridges: Vec<Rect>,
+    /// GatPoly across the bridges, Gat_d above the NMOS Activ
+    pub bar: Rect,
+}
+
+/// An inverter of as many PMOS fingers as NMOS fingers at x: the NMOS on the row's N+ edge, the PMOS
+/// at the top of the band, gate over gate, columns alternating from a source at the left (without
+/// contacts where `shared_source`, its Activ joining the one before). The NMOS takes source contacts
+/// below the VDDL band and drain contacts above it, the PMOS one source contact at the top. Sources
+/// are strapped to the rails, drains joined on Metal1, and the output strip on net `out` runs from
+/// join to join on the Metal2 track nearest their middle; no labels.
+/// Where the gates differ in length the two pitches differ too, so the PMOS is shifted by half the
+/// drift over all fingers and the middle finger's gates stand centred over each other.
+pub(crate) fn fingers(c: &mut Cell, t: &Template, mn: &Device, mp: &Device, x: i64, out: &str, shared_source: bool) -> Result<Fingers> {
+    let r = &t.rules;
+    let name = c.name.clone();
+    if mn.ng != mp.ng {
+        return fail!("{name}: X{} has {} fingers and X{} {}; an inverter stage stands one PMOS finger over each NMOS finger", mn.name, mn.ng, mp.name, mp.ng);
+    }
+    let count = mn.ng.max(1);
+    let (n_y0, n_y1) = nmos_finger(&name, t, mn)?;
+    let p_y1 = t.pactiv_y1;
+    let p_y0 = p_y1 - mp.w / count;
+    if p_y0 < t.pactiv_y0 {
+        return fail!("{name}: X{} has fingers of {} nm; the row draws PMOS fingers up to {} nm", mp.name, mp.w / count, p_y1 - t.pactiv_y0);
+    }
+
+    // Sources at even columns
+    let top_cont = (p_y1 - r.act_enc_cnt - r.cnt, p_y1);
+    let mut n_windows: Vec<Option<(i64, i64)>> = vec![];
+    let mut p_windows: Vec<Option<(i64, i64)>> = vec![];
+    let mut nets = vec![];
+    for k in 0..=count {
+        if k % 2 == 0 {
+            n_windows.push(Some((n_y0, t.keepout.0)));
+            p_windows.push(Some(top_cont));
+            nets.push(("VSS", "VDDH"));
+        } else {
+            n_windows.push(Some((t.keepout.1, n_y1)));
+            p_windows.push(Some((p_y0, p_y1)));
+            nets.push((out, out));
+        }
+    }
+    if shared_source {
+        n_windows[0] = None;
+        p_windows[0] = None;
+    }
+    let (n_nets, p_nets): (Vec<&str>, Vec<&str>) = nets.into_iter().unzip();
+    let n = mos::place(c, r, mn, x, n_y0, &n_windows, &n_nets)?;
+    let p = mos::place(c, r, mp, x + pmos_shift(mn, mp), p_y0, &p_windows, &p_nets)?;
+
+    // Gate over gate, and the bar across
+    let mut bridges = vec![];
+    for (k, (ng, pg)) in n.gates.iter().zip(&p.gates).enumerate() {
+        let (x0, x1) = (ng.x0.max(pg.x0), ng.x1.min(pg.x1));
+        if x1 - x0 < r.poly_width {
+            return fail!("{name}: over {count} fingers X{}'s gates drift from X{}'s; finger {} overlaps by {} nm, under Gat_a", mp.name, mn.name, k + 1, x1 - x0);
+        }
+        let bridge = Rect::new(x0, ng.y1 - r.endcap, x1, pg.y0 + r.endcap);
+        poly(c, bridge);
+        bridges.push(bridge);
+    }
+    let bar_y0 = n.activ.y1 + r.poly_to_activ;
+    let bar = Rect::new(bridges[0].x0, bar_y0, bridges.last().unwrap().x1, bar_y0 + r.poly_width);
+    poly(c, bar);
+
+    // Sources to the rails
+    for col in n.columns.iter().step_by(2).filter(|col| col.m1.is_some()) {
+        to_vss(c, col);
+    }
+    for col in p.columns.iter().step_by(2).filter(|col| col.m1.is_some()) {
+        to_vddh(c, t, col);
+    }
+
+    // Drains: NMOS joined at their top contacts, PMOS at their bottom ones or M1_b under the sources
+    let n_drains: Vec<Rect> = n.columns.iter().skip(1).step_by(2).map(m1).collect();
+    let p_drains: Vec<Rect> = p.columns.iter().skip(1).step_by(2).map(m1).collect();
+    let (nd, pd) = (n_drains[0], p_drains[0]);
+    let n_join = Rect::new(nd.x0, nd.y1 - r.m1_width, n_drains.last().unwrap().x1, nd.y1);
+    let join_y0 = pd.y0.min(top_cont.0 - r.m1_space - r.m1_width);
+    let p_join = Rect::new(pd.x0, join_y0, p_drains.last().unwrap().x1, join_y0 + r.m1_width);
+    let inner = (n_join.x0.max(p_join.x0), n_join.x1.min(p_join.x1));
+    let (strip_y, cover) = if n_drains.len() == 1 {
+        ((nd.y0, pd.y1), Some((nd.x0.min(pd.x0), nd.x1.max(pd.x1))))
+    } else {
+        c.metal(out, "Metal1", n_join);
+        c.metal(out, "Metal1", p_join);
+        for d in p_drains.iter().filter(|d| d.y0 > join_y0) {
+            c.metal(out, "Metal1", Rect::new(d.x0, join_y0, d.x1, d.y1));
+        }
+        ((nd.y0, p_join.y1), None)
+    };
+    let middle = cover.unwrap_or(inner);
+    let track = t.track_near((middle.0 + middle.1) / 2);
+    let (sx0, sx1) = strip_x(t, track, cover.unwrap_or((track, track)));
+    let strip = Rect::new(sx0, strip_y.0, sx1, strip_y.1);
+    if cover.is_none() && (sx0 < inner.0 || sx1 > inner.1) {
+        return fail!("{name}: no Metal2 track lies between X{}'s first and last drains", mn.name);
+    }
+
+    // The strip keeps M1_b from the sources and their straps
+    let n_sources = n.columns.iter().step_by(2).filter_map(|col| col.m1).map(|m| Rect::new(m.x0, 0, m.x1, m.y1));
+    let p_sources = p.columns.iter().step_by(2).filter_map(|col| col.m1).map(|m| Rect::new(m.x0, m.y0, m.x1, t.h));
+    for source in n_sources.chain(p_sources) {
+        let dx = (source.x0 - strip.x1).max(strip.x0 - source.x1);
+        let dy = (source.y0 - strip.y1).max(strip.y0 - source.y1);
+        if dx < r.m1_space && dy < r.m1_space {
+            return fail!("{name}: the output strip of X{} and X{} is closer than M1_b to a source", mn.name, mp.name);
+        }
+    }
+    c.metal(out, "Metal1", strip);
+    Ok(Fingers { n, p, out: strip, track, bridges, bar })
+}
+
+/// How far right of the NMOS `fingers` draws the PMOS: half the drift of the gates over all fingers,
+/// on the 5 nm grid.
+pub(crate) fn pmos_shift(mn: &Device, mp: &Device) -> i64 {
+    (mn.l - mp.l) * mn.ng.max(1) / 10 * 5
+}
+
 pub(crate) fn expect_kind(cell: &str, dev: &schematic::Device, kind: Kind) -> Result<()> {
     if Kind::of(&dev.model)? != kind {
         return fail!("{cell}: X{} is {}, and the generator draws it as {kind:?}", dev.name, dev.model);
@@ -105,19 +234,21 @@ pub(crate) fn reshape(c: &mut Cell, from: Rect, to: Rect) -> Result<()> {
     }
 }
 
-/// Redraw the Activ of a chain of top-aligned PMOS that share columns, left to right: beside a
-/// narrower neighbour a device's Activ ends Gat_d short of that neighbour's gate, which still covers
-/// the shared column, since Gat_d is less than Cnt_f; it keeps Act_c beyond its own gate.
+/// Redraw the Activ of a chain of devices that share columns and one edge, top-aligned PMOS or
+/// bottom-aligned NMOS, left to right: beside a narrower neighbour a device's Activ ends Gat_d short
+/// of that neighbour's gate, which still covers the shared column, since Gat_d is less than Cnt_f; it
+/// keeps Act_c beyond its own gate.
 pub(crate) fn step_chain(c: &mut Cell, r: &Rules, chain: &[&Placed]) -> Result<()> {
+    let narrower = |a: &Placed, b: &Rect| a.activ.y0 > b.y0 || a.activ.y1 < b.y1;
     for (i, device) in chain.iter().enumerate() {
         let mut activ = device.activ;
         if let Some(left) = i.checked_sub(1).map(|j| chain[j]) {
-            if left.activ.y0 > activ.y0 {
+            if narrower(left, &activ) {
                 activ.x0 = left.gates.last().unwrap().x1 + r.poly_to_activ;
             }
         }
         if let Some(right) = chain.get(i + 1) {
-            if right.activ.y0 > activ.y0 {
+            if narrower(right, &activ) {
                 activ.x1 = right.gates[0].x0 - r.poly_to_activ;
             }
         }

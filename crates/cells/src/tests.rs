@@ -33,7 +33,7 @@ fn with(sets: &[&str]) -> Ctx {
 #[test]
 fn nmos_fingers_one_step_past_the_row_window_are_refused() {
     let two = ["m2.ng=2", "m4.ng=2"];
-    for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+    for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4"] {
         assert!(generate(&with(&["m2.w=2.16u", "m4.w=2.16u", two[0], two[1]]), cell).is_ok(), "{cell}");
         assert!(generate(&with(&["m2.w=3.52u", "m4.w=3.52u", two[0], two[1]]), cell).is_ok(), "{cell}");
         for w in ["2.15u", "3.53u"] {
@@ -45,7 +45,7 @@ fn nmos_fingers_one_step_past_the_row_window_are_refused() {
 
 #[test]
 fn an_island_pmos_one_step_too_wide_is_refused() {
-    for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+    for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4", "ls_lh_cm_x1"] {
         assert!(generate(&with(&["in_p.w=1.10u"]), cell).is_ok(), "{cell}");
         assert!(generate(&with(&["in_p.w=1.105u"]), cell).unwrap_err().0.contains("island"), "{cell}");
     }
@@ -59,7 +59,7 @@ fn an_island_pmos_one_step_too_wide_is_refused() {
 /// under the row's N+ Activ edge.
 #[test]
 fn a_thin_in_n_one_step_past_either_limit_is_refused() {
-    for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+    for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4", "ls_lh_cm_x1"] {
         assert!(generate(&with(&["in_n.w=0.41u"]), cell).is_ok(), "{cell}");
         assert!(generate(&with(&["in_n.w=0.405u"]), cell).unwrap_err().0.contains("too narrow"), "{cell}");
         assert!(generate(&with(&["in_n.w=0.98u"]), cell).is_ok(), "{cell}");
@@ -85,12 +85,12 @@ fn a_thick_input_inverter_is_refused() {
 /// m2 and m4 take one to three fingers each. ls_lh_cc_x1's output NMOS shares m2's last source
 /// column and stands Act_b apart where m2 ends on its drain; a device with two drains has them
 /// joined in Metal1 above the VDDL band.
-/// With pull-downs in two fingers of 1.65 um, above 0.585 um ls_lh_cc_x1's keepers reach Q_N's
-/// GatPoly under them; with fingers of 1.35 um, above 0.66 um ls_lh_cr_x1's reach NW_d1 of the
+/// With pull-downs in two fingers of 1.65 um, above 0.585 um the keepers of ls_lh_cc_x1's latch reach
+/// Q_N's GatPoly under them; with fingers of 1.35 um, above 0.66 um ls_lh_cr_x1's reach NW_d1 of the
 /// island. One Activ needs both keepers at one width.
 #[test]
 fn keepers_one_step_too_wide_or_unequal_are_refused() {
-    for (cell, pull_down, widest, why) in [("ls_lh_cc_x1", "3.30u", "0.585u", "GatPoly"), ("ls_lh_cr_x1", "2.70u", "0.66u", "island")] {
+    for (cell, pull_down, widest, why) in [("ls_lh_cc_x1", "3.30u", "0.585u", "GatPoly"), ("ls_lh_cc_x4", "3.30u", "0.585u", "GatPoly"), ("ls_lh_cr_x1", "2.70u", "0.66u", "island")] {
         let (m2, m4) = (format!("m2.w={pull_down}"), format!("m4.w={pull_down}"));
         let pull_downs = [m2.as_str(), m4.as_str(), "m2.ng=2", "m4.ng=2"];
         let at = |w: &str| {
@@ -100,7 +100,7 @@ fn keepers_one_step_too_wide_or_unequal_are_refused() {
         };
         let cell_drawn = at(widest).unwrap().pop().unwrap();
         assert_eq!(conform::breaches(&cell_drawn, &ctx().tpl), Vec::<String>::new(), "{cell}");
-        let past = if cell == "ls_lh_cc_x1" { "0.59u" } else { "0.665u" };
+        let past = if cell == "ls_lh_cr_x1" { "0.665u" } else { "0.59u" };
         let e = at(past).unwrap_err();
         assert!(e.0.contains(why), "{cell}: {e}");
         let e = generate(&with(&["k1.w=0.40u"]), cell).unwrap_err();
@@ -111,7 +111,7 @@ fn keepers_one_step_too_wide_or_unequal_are_refused() {
 #[test]
 fn a_latch_without_keepers_is_refused() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
-    for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+    for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4"] {
         let dir = std::env::temp_dir().join(format!("drcells_no_keepers_{cell}"));
         std::fs::create_dir_all(&dir).unwrap();
         let text = std::fs::read_to_string(root.join(format!("cells/{cell}.spice"))).unwrap();
@@ -163,6 +163,8 @@ fn unequal_pmos_in_a_chain_are_drawn_each_at_its_width() {
         ("ls_lh_cc_x1", vec!["m1.w=0.50u"], vec![300, 500]),
         ("ls_lh_cc_x1", vec!["m3.w=0.40u"], vec![300, 400]),
         ("ls_lh_cr_x1", vec!["m5.w=0.80u", "m6.w=0.60u", "m1.w=0.45u"], vec![300, 450, 600, 800]),
+        ("ls_lh_cm_x1", vec!["m2.w=0.90u"], vec![300, 900]),
+        ("ls_lh_cm_x1", vec!["m1.w=0.45u", "m2.w=0.30u"], vec![300, 450]),
     ] {
         let ctx = with(&sets);
         let t = &ctx.tpl;
@@ -190,7 +192,7 @@ fn unequal_pmos_in_a_chain_are_drawn_each_at_its_width() {
 fn the_input_stage_shares_one_hole() {
     let ctx = ctx();
     let margin = ctx.tpl.rules.tgo_to_activ;
-    for name in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+    for name in ["ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4", "ls_lh_cm_x1"] {
         let cell = generate(&ctx, name).unwrap().pop().unwrap();
         let oxide: Vec<Rect> = cell.on_layer("ThickGateOx.drawing").map(|s| s.bbox()).collect();
         assert_eq!(oxide.len(), 4, "{name}");
@@ -216,7 +218,7 @@ fn a_thin_oxide_island_opens_thickgateox_and_a_thick_one_does_not() {
 #[test]
 fn the_band_is_cut_over_the_island_column_and_kept_as_a_strip() {
     let ctx = ctx();
-    for name in ["ls_lh_cc_x1", "ls_lh_cr_x1"] {
+    for name in ["ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4", "ls_lh_cm_x1"] {
         let cell = generate(&ctx, name).unwrap().pop().unwrap();
         let band: Vec<Rect> = cell.on_layer("NWell.drawing").map(|s| s.bbox()).filter(|r| r.y0 >= ctx.tpl.nwell_y0).collect();
         let t = &ctx.tpl;
@@ -248,17 +250,149 @@ fn a_schematic_size_moves_the_layout() {
     assert!(generate(&too_wide, "hv_inv_x1").unwrap_err().0.contains("does not fit"));
 }
 
+/// Pull-ups longer than the pull-downs move m2 right; shorter ones move m1 right instead, so the
+/// NMOS stay where they stood.
 #[test]
-fn longer_pull_ups_move_m2_and_shorter_ones_are_refused() {
+fn longer_pull_ups_move_m2_and_shorter_ones_move_m1() {
     let activ = |cell: &Cell| cell.on_layer("Activ.drawing").map(|s| s.bbox()).filter(|r| r.y1 < 2500).map(|r| r.x1).max().unwrap();
     let base = generate(&with(&[]), "ls_lh_cc_x1").unwrap().pop().unwrap();
-    for (m1, m3, moved) in [("0.80u", "0.65u", 550), ("0.50u", "0.40u", 0)] {
-        let long = generate(&with(&[&format!("m1.l={m1}"), &format!("m3.l={m3}")]), "ls_lh_cc_x1").unwrap().pop().unwrap();
-        assert_eq!(conform::breaches(&long, &with(&[]).tpl), Vec::<String>::new());
-        assert_eq!(activ(&long) - activ(&base), moved, "{m1} {m3}");
+    for (m1, m3, moved) in [("0.80u", "0.65u", 550), ("0.50u", "0.40u", 0), ("0.45u", "0.40u", 0)] {
+        let drawn = generate(&with(&[&format!("m1.l={m1}"), &format!("m3.l={m3}")]), "ls_lh_cc_x1").unwrap().pop().unwrap();
+        assert_eq!(conform::breaches(&drawn, &with(&[]).tpl), Vec::<String>::new());
+        assert_eq!(activ(&drawn) - activ(&base), moved, "{m1} {m3}");
     }
-    let e = generate(&with(&["m1.l=0.45u", "m3.l=0.40u"]), "ls_lh_cc_x1").unwrap_err();
-    assert!(e.0.contains("gate length"), "{e}");
+}
+
+/// The kit's I/O LevelUp covers 95.2 um2, 18.72 um of the row; ls_lh_cc_x4 may take all of it at
+/// every m1 and m3 length the sizing sweep draws.
+#[test]
+fn ls_lh_cc_x4_keeps_the_template_within_the_level_ups_area() {
+    for sets in [vec![], vec!["m1.l=0.45u"], vec!["m1.l=0.80u", "m3.l=0.65u"], vec!["m1.l=0.80u", "m3.l=0.80u"]] {
+        let ctx = with(&sets);
+        let c = generate(&ctx, "ls_lh_cc_x4").unwrap_or_else(|e| panic!("{sets:?}: {e}")).pop().unwrap();
+        assert_eq!(conform::breaches(&c, &ctx.tpl), Vec::<String>::new(), "{sets:?}");
+        assert!(c.width <= 39 * ctx.tpl.site, "{sets:?}: {} nm", c.width);
+    }
+}
+
+#[test]
+fn ls_lh_cc_x4_draws_pull_downs_of_one_to_three_fingers() {
+    for (m2, m4) in [(1, 1), (1, 3), (2, 2), (3, 1), (3, 3)] {
+        let sets = [format!("m2.w={}u", m2 as f64 * 1.5), format!("m2.ng={m2}"), format!("m4.w={}u", m4 as f64 * 1.5), format!("m4.ng={m4}")];
+        let sets: Vec<&str> = sets.iter().map(|s| s.as_str()).collect();
+        let ctx = with(&sets);
+        let c = generate(&ctx, "ls_lh_cc_x4").unwrap_or_else(|e| panic!("{sets:?}: {e}")).pop().unwrap();
+        assert_eq!(conform::breaches(&c, &ctx.tpl), Vec::<String>::new(), "{sets:?}");
+    }
+}
+
+/// One bridge of GatPoly joins each NMOS gate of the two inverters to the PMOS gate over it.
+#[test]
+fn the_output_inverter_stands_a_pmos_finger_over_each_nmos_finger() {
+    for fingers in [1, 2, 3, 4, 6] {
+        let (n, p) = (format!("out_n.w={}u", 1.08 * fingers as f64), format!("out_p.w={}u", 0.94 * fingers as f64));
+        let (nf, pf) = (format!("out_n.ng={fingers}"), format!("out_p.ng={fingers}"));
+        let ctx = with(&[&n, &p, &nf, &pf]);
+        let t = &ctx.tpl;
+        let c = generate(&ctx, "ls_lh_cc_x4").unwrap_or_else(|e| panic!("{fingers} fingers: {e}")).pop().unwrap();
+        assert_eq!(conform::breaches(&c, t), Vec::<String>::new(), "{fingers} fingers");
+        let (n_top, p_bottom) = (t.nactiv_y0 + 1080, t.pactiv_y1 - 940);
+        let bridges = c.on_layer("GatPoly.drawing").map(|s| s.bbox()).filter(|g| g.y0 <= n_top && g.y1 >= p_bottom).count();
+        assert_eq!(bridges, fingers + 1, "{fingers} fingers");
+    }
+}
+
+#[test]
+fn an_output_inverter_the_row_cannot_hold_is_refused() {
+    let refused = |sets: &[&str]| generate(&with(sets), "ls_lh_cc_x4").unwrap_err().0;
+    assert!(generate(&with(&["out_n.w=7.04u"]), "ls_lh_cc_x4").is_ok());
+    for w in ["4.30u", "7.08u"] {
+        let e = refused(&[&format!("out_n.w={w}")]);
+        assert!(e.contains("Xout_n has fingers of") && e.contains("1080 to 1760"), "{w}: {e}");
+    }
+    let e = refused(&["out_p.w=3.80u"]);
+    assert!(e.contains("Xout_p has fingers of 950 nm") && e.contains("up to 940 nm"), "{e}");
+    let e = refused(&["out_p.ng=3", "out_p.w=2.82u"]);
+    assert!(e.contains("one PMOS finger over each NMOS finger"), "{e}");
+    let e = refused(&["out_p.l=1.00u"]);
+    assert!(e.contains("drift") && e.contains("Gat_a"), "{e}");
+    let e = refused(&["mid_n.ng=2", "mid_n.w=2.16u"]);
+    assert!(e.contains("one finger each"), "{e}");
+}
+
+/// The first inverter shares its source column with the output inverter; beside a narrower
+/// neighbour an Activ ends Gat_d short of the neighbour's gate, in either row.
+#[test]
+fn unequal_fingers_on_the_shared_source_step_their_activ() {
+    for sets in [["mid_n.w=1.76u"], ["out_n.w=7.04u"], ["mid_p.w=0.30u"], ["out_p.w=1.20u"]] {
+        let ctx = with(&sets);
+        let t = &ctx.tpl;
+        let c = generate(&ctx, "ls_lh_cc_x4").unwrap_or_else(|e| panic!("{sets:?}: {e}")).pop().unwrap();
+        assert_eq!(conform::breaches(&c, t), Vec::<String>::new(), "{sets:?}");
+        let activ: Vec<Rect> = c.on_layer("Activ.drawing").map(|s| s.bbox()).collect();
+        for row in [activ.iter().filter(|a| a.y0 == t.nactiv_y0).copied().collect::<Vec<Rect>>(), activ.iter().filter(|a| a.y1 == t.pactiv_y1).copied().collect()] {
+            for gate in c.on_layer("GatPoly.drawing").map(|s| s.bbox()) {
+                let Some(own) = row.iter().find(|a| a.x0 < gate.x1 && gate.x0 < a.x1 && a.y0 < gate.y1 && gate.y0 < a.y1) else { continue };
+                for a in row.iter().filter(|a| a.height() > own.height()) {
+                    let gap = (a.x0 - gate.x1).max(gate.x0 - a.x1);
+                    assert!(gap <= 0 || gap >= t.rules.poly_to_activ, "{sets:?}: gate {gate:?} {gap} nm from {a:?}");
+                }
+            }
+        }
+    }
+}
+
+/// The area goal of ls_lh_cm_x1, 66.6 um2, holds at every corner of the mirror sweep.
+#[test]
+fn ls_lh_cm_x1_keeps_the_template_within_its_area_goal() {
+    for sets in [vec![], vec!["m2.w=0.90u"], vec!["m1.w=0.45u", "m2.w=0.30u"], vec!["m3.l=0.80u"]] {
+        let ctx = with(&sets);
+        let c = generate(&ctx, "ls_lh_cm_x1").unwrap_or_else(|e| panic!("{sets:?}: {e}")).pop().unwrap();
+        assert_eq!(conform::breaches(&c, &ctx.tpl), Vec::<String>::new(), "{sets:?}");
+        assert!(c.width * c.height <= 66_600_000, "{sets:?}: {} nm wide", c.width);
+    }
+}
+
+#[test]
+fn ls_lh_cm_x1_draws_pull_downs_of_one_to_three_fingers() {
+    for (m3, m4) in [(1, 2), (2, 1), (2, 2), (3, 3)] {
+        let sets = [format!("m3.w={}u", m3 as f64 * 1.5), format!("m3.ng={m3}"), format!("m4.w={}u", m4 as f64 * 1.5), format!("m4.ng={m4}")];
+        let sets: Vec<&str> = sets.iter().map(|s| s.as_str()).collect();
+        let ctx = with(&sets);
+        let c = generate(&ctx, "ls_lh_cm_x1").unwrap_or_else(|e| panic!("{sets:?}: {e}")).pop().unwrap();
+        assert_eq!(conform::breaches(&c, &ctx.tpl), Vec::<String>::new(), "{sets:?}");
+    }
+    let e = generate(&with(&["m2.ng=2", "m2.w=1.20u"]), "ls_lh_cm_x1").unwrap_err();
+    assert!(e.0.contains("m1 and m2 in one"), "{e}");
+}
+
+/// ls_lh_cm_x1 drawn from its schematic as edited by `edit`, in a folder of its own.
+fn mirror_edited(folder: &str, edit: impl Fn(&str) -> String) -> Result<Vec<Cell>> {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+    let text = std::fs::read_to_string(root.join("cells/ls_lh_cm_x1.spice")).unwrap();
+    let edited = edit(&text);
+    assert_ne!(edited, text);
+    let dir = std::env::temp_dir().join(format!("drcells_{folder}_{}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    std::fs::write(dir.join("ls_lh_cm_x1.spice"), edited).unwrap();
+    let drawn = generate(&Ctx::new(Tech::load(&root.join("tech/sg13g2.toml")).unwrap(), dir.clone(), vec![]).unwrap(), "ls_lh_cm_x1");
+    std::fs::remove_dir_all(&dir).unwrap();
+    drawn
+}
+
+#[test]
+fn a_mirror_whose_diode_gate_is_not_its_drain_is_refused() {
+    let e = mirror_edited("cm_diode", |text| text.replace("Xm1 D D VDDH", "Xm1 D O VDDH")).unwrap_err();
+    assert!(e.0.contains("Xm1 is the mirror's diode") && e.0.contains("gate O"), "{e}");
+    let e = mirror_edited("cm_gate", |text| text.replace("Xm2 O D VDDH", "Xm2 O A_N VDDH")).unwrap_err();
+    assert!(e.0.contains("Xm2 has its gate on A_N"), "{e}");
+}
+
+#[test]
+fn keepers_in_the_mirror_are_refused() {
+    let keeper = "Xk1 O D VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1\n.ends ls_lh_cm_x1";
+    let e = mirror_edited("cm_keepers", |text| text.replace(".ends ls_lh_cm_x1", keeper)).unwrap_err();
+    assert!(e.0.contains("without keepers") && e.0.contains("Xk1"), "{e}");
 }
 
 #[test]

@@ -2,7 +2,7 @@ use geom::{fail, Cell, Direction, Point, Rect, Result};
 
 use crate::mos::{self, Column, Kind, Placed};
 use crate::schematic::{Device, Schematic};
-use crate::stages::{expect_kind, finish, input, inverter, m1, new_cell, nmos_finger, poly, poly_contact, reshape, step_chain, to_vddh, to_vss, Input};
+use crate::stages::{expect_kind, fingers, finish, input, inverter, m1, new_cell, nmos_finger, pmos_shift, poly, poly_contact, reshape, step_chain, to_vddh, to_vss, Input};
 use crate::template::{up5, Template};
 use crate::Ctx;
 
@@ -35,6 +35,35 @@ fn devices<'a>(name: &str, s: &'a Schematic) -> Result<Devices<'a>> {
 
 /// Up to this many fingers a pull-down; the row's NMOS finger window sets their width.
 const MOST_FINGERS: i64 = 3;
+
+/// The mirror's devices in the latch's places: the diode m1 where the cross-coupled latch has its m3,
+/// m2 for its m1, m3 for its m4 and m4 for its m2; with them the diode's node and the output node.
+fn mirror_devices<'a>(name: &str, s: &'a Schematic) -> Result<(Devices<'a>, (&'a str, &'a str))> {
+    let drawn = ["in_n", "in_p", "m1", "m2", "m3", "m4", "out_n", "out_p"];
+    if let Some(extra) = s.devices.keys().find(|k| !drawn.contains(&k.as_str())) {
+        return fail!("{name}: the mirror is drawn without keepers and has no place for X{extra}");
+    }
+    let (m1, m2, m3, m4) = (s.device("m1")?, s.device("m2")?, s.device("m3")?, s.device("m4")?);
+    let d = Devices { m1: m2, m2: m4, m3: m1, m4: m3, out_n: s.device("out_n")?, out_p: s.device("out_p")? };
+    for (dev, kind) in [(m1, Kind::HvPmos), (m2, Kind::HvPmos), (d.out_p, Kind::HvPmos), (m3, Kind::HvNmos), (m4, Kind::HvNmos), (d.out_n, Kind::HvNmos)] {
+        expect_kind(name, dev, kind)?;
+    }
+    if !(1..=MOST_FINGERS).contains(&m3.ng) || !(1..=MOST_FINGERS).contains(&m4.ng) || m1.ng != 1 || m2.ng != 1 {
+        return fail!("{name}: the generator draws m3 and m4 in one to {MOST_FINGERS} fingers and m1 and m2 in one");
+    }
+
+    // Drains and gates as the layout joins them
+    let (diode, out) = (m1.nets[0].as_str(), m2.nets[0].as_str());
+    if !m1.nets[1].eq_ignore_ascii_case(diode) {
+        return fail!("{name}: Xm1 is the mirror's diode, and its gate {} is not its drain {diode}", m1.nets[1]);
+    }
+    for (dev, pin, net, part) in [(m2, 1, diode, "gate"), (m3, 0, diode, "drain"), (m4, 0, out, "drain"), (d.out_n, 1, out, "gate"), (d.out_p, 1, out, "gate")] {
+        if !dev.nets[pin].eq_ignore_ascii_case(net) {
+            return fail!("{name}: X{} has its {part} on {}, where the mirror draws {net}", dev.name, dev.nets[pin]);
+        }
+    }
+    Ok((d, (diode, out)))
+}
 
 /// m2 and m4 on one Activ from x, in one to three fingers each, sharing one source column: the first
 /// ends on a source and the second starts on it, so a first device with an odd finger count is drawn
@@ -185,66 +214,77 @@ fn keepers(c: &mut Cell, t: &Template, s: &Schematic, inp: &Input, x_least: i64,
     Ok(Keepers { activ, line, metal: wire, notch })
 }
 
-/// ls_lh_cc_x1: m4, m2 and the output NMOS on one Activ; m3 and m1 above, their drains over m4's
-/// and m2's, so that Q and Q_N rise straight. A_N reaches m4's gates on poly at the Activ's edge, A
-/// crosses over it to m2's; Q_N joins m3's gate and the output gates on poly under Q's strip, and Q
-/// reaches m1's gate on Metal1 over m3's.
-pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
-    let (t, r) = (&ctx.tpl, &ctx.tpl.rules);
-    let name = "ls_lh_cc_x1";
-    let s = ctx.schematic(name)?;
-    let d = devices(name, &s)?;
-    let mut c = new_cell(name, t, &[("A", Direction::Input), ("Y", Direction::Output)]);
-    let inp = input(&mut c, t, &s, "A_N")?;
+/// How the latch's pull-ups are gated.
+#[derive(Clone, Copy)]
+enum Load {
+    /// Each pull-up on the other node, keepers on both
+    Cross,
+    /// m3 a diode on the left node, mirrored onto the right one by m1; no keepers
+    Mirror,
+}
+
+/// The parts of the latch that its output stages meet.
+struct Latch {
+    m2: Placed,
+    m1: Placed,
+    /// The right node's GatPoly at its contact over m2's first drain, reaching back to m3's gate and
+    /// the keepers in the cross-coupled latch; a stage gated by the right node runs it on to its gates
+    qn_line: Rect,
+    qn_pad: Rect,
+    /// A's GatPoly along m2's gates
+    a_line: Rect,
+    /// The left node's GatPoly pad: on m1's gate in the cross-coupled latch, on m3's in the mirror
+    q_pad: Rect,
+    column: (i64, i64),
+    hole: Rect,
+    notch: Option<Rect>,
+}
+
+/// The latch of the cross-coupled and current-mirror shifters, with its input stage: m4 and m2 on one
+/// Activ, m3 and m1 above, their drains over m4's and m2's, so that the left node `nets.0` and the
+/// right node `nets.1` rise straight. A_N reaches m4's gates on poly at the Activ's edge, A crosses
+/// over it to m2's. Cross-coupled, the right node joins m3's gate and the keepers on poly under the
+/// left node's strip, and the left node reaches m1's gate on Metal1 over m3's. In the mirror the left
+/// node reaches m3's gate on Metal1 from its strip, and m1's on a GatPoly bridge under the PMOS.
+fn latch(c: &mut Cell, t: &Template, s: &Schematic, d: &Devices, load: Load, nets: (&str, &str)) -> Result<Latch> {
+    let r = &t.rules;
+    let name = c.name.clone();
+    let (left, right) = nets;
+    let inp = input(c, t, s, "A_N")?;
     let isl = &inp.island;
     let cut = isl.column;
 
     // NMOS at x, m3 over m4's drain next to the shared source, so that the drains line up; pull-ups
-    // longer than the pull-downs move m2 right by the difference
+    // longer than the pull-downs move m2 right by the difference, shorter ones m1
     let pitch = r.cnt + 2 * r.cnt_to_gate + d.m4.l;
     let x = up5((isl.nwell.x1 + r.nwell_to_nactiv).max(cut.1 + r.nwell_enc_hv_p - (d.m4.ng - 1) * pitch));
     let gap = d.m3.l + d.m1.l - d.m4.l - d.m2.l;
-    if gap < 0 {
-        return fail!("{name}: m1 and m3 together need at least m2's and m4's gate length for their drains to line up");
-    }
-    let (m4, m2) = pull_downs(&mut c, t, (d.m4, d.m2), x, gap, ("Q", "Q_N"))?;
+    let (m4, m2) = pull_downs(c, t, (d.m4, d.m2), x, gap.max(0), nets)?;
     let p_y1 = t.pactiv_y1;
     let pw = |dev: &Device| Some((p_y1 - dev.w, p_y1));
     let narrow = if d.m1.w < d.m3.w { d.m1 } else { d.m3 };
     let shared = Some((p_y1 - narrow.w + r.act_enc_cnt, p_y1));
     let q_column = inner_drain(&m4).clone();
-    let m3 = mos::place(&mut c, r, d.m3, q_column.x0 - r.act_enc_cnt, p_y1 - d.m3.w, &[pw(d.m3), shared], &["Q", "VDDH"])?;
-    let m1p = mos::place(&mut c, r, d.m1, m3.columns[1].x0 - r.act_enc_cnt, p_y1 - d.m1.w, &[None, pw(d.m1)], &["VDDH", "Q_N"])?;
-    step_chain(&mut c, r, &[&m3, &m1p])?;
+    let m3 = mos::place(c, r, d.m3, q_column.x0 - r.act_enc_cnt, p_y1 - d.m3.w, &[pw(d.m3), shared], &[left, "VDDH"])?;
+    let m1p = mos::place(c, r, d.m1, m3.columns[1].x0 - r.act_enc_cnt - gap.min(0), p_y1 - d.m1.w, &[None, pw(d.m1)], &["VDDH", right])?;
+    step_chain(c, r, &[&m3, &m1p])?;
+    // Bare diffusion over m1's move where neither Activ steps across it
+    if d.m1.w == d.m3.w && m1p.activ.x0 > m3.activ.x1 {
+        c.rect("Activ.drawing", Rect::new(m3.activ.x1, m3.activ.y0, m1p.activ.x0, p_y1));
+    }
     if m3.columns[0].x0 != q_column.x0 || m1p.columns[1].x0 != m2.columns[1].x0 {
-        return fail!("{name}: m1's and m3's drains do not stand over m2's and m4's");
-    }
-    // The output NMOS shares m2's last source column; after a one-finger m2, which ends on its drain,
-    // it stands Act_b apart
-    let shared = d.m2.ng % 2 == 0;
-    let out_x = if shared { m2.columns.last().unwrap().x0 - r.act_enc_cnt } else { m2.activ.x1 + r.act_space };
-    let (on, op) = output(&mut c, t, &d, out_x, shared)?;
-    if shared {
-        // m2's wider Activ steps down to the output NMOS's Gat_d before the output gate
-        let step = on.gates[0].x0 - r.poly_to_activ;
-        if step - m2.gates.last().unwrap().x1 < r.act_extension {
-            return fail!("{name}: no room for m2's Activ to step down before the output gate");
-        }
-        reshape(&mut c, m2.activ, Rect::new(m2.activ.x0, m2.activ.y0, step, m2.activ.y1))?;
-    }
-    if op.activ.x0 - m1p.activ.x1 < r.act_space {
-        return fail!("{name}: Xout_p is closer than Act_b to m1");
+        return fail!("{name}: X{}'s and X{}'s drains do not stand over X{}'s and X{}'s", d.m3.name, d.m1.name, d.m4.name, d.m2.name);
     }
     for col in m4.columns.iter().chain(m2.columns.iter().skip(1)).filter(|col| col.m1.is_some_and(|m| m.y1 <= t.keepout.0)) {
-        to_vss(&mut c, col);
+        to_vss(c, col);
     }
-    to_vddh(&mut c, t, &m3.columns[1]);
+    to_vddh(c, t, &m3.columns[1]);
 
     // A_N: a contact right of the island's Activ, on poly along the NMOS Activ's edge to m4's gates
     let bar = (m4.activ.y1 + r.poly_to_activ, m4.activ.y1 + r.poly_to_activ + r.poly_width);
     let mid = (bar.0 + bar.1) / 2 - r.cnt / 2;
-    let (an_cont, an_pad) = poly_contact(&mut c, t, isl.pmos.activ.x1 + r.polycnt_to_act, mid);
-    poly(&mut c, Rect::new(an_pad.x0, bar.0, m4.gates.last().unwrap().x1, bar.1));
+    let (an_cont, an_pad) = poly_contact(c, t, isl.pmos.activ.x1 + r.polycnt_to_act, mid);
+    poly(c, Rect::new(an_pad.x0, bar.0, m4.gates.last().unwrap().x1, bar.1));
     let pd = m1(&isl.pmos.columns[1]);
     c.metal("A_N", "Metal1", Rect::new(pd.x0, an_cont.y0, an_cont.x1 + r.m1_endcap, an_cont.y1));
 
@@ -254,39 +294,219 @@ pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
     let a = (a0, a0 + r.poly_width);
     let drop = m2.gates[0].x0;
     if drop - m4.gates.last().unwrap().x1 < r.poly_space {
-        return fail!("{name}: A's poly cannot pass between m4 and m2");
+        return fail!("{name}: A's poly cannot pass between X{} and X{}", d.m4.name, d.m2.name);
     }
-    poly(&mut c, Rect::new(p.x0, p.y1 - r.endcap, p.x1, a.1));
-    poly(&mut c, Rect::new(p.x0, a.0, drop + r.poly_width, a.1));
-    poly(&mut c, Rect::new(drop, bar.0, drop + r.poly_width, a.1));
-    poly(&mut c, Rect::new(m2.gates[0].x0, bar.0, m2.gates.last().unwrap().x1, bar.1));
+    poly(c, Rect::new(p.x0, p.y1 - r.endcap, p.x1, a.1));
+    poly(c, Rect::new(p.x0, a.0, drop + r.poly_width, a.1));
+    poly(c, Rect::new(drop, bar.0, drop + r.poly_width, a.1));
+    let a_line = Rect::new(m2.gates[0].x0, bar.0, m2.gates.last().unwrap().x1, bar.1);
+    poly(c, a_line);
 
-    // Q_N: a contact under its strip, on poly from m3's gate to the output gates
+    // The right node: a contact under its strip
     let (qn, q) = (m1(&m2.columns[1]), m1(&q_column));
     let qn_y = a.1 + r.poly_space;
-    let (_, qn_pad) = poly_contact(&mut c, t, m2.columns[1].x0, qn_y + r.poly_enc_cnt);
-    let g3 = m3.gates[0];
-    let k = keepers(&mut c, t, &s, &inp, t.remnant + r.nwell_to_nactiv, cut.1, qn_y, ("Q_N", "Q"))?;
-    if k.activ.x1 + r.nwell_to_nactiv > cut.1 {
-        return fail!("{name}: the keepers reach closer than NW_d1 to the band beside the island column");
-    }
-    poly(&mut c, Rect::new(k.line.x0.min(g3.x0), qn_y, on.gates[0].x1, qn_y + r.poly_width));
-    poly(&mut c, Rect::new(g3.x0, qn_y, g3.x1, g3.y0 + r.endcap));
-    c.metal("Q_N", "Metal1", Rect::new(qn.x0, qn.y0, qn.x1, m1(&m1p.columns[1]).y1));
+    let (_, qn_pad) = poly_contact(c, t, m2.columns[1].x0, qn_y + r.poly_enc_cnt);
+    c.metal(right, "Metal1", Rect::new(qn.x0, qn.y0, qn.x1, m1(&m1p.columns[1]).y1));
+    let (g1, g3) = (m1p.gates[0], m3.gates[0]);
+    let q_top = m1(&m3.columns[0]).y1;
 
-    // Q: a contact on m1's gate, Metal1 back over m3's gate to Q's strip
-    let g1 = m1p.gates[0];
-    let (q_cont, q_pad) = poly_contact(&mut c, t, g1.x0 + r.poly_enc_cnt, qn_pad.y1 + r.poly_space + r.poly_enc_cnt);
-    if q_cont.y1 + r.polycnt_to_act > m1p.activ.y0 || q_cont.x1 + r.m1_endcap + r.m1_space > qn.x0 {
-        return fail!("{name}: no room for m1's gate contact");
+    let (qn_line, q_pad, notch) = match load {
+        Load::Cross => {
+            // On poly to m3's gate and the keepers
+            let k = keepers(c, t, s, &inp, t.remnant + r.nwell_to_nactiv, cut.1, qn_y, (right, left))?;
+            if k.activ.x1 + r.nwell_to_nactiv > cut.1 {
+                return fail!("{name}: the keepers reach closer than NW_d1 to the band beside the island column");
+            }
+            let qn_line = Rect::new(k.line.x0.min(g3.x0), qn_y, qn_pad.x1, qn_y + r.poly_width);
+            poly(c, Rect::new(g3.x0, qn_y, g3.x1, g3.y0 + r.endcap));
+
+            // The left node: a contact on m1's gate, Metal1 back over m3's gate to its strip
+            let (q_cont, q_pad) = poly_contact(c, t, g1.x0 + r.poly_enc_cnt, qn_pad.y1 + r.poly_space + r.poly_enc_cnt);
+            if q_cont.y1 + r.polycnt_to_act > m1p.activ.y0 || q_cont.x1 + r.m1_endcap + r.m1_space > qn.x0 {
+                return fail!("{name}: no room for X{}'s gate contact", d.m1.name);
+            }
+            poly(c, Rect::new(g1.x0, q_pad.y0, g1.x1, g1.y0 + r.endcap));
+            c.metal(left, "Metal1", Rect::new(q.x0, q.y0, q.x1, q_top.max(k.metal.y1)));
+            c.metal(left, "Metal1", Rect::new(q.x0, q_cont.y0, q_cont.x1 + r.m1_endcap, q_cont.y1));
+            c.metal(left, "Metal1", Rect::new(k.metal.x0, k.metal.y0, q.x1, k.metal.y1));
+            (qn_line, q_pad, Some(k.notch))
+        }
+        Load::Mirror => {
+            // The left node: a contact on the diode's gate, Gat_b above the right node's, Metal1 back
+            // to its strip; a bridge under both PMOS on to m1's gate. The contact stays off m1's gate,
+            // where the cross-coupled latch has it, since a wide m1 leaves no Cnt_e for it there.
+            let low = qn_pad.y1 + r.poly_space;
+            let (cont, pad) = poly_contact(c, t, g3.x0 + r.poly_enc_cnt, low + r.poly_enc_cnt);
+            let bridge = Rect::new(g3.x0, low, g1.x1, low + r.poly_width);
+            if cont.y1 + r.polycnt_to_act > m3.activ.y0 || bridge.y1 + r.poly_to_activ > m1p.activ.y0 {
+                return fail!("{name}: no room for X{}'s gate contact and the bridge to X{}'s gate under the PMOS", d.m3.name, d.m1.name);
+            }
+            poly(c, bridge);
+            poly(c, Rect::new(g3.x0, low, g3.x1, g3.y0 + r.endcap));
+            poly(c, Rect::new(g1.x0, low, g1.x1, g1.y0 + r.endcap));
+            c.metal(left, "Metal1", Rect::new(q.x0, q.y0, q.x1, q_top));
+            c.metal(left, "Metal1", Rect::new(q.x0, cont.y0, cont.x1 + r.m1_endcap, cont.y1));
+            (Rect::new(qn_pad.x0, qn_y, qn_pad.x1, qn_y + r.poly_width), pad, None)
+        }
+    };
+
+    Ok(Latch { m2, m1: m1p, qn_line, qn_pad, a_line, q_pad, column: (t.remnant, cut.1), hole: inp.hole, notch })
+}
+
+/// The output inverter after the latch, gated on the right node's GatPoly, and the frame. The output
+/// NMOS shares m2's last source column; after a one-finger m2, which ends on its drain, it stands
+/// Act_b apart.
+fn latch_output(c: &mut Cell, t: &Template, d: &Devices, l: &Latch) -> Result<()> {
+    let r = &t.rules;
+    let name = c.name.clone();
+    let m2 = &l.m2;
+    let shared = d.m2.ng % 2 == 0;
+    let out_x = if shared { m2.columns.last().unwrap().x0 - r.act_enc_cnt } else { m2.activ.x1 + r.act_space };
+    let (on, op) = output(c, t, d, out_x, shared)?;
+    if shared {
+        // m2's wider Activ steps down to the output NMOS's Gat_d before the output gate
+        let step = on.gates[0].x0 - r.poly_to_activ;
+        if step - m2.gates.last().unwrap().x1 < r.act_extension {
+            return fail!("{name}: no room for X{}'s Activ to step down before the output gate", d.m2.name);
+        }
+        reshape(c, m2.activ, Rect::new(m2.activ.x0, m2.activ.y0, step, m2.activ.y1))?;
     }
-    poly(&mut c, Rect::new(g1.x0, q_pad.y0, g1.x1, g1.y0 + r.endcap));
-    c.metal("Q", "Metal1", Rect::new(q.x0, q.y0, q.x1, m1(&m3.columns[0]).y1.max(k.metal.y1)));
-    c.metal("Q", "Metal1", Rect::new(q.x0, q_cont.y0, q_cont.x1 + r.m1_endcap, q_cont.y1));
-    c.metal("Q", "Metal1", Rect::new(k.metal.x0, k.metal.y0, q.x1, k.metal.y1));
+    if op.activ.x0 - l.m1.activ.x1 < r.act_space {
+        return fail!("{name}: Xout_p is closer than Act_b to X{}", d.m1.name);
+    }
+    poly(c, Rect::new(l.qn_line.x0, l.qn_line.y0, on.gates[0].x1, l.qn_line.y1));
 
     let right = on.activ.x1.max(op.activ.x1) + t.pactiv_side;
-    finish(&mut c, t, right, (t.remnant, cut.1), Some(inp.hole), Some(k.notch))?;
+    finish(c, t, right, l.column, Some(l.hole), l.notch)
+}
+
+/// ls_lh_cc_x1: the latch, and the output NMOS on m2's Activ, its gate on Q_N's GatPoly.
+pub fn ls_lh_cc_x1(ctx: &Ctx) -> Result<Cell> {
+    let t = &ctx.tpl;
+    let name = "ls_lh_cc_x1";
+    let s = ctx.schematic(name)?;
+    let d = devices(name, &s)?;
+    let mut c = new_cell(name, t, &[("A", Direction::Input), ("Y", Direction::Output)]);
+    let l = latch(&mut c, t, &s, &d, Load::Cross, ("Q", "Q_N"))?;
+    latch_output(&mut c, t, &d, &l)?;
+    Ok(c)
+}
+
+/// ls_lh_cm_x1: the latch drawn as a current mirror, the diode m1 where the cross-coupled latch has
+/// its m3, and the output inverter as in ls_lh_cc_x1, gated by O.
+pub fn ls_lh_cm_x1(ctx: &Ctx) -> Result<Cell> {
+    let t = &ctx.tpl;
+    let name = "ls_lh_cm_x1";
+    let s = ctx.schematic(name)?;
+    let (d, nets) = mirror_devices(name, &s)?;
+    let mut c = new_cell(name, t, &[("A", Direction::Input), ("Y", Direction::Output)]);
+    let l = latch(&mut c, t, &s, &d, Load::Mirror, nets)?;
+    latch_output(&mut c, t, &d, &l)?;
+    Ok(c)
+}
+
+/// ls_lh_cc_x4: the latch, then past m2 the first inverter, drain first, and on its source column
+/// the output inverter's fingers. Q reaches the first inverter's gate on GatPoly from m1's gate,
+/// stepping down past Q_N's contact to pass under Xmid_p's Activ; Y_N crosses that gate on Metal1 to
+/// a contact on the output gates' bar.
+pub fn ls_lh_cc_x4(ctx: &Ctx) -> Result<Cell> {
+    let (t, r) = (&ctx.tpl, &ctx.tpl.rules);
+    let name = "ls_lh_cc_x4";
+    let s = ctx.schematic(name)?;
+    let d = devices(name, &s)?;
+    let (mid_n, mid_p) = (s.device("mid_n")?, s.device("mid_p")?);
+    expect_kind(name, mid_n, Kind::HvNmos)?;
+    expect_kind(name, mid_p, Kind::HvPmos)?;
+    if mid_n.ng != 1 || mid_p.ng != 1 {
+        return fail!("{name}: the generator draws Xmid_n and Xmid_p in one finger each");
+    }
+    let mut c = new_cell(name, t, &[("A", Direction::Input), ("Y", Direction::Output)]);
+    let l = latch(&mut c, t, &s, &d, Load::Cross, ("Q", "Q_N"))?;
+    poly(&mut c, l.qn_line);
+
+    let p_y1 = t.pactiv_y1;
+    let p_y0 = p_y1 - mid_p.w;
+    if p_y0 < t.pactiv_y0 {
+        return fail!("{name}: Xmid_p w = {} nm does not fit in the band (P+ Activ y {} to {p_y1})", mid_p.w, t.pactiv_y0);
+    }
+
+    // The first inverter stands Act_b after m2, or further right where Q's GatPoly needs room to
+    // step down between Q_N's contact and Xmid_p's Activ, where Xmid_p comes closer than Act_b to
+    // m1, or Y_N's drains closer than M1_b to Q_N's Metal1; Xmid_p stands `drift` right of Xmid_n
+    let q = l.q_pad;
+    let low = q.y0.min(p_y0 - r.poly_to_activ - r.poly_width);
+    if low < l.a_line.y1 + r.poly_space {
+        return fail!("{name}: Q's GatPoly to Xmid_n comes closer than Gat_b to A's over m2");
+    }
+    let step = l.qn_pad.x1 + r.poly_space;
+    let drift = mid_n.l - mid_p.l + pmos_shift(d.out_n, d.out_p);
+    let qn = m1(l.m2.columns.last().unwrap()).x1.max(m1(&l.m1.columns[1]).x1);
+    let mut least = (l.m2.activ.x1 + r.act_space).max(l.m1.activ.x1 + r.act_space - drift);
+    least = least.max(qn + r.m1_space + r.m1_endcap - r.act_enc_cnt - drift.min(0));
+    if low < q.y0 {
+        least = least.max(step + r.poly_width + r.poly_to_activ - drift);
+    }
+    let mid_x = up5(least);
+
+    // First inverter's NMOS, then the output inverter on its source column
+    let (y0, y1) = nmos_finger(name, t, mid_n)?;
+    let windows = [Some((t.keepout.1, y1)), Some((y0, t.keepout.0))];
+    let mn = mos::place(&mut c, r, mid_n, mid_x, y0, &windows, &["Y_N", "VSS"])?;
+    let out = fingers(&mut c, t, d.out_n, d.out_p, mn.columns[1].x0 - r.act_enc_cnt, "Y", true)?;
+    c.label("Y", "Metal1", Point::new(out.track, t.pin_track_ys()[1]))?;
+
+    // First inverter's PMOS, ending on the output PMOS's source column
+    let pitch = r.cnt + 2 * r.cnt_to_gate + mid_p.l;
+    let source = Some((p_y1 - r.act_enc_cnt - r.cnt, p_y1));
+    let mp = mos::place(&mut c, r, mid_p, out.p.columns[0].x0 - r.act_enc_cnt - pitch, p_y0, &[Some((p_y0, p_y1)), source], &["Y_N", "VDDH"])?;
+    step_chain(&mut c, r, &[&mn, &out.n])?;
+    step_chain(&mut c, r, &[&mp, &out.p])?;
+    if mp.activ.x0 - l.m1.activ.x1 < r.act_space {
+        return fail!("{name}: Xmid_p is closer than Act_b to m1");
+    }
+    to_vss(&mut c, &mn.columns[1]);
+    to_vddh(&mut c, t, &mp.columns[1]);
+    let (gn, gp) = (mn.gates[0], mp.gates[0]);
+    let bridge = Rect::new(gn.x0.max(gp.x0), gn.y1 - r.endcap, gn.x1.min(gp.x1), gp.y0 + r.endcap);
+    if bridge.width() < r.poly_width {
+        return fail!("{name}: Xmid_n's and Xmid_p's gates overlap by {} nm, under Gat_a", bridge.width());
+    }
+    poly(&mut c, bridge);
+
+    // Y_N: from both drains across the first gate to a contact on the output gates' bar, its pad
+    // drawn out to the first bridge so that no notch is left between them
+    let (cont, pad) = poly_contact(&mut c, t, gn.x1 + r.poly_space + r.poly_enc_cnt, (out.bar.y0 + r.poly_enc_cnt).max(mn.activ.y1 + r.polycnt_to_act));
+    let first = out.bridges[0];
+    if pad.x1 < first.x0 {
+        poly(&mut c, Rect::new(pad.x0, pad.y0.min(out.bar.y0), first.x0, pad.y1));
+    }
+    let (nd, pd) = (m1(&mn.columns[0]), m1(&mp.columns[0]));
+    let across = Rect::new(nd.x0.min(pd.x0), cont.y0, cont.x1 + r.m1_endcap, cont.y1);
+    let drain = m1(&out.n.columns[1]).x0.min(m1(&out.p.columns[1]).x0);
+    if across.x1 + r.m1_space > out.out.x0.min(drain) {
+        return fail!("{name}: Y_N's contact is closer than M1_b to Y");
+    }
+    if across.x0 - qn < r.m1_space {
+        return fail!("{name}: Y_N's drains come closer than M1_b to m2's");
+    }
+    c.metal("Y_N", "Metal1", Rect::new(nd.x0, nd.y0, nd.x1, cont.y1));
+    c.metal("Y_N", "Metal1", Rect::new(pd.x0, cont.y0, pd.x1, pd.y1));
+    c.metal("Y_N", "Metal1", across);
+
+    // Q: on from m1's gate, down past Q_N's contact to stay Gat_d under Xmid_p's Activ
+    if low == q.y0 {
+        poly(&mut c, Rect::new(q.x0, low, bridge.x1, low + r.poly_width));
+    } else {
+        if step + r.poly_width + r.poly_to_activ > mp.activ.x0 {
+            return fail!("{name}: no room for Q's GatPoly to step down before Xmid_p");
+        }
+        poly(&mut c, Rect::new(q.x0, q.y0, step + r.poly_width, q.y0 + r.poly_width));
+        poly(&mut c, Rect::new(step, low, step + r.poly_width, q.y0 + r.poly_width));
+        poly(&mut c, Rect::new(step, low, bridge.x1, low + r.poly_width));
+    }
+
+    let right = out.n.activ.x1.max(out.p.activ.x1) + t.pactiv_side;
+    finish(&mut c, t, right, l.column, Some(l.hole), l.notch)?;
     Ok(c)
 }
 

@@ -24,7 +24,9 @@ outputs with function and supply. Ports and their order come from the extracted 
 
 The input is a straight ramp whose 20 % to 80 % time is the table's slew. The grid is five slews
 (0.02 to 1.00 ns) by five loads (0.001 to 0.060 pF); one transient per grid point carries both edges,
-the input rising at 1 ns and falling 12 ns after its ramp ends.
+the input rising at 1 ns and falling 12 ns after its ramp ends. A cell may name loads of its own in
+`char/cells.toml`: ls_lh_cc_x4 takes 0.004, 0.012, 0.040, 0.100 and 0.240 pF, and its tables name
+templates of their own, `delay_template_240ff` and `energy_template_240ff`.
 
 The power tables' slew axis is `input_transition_time` and the delay tables' `input_net_transition`:
 OpenSTA's `report_power` stops on a power table with the second. `tests/test_power.py` runs
@@ -73,49 +75,67 @@ No figure is ever written as a zero in place of one that was not measured.
 
 ## 5 Results
 
-From `lib/` as `make views` wrote it on 2026-12-20 for the sizes of the keeper sweep (243 runs, 125 s
-on 8 cores shared with other runs). Each figure is the table entry at slew 0.06 ns and 10 fF. E_H and
-E_L are the supply's whole energy over the window, less static current; on a rising Y the load's
-C_L x VDDH^2 is in E_H, and Liberty's internal_power holds E_H less it. Y's rise is A's rise in the
+From `lib/` as `make views` wrote it on 2026-12-20 for the sizes of the ratio sweep with longer
+pull-ups (405 runs, 247 s on 8 cores shared with other runs). Each figure is the table entry at
+slew 0.06 ns and 10 fF, or 12 fF for ls_lh_cc_x4, whose loads run from 4 to 240 fF. E_H and E_L are
+the supply's whole energy over the window, less static current; on a rising Y the load's C_L x
+VDDH^2 is in E_H, and Liberty's internal_power holds E_H less it. Y's rise is A's rise in the
 up-shifters and A's fall in hv_inv_x1.
 
 | cell | corner | rise (ns) | fall (ns) | E_H, Y rise (fJ) | E_H, Y fall (fJ) | E_L, Y rise (fJ) | E_L, Y fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| ls_lh_cc_x1 | typ | 0.3381 | 0.4565 | 232.6 | 157.9 | -0.30 | 19.53 |
-| ls_lh_cc_x1 | slow | 0.6052 | 0.7886 | 196.8 | 131.1 | -0.11 | 15.11 |
-| ls_lh_cc_x1 | sf | 0.3907 | 0.4565 | 314.7 | 210.9 | -0.31 | 15.61 |
+| ls_lh_cc_x1 | typ | 0.4101 | 0.6482 | 229.1 | 170.8 | -0.46 | 17.69 |
+| ls_lh_cc_x1 | slow | 0.7213 | 1.1300 | 191.0 | 138.7 | -0.24 | 13.72 |
+| ls_lh_cc_x1 | sf | 0.4396 | 0.5680 | 294.5 | 214.0 | -0.47 | 14.18 |
 | ls_lh_cr_x1 | typ | 0.4287 | 0.6377 | 219.4 | 147.9 | -0.38 | 16.23 |
 | ls_lh_cr_x1 | slow | 0.7677 | 1.1179 | 183.5 | 119.8 | -0.16 | 12.70 |
 | ls_lh_cr_x1 | sf | 0.4890 | 0.5826 | 292.2 | 190.0 | -0.35 | 13.11 |
+| ls_lh_cc_x4 | typ | 0.5518 | 0.3718 | 405.4 | 368.9 | -1.06 | 19.37 |
+| ls_lh_cc_x4 | slow | 0.9110 | 0.6738 | 326.1 | 304.1 | -0.73 | 15.04 |
+| ls_lh_cc_x4 | sf | 0.4842 | 0.4842 | 498.9 | 537.5 | -1.05 | 15.64 |
+| ls_lh_cm_x1 | typ | 0.4700 | 0.3567 | 168.7 | 39.0 | -0.42 | 6.99 |
+| ls_lh_cm_x1 | slow | 0.8655 | 0.6680 | 136.5 | 34.4 | -0.19 | 5.43 |
+| ls_lh_cm_x1 | sf | 0.5316 | 0.3977 | 204.5 | 57.0 | -0.37 | 5.41 |
 | hv_inv_x1 | typ | 0.1190 | 0.0573 | 144.3 | -6.1 | | |
 | hv_inv_x1 | slow | 0.1767 | 0.0776 | 119.4 | -4.8 | | |
 | hv_inv_x1 | sf | 0.0942 | 0.0534 | 172.7 | -7.2 | | |
 
 A negative energy is charge the input's edge pushes into a supply through gate capacitance: A
 rising lifts the gate of a PMOS whose source sits on VDDH (hv_inv_x1) or on VDDL (the shifters'
-in_p).
+in_p). ls_lh_cm_x1's edge energies are billed by state (section 2): its 51 uA with A low is static
+current, subtracted up to the input's 50 % point on a falling A and after it on a rising A.
 
 Leakage in pW, A low / A high:
 
 | cell | corner | VDDH | VDDL |
 |---|---|---|---|
-| ls_lh_cc_x1 | typ | 2.67 / 2.73 | 27.71 / 49.36 |
-| ls_lh_cc_x1 | slow | 199.22 / 190.51 | 78.61 / 420.95 |
-| ls_lh_cc_x1 | sf | 0.36 / 0.21 | 12.10 / 4.10 |
+| ls_lh_cc_x1 | typ | 2.31 / 2.32 | 27.71 / 49.36 |
+| ls_lh_cc_x1 | slow | 169.18 / 162.25 | 78.61 / 420.95 |
+| ls_lh_cc_x1 | sf | 0.32 / 0.21 | 12.10 / 4.10 |
 | ls_lh_cr_x1 | typ | 1.99 / 2.01 | 27.71 / 49.36 |
 | ls_lh_cr_x1 | slow | 151.44 / 145.26 | 78.61 / 420.95 |
 | ls_lh_cr_x1 | sf | 0.30 / 0.19 | 12.10 / 4.10 |
+| ls_lh_cc_x4 | typ | 4.58 / 4.18 | 27.71 / 49.36 |
+| ls_lh_cc_x4 | slow | 429.23 / 314.73 | 78.61 / 420.95 |
+| ls_lh_cc_x4 | sf | 1.70 / 0.62 | 12.10 / 4.10 |
+| ls_lh_cm_x1 | typ | 168 120 000 / 1.94 | 27.71 / 49.36 |
+| ls_lh_cm_x1 | slow | 65 305 800 / 120.58 | 78.61 / 420.95 |
+| ls_lh_cm_x1 | sf | 146 746 000 / 0.19 | 12.10 / 4.10 |
 | hv_inv_x1 | typ | 0.42 / 0.49 | |
 | hv_inv_x1 | slow | 28.07 / 61.94 | |
 | hv_inv_x1 | sf | 0.02 / 0.37 | |
 
-The VDDH energy of one cycle at typ, 232.6 + 157.9 = 390.5 fJ for ls_lh_cc_x1, agrees with a second
-simulation on the same netlist: the bench edges_ls_lh_cc_x1 prints 390.96 fJ with a 50 ps ramp
-(`make test` in a clean-clone CI run, 2026-12-20). signoff's arcs check passes every delay, slew,
-capacitance, leakage and energy item of the three cells at the three corners (81 of 81, the same
-run).
+ls_lh_cm_x1's leakage_power with A low is its static power as it stands, 168 uW at typ: the cell
+conducts by design in that state (The study: report, section 7), and its cell_leakage_power is that
+state's.
+
+The VDDH energy of one cycle at typ, 229.1 + 170.8 = 399.9 fJ for ls_lh_cc_x1, agrees with a second
+simulation on the same netlist: the bench edges_ls_lh_cc_x1 prints 400.39 fJ with a 50 ps ramp
+(`signoff run signoff/deltarail.toml` on this revision, 2026-12-20). signoff's arcs check passes
+every delay, slew, capacitance, leakage and energy item of the five cells at the three corners (135
+of 135, the same run).
 
 The Liberty leakage comes from operating points with both supplies up and A held, where the driven
 latch has one solution. The supply-states bench, which reaches each state by a transient from a held
-output, agrees: ls_lh_cc_x1 with A low draws 0.8106 pA from VDDH at typ, 2.675 pW, the table's entry
-(the same run).
+output, agrees: ls_lh_cc_x1 with A low draws 0.6994 pA from VDDH at typ, 2.308 pW, the table's entry,
+and ls_lh_cm_x1 50.946 uA, 168.12 uW (the same run).

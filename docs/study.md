@@ -7,8 +7,10 @@ schematic run below came before the keepers and was not rerun.
 
 | cell | circuit | sizes (W/L, um) | R, m2 side / m4 side |
 |---|---|---|---|
-| ls_lh_cc_x1 | thin-oxide input inverter on VDDL; pull-downs m2 (gate A) and m4 (gate A_N); cross-fed pull-ups m1 and m3; keepers k1 on Q_N (gate Q) and k2 on Q (gate Q_N); output inverter on VDDH from Q_N, so Y = A | in_n 0.50/0.13, in_p 1.00/0.13; m2, m4 4.80/0.45 in three fingers; m1, m3 0.30/0.45; k1, k2 0.30/0.45; out_n 1.08/0.45, out_p 0.40/0.40 | 16 / 16 |
+| ls_lh_cc_x1 | thin-oxide input inverter on VDDL; pull-downs m2 (gate A) and m4 (gate A_N); cross-fed pull-ups m1 and m3; keepers k1 on Q_N (gate Q) and k2 on Q (gate Q_N); output inverter on VDDH from Q_N, so Y = A | in_n 0.50/0.13, in_p 1.00/0.13; m2, m4 4.20/0.45 in three fingers; m1 0.30/0.85, m3 0.30/0.80; k1, k2 0.30/0.45; out_n 1.08/0.45, out_p 0.30/0.40 | 26.4 / 24.9 (14 over a 0.45 um pull-up) |
 | ls_lh_cr_x1 | as ls_lh_cc_x1, with m1 in series with m5 (gate A) and m3 with m6 (gate A_N) | input inverter and keepers as cc; m2, m4 3.00/0.45 in two fingers; m1, m3, m5, m6 0.30/0.45; out_n 1.08/0.45, out_p 0.30/0.40 | 10 / 10 |
+| ls_lh_cc_x4 | ls_lh_cc_x1's latch and keepers; a small inverter on Q, then a four-finger inverter, so Y = A | input inverter and keepers as cc; m2, m4 4.50/0.45 in three fingers; m1 0.30/0.85, m3 0.30/0.45; mid_n 1.08/0.45, mid_p 0.94/0.40; out_n 4.32/0.45 and out_p 3.76/0.40 in four fingers | 28.3 / 15 |
+| ls_lh_cm_x1 | thin-oxide input inverter; m3 (gate A_N) draws through the diode m1, mirrored by m2 onto O; m4 (gate A) pulls O down; output inverter from O | input inverter as cc; m1, m2 0.30/0.45; m3, m4 1.08/0.45; out_n 1.08/0.45, out_p 0.40/0.40 | none |
 
 in_n and in_p are sg13_lv devices in one ThickGateOx hole (The row template: checks and changes,
 section 7); every other device is sg13_hv. The keepers stand in the PWell above the VDDL island
@@ -95,30 +97,32 @@ In ls_lh_cr_x1 a wider m5 trades VDDL_min for the falling edge: at m2 2.20 um, m
 
 This run's choice is a first pass on schematics, without keepers and by the rule as it then stood
 (VDDL_min and the worst edge only). The sweep of drawn, extracted variants first chose R = 11 for
-ls_lh_cc_x1 and R = 9 for ls_lh_cr_x1; rerun with keepers, it chose R = 16 and R = 10 (The study:
-report, sections 1 and 2), which the schematics now hold. The grid's pull-downs reach 4.80 um so
-that it still holds the schematics' sizes; the committed sizing tables predate that.
+ls_lh_cc_x1 and R = 9 for ls_lh_cr_x1; rerun with keepers, it chose R = 16 and R = 10, and with
+longer pull-ups in ls_lh_cc_x1, R = 14 with m1 0.85 um and m3 0.80 um long (The study: report,
+sections 1 and 2), which the schematics now hold. This schematic grid does not vary lengths, and the
+committed sizing tables predate the keepers.
 
 ## 4 On the extracted netlists
 
 `signoff run signoff/deltarail.toml` runs `vddl_min_CELL`, `edges_CELL`, `supply_states_CELL` and
 `stress_CELL` on the netlists that `signoff extract` writes from the drawn cells (capacitance only).
-From `make test` in a clean-clone CI run of 2026-12-20, at the sizes of the table at the top; each figure
-at typ / slow / sf:
+From `signoff run signoff/deltarail.toml` on this revision, 2026-12-20, at the sizes of the table at
+the top; each figure at typ / slow / sf:
 
-| row's figure | ls_lh_cc_x1 | ls_lh_cr_x1 | bound |
-|---|---|---|---|
-| VDDL_min (V) | 0.8528 / 0.8438 / 0.9229 | 0.8196 / 0.8043 / 0.8950 | 0.95 (cc), 0.90 (cr) |
-| worst edge (ns) | 0.4442 / 0.7758 / 0.4427 | 0.6251 / 1.1048 / 0.5688 | 1.32; 0.63 at typ (a stretch row for cr) |
-| VDDH energy of one cycle (fJ) | **390.96** / 328.34 / 525.95 | 367.39 / 303.37 / 482.28 | 800; 390 at typ |
-| leakage, worst input state (pW) | 52.09 / 611.46 / 12.46 | 51.38 / 566.21 / 12.41 | 1000; 100 at typ |
-| I(VDDH) with VDDL off (pA) | 0.83 / 66.41 / 0.10 | 0.61 / 50.48 / 0.08 | 1000 |
-| VDDL ramp charge from VDDH (pC) | **7.05** / 4.36 / **11.68** | 3.56 / 2.09 / 6.31 | 7.0 |
-| greatest thin-oxide voltage (V) | 1.20 / 1.08 / 1.08 | 1.20 / 1.08 / 1.08 | 1.32 |
+| row's figure | ls_lh_cc_x1 | ls_lh_cr_x1 | ls_lh_cc_x4 | ls_lh_cm_x1 | bound |
+|---|---|---|---|---|---|
+| VDDL_min (V) | 0.8124 / 0.7998 / 0.8896 | 0.8196 / 0.8043 / 0.8950 | 0.8744 / 0.8654 / 0.9463 | 0.6066 / 0.6048 / 0.6740 | 0.95 (0.90 for cr) |
+| worst edge (ns) | **0.6362** / 1.1176 / 0.5542 | 0.6251 / 1.1048 / 0.5688 | 0.5325 / 0.8885 / 0.4671 | 0.4576 / 0.8520 / 0.5170 | 1.32; 0.63 at typ (a stretch row for cr) |
+| VDDH energy of one cycle (fJ) | **400.39** / 330.00 / 508.77 | 367.39 / 303.37 / 482.28 | 756.11 / 614.96 / 1015.81 | no row | 800, 390 at typ; 1600, 780 at typ for x4 |
+| leakage, worst input state (pW) | 51.69 / 583.19 / 12.43 | 51.38 / 566.21 / 12.41 | 53.55 / 735.68 / 13.81 | 168.1 / 65.3 / 146.7 uW, the stretch row static | 1000; 100 at typ; 30 uW for cm |
+| I(VDDH) with VDDL off (pA) | 0.70 / 56.39 / 0.09 | 0.61 / 50.48 / 0.08 | 1.39 / 143.08 / 0.47 | 0.73 / 47.05 / 0.07 | 1000 |
+| VDDL ramp charge from VDDH (pC) | 4.00 / 2.43 / **7.17** | 3.56 / 2.09 / 6.31 | 3.31 / 2.06 / 5.73 | no row | 7.0 |
+| greatest thin-oxide voltage (V) | 1.20 / 1.08 / 1.08 | 1.20 / 1.08 / 1.08 | 1.20 / 1.08 / 1.08 | 1.20 / 1.08 / 1.08 | 1.32 |
 
 The figures in bold are over their rows; they stand open in `signoff/pending`, and The study:
 report, section 2, says why. ls_lh_cr_x1 passes every gating row, and its stretch row at typ by
-5 ps.
+5 ps. ls_lh_cc_x4 and ls_lh_cm_x1 pass every gating row; ls_lh_cm_x1's static power is over its
+stretch row at every corner, by design (The study: report, section 7).
 
 ## 5 Why the input inverter is thin oxide
 
@@ -139,7 +143,10 @@ These bind the sweep of extracted variants and the benches, besides the plan's o
 1. Each cell is sized apart on its extracted variants by the rule of section 3, which on extracted
    variants also weighs energy at every corner, the VDDL-off current and the ramp charge, each with
    10 % to spare (DR-24); ls_lh_cc_x4 is swept on its own variants, since its output stage loads the
-   latch (DR-10, DR-15, DR-17).
+   latch (DR-10, DR-15, DR-17). Where no variant meets every spare, the largest least margin is
+   taken among the variants that meet every row at its bound, and among all only where none does:
+   a least margin set by one spare that no variant reaches would otherwise buy a variant that fails
+   another row (The study: report, section 6).
 2. The schematics change only by hand, after a sizing run; `tests/test_ratio_sweep.py` holds each
    schematic to `study/results/ratio_choice.csv` and that choice to `study/results/ratio_sweep.csv`,
    and `tests/test_sizing.py` holds the schematic run's choice to its own table.
@@ -151,15 +158,21 @@ These bind the sweep of extracted variants and the benches, besides the plan's o
 
 ## 7 Fault 3: m2 weakened
 
-`tests/faults/half_m2.patch` cuts m2 of ls_lh_cc_x1 in the schematic from three fingers of 1.60 um to
-two. Half of m2 would need 1.20 um fingers, which cannot share m4's Activ, so a third is the nearest
-cut the row draws; the layout follows the schematic and lvs still matches. The [[fault]] half_m2
-(build `make gds CELL=ls_lh_cc_x1`) is caught by the row vddl_min_ls_lh_cc_x1: VDDL_min at sf rises
-from 0.9229 V to 0.9921 V against 0.95 V (`make test` in a clean-clone CI run of 2026-12-20, faults).
+`tests/faults/half_m2.patch` cuts m2 of ls_lh_cc_x1 in the schematic from three fingers of 1.40 um to
+one. Half of m2 would need fingers of 0.70 or 1.05 um, under the row's 1.08 um, and two fingers keep
+two thirds; one finger is the nearest cut at or past half that the row draws. The layout follows the
+schematic and lvs still matches. With the longer pull-ups the cell has more VDDL_min to spare, and
+the two-finger cut of the previous sizes now escapes: 0.9382 V at sf against 0.95 V (`signoff run
+signoff/deltarail.toml`, faults, on this revision before the patch changed). An exact half on the
+schematic, 2.10 um in three 0.70 um fingers, needs 0.9975 V at sf (`benches/vddl_min.py` by hand,
+2026-12-20). The [[fault]] half_m2 (build `make gds CELL=ls_lh_cc_x1`) is caught by the row
+vddl_min_ls_lh_cc_x1: VDDL_min rises to 0.9615 / 0.9786 / 1.0738 V at typ / slow / sf against
+0.95 V (`signoff run signoff/deltarail.toml --only faults`, 2026-12-20).
 
 ## 8 The keepers' fault
 
 `tests/faults/no_keepers.patch` takes the keeper pair out of ls_lh_cc_x1's schematic and generator
 together, so lvs still matches. The [[fault]] no_keepers (build `make gds CELL=ls_lh_cc_x1`) is caught
 by the row vddl_off_ls_lh_cc_x1: held high with VDDL off, Q_N leaks up and the output stage draws
-54.4 uA from VDDH at sf against 1 nA (the same run).
+49.07 uA from VDDH at sf against 1 nA (the same run). The patch takes the keepers out of the latch that
+ls_lh_cc_x4 shares, but the fault rebuilds ls_lh_cc_x1 alone.

@@ -165,3 +165,25 @@ GatPoly under it rises with the pull-downs' fingers. `cargo test` holds both lim
 past each, refuses keepers of two widths, and refuses a schematic without them. drc, abutment, lvs,
 pex and lef pass for both shifters with keepers (`signoff run signoff/deltarail.toml`, run of
 2026-12-20).
+
+## 9 The shared latch, longer pull-ups and the x4 stage
+
+ls_lh_cc_x1, ls_lh_cc_x4 and ls_lh_cm_x1 draw one latch, `latch()` in `crates/cells/src/up_shifters.rs`:
+m4 and m2 on one Activ, m3 and m1 above with their drains over the pull-downs' inner drains. No
+[template] number changed.
+
+- Pull-ups longer than the pull-downs move m2, and all right of it, right by the difference of the
+  lengths, so that m1's drain still stands over m2's; the shared VSS source grows into bare
+  diffusion, filled with Activ. Shorter pull-ups move m1 instead. ls_lh_cc_x1 with m1 0.85 um and
+  m3 0.80 um long is two sites wider, 12.96 um.
+- In ls_lh_cm_x1 the left PMOS is the diode: its gate contact sits on its own gate, over D's strip,
+  and a GatPoly bridge under both PMOS carries D on to m2's gate. It has no keepers and no pSD notch.
+- ls_lh_cc_x4's output is a stage of its own in `crates/cells/src/stages.rs`: the small inverter on Q,
+  then four NMOS fingers under four PMOS fingers on shared gates, sharing VDDH and VSS columns with
+  the small inverter. NMOS and PMOS pitches differ by 50 nm a finger (0.45 against 0.40 um gates), so
+  the PMOS row is shifted to keep every gate pair overlapping by 0.30 um or more.
+
+drc, abutment, lvs, pex and lef pass for all three (`signoff run signoff/deltarail.toml`, 2026-12-20).
+`cargo test` draws each at the lengths and widths its sweep varies, holds each to its area goal, and
+refuses what the stages cannot draw: a finger count the x4 stage does not pair, a cm diode whose gate
+is not its drain, keepers in a cm schematic.

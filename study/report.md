@@ -9,96 +9,110 @@ from section 1.
 ## 1 The ratio sweep
 
 `study/ratio_sweep.py` (part of `make study`) draws each cell at R = 10 to 16, m2 = m4 = R times the
-pull-up width (both at L = 0.45 um), in the fewest fingers, one to three, that the row's window of
-1.08 to 1.76 um takes on the 5 nm grid. Pull-ups m1 = m3 are 0.30 um; the keepers 0.30 or 0.50 um;
-the output PMOS 0.94 um (hv_inv_x1's), 0.40 or 0.30 um; in ls_lh_cr_x1, m5 0.30, 0.45 or 0.60 um
-(m6 at 0.30 um). Each cell's own schematic is one more variant. Each variant gets a name of its own
-(`drcells --as`), is signed off with `signoff run signoff/study.toml --only drc,lvs,pex`, extracted
-with `signoff extract`, and measured at the three corners by the vddl_min, edges and supply-states
-benches. Results: `study/results/ratio_sweep.csv` and `study/results/ratio_choice.csv`; plot:
-`python3 study/plot_sweep.py`, written to `build/study/ratio_sweep.png`.
+pull-up width over a pull-up 0.45 um long, in the fewest fingers, one to three, that the row's window
+of 1.08 to 1.76 um takes on the 5 nm grid. Pull-ups m1 = m3 are 0.30 um wide; the keepers 0.30 or
+0.50 um; the output PMOS 0.94 um (hv_inv_x1's), 0.40 or 0.30 um; in ls_lh_cr_x1, m5 0.30, 0.45 or
+0.60 um (m6 at 0.30 um). In ls_lh_cc_x1 the pull-ups may also be longer, at R = 14 to 16 with 0.30 um
+keepers and the 0.40 or 0.30 um output PMOS: (m1, m3) = (0.75, 0.80), (0.80, 0.65), (0.80, 0.80),
+(0.85, 0.80) and (0.90, 0.80) um. Each cell's own schematic is one more variant. Each variant gets a
+name of its own (`drcells --as`), is signed off with `signoff run signoff/study.toml --only
+drc,lvs,pex`, extracted with `signoff extract`, and measured at the three corners by the vddl_min,
+edges and supply-states benches. Results: `study/results/ratio_sweep.csv` and
+`study/results/ratio_choice.csv`; plot: `python3 study/plot_sweep.py`, written to
+`build/study/ratio_sweep.png`. `--cells` sweeps some cells again and keeps the others' rows.
 
 We start at R = 10: with keepers a flip needs m2 to beat m1 outright, since k2 holds Q low against
-m3 until Q_N has fallen most of the way, and the cells as they stood (R = 11 and 9) already needed
-0.9858 V and 0.9355 V at sf. Wider pull-ups only draw more charge on the ramp.
+m3 until Q_N has fallen most of the way, and the cells as they stood before the keepers (R = 11 and
+9) already needed 0.9858 V and 0.9355 V at sf. Wider pull-ups only draw more charge on the ramp.
 
-Run of 2026-12-20: 170 variants, every one drawn and signed off (drc, lvs and pex passing), 168
-measured at 504 points, 4010 s on the wall and 24179 s of CPU (23434 s user, 745 s system) on 7
-workers, sharing the machine with a CI run for its first 11 minutes. The supply-states bench cannot
-finish two ls_lh_cr_x1 variants, R = 14 and 16 with 0.60 um m5 and the 0.30 um output PMOS: at sf
-the ramp from Y high with A low stops with "Timestep too small" on S1, though their schematics run.
-The sweep lists both as not measured, and so does signoff/pending. A first run of the same day
-without the 0.30 um output PMOS (114 variants) chose the same ls_lh_cc_x1 and ls_lh_cr_x1 with the
-0.40 um output PMOS; the figures below are the second run's.
+Run of 2026-12-20 (`python3 study/ratio_sweep.py --jobs 7`, before ls_lh_cc_x4 joined the sweep):
+200 variants, every one drawn and signed off (drc, lvs and pex passing), 198 measured at 594 points,
+69 min on the wall and 24014 s of CPU (23262 s user, 753 s system), sharing the machine with other
+runs. The supply-states bench cannot finish two ls_lh_cr_x1 variants, R = 14 and 16 with 0.60 um m5
+and the 0.30 um output PMOS: at sf the ramp from Y high with A low stops with "Timestep too small" on
+S1, though their schematics run. The sweep lists both as not measured, and so does signoff/pending.
 
-The line through R at 0.30 um keepers (m5 0.30 um in ls_lh_cr_x1), with some of the output PMOS. VDDL_min
-in V, worst edge in ns, VDDH energy of one cycle in fJ and ramp charge in pC, each at
-typ / slow / sf; area in um2:
+ls_lh_cc_x1 at 0.30 um keepers, by R, pull-up lengths (m1 / m3) and output PMOS. VDDL_min in V, worst
+edge in ns, VDDH energy of one cycle in fJ and ramp charge in pC, each at typ / slow / sf; area in
+um2:
 
-| cell | R | out_p | VDDL_min | worst edge | E_H | ramp | area |
+| R | m1 / m3 | out_p | VDDL_min | worst edge | E_H | ramp | area |
 |---|---|---|---|---|---|---|---|
-| ls_lh_cc_x1 | 10 | 0.94 | 0.9292 / 0.9184 / 1.0055 | 0.4495 / 0.8188 / 0.5563 | 393.0 / 345.1 / 695.6 | 8.65 / 5.43 / 15.13 | 53.2224 |
-| ls_lh_cc_x1 | 10 | 0.40 | the same | 0.4225 / 0.7763 / 0.6119 | 366.5 / 320.2 / 624.7 | 8.33 / 5.03 / 14.30 | 53.2224 |
-| ls_lh_cc_x1 | 11 | 0.94 | 0.9112 / 0.9013 / 0.9858 | 0.4436 / 0.7939 / 0.5048 | 388.3 / 336.1 / 627.0 | 8.31 / 5.25 / 14.72 | 53.2224 |
-| ls_lh_cc_x1 | 12 | 0.40 | 0.8995 / 0.8888 / 0.9741 | 0.4436 / 0.7983 / 0.5061 | 386.9 / 332.3 / 587.1 | 7.85 / 4.79 / 13.49 | 60.4800 |
-| ls_lh_cc_x1 | 14 | 0.40 | 0.8735 / 0.8636 / 0.9454 | 0.4407 / 0.7782 / 0.4578 | 386.4 / 327.4 / 543.4 | 7.39 / 4.54 / 12.38 | 60.4800 |
-| ls_lh_cc_x1 | 16 | 0.94 | 0.8528 / 0.8438 / 0.9229 | 0.4726 / 0.8204 / 0.4651 | 415.4 / 349.2 / 567.0 | 7.31 / 4.70 / 12.39 | 60.4800 |
-| ls_lh_cc_x1 | **16** | 0.40 | the same | 0.4442 / 0.7758 / 0.4427 | 391.0 / 328.3 / 526.0 | 7.05 / 4.36 / 11.68 | 60.4800 |
-| ls_lh_cc_x1 | 16 | 0.30 | the same | 0.4389 / 0.7676 / 0.4386 | 386.5 / 324.5 / 518.1 | 6.80 / 4.29 / 11.75 | 60.4800 |
-| ls_lh_cr_x1 | 9, m5 0.45 | 0.94 | 0.8591 / 0.8465 / 0.9355 | 0.6278 / 1.1016 / 0.5968 | 404.7 / 339.1 / 574.7 | 5.39 / 3.26 / 9.44 | 62.8992 |
-| ls_lh_cr_x1 | **10** | 0.30 | 0.8196 / 0.8043 / 0.8950 | 0.6251 / 1.1048 / 0.5688 | 367.4 / 303.4 / 482.3 | 3.56 / 2.09 / 6.31 | 62.8992 |
-| ls_lh_cr_x1 | 10 | 0.40 | the same | 0.6351 / 1.1212 / 0.5762 | 373.9 / 309.0 / 492.6 | 3.69 / 2.17 / 6.52 | 62.8992 |
-| ls_lh_cr_x1 | 10 | 0.94 | the same | 0.6897 / 1.2097 / 0.6166 | 409.6 / 339.2 / 547.3 | 4.39 / 2.62 / 7.68 | 62.8992 |
-| ls_lh_cr_x1 | 11 | 0.30 | 0.8070 / 0.7926 / 0.8825 | 0.6256 / 1.1002 / 0.5563 | 368.9 / 303.8 / 476.1 | 3.48 / 2.05 / 6.13 | 62.8992 |
-| ls_lh_cr_x1 | 12 | 0.30 | 0.7998 / 0.7836 / 0.8753 | 0.6613 / 1.1670 / 0.5861 | 391.1 / 322.3 / 501.6 | 3.46 / 2.05 / 6.06 | 65.3184 |
-| ls_lh_cr_x1 | 16 | 0.40 | 0.7675 / 0.7522 / 0.8411 | 0.6826 / 1.1931 / 0.5783 | 407.3 / 334.5 / 506.5 | 3.34 / 2.01 / 5.61 | 65.3184 |
+| 16 | 0.45 / 0.45 | 0.40 | 0.8528 / 0.8438 / 0.9229 | 0.4442 / 0.7758 / 0.4427 | 391.0 / 328.3 / 526.0 | 7.05 / 4.36 / 11.68 | 60.4800 |
+| 16 | 0.45 / 0.45 | 0.30 | the same | 0.4389 / 0.7676 / 0.4386 | 386.5 / 324.5 / 518.1 | 6.80 / 4.29 / 11.75 | 60.4800 |
+| 14 | 0.45 / 0.45 | 0.30 | 0.8735 / 0.8636 / 0.9454 | 0.4355 / 0.7701 / 0.4660 | 381.9 / 323.3 / 534.5 | 7.20 / 4.47 / 12.25 | 60.4800 |
+| 14 | 0.75 / 0.80 | 0.30 | 0.8196 / 0.8070 / 0.8968 | 0.5864 / 1.0306 / 0.5194 | 394.6 / 326.2 / 506.9 | 4.59 / 2.78 / 8.25 | 62.8992 |
+| 14 | 0.80 / 0.65 | 0.30 | 0.8375 / 0.8241 / 0.9157 | 0.6022 / 1.0633 / 0.5436 | 396.9 / 328.4 / 512.2 | 4.14 / 2.53 / 7.27 | 62.8992 |
+| 14 | 0.80 / 0.80 | 0.30 | 0.8115 / 0.7989 / 0.8888 | 0.6119 / 1.0753 / 0.5372 | 397.9 / 328.4 / 508.1 | 4.28 / 2.59 / 7.68 | 65.3184 |
+| **14** | 0.85 / 0.80 | 0.30 | 0.8124 / 0.7998 / 0.8896 | 0.6362 / 1.1176 / 0.5542 | 400.4 / 330.0 / 508.8 | 4.00 / 2.43 / 7.17 | 65.3184 |
+| 14 | 0.85 / 0.80 | 0.40 | the same | 0.6465 / 1.1342 / 0.5618 | 407.3 / 335.8 / 518.7 | 4.12 / 2.51 / 7.37 | 65.3184 |
+| 14 | 0.90 / 0.80 | 0.30 | 0.8133 / 0.8007 / 0.8905 | 0.6611 / 1.1608 / 0.5717 | 403.5 / 332.1 / 510.5 | 3.76 / 2.29 / 6.71 | 65.3184 |
+| 16 | 0.80 / 0.65 | 0.30 | 0.8187 / 0.8070 / 0.8959 | 0.6088 / 1.0692 / 0.5350 | 403.1 / 332.3 / 508.7 | 3.97 / 2.43 / 7.09 | 62.8992 |
+| 16 | 0.85 / 0.80 | 0.30 | 0.7962 / 0.7827 / 0.8717 | 0.6436 / 1.1260 / 0.5497 | 406.9 / 334.3 / 507.1 | 3.84 / 2.35 / 6.83 | 65.3184 |
 
-The lines at R = 11 for ls_lh_cc_x1 and R = 9 for ls_lh_cr_x1 are each cell's schematic as it stood
-before this sweep, keepers included. Every VDDL-off current is under 0.1 nA; each variant's CSV line
-holds its leakage too.
+ls_lh_cr_x1 at 0.30 um keepers, m5 0.30 um where not named:
+
+| R | out_p | VDDL_min | worst edge | E_H | ramp | area |
+|---|---|---|---|---|---|---|
+| **10** | 0.30 | 0.8196 / 0.8043 / 0.8950 | 0.6251 / 1.1048 / 0.5688 | 367.4 / 303.4 / 482.3 | 3.56 / 2.09 / 6.31 | 62.8992 |
+| 10 | 0.40 | the same | 0.6351 / 1.1212 / 0.5762 | 373.9 / 309.0 / 492.6 | 3.69 / 2.17 / 6.52 | 62.8992 |
+| 10 | 0.94 | the same | 0.6897 / 1.2097 / 0.6166 | 409.6 / 339.2 / 547.3 | 4.39 / 2.62 / 7.68 | 62.8992 |
+| 11 | 0.30 | 0.8070 / 0.7926 / 0.8825 | 0.6256 / 1.1002 / 0.5563 | 368.9 / 303.8 / 476.1 | 3.48 / 2.05 / 6.13 | 62.8992 |
+| 12 | 0.30 | 0.7998 / 0.7836 / 0.8753 | 0.6613 / 1.1670 / 0.5861 | 391.1 / 322.3 / 501.6 | 3.46 / 2.05 / 6.06 | 65.3184 |
+| 16 | 0.40 | 0.7675 / 0.7522 / 0.8411 | 0.6826 / 1.1931 / 0.5783 | 407.3 / 334.5 / 506.5 | 3.34 / 2.01 / 5.61 | 65.3184 |
+
+Every VDDL-off current is under 0.1 nA; each variant's CSV line holds its leakage too.
 
 What the sweep shows:
-- The keepers cost VDDL_min about 0.10 V at sf: without them the same drawn ls_lh_cc_x1 at R = 11
-  needed 0.8870 V, with them 0.9858 V. ls_lh_cc_x1 meets its 0.95 V row from R = 14 and with 20 mV to
-  spare only at R = 16; ls_lh_cr_x1 meets 0.90 V from R = 10 and with the spare from R = 12.
+- The keepers cost VDDL_min about 0.10 V at sf: without them the drawn ls_lh_cc_x1 at R = 11 needed
+  0.8870 V, with them 0.9858 V.
 - The ramp charge is contention: from Y low, m1 fights m2 from where m2 starts to conduct until it
-  wins outright, and k2 keeps m3 from ending that early. No ls_lh_cc_x1 variant comes under 7.0 pC
-  at sf; its least is 11.68 pC. ls_lh_cr_x1's series m5 weakens that fight: with 0.30 um m5 and keepers and
-  the 0.40 um output PMOS it stays under 7.0 pC at every R.
+  wins outright, and k2 keeps m3 from ending that early. The current through m2 rises steeply with
+  VDDL, so the charge grows faster than m1's current and falls only slowly with m2's width: at
+  0.45 um pull-ups no ls_lh_cc_x1 variant comes under 11.68 pC at sf, while m1 at 0.85 to 0.90 um
+  brings it to 7.17 to 6.71 pC.
+- m1 alone pulls Q_N up on Y's falling edge, against Q_N's own load, so every 0.05 um on m1 costs
+  about 0.025 ns of worst edge at typ and 2 to 3 fJ a cycle: at R = 14 the typ delay row needs m1
+  under about 0.84 um and the ramp row over about 0.87 um, and the energy row is over 390 fJ from
+  m1 = 0.75 um on. No variant meets the three together.
+- A longer m3 buys VDDL_min spare (0.8888 V at sf with m3 at 0.80 um against 0.9157 V at 0.65 um)
+  and cuts the fight on the rising edge.
+- Longer pull-ups cost one to two sites: 62.90 um2 at m1 + m3 up to 1.55 um, 65.32 um2 beyond.
+- A narrower output PMOS loads Q_N less and conducts less while Q_N rises slowly on Y's falling
+  edge: 0.40 um draws 24 to 38 fJ less per cycle at typ than hv_inv_x1's 0.94 um, and 0.30 um 4.5 to
+  7.3 fJ less again, with a faster worst edge and no cost to VDDL_min.
 - 0.50 um keepers raise VDDL_min at sf by 6 to 11 mV, and the energy and the ramp charge with it.
-- The 0.40 um output PMOS loads Q_N less and conducts less while Q_N rises slowly on Y's falling
-  edge: 24 to 39 fJ less per cycle at typ than hv_inv_x1's 0.94 um, and a faster worst edge, at no
-  cost to VDDL_min. Going on to 0.30 um saves 4.5 to 7.2 fJ more; in ls_lh_cc_x1 it draws a little
-  more ramp charge at sf (11.75 against 11.68 pC at R = 16), so the rule keeps 0.40 um there.
-- A third finger costs ls_lh_cc_x1 three sites and ls_lh_cr_x1 one, and 20 to 25 fJ of drain
-  charge per cycle at typ.
 
 ## 2 The choice
 
-By the sizing rule (The study: sizing the up-shifters, section 6) over the 168 measured variants,
+By the sizing rule (The study: sizing the up-shifters, section 6) over the 198 measured variants,
 `study/results/ratio_choice.csv`. No variant of either cell meets every gating row with its spare,
 so each takes the variant with the largest least margin:
 
 | cell | chosen | R | least margin, set by | E_H at typ |
 |---|---|---|---|---|
-| ls_lh_cc_x1 | m2 = m4 4.80 um in 3 fingers, m1 = m3 0.30 um, keepers 0.30 um, out_p 0.40 um | 16 | -76.9 %, ramp at sf | 390.96 fJ |
+| ls_lh_cc_x1 | m2 = m4 4.20 um in 3 fingers, m1 = m3 0.30 um wide, m1 0.85 and m3 0.80 um long, keepers 0.30 um, out_p 0.30 um | 14 | -12.7 %, energy at typ | 400.39 fJ |
 | ls_lh_cr_x1 | m2 = m4 3.00 um in 2 fingers, m1 = m3 = m5 = m6 0.30 um, keepers 0.30 um, out_p 0.30 um | 10 | -4.2 %, energy at typ | 367.39 fJ |
 
-We changed both schematics to these sizes; the layouts, LEF, Liberty and Verilog followed. Each
-shortfall of the chosen variants, against the row and against its spare, is a listed miss:
+The previous choice for ls_lh_cc_x1, R = 16 at 0.45 um pull-ups, had a least margin of -76.9 %, set
+by its 11.68 pC ramp charge at sf. We changed the schematic to the new sizes; the layout, LEF,
+Liberty and Verilog followed. ls_lh_cr_x1 keeps its sizes. Each shortfall of the chosen variants,
+against the row and against its spare, is a listed miss:
 
 | cell | row | figure | row's bound | with spare |
 |---|---|---|---|---|
-| ls_lh_cc_x1 | ramp_ls_lh_cc_x1 | 11.68 pC at sf, 7.05 pC at typ | 7.0 pC, not met | 6.3 pC |
-| ls_lh_cc_x1 | energy_typ_ls_lh_cc_x1 | 390.96 fJ | 390 fJ, not met | 351 fJ |
-| ls_lh_cc_x1 | vddl_min_ls_lh_cc_x1 | 0.9229 V at sf | met | 0.93 V, met |
+| ls_lh_cc_x1 | energy_typ_ls_lh_cc_x1 | 400.39 fJ | 390 fJ, not met | 351 fJ |
+| ls_lh_cc_x1 | ramp_ls_lh_cc_x1 | 7.17 pC at sf | 7.0 pC, not met | 6.3 pC |
+| ls_lh_cc_x1 | delay_typ_ls_lh_cc_x1 | 0.6362 ns | 0.63 ns, not met | 0.567 ns |
+| ls_lh_cc_x1 | vddl_min_ls_lh_cc_x1 | 0.8896 V at sf | met | 0.93 V, met |
 | ls_lh_cr_x1 | energy_typ_ls_lh_cr_x1 | 367.39 fJ | met | 351 fJ, not met |
 | ls_lh_cr_x1 | vddl_min_ls_lh_cr_x1 | 0.8950 V at sf | met | 0.88 V, not met |
 | ls_lh_cr_x1 | delay_ls_lh_cr_x1 | 1.1048 ns at slow | met | 1.188 ns, met |
 | ls_lh_cr_x1 | ramp_ls_lh_cr_x1 | 6.31 pC at sf | met | 6.3 pC, not met |
 
-ls_lh_cr_x1's worst edge at typ, 0.6251 ns, meets its stretch row of 0.63 ns, without the spare. The two rows that
-ls_lh_cc_x1 does not meet stay open in signoff/pending with these figures.
+ls_lh_cr_x1's worst edge at typ, 0.6251 ns, meets its stretch row of 0.63 ns, without the spare. The
+three rows that ls_lh_cc_x1 does not meet stay open in signoff/pending with these figures. The rule
+trades one row missed by two thirds for three missed by 1 to 3 %.
 
 ## 3 The sweep against the schematics
 
@@ -109,7 +123,7 @@ section 4).
 
 ## 4 The rivals
 
-`study/rivals.py` puts our two up-shifters and three kit cells on one bench: the characteriser's
+`study/rivals.py` puts our four up-shifters and three kit cells on one bench: the characteriser's
 transient (`characterise.point`) at a slew of 0.06 ns, a straight ramp of 0.1 ns whose 20 to 80 % time
 is 60 ps, with 10 fF on Y, and its operating points with A low and high (`characterise.static`).
 - Each delay runs from A's 50 % to Y's 50 %, by Y's edge; for sg13g2_inv_1, Y rises as A falls.
@@ -130,7 +144,7 @@ a wrapper subckt onto the bench's ports:
 
 | entry | netlist | kit port on bench port | A swings to | Y swings to | models besides MOS |
 |---|---|---|---|---|---|
-| ls_lh_cc_x1, ls_lh_cr_x1 | `build/extracted/CELL.spice` | A, Y, VDDH, VDDL, VSS | VDDL | VDDH | |
+| ls_lh_cc_x1, ls_lh_cr_x1, ls_lh_cc_x4, ls_lh_cm_x1 | `build/extracted/CELL.spice` | A, Y, VDDH, VDDL, VSS | VDDL | VDDH | |
 | sg13g2_LevelUp | `libs.ref/sg13g2_io/spice/sg13g2_io.spi` | vdd VDDL, iovdd VDDH, vss VSS, i A, o Y | VDDL | VDDH | |
 | sg13g2_LevelDown | the same | vdd VDDL, iovdd VDDH, vss and iovss VSS, pad A, core Y | VDDH | VDDL | cornerRES.lib res_typ / res_wcs / res_wcs, cornerDIO.lib dio_tt / dio_ss / dio_ss |
 | sg13g2_inv_1 | `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` | Y Y, A A, VDD VDDL, VSS VSS | VDDL | VDDL | |
@@ -147,21 +161,26 @@ a wrapper subckt onto the bench's ports:
   The kit's `sg13g2_io.lef` (and `sg13g2_io_notracks.lef`) holds only the pads, fillers and corner, so
   the LevelUp's and LevelDown's areas are not in the kit's LEF.
 
-Run of 2026-12-20, `python3 study/rivals.py --jobs 3`, on the final cells: 90 runs (a transient, two
-operating points, a trip point sweep and the stress bench for each entry and corner), 1465 s on the
-wall on 3 workers, most of it the LevelDown's transients grinding before they stop; it exits with 2
-for the three LevelDown rows. Results: `study/results/rivals.csv`. Delays in ns, energies in fJ by
+Run of 2026-12-20, `python3 study/rivals.py --jobs 4`, on the final cells: 120 runs (a transient, two
+operating points, a trip point sweep and the stress bench for each entry and corner), 1080 s on the
+wall on 4 workers, most of it the LevelDown's transients grinding before they stop; it exits with 2
+for the three LevelDown rows. The kit's rows are the same, digit for digit, as the previous run's. Results: `study/results/rivals.csv`. Delays in ns, energies in fJ by
 Y's edge, leakage in pA as VDDH / VDDL, trip points and thin-oxide voltages in V, area in um2:
 
 | entry | corner | rise | fall | E_L rise | E_H rise | E_L fall | E_H fall | leakage A = 0 | leakage A = 1 | trip up / down | thin oxide, settled / edges | area |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ls_lh_cc_x1 | typ | 0.3381 | 0.4565 | -0.30 | 232.63 | 19.53 | 157.86 | 0.81 / 23.09 | 0.83 / 41.14 | 0.8515 / 0.6075 | 1.2000 / 1.2000 | 60.4800 |
-| ls_lh_cc_x1 | slow | 0.6052 | 0.7886 | -0.11 | 196.79 | 15.11 | 131.14 | 66.41 / 72.79 | 63.50 / 389.77 | 0.8425 / 0.5425 | 1.0800 / 1.0800 | 60.4800 |
-| ls_lh_cc_x1 | sf | 0.3907 | 0.4565 | -0.31 | 314.71 | 15.61 | 210.92 | 0.10 / 11.21 | 0.06 / 3.80 | 0.9225 / 0.5715 | 1.0800 / 1.0800 | 60.4800 |
+| ls_lh_cc_x1 | typ | 0.4101 | 0.6483 | -0.46 | 229.11 | 17.69 | 170.80 | 0.70 / 23.09 | 0.70 / 41.14 | 0.8035 / 0.6105 | 1.2000 / 1.2000 | 65.3184 |
+| ls_lh_cc_x1 | slow | 0.7213 | 1.1301 | -0.24 | 190.97 | 13.72 | 138.71 | 56.39 / 72.79 | 54.08 / 389.77 | 0.7905 / 0.5455 | 1.0800 / 1.0800 | 65.3184 |
+| ls_lh_cc_x1 | sf | 0.4396 | 0.5680 | -0.47 | 294.46 | 14.18 | 214.02 | 0.09 / 11.21 | 0.06 / 3.80 | 0.8805 / 0.5735 | 1.0800 / 1.0800 | 65.3184 |
 | ls_lh_cr_x1 | typ | 0.4287 | 0.6377 | -0.38 | 219.39 | 16.23 | 147.86 | 0.60 / 23.09 | 0.61 / 41.14 | 0.8185 / 0.6095 | 1.2000 / 1.2040 | 62.8992 |
 | ls_lh_cr_x1 | slow | 0.7677 | 1.1179 | -0.16 | 183.48 | 12.70 | 119.77 | 50.48 / 72.79 | 48.42 / 389.77 | 0.8025 / 0.5455 | 1.0800 / 1.0819 | 62.8992 |
 | ls_lh_cr_x1 | sf | 0.4890 | 0.5826 | -0.35 | 292.16 | 13.11 | 189.99 | 0.08 / 11.21 | 0.05 / 3.80 | 0.8945 / 0.5725 | 1.0800 / 1.0815 | 62.8992 |
-| ls_lh_cm_x1 | | not built | | | | | | | | | | |
+| ls_lh_cc_x4 | typ | 0.5475 | 0.3680 | -1.06 | 384.58 | 19.37 | 371.28 | 1.39 / 23.09 | 1.27 / 41.14 | 0.7865 / 0.6065 | 1.2000 / 1.2000 | 79.8336 |
+| ls_lh_cc_x4 | slow | 0.9041 | 0.6680 | -0.73 | 308.74 | 15.04 | 305.94 | 143.08 / 72.79 | 104.91 / 389.77 | 0.7735 / 0.5415 | 1.0800 / 1.0800 | 79.8336 |
+| ls_lh_cc_x4 | sf | 0.4809 | 0.4810 | -1.05 | 474.32 | 15.64 | 541.18 | 0.47 / 11.21 | 0.17 / 3.80 | 0.8625 / 0.5695 | 1.0800 / 1.0800 | 79.8336 |
+| ls_lh_cm_x1 | typ | 0.4700 | 0.3567 | -0.42 | 168.73 | 6.99 | 39.04 | 50.95 uA / 23.09 | 0.59 / 41.14 | 0.6235 / 0.6235 | 1.2000 / 1.2001 | 53.2224 |
+| ls_lh_cm_x1 | slow | 0.8655 | 0.6680 | -0.19 | 136.46 | 5.43 | 34.42 | 21.77 uA / 72.79 | 40.19 / 389.77 | 0.5625 / 0.5625 | 1.0800 / 1.0801 | 53.2224 |
+| ls_lh_cm_x1 | sf | 0.5316 | 0.3977 | -0.37 | 204.49 | 5.41 | 56.99 | 40.76 uA / 11.21 | 0.05 / 3.80 | 0.5915 / 0.5915 | 1.0800 / 1.0801 | 53.2224 |
 | ls_hl_x1 | | not built | | | | | | | | | | |
 | sg13g2_LevelUp | typ | 0.5531 | 0.6371 | -5.78 | 442.85 | 24.47 | 334.22 | 1.19 / 169.67 | 0.58 / 154.28 | 0.6535 / 0.5815 | 1.2000 / 1.2000 | not in the kit's LEF |
 | sg13g2_LevelUp | slow | 1.3363 | 1.2580 | -4.02 | 436.82 | 18.97 | 281.12 | 91.76 / 713.13 | 41.23 / 1761.26 | 0.6015 / 0.5135 | 1.0800 / 1.0800 | not in the kit's LEF |
@@ -190,27 +209,30 @@ area diode has a transit time of 700 ns. We report no LevelDown delay or energy 
 
 r_SE = VDDL^2 / VDDH^2 against the measured E_L / E_H of each up-shifter, both edges summed:
 
-| corner | VDDL / VDDH (V) | r_SE | ls_lh_cc_x1 | ls_lh_cr_x1 | sg13g2_LevelUp |
-|---|---|---|---|---|---|
-| typ | 1.2 / 3.3 | 0.1322 | 0.0492 | 0.0432 | 0.0241 |
-| slow | 1.08 / 3.0 | 0.1296 | 0.0457 | 0.0414 | 0.0208 |
-| sf | 1.08 / 3.6 | 0.0900 | 0.0291 | 0.0265 | 0.0093 |
+| corner | VDDL / VDDH (V) | r_SE | ls_lh_cc_x1 | ls_lh_cr_x1 | ls_lh_cc_x4 | ls_lh_cm_x1 | sg13g2_LevelUp |
+|---|---|---|---|---|---|---|---|
+| typ | 1.2 / 3.3 | 0.1322 | 0.0431 | 0.0432 | 0.0242 | 0.0316 | 0.0241 |
+| slow | 1.08 / 3.0 | 0.1296 | 0.0409 | 0.0414 | 0.0233 | 0.0306 | 0.0208 |
+| sf | 1.08 / 3.6 | 0.0900 | 0.0270 | 0.0265 | 0.0144 | 0.0193 | 0.0093 |
 
 What the table shows:
 - r_SE is what E_L / E_H would be if both rails switched the same capacitance and nothing fought.
-  The measured ratios lie below it: at typ VDDH gives 2.7 times its share in ls_lh_cc_x1, 3.1 in
+  The measured ratios lie below it: at typ VDDH gives 3.1 times its share in ls_lh_cc_x1 and in
   ls_lh_cr_x1 and 5.5 in the LevelUp. Part of that is the VDDH side's larger capacitance, the 10 fF
   load first, which hardly moves between corners. What moves is contention: at sf the factors rise to
-  3.1, 3.4 and 9.7. The LevelUp, whose pull-downs are only R = 6.3 times its pull-ups (1.9 against
-  0.3 um at L = 0.45 um), loses most: its VDDH gives 1597 fJ a cycle at sf against 526 fJ in
-  ls_lh_cc_x1.
-- ls_lh_cc_x1 is 1.6 (rise) and 1.4 (fall) times as fast as the LevelUp at typ, and 3.8 and 3.2
-  times at sf. The LevelUp's worst edges, 0.6371 ns at typ and 1.3363 ns at slow, are within 1.3 %
-  of the 0.63 and 1.32 ns that the delay rows take from it.
-- With keepers our latches trip up where m2 beats m1 outright, 0.8515 V (cc) and 0.8185 V (cr) at
-  typ, against 0.6535 V for the LevelUp; they trip down near half of VDDL, so each holds about
-  0.21 to 0.35 V of hysteresis at the input. sg13g2_inv_1 and the LevelDown's input inverter have
-  none.
+  3.3, 3.4 and 9.7. The LevelUp, whose pull-downs are only R = 6.3 times its pull-ups (1.9 against
+  0.3 um at L = 0.45 um), loses most: its VDDH gives 1597 fJ a cycle at sf against 508 fJ in
+  ls_lh_cc_x1. ls_lh_cc_x4's ratio is the LevelUp's at typ, from its own x4 stage's charge, not from
+  contention: 756 fJ a cycle at typ against the LevelUp's 777.
+- ls_lh_cm_x1's edges draw the least from VDDH, 208 fJ a cycle at typ with its static current
+  billed to the states; it draws 50.95 uA from VDDH with A low, where the latches leak under 2 pA.
+- ls_lh_cc_x1 rises 1.3 times as fast as the LevelUp at typ and falls 1.8 % slower (0.6483 against
+  0.6371 ns); at sf it is 3.3 and 2.6 times as fast. The LevelUp's worst edges, 0.6371 ns at typ and
+  1.3363 ns at slow, are within 1.3 % of the 0.63 and 1.32 ns that the delay rows take from it.
+- With keepers our latches trip up where m2 beats m1 outright, 0.8035 V (cc), 0.8185 V (cr) and
+  0.7865 V (cc_x4) at typ, against 0.6535 V for the LevelUp; they trip down near half of VDDL, so each
+  holds about 0.18 to 0.32 V of hysteresis at the input. ls_lh_cm_x1, sg13g2_inv_1 and the LevelDown's
+  input inverter have none.
 - Every thin gate of our cells, the LevelUp and sg13g2_inv_1 on VDDL sees at most VDDL, settled and
   on the edges within 5 mV. sg13g2_inv_1 with its input from VDDH, the paper's "no shifter" path for
   a 3.3 V signal into the core, puts the whole VDDH across its thin gates: 3.30 V at typ and 3.60 V
@@ -239,29 +261,114 @@ leakage_CELL, vddl_off_CELL, ramp_CELL and stress_CELL read:
   from each held output) and along the ramps, and apart from that over the edges bench's 50 ps input
   edges.
 
-Supply states at typ (ls_lh_cc_x1 / ls_lh_cr_x1; currents drawn from each supply), from the signoff
-run inside a clean-clone CI run of 2026-12-20 at the final sizes:
+Supply states at typ (ls_lh_cc_x1 / ls_lh_cr_x1 / ls_lh_cc_x4 / ls_lh_cm_x1; currents drawn from
+each supply), from `signoff run signoff/deltarail.toml` on this revision, 2026-12-20:
 
 | state | I(VDDH) | I(VDDL) | V(Y) |
 |---|---|---|---|
-| both up, A low | 0.81 / 0.60 pA | 23.1 / 23.1 pA | 0 V |
-| both up, A high | 0.83 / 0.61 pA | 41.1 / 41.1 pA | 3.3 V |
-| VDDL off from Y low | 0.81 / 0.60 pA | 0 | 0 V |
-| VDDL off from Y high | 0.83 / 0.61 pA | 0 | 3.3 V |
-| VDDH off, A low / high | 0 | 23.1 / 41.1 pA | 0 V |
-| VDDL ramp, A tied to VDDL: peak I(VDDH), charge | 112 / 75 uA, 7.05 / 3.56 pC | | |
-| VDDL ramp, A low: peak I(VDDH), charge | 119 / 80 uA, 6.60 / 3.10 pC | | |
+| both up, A low | 0.70 / 0.60 / 1.39 pA / 50.95 uA | 23.1 pA, each | 0 V |
+| both up, A high | 0.70 / 0.61 / 1.27 / 0.59 pA | 41.1 pA, each | 3.3 V |
+| VDDL off from Y low | 0.70 / 0.60 / 1.39 / 0.72 pA | 0 | 0 V |
+| VDDL off from Y high | 0.70 / 0.61 / 1.27 / 0.73 pA | 0 | 3.3 V; 0 V in ls_lh_cm_x1 |
+| VDDH off, A low / high | 0 | 23.1 / 41.1 pA, each | 0 V |
+| VDDL ramp, A tied to VDDL: peak I(VDDH), charge | 78 / 75 / 458 / 44 uA, 4.00 / 3.56 / 3.31 / 1.25 pC | | |
+| VDDL ramp, A low: peak I(VDDH), charge | 83 / 80 / 459 / 51 uA, 3.84 / 3.10 / 9.03 / 15.32 pC | | |
 
-- With VDDL off, each cell keeps the output it held and draws only leakage from VDDH: the keepers hold
-  the low node that the pull-downs no longer hold. Without them the same cells held high at sf let
+- With VDDL off, each latch cell keeps the output it held and draws only leakage from VDDH: the keepers
+  hold the low node that the pull-downs no longer hold. ls_lh_cm_x1 has no latch; its O settles high
+  on leakage and Y goes low from either held output (section 7). Without them the same cells held high at sf let
   Q_N leak up until the output stage conducts, 96 uA (cc) and 98 uA (cr) from VDDH with Y at 2.93 and 2.89 V
   (the supply-states bench on the drawn cells as they were before the keepers, run by hand on
   2026-12-20). The unseeded bench of the previous revision read picoamps there.
 - The ramp: from Y low, as VDDL rises with A on it, m2 turns on and fights m1 until it wins outright,
-  and only then does the latch flip; from Y high nothing moves. At sf the peaks are 150 and 116 uA
-  and the charges 11.68 and 6.31 pC. Before the keepers the worse start was Y high, whose leaked-up
-  Q_N let the output stage conduct through the whole ramp: 54.6 and 55.9 pC at sf.
+  and only then does the latch flip; from Y high nothing moves. At sf the peaks are 120 and 116 uA
+  and the charges 7.17 and 6.31 pC in ls_lh_cc_x1 and ls_lh_cr_x1, and 575 uA and 5.73 pC in
+  ls_lh_cc_x4, whose four-finger stage conducts while Q passes its threshold. With A held low,
+  ls_lh_cm_x1 draws its static current as soon as A_N follows VDDL up: 15.32 pC over the 1 us ramp
+  at typ. The ramp rows read the start with A tied to VDDL. Before the keepers the worse start was
+  Y high, whose leaked-up Q_N let the output stage conduct through the whole ramp: 54.6 and 55.9 pC
+  at sf.
 - With VDDH off the output cannot be driven; it is unsupported, and reported only.
 - Every thin-oxide device sees at most VDDL in every supported state and along the ramps: 1.20 V at
-  typ and 1.08 V at slow and sf, in both cells, set by the input inverter's NMOS. Over the input edges
+  typ and 1.08 V at slow and sf, in all four cells, set by the input inverter. Over the input edges
   ls_lh_cr_x1's reaches 1.2040 V at typ, from gate to drain, for a moment.
+
+## 6 ls_lh_cc_x4
+
+ls_lh_cc_x4 is ls_lh_cc_x1's latch with its keepers, then a small inverter on Q (1.08/0.45 and
+0.94/0.40 um) and a four-finger inverter (4 x 1.08/0.45 and 4 x 0.94/0.40 um), so that the latch sees
+one small gate. Y rises after Q, which m3 pulls up, so its slow edge is the rise, and m1 alone may be
+longer: it cuts the ramp charge without slowing an output edge.
+
+`python3 study/ratio_sweep.py --cells ls_lh_cc_x4 --jobs 7` (run of 2026-12-20, 12 min on the wall,
+4206 s of CPU, the other cells' rows kept) drew R = 12 to 16 with m1 0.45, 0.70, 0.85 and 1.00 um
+long and m3 0.45 um, and m1 0.85 with m3 0.65 um: 26 variants, all signed off and measured. Lines at
+R = 14 to 16, as in section 1 (typ / slow / sf):
+
+| R | m1 / m3 | VDDL_min | rise | fall | E_H | ramp | area |
+|---|---|---|---|---|---|---|---|
+| 16 | 0.45 / 0.45 | 0.8528 / 0.8438 / 0.9229 | 0.520 / 0.877 / 0.470 | 0.344 / 0.622 / 0.428 | 744.8 / 604.1 / 983.8 | 6.63 / 4.11 / 11.08 | 77.4144 |
+| 16 | 0.70 / 0.45 | 0.8609 / 0.8519 / 0.9319 | 0.526 / 0.879 / 0.459 | 0.348 / 0.632 / 0.440 | 748.7 / 607.1 / 990.7 | 4.06 / 2.51 / 7.18 | 79.8336 |
+| 14 | 0.85 / 0.45 | 0.8861 / 0.8762 / 0.9588 | 0.530 / 0.886 / 0.467 | 0.360 / 0.673 / 0.493 | 753.0 / 614.3 / 1031.0 | 3.38 / 2.10 / 5.98 | 79.8336 |
+| **15** | 0.85 / 0.45 | 0.8744 / 0.8654 / 0.9463 | 0.532 / 0.888 / 0.464 | 0.355 / 0.655 / 0.467 | 756.1 / 615.0 / 1015.8 | 3.31 / 2.06 / 5.73 | 79.8336 |
+| 16 | 0.85 / 0.45 | 0.8645 / 0.8555 / 0.9355 | 0.532 / 0.886 / 0.459 | 0.350 / 0.637 / 0.445 | 756.4 / 613.8 / 1001.2 | 3.25 / 2.02 / 5.70 | 79.8336 |
+| 16 | 1.00 / 0.45 | 0.8672 / 0.8573 / 0.9382 | 0.538 / 0.895 / 0.461 | 0.352 / 0.642 / 0.450 | 766.0 / 622.1 / 1014.3 | 2.70 / 1.70 / 4.64 | 79.8336 |
+| 16 | 0.85 / 0.65 | 0.8205 / 0.8079 / 0.8968 | 0.657 / 1.113 / 0.536 | 0.342 / 0.610 / 0.411 | 768.5 / 617.7 / 984.2 | 3.38 / 2.10 / 5.95 | 79.8336 |
+
+- As in ls_lh_cc_x1, the ramp charge at sf needs a long m1: 11.08 pC at 0.45 um, 5.70 pC at 0.85 um.
+- A longer m3 slows the rise by 0.12 ns at typ, over the 0.63 ns row.
+- The x4 stage's own charge holds the typ energy between 741 and 769 fJ in every variant, under the
+  780 fJ row and over its 702 fJ spare, so every least margin is set by it.
+
+The choice. No variant meets every spare. The largest least margin alone would take R = 14 with m1 at
+0.85 um, whose VDDL_min of 0.9588 V at sf is over the 0.95 V row: its least margin, -6.5 % on energy,
+beats the others' by 0.3 to 0.5 % while it fails a row by 9 mV. The rule now takes the largest least
+margin among the variants that meet every row at its bound first, and among all only where none
+does (`study/ratio_sweep.py`, `choose_from`; `tests/test_ratio_sweep.py` holds a case either side of
+the bound, in both orders). It takes R = 15 with m1 at 0.85 um: m2 = m4 4.50 um in three fingers,
+least margin -6.9 %, set by energy at typ, 756.11 fJ, and every row met. The same order leaves the
+choices of ls_lh_cc_x1, which meets no row set, and ls_lh_cr_x1, which meets every row, as they were.
+Its VDDL_min at sf is 3.7 mV under the row, short of the 20 mV spare; both shortfalls are a listed
+miss.
+
+## 7 ls_lh_cm_x1
+
+ls_lh_cm_x1 is a current-mirror shifter: the thin input inverter, then m3 (gate A_N) drawing a current
+through the PMOS diode m1, mirrored by m2 onto O, which m4 (gate A) pulls down, and an output inverter
+from O. A_N drives the diode side, so the cell conducts from VDDH while A is low and only leaks while
+A is high. Its rows are VDDL_min, delay and delay_typ, vddl_off, stress and area; the stretch row
+static_ls_lh_cm_x1 reads the worse input state's static power.
+
+`python3 study/mirror_sweep.py --jobs 2` (run of 2026-12-20, 18 min on the wall, on the schematics,
+sharing the machine with the ratio sweep) varies the diode m1 (0.30, 0.45 um), the mirror m2 (0.30,
+0.45, 0.60, 0.90 um) and m3's length (0.45, 0.60, 0.80 um); `study/results/mirror_sweep.csv`. With the
+diode at 0.30 um (typ / slow / sf):
+
+| m2 | m3 length | I(VDDH), A low (uA) | worst edge (ns) | VDDL_min at sf (V) | I(VDDH) with VDDL off, worst corner |
+|---|---|---|---|---|---|
+| **0.30** | 0.45 | 50.9 / 21.8 / 40.8 | 0.437 / 0.805 / 0.489 | 0.672 | 0.047 nA |
+| 0.60 | 0.45 | 50.9 / 21.8 / 40.8 | 0.502 / 0.943 / 0.561 | 0.674 | 0.036 nA |
+| 0.90 | 0.45 | 50.9 / 21.8 / 40.8 | 0.582 / 1.109 / 0.646 | 0.677 | 0.034 nA |
+| 0.30 | 0.60 | 38.4 / 16.3 / 29.6 | 0.432 / 0.797 / 0.484 | 0.672 | 11.1 uA |
+| 0.30 | 0.80 | 29.4 / 12.7 / 22.5 | 0.474 / 0.902 / 0.543 | 0.672 | 15.3 uA |
+
+- m3's width and length alone set the static current: it is m3's current at VDDL on its gate, and
+  the mirror's widths do not move it.
+- A wider mirror makes O fight m4 longer on the rising edge: the worst edge grows 0.145 ns at typ
+  from 0.30 to 0.90 um.
+- With VDDL off, m3 and m4 are both off and O is held by leakage alone. At m3 = 0.45 um m3 leaks
+  enough to hold D below VDDH, m2 outleaks m4 and O settles high (Y low) from either held output, on
+  picoamps. With m3 longer, D rises to VDDH, m2 and m4 leak alike, and O settles midway, where the
+  output stage conducts 3.7 to 17.8 uA at typ (and 2 to 211 nA at slow in five of the twelve). So the VDDL-off row holds m3 at 0.45 um and the static
+  current at 51 uA at typ (168 uW), over the 30 uW stretch row at every corner.
+- The cell does not keep a held Y high with VDDL off: Y goes low. A keeper on O gated by Y would
+  hold it, but the mirror, or m4, must then beat the keeper at VDDL_min: with 0.30/2.00 um keepers
+  VDDL_min at sf rose to 0.96 to 1.08 V. A 0.30/4.00 um PMOS keeper with m4 at 1.76 um kept VDDL_min
+  at 0.81 V, but from Y high with VDDL off O still drifted, and at sf the supply-states bench could not
+  solve the seeded point (schematic probes by hand, 2026-12-20, not kept). We left the keeper out; the
+  lost state is a listed miss.
+
+We took the 1:1 mirror of 0.30 um devices with m3 at 1.08/0.45 um, the fastest worst edge among the
+variants that meet the VDDL-off row. On the extracted cell (`signoff extract`, then the benches by
+hand at the three corners, 2026-12-20): worst edge 0.458 / 0.852 / 0.517 ns, VDDL_min 0.607 / 0.605 /
+0.674 V, VDDL-off current 0.73 / 47.0 / 0.07 pA.
