@@ -255,7 +255,7 @@ fn a_schematic_size_moves_the_layout() {
 #[test]
 fn longer_pull_ups_move_m2_and_shorter_ones_move_m1() {
     let activ = |cell: &Cell| cell.on_layer("Activ.drawing").map(|s| s.bbox()).filter(|r| r.y1 < 2500).map(|r| r.x1).max().unwrap();
-    let base = generate(&with(&[]), "ls_lh_cc_x1").unwrap().pop().unwrap();
+    let base = generate(&with(&["m1.l=0.45u", "m3.l=0.45u"]), "ls_lh_cc_x1").unwrap().pop().unwrap();
     for (m1, m3, moved) in [("0.80u", "0.65u", 550), ("0.50u", "0.40u", 0), ("0.45u", "0.40u", 0)] {
         let drawn = generate(&with(&[&format!("m1.l={m1}"), &format!("m3.l={m3}")]), "ls_lh_cc_x1").unwrap().pop().unwrap();
         assert_eq!(conform::breaches(&drawn, &with(&[]).tpl), Vec::<String>::new());
