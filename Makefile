@@ -69,6 +69,7 @@ study: $(DRCELLS) gds lef
 	$(PYTHON) study/size_shifters.py
 	$(PYTHON) study/ratio_sweep.py
 	$(PYTHON) study/mirror_sweep.py
+	$(PYTHON) study/hl_probe.py
 	$(PYTHON) study/plot_sweep.py
 
 # The row template's check: both island test cells beside the template cells, drc and abutment only.

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import importlib.util
 import re
 import subprocess
@@ -27,6 +28,11 @@ STEP = 2e-12
 LOAD = 10e-15
 SETTLED = 0.1
 
+# Y swings to the supply that A does not. The header names VDDH's parameter vdd, and the measure that
+# reads it back is vddh.
+OUTPUT = {"vddl": "vdd", "vdd": "vddl"}
+LEVEL = {"vdd": "vddh", "vddl": "vddl"}
+
 EDGES = ("rise", "fall")
 SAMPLES = ("vddh", "vddl", "y_before_rise", "y_before_fall", "vddh_charge", "vddl_charge")
 
@@ -37,7 +43,15 @@ TARGET_MISSED = r"^Error: measure\s+{name}\s+trig\(TARG\) : out of interval\n\s*
 CAUSE = re.compile(r"^.*(?:\berror\b|undefined parameter|timestep too small).*$", re.I | re.M)
 
 
-def deck(cell, nodes, header, netlist):
+def output_supply(input_supply):
+    if input_supply not in OUTPUT:
+        raise Failed(f"input supply {input_supply!r} is not one of {', '.join(OUTPUT)}")
+    return OUTPUT[input_supply]
+
+
+def deck(cell, nodes, header, netlist, input_supply="vddl"):
+    swing = input_supply
+    output = output_supply(input_supply)
     rise_end = RISE_START + RAMP
     fall_end = FALL_START + RAMP
     return "\n".join([
@@ -46,7 +60,7 @@ def deck(cell, nodes, header, netlist):
         f'.include "{Path(netlist).resolve()}"',
         "Vvddh VDDH 0 {vdd}",
         "Vvddl VDDL 0 {vddl}",
-        f"Va A 0 PWL(0 0 {RISE_START:g} 0 {rise_end:g} {{vddl}} {FALL_START:g} {{vddl}} {fall_end:g} 0)",
+        f"Va A 0 PWL(0 0 {RISE_START:g} 0 {rise_end:g} {{{swing}}} {FALL_START:g} {{{swing}}} {fall_end:g} 0)",
         f"Xdut {' '.join(nodes)} {cell}",
         f"Cload Y 0 {LOAD:g}",
         f".tran {STEP:g} {STOP:g} 0 {STEP:g}",
@@ -54,10 +68,10 @@ def deck(cell, nodes, header, netlist):
         ".meas tran vddl find v(VDDL) at=1n",
         f".meas tran y_before_rise find v(Y) at={RISE_START:g}",
         f".meas tran y_before_fall find v(Y) at={FALL_START:g}",
-        f".meas tran rise trig v(A) val={{vddl/2}} rise=1 td={RISE_START:g}"
-        f" targ v(Y) val={{vdd/2}} rise=1 td={RISE_START:g}",
-        f".meas tran fall trig v(A) val={{vddl/2}} fall=1 td={FALL_START:g}"
-        f" targ v(Y) val={{vdd/2}} fall=1 td={FALL_START:g}",
+        f".meas tran rise trig v(A) val={{{swing}/2}} rise=1 td={RISE_START:g}"
+        f" targ v(Y) val={{{output}/2}} rise=1 td={RISE_START:g}",
+        f".meas tran fall trig v(A) val={{{swing}/2}} fall=1 td={FALL_START:g}"
+        f" targ v(Y) val={{{output}/2}} fall=1 td={FALL_START:g}",
         f".meas tran vddh_charge integ i(Vvddh) from={ENERGY_START:g} to={STOP:g}",
         f".meas tran vddl_charge integ i(Vvddl) from={ENERGY_START:g} to={STOP:g}",
         ".end",
@@ -87,11 +101,11 @@ def measured(text):
     return values
 
 
-def edges(values, vddh):
+def edges(values, output):
     rise, fall = values["rise"], values["fall"]
-    if values["y_before_rise"] > SETTLED * vddh or rise is None or not 0 <= rise <= WINDOW:
+    if values["y_before_rise"] > SETTLED * output or rise is None or not 0 <= rise <= WINDOW:
         rise = None
-    if values["y_before_fall"] < (1 - SETTLED) * vddh or fall is None or not 0 <= fall <= WINDOW:
+    if values["y_before_fall"] < (1 - SETTLED) * output or fall is None or not 0 <= fall <= WINDOW:
         fall = None
     return rise, fall
 
@@ -102,8 +116,8 @@ def worst(rise, fall):
     return max(rise, fall)
 
 
-def figures(values):
-    rise, fall = edges(values, values["vddh"])
+def figures(values, input_supply="vddl"):
+    rise, fall = edges(values, values[LEVEL[output_supply(input_supply)]])
     found = {}
     for name, delay in (("rise_ns", rise), ("fall_ns", fall), ("worst_edge_ns", worst(rise, fall))):
         if delay is not None:
@@ -113,9 +127,9 @@ def figures(values):
     return found
 
 
-def simulate(cell, nodes, header, netlist, folder):
+def simulate(cell, nodes, header, netlist, folder, input_supply="vddl"):
     path = Path(folder) / "edges.sp"
-    path.write_text(deck(cell, nodes, header, netlist))
+    path.write_text(deck(cell, nodes, header, netlist, input_supply))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     path.with_suffix(".log").write_text(text)
@@ -126,20 +140,32 @@ def simulate(cell, nodes, header, netlist, folder):
     return measured(text)
 
 
-def measure(cell, header, netlist, folder):
+def measure(cell, header, netlist, folder, input_supply="vddl"):
+    output_supply(input_supply)
     for name, path in (("header", header), ("netlist", netlist)):
         if not Path(path).is_file():
             raise Failed(f"no {name} file {path}")
     nodes = ports(netlist, cell)
     Path(folder).mkdir(parents=True, exist_ok=True)
-    return figures(simulate(cell, nodes, header, netlist, folder))
+    return figures(simulate(cell, nodes, header, netlist, folder, input_supply), input_supply)
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--input-supply", choices=tuple(OUTPUT), default="vddl")
+    known, rest = parser.parse_known_args(argv)
+    args = vddl_min.arguments(
+        "delay of each edge of a level shifter, Y swinging to the other supply, and each supply's energy of "
+        "one cycle; --input-supply vddl|vdd names the supply that A swings to (vddl)", rest)
+    args.input_supply = known.input_supply
+    return args
 
 
 def main(argv=None):
-    args = vddl_min.arguments("delay of each edge of an up-shifter and each supply's energy of one cycle", argv)
+    args = arguments(argv)
 
     try:
-        found = measure(args.cell, args.header, args.netlist, args.dir)
+        found = measure(args.cell, args.header, args.netlist, args.dir, args.input_supply)
     except Failed as error:
         print(f"edges: {error}", file=sys.stderr)
         return 2

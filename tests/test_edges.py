@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -49,6 +50,49 @@ def test_a_delay_inside_the_window_counts_and_one_past_it_does_not(name):
     missed = edges.edges(dict(GOOD, **{name: None}), VDDH)
     assert edges.WINDOW in inside
     assert None in past and None in early and None in missed
+
+
+# A DOWN-SHIFTER'S LEVELS
+
+VDDL = 1.2
+DOWN = {"vddh": VDDH, "vddl": VDDL, "y_before_rise": 0.0, "y_before_fall": VDDL, "rise": 2e-10, "fall": 3e-10,
+        "vddh_charge": 0.0, "vddl_charge": -1.2e-14}
+
+
+def delays(values, input_supply):
+    return {name: value for name, value in edges.figures(values, input_supply).items() if name.endswith("_ns")}
+
+
+def test_a_down_shifter_judges_y_against_vddl():
+    assert delays(DOWN, "vdd") == pytest.approx({"rise_ns": 0.2, "fall_ns": 0.3, "worst_edge_ns": 0.3})
+    assert delays(dict(DOWN, y_before_rise=0.12, y_before_fall=1.08), "vdd") == pytest.approx(
+        {"rise_ns": 0.2, "fall_ns": 0.3, "worst_edge_ns": 0.3})
+
+
+def test_y_before_a_down_shifters_rise_just_past_its_limit_voids_the_rise_only():
+    assert delays(dict(DOWN, y_before_rise=0.12 + HAIR), "vdd") == pytest.approx({"fall_ns": 0.3})
+    assert "rise_ns" in delays(dict(DOWN, y_before_rise=0.12 + HAIR), "vddl")
+
+
+def test_y_before_a_down_shifters_fall_just_past_its_limit_voids_the_fall_only():
+    assert delays(dict(DOWN, y_before_fall=1.08 - HAIR), "vdd") == pytest.approx({"rise_ns": 0.2})
+
+
+def test_y_high_at_vddl_is_no_settled_high_for_an_up_shifter():
+    assert delays(DOWN, "vddl") == pytest.approx({"rise_ns": 0.2})
+
+
+@pytest.mark.parametrize("input_supply", ["vddh", "VDD", "", None])
+def test_an_unknown_input_supply_fails(tmp_path, input_supply):
+    with pytest.raises(edges.Failed, match="input supply"):
+        edges.figures(DOWN, input_supply)
+    with pytest.raises(edges.Failed, match="input supply"):
+        edges.deck("ideal_shifter", ["A", "Y", "VDDH", "VDDL", "0"], tmp_path / "header.spice",
+                   CASES / "ideal_shifter.spice", input_supply)
+    with pytest.raises(edges.Failed, match="input supply"):
+        edges.measure("ideal_shifter", tmp_path / "header.spice", CASES / "ideal_shifter.spice", tmp_path / "run",
+                      input_supply)
+    assert not (tmp_path / "run").exists()
 
 
 # WORST EDGE
@@ -166,6 +210,30 @@ def test_a_cell_that_never_switches_prints_no_edge(tmp_path):
     assert "failed!" in (tmp_path / "run" / "edges.log").read_text()
 
 
+# As signoff calls it
+def run_signoff(tmp_path, cell, netlist, *options):
+    header = tmp_path / "header.spice"
+    header.write_text(kit.header(kit.corners()[TYP]))
+    env = dict(kit.environment(tmp_path / "spiceinit"), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_DIR=str(tmp_path / "run"))
+    return subprocess.run([sys.executable, str(BENCH), cell, *options], capture_output=True, text=True, env=env)
+
+
+@pytest.mark.parametrize("options", [
+    ["--input-supply"],
+    ["--input-supply", "vddx"],
+    ["--input-supply", "vddh"],
+    ["--input-supply", "VDD"],
+    ["--input-supply", ""],
+    ["--input-supply=vdd/2"],
+])
+def test_a_missing_or_garbled_input_supply_fails(tmp_path, options):
+    done = run_signoff(tmp_path, "ideal_down_shifter", CASES / "ideal_down_shifter.spice", *options)
+    assert done.returncode == 2 and "--input-supply" in done.stderr
+    assert done.stdout == ""
+    assert not (tmp_path / "run").exists()
+
+
 # A SECOND CALCULATION
 
 # Y moves as one pole from A's 50 % point through whichever switch closes; the pull-up draws C*VDDH^2.
@@ -222,6 +290,57 @@ def test_swapped_switches_swap_the_edges(tmp_path, monkeypatch):
     assert swapped["rise_ns"] == pytest.approx(straight["fall_ns"], rel=0.01)
     assert swapped["fall_ns"] == pytest.approx(straight["rise_ns"], rel=0.01)
     assert swapped["worst_edge_ns"] == swapped["rise_ns"]
+
+
+# The same switches pull Y to VDDL and close at VDDH/2, which A crosses only when it swings to VDDH; the
+# pull-up draws C*VDDL^2 from VDDL and VDDH gives nothing.
+DOWN_R1 = 30e3
+DOWN_R2 = 12e3
+
+
+def test_an_ideal_down_shifter_meets_the_closed_form(tmp_path):
+    found = printed(run_signoff(tmp_path, "ideal_down_shifter", CASES / "ideal_down_shifter.spice",
+                                "--input-supply", "vdd"))
+    vddl = kit.corners()[TYP]["params"]["vddl"]
+    assert found["rise_ns"] == pytest.approx(DOWN_R1 * C * math.log(2) * 1e9, rel=0.02)
+    assert found["fall_ns"] == pytest.approx(DOWN_R2 * C * math.log(2) * 1e9, rel=0.02)
+    assert found["worst_edge_ns"] == found["rise_ns"]
+    assert found["vddl_energy_fj"] == pytest.approx(C * vddl ** 2 * 1e15, rel=0.03)
+    assert found["vddh_energy_fj"] == pytest.approx(0, abs=1e-3)
+
+
+def test_an_ideal_down_shifter_benched_as_an_up_shifter_prints_no_edge(tmp_path):
+    found = printed(run_signoff(tmp_path, "ideal_down_shifter", CASES / "ideal_down_shifter.spice"))
+    assert set(found) == {"vddh_energy_fj", "vddl_energy_fj"}
+
+
+# THE DECK
+
+NETLIST = ROOT / "cells" / "ls_lh_cc_x1.spice"
+
+
+def up_shifter_deck(header, *input_supply):
+    return edges.deck("ls_lh_cc_x1", edges.ports(NETLIST, "ls_lh_cc_x1"), header, NETLIST, *input_supply)
+
+
+@pytest.mark.parametrize("input_supply", [(), ("vddl",)])
+def test_the_up_shifter_deck_is_unchanged(tmp_path, input_supply):
+    header = tmp_path / "header.spice"
+    text = up_shifter_deck(header, *input_supply)
+    text = text.replace(str(header.resolve()), "HEADER").replace(str(NETLIST.resolve()), "NETLIST")
+    assert text == (CASES / "ls_lh_cc_x1_deck.sp").read_text()
+
+
+def test_the_down_shifter_deck_differs_in_the_input_wave_and_the_halves_only(tmp_path):
+    up = up_shifter_deck(tmp_path / "header.spice").splitlines()
+    down = up_shifter_deck(tmp_path / "header.spice", "vdd").splitlines()
+    changed = {index: line for index, line in enumerate(down) if line != up[index]}
+    assert len(down) == len(up)
+    assert changed == {
+        5: "Va A 0 PWL(0 0 5e-09 0 5.05e-09 {vdd} 1.505e-08 {vdd} 1.51e-08 0)",
+        13: ".meas tran rise trig v(A) val={vdd/2} rise=1 td=5e-09 targ v(Y) val={vddl/2} rise=1 td=5e-09",
+        14: ".meas tran fall trig v(A) val={vdd/2} fall=1 td=1.505e-08 targ v(Y) val={vddl/2} fall=1 td=1.505e-08",
+    }
 
 
 # THE SCHEMATIC

@@ -50,6 +50,11 @@ and 45 kohm down, gives 0.1396 and 0.3129 ns against R C ln 2 = 0.1386 and 0.311
 108.76 fJ from VDDH against C VDDH^2 = 108.90 fJ at typ; swapping the two resistors swaps the
 printed edges. A second ideal cell that charges 10 fF from VDDL gives C VDDL^2 within 3 %.
 
+For a down-shifter, `--input-supply vdd` swings A to VDDH and times each edge from A's 50 % of VDDH
+to Y's 50 % of VDDL, with Y's rails judged against VDDL. An ideal down-shifter of two switches, 30
+kohm up to VDDL and 12 kohm down, gives 0.2075 and 0.0827 ns against R C ln 2 = 0.2079 and 0.0832 ns,
+and 14.40 fJ from VDDL (`tests/test_edges.py`); the up-shifter's deck is unchanged, line for line.
+
 ## 3 Sizing run
 
 `make study` (`study/size_shifters.py`) sweeps each cell's latch, keeping m2 = m4 in two fingers so

@@ -372,3 +372,36 @@ We took the 1:1 mirror of 0.30 um devices with m3 at 1.08/0.45 um, the fastest w
 variants that meet the VDDL-off row. On the extracted cell (`signoff extract`, then the benches by
 hand at the three corners, 2026-12-20): worst edge 0.458 / 0.852 / 0.517 ns, VDDL_min 0.607 / 0.605 /
 0.674 V, VDDL-off current 0.73 / 47.0 / 0.07 pA.
+
+## 8 The down-shifter's topology, first probe
+
+ls_hl_x1 takes A on VDDH and drives Y on VDDL; its thin gates must not see more than 1.32 V.
+`study/hl_probe.py --jobs 2` (run of 2026-12-20, on schematics, sharing the machine with a CI run)
+puts each candidate through `benches/edges.py --input-supply vdd` and `benches/stress.py
+--input-supply vdd` at the three corners; `study/results/hl_probe.csv`. The candidates:
+- a thick inverter on VDDL, sg13_hv_nmos 1.08/0.45 um and its sg13_hv_pmos in the island in one to
+  three fingers of 0.48/0.40 um, then a thin inverter, 0.50 and 1.00 um at 0.13 um, or twice that;
+- a thick NMOS passing A to a node under VDDL, a thin PMOS keeper from the next stage, and two thin
+  inverters.
+
+Worst edge in ns and the greatest thin-oxide voltage, settled / on the edges, in V; typ / slow / sf:
+
+| candidate | worst edge | thin oxide, settled | thin oxide, on the edges |
+|---|---|---|---|
+| thick, p 1 x 0.48 | 0.6267 / 1.1082 / 0.7995 | 1.20 / 1.08 / 1.08 | 1.6799 / 1.5947 / 1.5301 |
+| thick, p 2 x 0.48 | 0.3751 / 0.6527 / 0.4753 | 1.20 / 1.08 / 1.08 | 1.7226 / 1.6360 / 1.5778 |
+| thick, p 3 x 0.48 | 0.2916 / 0.5057 / 0.3661 | 1.20 / 1.08 / 1.08 | 1.7428 / 1.6595 / 1.6012 |
+| thick, p 2 x 0.48, thin stage twice | 0.4928 / 0.8504 / 0.6272 | 1.20 / 1.08 / 1.08 | 1.5995 / 1.5077 / 1.4528 |
+| pass NMOS 1.08 um, keeper 0.15/0.13 or 0.15/0.30 um | no edge | | |
+
+- The thick PMOS, with only VDDL of overdrive, sets the fall; three fingers meet 0.30 ns at typ and
+  miss 0.50 ns at slow by 6 ps.
+- Settled, every thin gate sees VDDL, under the 1.32 V row. On A's 50 ps edges A_N is kicked past its
+  rails through the thick inverter's gate-to-drain capacitance, and the thin gates see 1.45 to 1.74 V
+  for a moment, over the stretch row; the wider the thick stage, the larger the kick, and a heavier
+  thin stage damps it at the cost of speed.
+- The pass candidates print no edge: Y never crosses at any corner. We have not traced why; the
+  keeper sizes were a first guess.
+
+This probe chooses no topology yet. Open: the pass candidates, a slower thick stage against the kick,
+and the layout.
