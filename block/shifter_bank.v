@@ -1,4 +1,4 @@
-module shifter_bank (a_cc, a_cr, a_x4, a_cm, y_cc, y_cr, y_x4, y_cm);
+module shifter_bank (a_cc, a_cr, a_x4, a_cm, a_buf, y_cc, y_cr, y_x4, y_cm, y_buf);
   input [7:0] a_cc;
   input [7:0] a_cr;
   output [7:0] y_cc;
@@ -7,6 +7,8 @@ module shifter_bank (a_cc, a_cr, a_x4, a_cm, y_cc, y_cr, y_x4, y_cm);
   input [3:0] a_cm;
   output [3:0] y_x4;
   output [3:0] y_cm;
+  input [3:0] a_buf;
+  output [3:0] y_buf;
 
   wire [7:0] s_cc;
   wire [7:0] s_cr;
@@ -64,4 +66,9 @@ module shifter_bank (a_cc, a_cr, a_x4, a_cm, y_cc, y_cr, y_x4, y_cm);
   hv_inv_x1 cm2_out (.A(s_cm[2]), .Y(y_cm[2]));
   ls_lh_cm_x1 cm3 (.A(a_cm[3]), .Y(s_cm[3]));
   hv_inv_x1 cm3_out (.A(s_cm[3]), .Y(y_cm[3]));
+
+  hv_buf_x2 buf0 (.A(a_buf[0]), .Y(y_buf[0]));
+  hv_buf_x2 buf1 (.A(a_buf[1]), .Y(y_buf[1]));
+  hv_buf_x2 buf2 (.A(a_buf[2]), .Y(y_buf[2]));
+  hv_buf_x2 buf3 (.A(a_buf[3]), .Y(y_buf[3]));
 endmodule

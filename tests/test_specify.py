@@ -65,7 +65,7 @@ def paths(text):
 def test_the_committed_views_are_what_the_committed_liberty_writes():
     run = subprocess.run([sys.executable, str(GENERATOR), "--check"], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    for name in ("hv_inv_x1", "ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4", "ls_lh_cm_x1"):
+    for name in ("hv_inv_x1", "hv_buf_x2", "ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4", "ls_lh_cm_x1"):
         first = (ROOT / "cells" / f"{name}.v").read_text().splitlines()[0]
         assert first.startswith(f"// {name}: ") and "char/specify.py" in first
 

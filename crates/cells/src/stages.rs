@@ -45,10 +45,7 @@ pub(crate) fn inverter(c: &mut Cell, t: &Template, mn: &schematic::Device, mp: &
     let source = if shared_source { None } else { Some((n_y0, t.keepout.0)) };
     let n = mos::place(c, r, mn, x, n_y0, &[source, Some((t.keepout.1, n_y0 + mn.w))], &["VSS", out])?;
     let p_y1 = t.pactiv_y1;
-    let p_y0 = p_y1 - mp.w;
-    if p_y0 < t.pactiv_y0 {
-        return fail!("{name}: X{} w = {} nm does not fit in the band (P+ Activ y {} to {p_y1})", mp.name, mp.w, t.pactiv_y0);
-    }
+    let p_y0 = pmos_y0(&name, t, mp)?;
     let top_cont = (p_y1 - r.act_enc_cnt - r.cnt, p_y1);
     let p = mos::place(c, r, mp, x, p_y0, &[Some(top_cont), Some((p_y0, p_y1))], &["VDDH", out])?;
 
@@ -200,6 +197,94 @@ pub(crate) fn fingers(c: &mut Cell, t: &Template, mn: &Device, mp: &Device, x: i
 /// on the 5 nm grid.
 pub(crate) fn pmos_shift(mn: &Device, mp: &Device) -> i64 {
     (mn.l - mp.l) * mn.ng.max(1) / 10 * 5
+}
+
+/// The lower edge of a one-finger PMOS at the top of the band.
+pub(crate) fn pmos_y0(name: &str, t: &Template, dev: &Device) -> Result<i64> {
+    let p_y0 = t.pactiv_y1 - dev.w;
+    if p_y0 < t.pactiv_y0 {
+        return fail!("{name}: X{} w = {} nm does not fit in the band (P+ Activ y {} to {})", dev.name, dev.w, t.pactiv_y0, t.pactiv_y1);
+    }
+    Ok(p_y0)
+}
+
+/// A buffer's first inverter, mid_n over mid_p, read from the schematic.
+pub(crate) fn small_inverter<'a>(name: &str, s: &'a Schematic) -> Result<(&'a Device, &'a Device)> {
+    let (mid_n, mid_p) = (s.device("mid_n")?, s.device("mid_p")?);
+    expect_kind(name, mid_n, Kind::HvNmos)?;
+    expect_kind(name, mid_p, Kind::HvPmos)?;
+    if mid_n.ng != 1 || mid_p.ng != 1 {
+        return fail!("{name}: the generator draws Xmid_n and Xmid_p in one finger each");
+    }
+    Ok((mid_n, mid_p))
+}
+
+/// A small inverter and an inverter of fingers on its source column, drawn by `buffer`.
+pub(crate) struct Buffer {
+    pub n: Placed,
+    pub p: Placed,
+    /// GatPoly from the small NMOS's gate to the small PMOS's gate
+    pub bridge: Rect,
+    /// The middle net's Metal1 from the small drains across the small gate to its contact
+    pub across: Rect,
+    pub out: Fingers,
+}
+
+/// How far right of the small NMOS `buffer` draws the small PMOS.
+pub(crate) fn buffer_drift(small: (&Device, &Device), out: (&Device, &Device)) -> i64 {
+    small.0.l - small.1.l + pmos_shift(out.0, out.1)
+}
+
+/// The small NMOS at x, drain first, and on its source column the second inverter's fingers, drawn
+/// by `fingers`; the small PMOS ends on the fingers' first PMOS source column, `buffer_drift` right
+/// of its NMOS, each Activ stepped where the widths differ. The middle net `nets.0` runs on Metal1
+/// from both small drains across the small gate to a contact on the fingers' bar; the output strip
+/// is on `nets.1`. No labels.
+pub(crate) fn buffer(c: &mut Cell, t: &Template, small: (&Device, &Device), out: (&Device, &Device), x: i64, nets: (&str, &str)) -> Result<Buffer> {
+    let r = &t.rules;
+    let name = c.name.clone();
+    let ((mid_n, mid_p), (mid, y)) = (small, nets);
+    let p_y1 = t.pactiv_y1;
+    let p_y0 = pmos_y0(&name, t, mid_p)?;
+
+    // Small NMOS, then the fingers on its source column
+    let (y0, y1) = nmos_finger(&name, t, mid_n)?;
+    let windows = [Some((t.keepout.1, y1)), Some((y0, t.keepout.0))];
+    let mn = mos::place(c, r, mid_n, x, y0, &windows, &[mid, "VSS"])?;
+    let out = fingers(c, t, out.0, out.1, mn.columns[1].x0 - r.act_enc_cnt, y, true)?;
+
+    // Small PMOS, ending on the fingers' first PMOS source column
+    let pitch = r.cnt + 2 * r.cnt_to_gate + mid_p.l;
+    let source = Some((p_y1 - r.act_enc_cnt - r.cnt, p_y1));
+    let mp = mos::place(c, r, mid_p, out.p.columns[0].x0 - r.act_enc_cnt - pitch, p_y0, &[Some((p_y0, p_y1)), source], &[mid, "VDDH"])?;
+    step_chain(c, r, &[&mn, &out.n])?;
+    step_chain(c, r, &[&mp, &out.p])?;
+    to_vss(c, &mn.columns[1]);
+    to_vddh(c, t, &mp.columns[1]);
+    let (gn, gp) = (mn.gates[0], mp.gates[0]);
+    let bridge = Rect::new(gn.x0.max(gp.x0), gn.y1 - r.endcap, gn.x1.min(gp.x1), gp.y0 + r.endcap);
+    if bridge.width() < r.poly_width {
+        return fail!("{name}: X{}'s and X{}'s gates overlap by {} nm, under Gat_a", mid_n.name, mid_p.name, bridge.width());
+    }
+    poly(c, bridge);
+
+    // Middle net: from both drains across the small gate to a contact on the fingers' bar, its pad
+    // drawn out to the first bridge so that no notch is left between them
+    let (cont, pad) = poly_contact(c, t, gn.x1 + r.poly_space + r.poly_enc_cnt, (out.bar.y0 + r.poly_enc_cnt).max(mn.activ.y1 + r.polycnt_to_act));
+    let first = out.bridges[0];
+    if pad.x1 < first.x0 {
+        poly(c, Rect::new(pad.x0, pad.y0.min(out.bar.y0), first.x0, pad.y1));
+    }
+    let (nd, pd) = (m1(&mn.columns[0]), m1(&mp.columns[0]));
+    let across = Rect::new(nd.x0.min(pd.x0), cont.y0, cont.x1 + r.m1_endcap, cont.y1);
+    let drain = m1(&out.n.columns[1]).x0.min(m1(&out.p.columns[1]).x0);
+    if across.x1 + r.m1_space > out.out.x0.min(drain) {
+        return fail!("{name}: {mid}'s contact is closer than M1_b to {y}");
+    }
+    c.metal(mid, "Metal1", Rect::new(nd.x0, nd.y0, nd.x1, cont.y1));
+    c.metal(mid, "Metal1", Rect::new(pd.x0, cont.y0, pd.x1, pd.y1));
+    c.metal(mid, "Metal1", across);
+    Ok(Buffer { n: mn, p: mp, bridge, across, out })
 }
 
 pub(crate) fn expect_kind(cell: &str, dev: &schematic::Device, kind: Kind) -> Result<()> {

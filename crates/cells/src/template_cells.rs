@@ -2,7 +2,7 @@ use geom::{fail, Cell, Class, Direction, Point, PortUse, Rect, Result};
 
 use crate::island::island;
 use crate::mos::Kind;
-use crate::stages::{expect_kind, finish, input, inverter, m1, nearest_track, new_cell, poly, poly_contact, strip_x};
+use crate::stages::{buffer, buffer_drift, expect_kind, finish, input, inverter, m1, nearest_track, new_cell, poly, poly_contact, small_inverter, strip_x};
 use crate::template::up5;
 use crate::Ctx;
 
@@ -103,6 +103,66 @@ pub(crate) fn hv_fill(ctx: &Ctx) -> Result<Cell> {
     ctx.schematic("hv_fill")?;
     let mut c = Cell::new("hv_fill", t.site, t.h);
     c.class = Class::Spacer;
+    t.frame(&mut c)?;
+    Ok(c)
+}
+
+/// hv_buf_x2: Y = A on VDDH, a small inverter to Y_N and on its source column two fingers of each
+/// device to Y.
+pub(crate) fn hv_buf_x2(ctx: &Ctx) -> Result<Cell> {
+    let (t, r) = (&ctx.tpl, &ctx.tpl.rules);
+    let name = "hv_buf_x2";
+    let s = ctx.schematic(name)?;
+    let small = small_inverter(name, &s)?;
+    let out = (s.device("out_n")?, s.device("out_p")?);
+    expect_kind(name, out.0, Kind::HvNmos)?;
+    expect_kind(name, out.1, Kind::HvPmos)?;
+    let mut c = Cell::new(name, t.site, t.h);
+    c.port("A", Direction::Input, PortUse::Signal);
+    c.port("Y", Direction::Output, PortUse::Signal);
+    c.port("VDDH", Direction::Inout, PortUse::Power);
+    c.port("VSS", Direction::Inout, PortUse::Ground);
+
+    // Both stages, each Activ NW_c1 inside the band's side edges
+    let x = t.pactiv_side + (-buffer_drift(small, out)).max(0);
+    let b = buffer(&mut c, t, small, out, x, ("Y_N", "Y"))?;
+    let right = b.out.n.activ.x1.max(b.out.p.activ.x1) + t.pactiv_side;
+    c.width = (right + t.site - 1) / t.site * t.site;
+
+    // Input: a contact on the bridge midway between Y_N's contact and the small PMOS, Gat_b short of
+    // the fingers' first gate; its strip reaches the first Metal2 track clear of Y_N's drains and
+    // runs from above Y_N's Metal1 across the gate to M1_b below the small PMOS's source strap
+    let y_n = m1(&b.n.columns[0]).x1.max(m1(&b.p.columns[0]).x1);
+    let Some(a_track) = t.m2_tracks(c.width).into_iter().find(|x| x - t.landing() >= y_n + r.m1_space) else {
+        return fail!("{name}: no Metal2 track lies M1_b clear of Y_N's drains");
+    };
+    let gate = b.out.n.gates[0].x0.min(b.out.p.gates[0].x0);
+    let x = (a_track - r.cnt / 2).min(gate - r.poly_space - r.poly_enc_cnt - r.cnt);
+    let (pc, pad) = poly_contact(&mut c, t, x, up5((b.across.y1 + b.p.activ.y0 - r.cnt) / 2));
+    if pc.x0 - r.m1_endcap - y_n < r.m1_space {
+        return fail!("{name}: the gate contact is closer than M1_b to Y_N's drains");
+    }
+    if b.p.activ.y0 - pc.y1 < r.polycnt_to_act {
+        return fail!("{name}: the gate contact is closer than Cnt_e to Xmid_p's Activ");
+    }
+    if pc.y0 - r.m1_endcap - b.across.y1 < r.m1_space || pad.y0 - (b.across.y1 + r.poly_enc_cnt) < r.poly_space {
+        return fail!("{name}: the gate contact comes closer than M1_b or Gat_b to Y_N's contact");
+    }
+    if pad.x0 > b.bridge.x1 {
+        poly(&mut c, Rect::new(b.bridge.x0, pad.y0, pad.x0, pad.y1));
+    }
+    let (ax0, ax1) = strip_x(t, a_track, (pc.x0 - r.m1_endcap, pc.x1 + r.m1_endcap));
+    let drain = m1(&b.out.n.columns[1]).x0.min(m1(&b.out.p.columns[1]).x0);
+    if b.out.out.x0.min(drain) - ax1 < r.m1_space {
+        return fail!("{name}: the input strip is closer than M1_b to Y");
+    }
+    let a = Rect::new(ax0, b.across.y1 + r.m1_space, ax1, m1(&b.p.columns[1]).y0 - r.m1_space);
+    if a.y1 < pc.y1 + r.m1_endcap {
+        return fail!("{name}: the input strip ends under the gate contact's M1_c1");
+    }
+    c.metal("A", "Metal1", a);
+    c.label("A", "Metal1", Point::new(a_track, pc.center().y))?;
+    c.label("Y", "Metal1", Point::new(b.out.track, pc.center().y))?;
     t.frame(&mut c)?;
     Ok(c)
 }

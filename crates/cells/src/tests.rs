@@ -250,6 +250,41 @@ fn a_schematic_size_moves_the_layout() {
     assert!(generate(&too_wide, "hv_inv_x1").unwrap_err().0.contains("does not fit"));
 }
 
+/// hv_buf_x2 stands on VDDH alone, with no VDDL port, island or ThickGateOx hole; eight sites at
+/// the schematic's sizes.
+#[test]
+fn hv_buf_x2_is_drawn_on_vddh_alone_and_keeps_the_template() {
+    let drawn = |sets: &[&str]| {
+        let ctx = with(sets);
+        let c = generate(&ctx, "hv_buf_x2").unwrap_or_else(|e| panic!("{sets:?}: {e}")).pop().unwrap();
+        assert_eq!(conform::breaches(&c, &ctx.tpl), Vec::<String>::new(), "{sets:?}");
+        let ports: Vec<&str> = c.ports.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(ports, ["A", "Y", "VDDH", "VSS"], "{sets:?}");
+        assert_eq!(c.on_layer("NWell.drawing").count(), 1, "{sets:?}");
+        assert_eq!(c.on_layer("ThickGateOx.drawing").count(), 1, "{sets:?}");
+        c
+    };
+    assert_eq!(drawn(&[]).width, 8 * ctx().tpl.site);
+    for fingers in [1, 3, 4] {
+        let (n, p) = (format!("out_n.w={}u", 1.08 * fingers as f64), format!("out_p.w={}u", 0.94 * fingers as f64));
+        let (nf, pf) = (format!("out_n.ng={fingers}"), format!("out_p.ng={fingers}"));
+        drawn(&[&n, &p, &nf, &pf]);
+    }
+    // Long small gates move A's contact left of its track, wide output fingers lift it over Y_N's
+    for sets in [["mid_n.l=0.80u"], ["mid_p.l=0.80u"], ["mid_p.w=0.30u"], ["out_n.w=3.52u"]] {
+        drawn(&sets);
+    }
+}
+
+#[test]
+fn hv_buf_x2_refuses_fingers_its_stages_cannot_pair() {
+    let refused = |sets: &[&str]| generate(&with(sets), "hv_buf_x2").unwrap_err().0;
+    let e = refused(&["out_p.ng=3", "out_p.w=2.82u"]);
+    assert!(e.contains("Xout_n has 2 fingers and Xout_p 3") && e.contains("one PMOS finger over each NMOS finger"), "{e}");
+    let e = refused(&["mid_n.ng=2", "mid_n.w=2.16u"]);
+    assert!(e.contains("one finger each"), "{e}");
+}
+
 /// Pull-ups longer than the pull-downs move m2 right; shorter ones move m1 right instead, so the
 /// NMOS stay where they stood.
 #[test]

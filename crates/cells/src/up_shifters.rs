@@ -2,7 +2,7 @@ use geom::{fail, Cell, Direction, Point, Rect, Result};
 
 use crate::mos::{self, Column, Kind, Placed};
 use crate::schematic::{Device, Schematic};
-use crate::stages::{expect_kind, fingers, finish, input, inverter, m1, new_cell, nmos_finger, pmos_shift, poly, poly_contact, reshape, step_chain, to_vddh, to_vss, Input};
+use crate::stages::{buffer, buffer_drift, expect_kind, finish, input, inverter, m1, new_cell, nmos_finger, pmos_y0, poly, poly_contact, reshape, small_inverter, step_chain, to_vddh, to_vss, Input};
 use crate::template::{up5, Template};
 use crate::Ctx;
 
@@ -414,21 +414,11 @@ pub fn ls_lh_cc_x4(ctx: &Ctx) -> Result<Cell> {
     let name = "ls_lh_cc_x4";
     let s = ctx.schematic(name)?;
     let d = devices(name, &s)?;
-    let (mid_n, mid_p) = (s.device("mid_n")?, s.device("mid_p")?);
-    expect_kind(name, mid_n, Kind::HvNmos)?;
-    expect_kind(name, mid_p, Kind::HvPmos)?;
-    if mid_n.ng != 1 || mid_p.ng != 1 {
-        return fail!("{name}: the generator draws Xmid_n and Xmid_p in one finger each");
-    }
+    let (mid_n, mid_p) = small_inverter(name, &s)?;
     let mut c = new_cell(name, t, &[("A", Direction::Input), ("Y", Direction::Output)]);
     let l = latch(&mut c, t, &s, &d, Load::Cross, ("Q", "Q_N"))?;
     poly(&mut c, l.qn_line);
-
-    let p_y1 = t.pactiv_y1;
-    let p_y0 = p_y1 - mid_p.w;
-    if p_y0 < t.pactiv_y0 {
-        return fail!("{name}: Xmid_p w = {} nm does not fit in the band (P+ Activ y {} to {p_y1})", mid_p.w, t.pactiv_y0);
-    }
+    let p_y0 = pmos_y0(name, t, mid_p)?;
 
     // The first inverter stands Act_b after m2, or further right where Q's GatPoly needs room to
     // step down between Q_N's contact and Xmid_p's Activ, where Xmid_p comes closer than Act_b to
@@ -439,7 +429,7 @@ pub fn ls_lh_cc_x4(ctx: &Ctx) -> Result<Cell> {
         return fail!("{name}: Q's GatPoly to Xmid_n comes closer than Gat_b to A's over m2");
     }
     let step = l.qn_pad.x1 + r.poly_space;
-    let drift = mid_n.l - mid_p.l + pmos_shift(d.out_n, d.out_p);
+    let drift = buffer_drift((mid_n, mid_p), (d.out_n, d.out_p));
     let qn = m1(l.m2.columns.last().unwrap()).x1.max(m1(&l.m1.columns[1]).x1);
     let mut least = (l.m2.activ.x1 + r.act_space).max(l.m1.activ.x1 + r.act_space - drift);
     least = least.max(qn + r.m1_space + r.m1_endcap - r.act_enc_cnt - drift.min(0));
@@ -448,64 +438,29 @@ pub fn ls_lh_cc_x4(ctx: &Ctx) -> Result<Cell> {
     }
     let mid_x = up5(least);
 
-    // First inverter's NMOS, then the output inverter on its source column
-    let (y0, y1) = nmos_finger(name, t, mid_n)?;
-    let windows = [Some((t.keepout.1, y1)), Some((y0, t.keepout.0))];
-    let mn = mos::place(&mut c, r, mid_n, mid_x, y0, &windows, &["Y_N", "VSS"])?;
-    let out = fingers(&mut c, t, d.out_n, d.out_p, mn.columns[1].x0 - r.act_enc_cnt, "Y", true)?;
-    c.label("Y", "Metal1", Point::new(out.track, t.pin_track_ys()[1]))?;
-
-    // First inverter's PMOS, ending on the output PMOS's source column
-    let pitch = r.cnt + 2 * r.cnt_to_gate + mid_p.l;
-    let source = Some((p_y1 - r.act_enc_cnt - r.cnt, p_y1));
-    let mp = mos::place(&mut c, r, mid_p, out.p.columns[0].x0 - r.act_enc_cnt - pitch, p_y0, &[Some((p_y0, p_y1)), source], &["Y_N", "VDDH"])?;
-    step_chain(&mut c, r, &[&mn, &out.n])?;
-    step_chain(&mut c, r, &[&mp, &out.p])?;
-    if mp.activ.x0 - l.m1.activ.x1 < r.act_space {
+    // First inverter, the output inverter's fingers on its source column, and Y_N between them
+    let b = buffer(&mut c, t, (mid_n, mid_p), (d.out_n, d.out_p), mid_x, ("Y_N", "Y"))?;
+    c.label("Y", "Metal1", Point::new(b.out.track, t.pin_track_ys()[1]))?;
+    if b.p.activ.x0 - l.m1.activ.x1 < r.act_space {
         return fail!("{name}: Xmid_p is closer than Act_b to m1");
     }
-    to_vss(&mut c, &mn.columns[1]);
-    to_vddh(&mut c, t, &mp.columns[1]);
-    let (gn, gp) = (mn.gates[0], mp.gates[0]);
-    let bridge = Rect::new(gn.x0.max(gp.x0), gn.y1 - r.endcap, gn.x1.min(gp.x1), gp.y0 + r.endcap);
-    if bridge.width() < r.poly_width {
-        return fail!("{name}: Xmid_n's and Xmid_p's gates overlap by {} nm, under Gat_a", bridge.width());
-    }
-    poly(&mut c, bridge);
-
-    // Y_N: from both drains across the first gate to a contact on the output gates' bar, its pad
-    // drawn out to the first bridge so that no notch is left between them
-    let (cont, pad) = poly_contact(&mut c, t, gn.x1 + r.poly_space + r.poly_enc_cnt, (out.bar.y0 + r.poly_enc_cnt).max(mn.activ.y1 + r.polycnt_to_act));
-    let first = out.bridges[0];
-    if pad.x1 < first.x0 {
-        poly(&mut c, Rect::new(pad.x0, pad.y0.min(out.bar.y0), first.x0, pad.y1));
-    }
-    let (nd, pd) = (m1(&mn.columns[0]), m1(&mp.columns[0]));
-    let across = Rect::new(nd.x0.min(pd.x0), cont.y0, cont.x1 + r.m1_endcap, cont.y1);
-    let drain = m1(&out.n.columns[1]).x0.min(m1(&out.p.columns[1]).x0);
-    if across.x1 + r.m1_space > out.out.x0.min(drain) {
-        return fail!("{name}: Y_N's contact is closer than M1_b to Y");
-    }
-    if across.x0 - qn < r.m1_space {
+    if b.across.x0 - qn < r.m1_space {
         return fail!("{name}: Y_N's drains come closer than M1_b to m2's");
     }
-    c.metal("Y_N", "Metal1", Rect::new(nd.x0, nd.y0, nd.x1, cont.y1));
-    c.metal("Y_N", "Metal1", Rect::new(pd.x0, cont.y0, pd.x1, pd.y1));
-    c.metal("Y_N", "Metal1", across);
 
     // Q: on from m1's gate, down past Q_N's contact to stay Gat_d under Xmid_p's Activ
     if low == q.y0 {
-        poly(&mut c, Rect::new(q.x0, low, bridge.x1, low + r.poly_width));
+        poly(&mut c, Rect::new(q.x0, low, b.bridge.x1, low + r.poly_width));
     } else {
-        if step + r.poly_width + r.poly_to_activ > mp.activ.x0 {
+        if step + r.poly_width + r.poly_to_activ > b.p.activ.x0 {
             return fail!("{name}: no room for Q's GatPoly to step down before Xmid_p");
         }
         poly(&mut c, Rect::new(q.x0, q.y0, step + r.poly_width, q.y0 + r.poly_width));
         poly(&mut c, Rect::new(step, low, step + r.poly_width, q.y0 + r.poly_width));
-        poly(&mut c, Rect::new(step, low, bridge.x1, low + r.poly_width));
+        poly(&mut c, Rect::new(step, low, b.bridge.x1, low + r.poly_width));
     }
 
-    let right = out.n.activ.x1.max(out.p.activ.x1) + t.pactiv_side;
+    let right = b.out.n.activ.x1.max(b.out.p.activ.x1) + t.pactiv_side;
     finish(&mut c, t, right, l.column, Some(l.hole), l.notch)?;
     Ok(c)
 }

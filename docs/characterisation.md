@@ -76,11 +76,12 @@ No figure is ever written as a zero in place of one that was not measured.
 ## 5 Results
 
 From `lib/` as `make views` wrote it on 2026-12-20 for the sizes of the ratio sweep with longer
-pull-ups (405 runs, 247 s on 8 cores shared with other runs). Each figure is the table entry at
+pull-ups (405 runs, 247 s on 8 cores shared with other runs); hv_buf_x2's rows come from the run that
+added it, which left every other cell's text as it was. Each figure is the table entry at
 slew 0.06 ns and 10 fF, or 12 fF for ls_lh_cc_x4, whose loads run from 4 to 240 fF. E_H and E_L are
 the supply's whole energy over the window, less static current; on a rising Y the load's C_L x
 VDDH^2 is in E_H, and Liberty's internal_power holds E_H less it. Y's rise is A's rise in the
-up-shifters and A's fall in hv_inv_x1.
+up-shifters and hv_buf_x2, and A's fall in hv_inv_x1.
 
 | cell | corner | rise (ns) | fall (ns) | E_H, Y rise (fJ) | E_H, Y fall (fJ) | E_L, Y rise (fJ) | E_L, Y fall (fJ) |
 |---|---|---|---|---|---|---|---|
@@ -99,6 +100,9 @@ up-shifters and A's fall in hv_inv_x1.
 | hv_inv_x1 | typ | 0.1190 | 0.0573 | 144.3 | -6.1 | | |
 | hv_inv_x1 | slow | 0.1767 | 0.0776 | 119.4 | -4.8 | | |
 | hv_inv_x1 | sf | 0.0942 | 0.0534 | 172.7 | -7.2 | | |
+| hv_buf_x2 | typ | 0.1177 | 0.1354 | 153.1 | 114.9 | | |
+| hv_buf_x2 | slow | 0.1702 | 0.2001 | 125.9 | 91.0 | | |
+| hv_buf_x2 | sf | 0.0990 | 0.1119 | 184.1 | 138.0 | | |
 
 A negative energy is charge the input's edge pushes into a supply through gate capacitance: A
 rising lifts the gate of a PMOS whose source sits on VDDH (hv_inv_x1) or on VDDL (the shifters'
@@ -124,6 +128,9 @@ Leakage in pW, A low / A high:
 | hv_inv_x1 | typ | 0.42 / 0.49 | |
 | hv_inv_x1 | slow | 28.07 / 61.94 | |
 | hv_inv_x1 | sf | 0.02 / 0.37 | |
+| hv_buf_x2 | typ | 1.41 / 1.33 | |
+| hv_buf_x2 | slow | 151.03 / 117.66 | |
+| hv_buf_x2 | sf | 0.76 / 0.40 | |
 
 ls_lh_cm_x1's leakage_power with A low is its static power as it stands, 168 uW at typ: the cell
 conducts by design in that state (The study: report, section 7), and its cell_leakage_power is that
@@ -132,8 +139,8 @@ state's.
 The VDDH energy of one cycle at typ, 229.1 + 170.8 = 399.9 fJ for ls_lh_cc_x1, agrees with a second
 simulation on the same netlist: the bench edges_ls_lh_cc_x1 prints 400.39 fJ with a 50 ps ramp
 (`signoff run signoff/deltarail.toml` on this revision, 2026-12-20). signoff's arcs check passes
-every delay, slew, capacitance, leakage and energy item of the five cells at the three corners (135
-of 135, the same run).
+every delay, slew, capacitance, leakage and energy item of the six characterised cells at the three
+corners (162 of 162, the same run).
 
 The Liberty leakage comes from operating points with both supplies up and A held, where the driven
 latch has one solution. The supply-states bench, which reaches each state by a transient from a held

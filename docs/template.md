@@ -182,8 +182,10 @@ m4 and m2 on one Activ, m3 and m1 above with their drains over the pull-downs' i
   then four NMOS fingers under four PMOS fingers on shared gates, sharing VDDH and VSS columns with
   the small inverter. NMOS and PMOS pitches differ by 50 nm a finger (0.45 against 0.40 um gates), so
   the PMOS row is shifted to keep every gate pair overlapping by 0.30 um or more.
+- hv_buf_x2 draws the same buffer stage, `buffer` in `crates/cells/src/stages.rs`, with two fingers,
+  on VDDH alone: no VDDL island and no ThickGateOx hole, 3.84 um wide.
 
-drc, abutment, lvs, pex and lef pass for all three (`signoff run signoff/deltarail.toml`, 2026-12-20).
+drc, abutment, lvs, pex and lef pass for all four (`signoff run signoff/deltarail.toml`, 2026-12-20).
 `cargo test` draws each at the lengths and widths its sweep varies, holds each to its area goal, and
 refuses what the stages cannot draw: a finger count the x4 stage does not pair, a cm diode whose gate
 is not its drain, keepers in a cm schematic.
