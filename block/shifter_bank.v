@@ -1,4 +1,4 @@
-module shifter_bank (a_cc, a_cr, a_x4, a_cm, a_buf, y_cc, y_cr, y_x4, y_cm, y_buf);
+module shifter_bank (a_cc, a_cr, a_x4, a_cm, a_buf, y_cc, y_cr, y_x4, y_cm, y_buf, y_hi, y_lo);
   input [7:0] a_cc;
   input [7:0] a_cr;
   output [7:0] y_cc;
@@ -9,6 +9,8 @@ module shifter_bank (a_cc, a_cr, a_x4, a_cm, a_buf, y_cc, y_cr, y_x4, y_cm, y_bu
   output [3:0] y_cm;
   input [3:0] a_buf;
   output [3:0] y_buf;
+  output y_hi;
+  output y_lo;
 
   wire [7:0] s_cc;
   wire [7:0] s_cr;
@@ -71,4 +73,6 @@ module shifter_bank (a_cc, a_cr, a_x4, a_cm, a_buf, y_cc, y_cr, y_x4, y_cm, y_bu
   hv_buf_x2 buf1 (.A(a_buf[1]), .Y(y_buf[1]));
   hv_buf_x2 buf2 (.A(a_buf[2]), .Y(y_buf[2]));
   hv_buf_x2 buf3 (.A(a_buf[3]), .Y(y_buf[3]));
+
+  hv_tie tie0 (.HI(y_hi), .LO(y_lo));
 endmodule

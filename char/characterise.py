@@ -22,6 +22,8 @@ from spice import Failed  # noqa: E402
 CELLS = HERE / "cells.toml"
 AGREE_PCT = 1.0
 AGREE_FJ = 0.01
+TIE_PCT = 1.0
+TIE_FUNCTIONS = ("1", "0")
 
 
 # CELLS AND CORNERS
@@ -46,8 +48,10 @@ def load_cells(path=CELLS):
         name = entry.get("name")
         if not name or "supplies" not in entry:
             raise Failed(f"{path}: a [[cell]] without a name or supplies")
-        if "no_logic" not in entry and not ("inputs" in entry and "outputs" in entry and "tail_ns" in entry):
-            raise Failed(f"{path}: {name} needs inputs, outputs and tail_ns, or a no_logic reason")
+        if "tie" in entry:
+            tie_entry(entry, f"{path}: {name}")
+        elif "no_logic" not in entry and not ("inputs" in entry and "outputs" in entry and "tail_ns" in entry):
+            raise Failed(f"{path}: {name} needs inputs, outputs and tail_ns, a tie reason or a no_logic reason")
         if grid_only := [key for key in ("slews_ns", "capacitance_at") if key in entry]:
             raise Failed(f"{path}: {name}: only [grid] sets {' and '.join(grid_only)}; a cell may set its own loads_pf")
         if "loads_pf" in entry:
@@ -59,6 +63,23 @@ def load_cells(path=CELLS):
     except Failed as error:
         raise Failed(f"{path}: {error}")
     return grid, cells
+
+
+def tie_entry(entry, where):
+    if not isinstance(entry["tie"], str) or not entry["tie"].strip():
+        raise Failed(f"{where}: tie is {entry['tie']!r}, not a reason")
+    if extra := [key for key in ("inputs", "tail_ns", "loads_pf", "no_logic", "level_shifter") if key in entry]:
+        raise Failed(f"{where}: a tie has no {' and no '.join(extra)}")
+    outputs = entry.get("outputs")
+    if not isinstance(outputs, dict) or not outputs:
+        raise Failed(f"{where}: a tie needs one or more outputs")
+    for pin, spec in outputs.items():
+        if not isinstance(spec, dict):
+            raise Failed(f"{where}: tie output {pin} is {spec!r}, not a table of function and power")
+        if spec.get("function") not in TIE_FUNCTIONS:
+            raise Failed(f"{where}: tie output {pin} has function {spec.get('function')!r}, not \"1\" or \"0\"")
+        if spec.get("power") not in entry["supplies"]:
+            raise Failed(f"{where}: tie output {pin} has power {spec.get('power')!r}, not one of its supplies")
 
 
 def index_line(values, where):
@@ -185,11 +206,33 @@ def point(job):
 
 
 def static(job):
+    """DC current of each supply; a tie's outputs are read too and must sit at their rails."""
     cell, entry, corner, header, netlist, nodes, levels, folder = job
     volts = supply_volts(corner, entry["supplies"])
-    text = spice.run(spice.operating_point(cell, nodes, header, netlist, volts, levels), folder, "static")
-    found = spice.printed(text, [f"i(v{name.lower()})" for name in volts])
+    deck = spice.operating_point(cell, nodes, header, netlist, volts, levels)
+    outputs = list(entry["outputs"]) if "tie" in entry else []
+    if outputs:
+        # spice.operating_point prints the supply currents only, so the output levels go in before its quit.
+        if deck.count("\nquit\n") != 1:
+            raise Failed(f"{cell}: the operating point deck has no single quit to print the outputs before")
+        probes = "".join(f"print v({pin.lower()})\n" for pin in outputs)
+        deck = deck.replace("\nquit\n", f"\n{probes}quit\n")
+    text = spice.run(deck, folder, "static")
+    found = spice.printed(text, [f"i(v{name.lower()})" for name in volts] + [f"v({pin.lower()})" for pin in outputs])
+    if outputs:
+        tied(cell, entry, corner, volts, {pin: found[f"v({pin.lower()})"] for pin in outputs})
     return {name: -found[f"i(v{name.lower()})"] for name in volts}
+
+
+def tied(cell, entry, corner, volts, levels):
+    """Fail naming the first tie output that is off its rail by more than TIE_PCT of its supply."""
+    for pin, spec in entry["outputs"].items():
+        supply = volts[spec["power"]]
+        # VSS is 0 V, so a 0 output's TIE_PCT is taken of its power supply too.
+        rail = supply if spec["function"] == "1" else 0.0
+        if abs(levels[pin] - rail) > TIE_PCT / 100 * supply:
+            raise Failed(f"{cell} at {corner['name']}: tie output {pin} sits at {levels[pin]:.6g} V, more than "
+                         f"{TIE_PCT:g} % of {spec['power']} ({supply:.6g} V) off {rail:.6g} V")
 
 
 # ONE CELL AT ONE CORNER
@@ -245,6 +288,12 @@ def tables(cell, entry, corner, grid, results, statics):
     return figures
 
 
+def tie_figures(corner, entry, currents):
+    """Leakage of a tie per supply, in pW."""
+    volts = supply_volts(corner, entry["supplies"])
+    return {"leakage": {name: currents[name] * volts[name] * 1e12 for name in volts}, "volts": volts}
+
+
 def characterise(cells, grid, corner, header, extracted, runs, jobs):
     """Liberty figures of every cell with logic at one corner; the run count."""
     points, statics_jobs = [], []
@@ -253,6 +302,12 @@ def characterise(cells, grid, corner, header, extracted, runs, jobs):
             continue
         netlist = Path(extracted) / f"{name}.spice"
         nodes = ports(netlist, name)
+        if "tie" in entry:
+            if missing := [pin for pin in (*entry["outputs"], *entry["supplies"], "VSS") if pin not in nodes]:
+                raise Failed(f"{netlist}: .subckt {name} has no port {', '.join(missing)}")
+            statics_jobs.append(((name, "tie"), (name, entry, corner, header, netlist, nodes, {},
+                                                 Path(runs) / corner["name"] / name / "static")))
+            continue
         (pin, supply), = entry["inputs"].items()
         high = supply_volts(corner, entry["supplies"])[supply]
         for level, state in ((0.0, False), (high, True)):
@@ -268,6 +323,9 @@ def characterise(cells, grid, corner, header, extracted, runs, jobs):
     figures = {}
     for name, entry in cells.items():
         if "no_logic" in entry:
+            continue
+        if "tie" in entry:
+            figures[name] = tie_figures(corner, entry, static_found[(name, "tie")])
             continue
         statics = {state: static_found[(name, state)] for state in (False, True)}
         loads = liberty.loads_of(grid, entry)

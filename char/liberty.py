@@ -34,7 +34,7 @@ def templates(grid, cells):
     """The load index of each template name ending, the grid's first, then by largest load."""
     found, owner = {"": list(grid["loads_pf"])}, {"": "[grid]"}
     for name, entry in cells.items():
-        if "no_logic" in entry:
+        if "no_logic" in entry or "tie" in entry:
             continue
         loads = list(loads_of(grid, entry))
         ending = suffix(grid, loads)
@@ -114,6 +114,8 @@ def cell(name, entry, grid, figures, area):
         return lines
     if figures is None:
         raise Failed(f"{name}: no figures")
+    if "tie" in entry:
+        return lines + tie(name, entry, figures)
     (pin, supply), = entry["inputs"].items()
     (out, spec), = entry["outputs"].items()
     shifter = entry.get("level_shifter")
@@ -152,6 +154,21 @@ def cell(name, entry, grid, figures, area):
         lines += ["      }"]
     lines += ["    }", "  }"]
     return lines
+
+
+def tie(name, entry, figures):
+    leakage = figures["leakage"]
+    if missing := [supply for supply in entry["supplies"] if supply not in leakage]:
+        raise Failed(f"{name}: no leakage of {', '.join(missing)}")
+    lines = [f"    cell_leakage_power : {number(sum(leakage[supply] for supply in entry['supplies']))};"]
+    lines += pg_pins(entry["supplies"])
+    for supply in entry["supplies"]:
+        lines += ["    leakage_power () {", f"      value : {number(leakage[supply])};",
+                  f"      related_pg_pin : {supply};", "    }"]
+    for pin, spec in entry["outputs"].items():
+        lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{spec["function"]}";',
+                  f"      related_power_pin : {spec['power']};", "      related_ground_pin : VSS;", "    }"]
+    return lines + ["  }"]
 
 
 def library(name, corner, grid, cells, figures, areas):

@@ -12,6 +12,7 @@ SLEW_NS = 0.06
 LOAD_PF = 0.010
 
 SENSES = ("positive_unate", "negative_unate")
+TIES = ("1", "0")
 AXES = {"input_net_transition": "slew", "total_output_net_capacitance": "load"}
 TOKEN = re.compile(r'\s+|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s"(){}:;,]+', re.S)
 
@@ -222,8 +223,10 @@ def arcs(library, source, cell, declared, view):
                 seen.add((start, output))
                 lines.append(f"    ({start} => {output}) = ({rise:.3f}, {fall:.3f});")
     outputs = {name for name, direction in declared.items() if direction == "output"}
-    if untimed := sorted(outputs - {output for _, output in seen}):
-        fail(f"{source}: cell {cell} has no arc to {', '.join(untimed)}")
+    functions = {pin.args[0]: pin.attributes.get("function") for pin in found[0].named("pin")}
+    untimed = sorted(outputs - {output for _, output in seen})
+    if unheld := [output for output in untimed if functions.get(output) not in TIES]:
+        fail(f"{source}: cell {cell} has no arc to {', '.join(unheld)}")
     return lines
 
 
@@ -237,6 +240,8 @@ def rewritten(text, lines, view):
     newline = "\r\n" if rows[end].endswith("\r\n") else "\n"
     body = [line + newline for line in lines]
     if not marks["specify"] and not marks["endspecify"]:
+        if not lines:
+            return text
         block = ["  specify" + newline] + body + ["  endspecify" + newline]
         return "".join(rows[:end] + block + rows[end:])
     if len(marks["specify"]) != 1 or len(marks["endspecify"]) != 1:
@@ -244,6 +249,8 @@ def rewritten(text, lines, view):
     start, stop = marks["specify"][0], marks["endspecify"][0]
     if not start < stop < end:
         fail(f"{view}: specify, endspecify and endmodule are out of order")
+    if not lines:
+        return "".join(rows[:start] + rows[stop + 1:])
     return "".join(rows[:start + 1] + body + rows[stop:])
 
 
@@ -264,7 +271,9 @@ def view_texts(liberty, views):
         if "output" not in declared.values():
             continue
         label = f"    // {library.args[0]}, the entry nearest {SLEW_NS:g} ns input slew and {LOAD_PF:g} pF load"
-        lines = [label] + arcs(library, liberty, cell, declared, path)
+        # A view whose outputs are all ties has no arc and keeps no specify block.
+        lines = arcs(library, liberty, cell, declared, path)
+        lines = [label] + lines if lines else []
         texts[path] = (text, rewritten(text, lines, path))
     return texts
 

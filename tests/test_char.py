@@ -405,6 +405,9 @@ def made_figures(grid, cells):
     for name, entry in cells.items():
         if "no_logic" in entry:
             continue
+        if "tie" in entry:
+            figures[name] = {"leakage": {supply: 1.5 + s for s, supply in enumerate(entry["supplies"])}}
+            continue
         (pin, _), = entry["inputs"].items()
         (_, spec), = entry["outputs"].items()
         seed = 1 + sum(map(ord, name)) % 11
@@ -638,3 +641,181 @@ def test_the_ideal_gate_runs_at_its_own_load(typ, tmp_path):
     tau_ns = 0.008e-12 * math.log(2) * 1e9
     assert figures["ideal_gate"]["delay"]["rise"] == [[pytest.approx(R_UP * tau_ns, rel=0.02)]]
     assert figures["ideal_gate"]["delay"]["fall"] == [[pytest.approx(R_DOWN * tau_ns, rel=0.02)]]
+
+
+# TIES
+
+TIE_CELLS = CASES / "tie_cells.toml"
+IDEAL_TIE = CASES / "ideal_tie.spice"
+# ideal_tie.spice's defaults
+R_TIE = 1e3
+R_TIE_LEAK = 1e6
+TIE_LINE = 'outputs = { HI = { function = "1", power = "VDDH" }, LO = { function = "0", power = "VDDH" } }'
+IDEAL_TIE_CELLS = """
+[grid]
+slews_ns = [0.06]
+loads_pf = [0.002]
+capacitance_at = [0, 0]
+
+[[cell]]
+name = "ideal_tie"
+supplies = ["VDDH"]
+outputs = { HI = { function = "1", power = "VDDH" }, LO = { function = "0", power = "VDDH" } }
+tie = "an ideal tie"
+"""
+
+
+def test_a_tie_entry_loads():
+    _, cells = characterise.load_cells(TIE_CELLS)
+    assert cells["hv_tie"]["outputs"] == {"HI": {"function": "1", "power": "VDDH"},
+                                          "LO": {"function": "0", "power": "VDDH"}}
+    assert "inputs" not in cells["hv_tie"] and "tail_ns" not in cells["hv_tie"]
+
+
+@pytest.mark.parametrize("old, new, cause", [
+    (TIE_LINE, TIE_LINE + '\ninputs = { A = "VDDH" }', "a tie has no inputs"),
+    (TIE_LINE, TIE_LINE + "\ntail_ns = 2.0", "a tie has no tail_ns"),
+    (TIE_LINE, TIE_LINE + "\nloads_pf = [0.004]", "a tie has no loads_pf"),
+    (TIE_LINE, TIE_LINE + '\nno_logic = "a filler"', "a tie has no no_logic"),
+    ('function = "1"', 'function = "A"', "HI has function 'A'"),
+    ('function = "0"', 'function = "!1"', "LO has function '!1'"),
+    ('function = "1"', "function = 1", "HI has function 1"),
+    ('function = "1"', 'function = ""', "HI has function ''"),
+    ('{ function = "0", power = "VDDH" }', '"0"', "LO is '0', not a table"),
+    ('HI = { function = "1", power = "VDDH" }', 'HI = { function = "1", power = "VDDL" }', "HI has power 'VDDL'"),
+    (TIE_LINE, "outputs = {}", "needs one or more outputs"),
+    (TIE_LINE + "\n", "", "needs one or more outputs"),
+    ('tie = "the HI and LO ties, no input"', 'tie = ""', "not a reason"),
+    ('tie = "the HI and LO ties, no input"', "tie = true", "not a reason"),
+], ids=["inputs", "tail", "loads", "no_logic", "pin_function", "inverted_constant", "number_function",
+        "empty_function", "bare_function", "foreign_power", "empty_outputs", "no_outputs", "empty_reason",
+        "boolean_reason"])
+def test_a_malformed_tie_entry_fails_naming_the_file_and_cell(tmp_path, old, new, cause):
+    path = tmp_path / "cells.toml"
+    text = TIE_CELLS.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    with pytest.raises(Failed, match=rf"^{re.escape(str(path))}: hv_tie: .*{re.escape(cause)}"):
+        characterise.load_cells(path)
+
+
+@pytest.fixture(scope="module")
+def ideal_tie(typ, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ideal_tie")
+    (folder / "cells.toml").write_text(IDEAL_TIE_CELLS)
+    grid, cells = characterise.load_cells(folder / "cells.toml")
+    corner, header = typ
+    figures, count = characterise.characterise(cells, grid, corner, header, CASES, folder, 1)
+    log = (folder / corner["name"] / "ideal_tie" / "static" / "static.log").read_text()
+    return figures["ideal_tie"], count, spice.printed(log, ["v(hi)", "v(lo)"])
+
+
+def test_ideal_tie_is_one_operating_point(ideal_tie):
+    _, count, _ = ideal_tie
+    assert count == 1
+
+
+def test_ideal_tie_leaks_through_its_resistor(ideal_tie):
+    figures, _, _ = ideal_tie
+    assert figures["leakage"] == {"VDDH": pytest.approx(VDDH ** 2 / R_TIE_LEAK * 1e12, rel=1e-6)}
+
+
+def test_ideal_tie_outputs_sit_on_their_rails(ideal_tie):
+    _, _, levels = ideal_tie
+    assert levels["v(hi)"] == pytest.approx(VDDH, abs=1e-6)
+    assert levels["v(lo)"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_a_tie_whose_hi_sits_at_half_vddh_fails_naming_hi(typ, tmp_path):
+    corner, header = typ
+    (tmp_path / "ideal_tie.spice").write_text(IDEAL_TIE.read_text().replace("r_sag=1e15", f"r_sag={R_TIE:g}"))
+    (tmp_path / "cells.toml").write_text(IDEAL_TIE_CELLS)
+    grid, cells = characterise.load_cells(tmp_path / "cells.toml")
+    with pytest.raises(Failed, match=r"ideal_tie at .*: tie output HI sits at 1\.65 V"):
+        characterise.characterise(cells, grid, corner, header, tmp_path, tmp_path / "runs", 1)
+
+
+@pytest.mark.parametrize("hi, lo, off", [
+    (0.991, 0.009, None),
+    (0.989, 0.0, "HI"),
+    (1.011, 0.0, "HI"),
+    (1.0, 0.011, "LO"),
+    (1.0, -0.011, "LO"),
+])
+def test_tie_levels_at_the_one_percent_limits(hi, lo, off):
+    _, cells = characterise.load_cells(TIE_CELLS)
+    volts = {"VDDH": VDDH}
+    levels = {"HI": hi * VDDH, "LO": lo * VDDH}
+    if off is None:
+        characterise.tied("hv_tie", cells["hv_tie"], CORNER, volts, levels)
+        return
+    with pytest.raises(Failed, match=rf"hv_tie at {TYP}: tie output {off} sits"):
+        characterise.tied("hv_tie", cells["hv_tie"], CORNER, volts, levels)
+
+
+def test_a_tie_netlist_without_an_output_fails_naming_it(typ, tmp_path):
+    corner, header = typ
+    (tmp_path / "ideal_tie.spice").write_text(".subckt ideal_tie HI VDDH VSS\n.ends ideal_tie\n")
+    (tmp_path / "cells.toml").write_text(IDEAL_TIE_CELLS)
+    grid, cells = characterise.load_cells(tmp_path / "cells.toml")
+    with pytest.raises(Failed, match="ideal_tie has no port LO"):
+        characterise.characterise(cells, grid, corner, header, tmp_path, tmp_path / "runs", 1)
+
+
+def tie_group(text):
+    library = specify.parse(text)
+    group, = (group for group in library.named("cell") if group.args == ["hv_tie"])
+    return group
+
+
+def test_a_tie_has_no_timing_and_leaks_per_supply():
+    *_, text = written(TIE_CELLS)
+    group = tie_group(text)
+    assert group.attributes["cell_leakage_power"] == "1.5"
+    leakage, = group.named("leakage_power")
+    assert leakage.attributes == {"value": "1.5", "related_pg_pin": "VDDH"}
+    pins = {pin.args[0]: pin for pin in group.named("pin")}
+    assert list(pins) == ["HI", "LO"]
+    for name, function in (("HI", "1"), ("LO", "0")):
+        assert pins[name].attributes == {"direction": "output", "function": function,
+                                         "related_power_pin": "VDDH", "related_ground_pin": "VSS"}
+        assert pins[name].groups == []
+    _, blocks_of = blocks(text)
+    assert "timing" not in blocks_of["hv_tie"] and "internal_power" not in blocks_of["hv_tie"]
+
+
+def test_a_tie_on_two_supplies_sums_its_leakage():
+    grid, cells = characterise.load_cells(TIE_CELLS)
+    cells = {"hv_tie": dict(cells["hv_tie"], supplies=["VDDH", "VDDL"])}
+    text = liberty.library(TYP, CORNER, grid, cells, made_figures(grid, cells), {"hv_tie": 1.0})
+    group = tie_group(text)
+    assert group.attributes["cell_leakage_power"] == "4"
+    assert [(g.attributes["related_pg_pin"], g.attributes["value"]) for g in group.named("leakage_power")] == [
+        ("VDDH", "1.5"), ("VDDL", "2.5")]
+
+
+def test_a_tie_without_the_leakage_of_a_supply_fails_naming_it():
+    grid, cells = characterise.load_cells(TIE_CELLS)
+    figures = made_figures(grid, cells)
+    figures["hv_tie"] = {"leakage": {}}
+    with pytest.raises(Failed, match="hv_tie: no leakage of VDDH"):
+        liberty.library(TYP, CORNER, grid, cells, figures, dict.fromkeys(cells, 1.0))
+
+
+def test_a_tie_leaves_every_other_cells_text_as_it_was():
+    *_, text = written(TIE_CELLS)
+    _, found = blocks(text)
+    tie_text = "\n  cell (" + found["hv_tie"]
+    assert text.count(tie_text) == 1
+    assert text.replace(tie_text, "") == (CASES / "grid_cells.lib").read_text()
+
+
+def test_specify_leaves_the_view_of_a_written_tie_without_a_block(tmp_path):
+    *_, text = written(TIE_CELLS)
+    (tmp_path / "typ.lib").write_text(text)
+    (tmp_path / "cells").mkdir()
+    view = (ROOT / "cells" / "hv_tie.v").read_text()
+    (tmp_path / "cells" / "hv_tie.v").write_text(view)
+    assert specify.main(["--lib", str(tmp_path / "typ.lib"), "--views", str(tmp_path / "cells")]) == 0
+    assert (tmp_path / "cells" / "hv_tie.v").read_text() == view
+    assert "specify" not in [line.strip() for line in view.splitlines()]

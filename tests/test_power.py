@@ -51,7 +51,7 @@ def instances(netlist):
     return found
 
 
-def report_power(sta, corner, netlist, folder):
+def report_power(sta, corner, netlist, folder, ties=()):
     """Each instance's power in W by OpenSTA at one corner; anything short of a full report raises PowerFailed."""
     script = folder / f"{corner}_{netlist.stem}.tcl"
     script.write_text(f"read_liberty {{{ROOT / 'lib' / f'deltarail_hv_{corner}.lib'}}}\n"
@@ -81,6 +81,8 @@ def report_power(sta, corner, netlist, folder):
     if set(rows) != expected:
         raise PowerFailed(f"{corner}: report names {sorted(rows)}, netlist {netlist.name} has {sorted(expected)}")
     for name, power in rows.items():
+        if name in ties:
+            continue
         if not (math.isfinite(power["total"]) and power["total"] > 0):
             raise PowerFailed(f"{corner}: {name} totals {power['total']} W")
     return rows
@@ -93,9 +95,18 @@ def test_every_cell_has_power_at_each_corner(sta_bin, tmp_path):
     characterised = sorted(entry["name"] for entry in table["cell"] if "no_logic" not in entry)
     assert sorted(instances(EVERY_CELL).values()) == characterised
 
+    # A tie has no arc, and its two devices sit at no drain bias: no internal power, and leakage at the
+    # simulator's noise. OpenSTA still bills switching power to the load on its outputs, so that is
+    # not judged here
+    tie_cells = {entry["name"] for entry in table["cell"] if "tie" in entry}
+    ties = {name for name, cell in instances(EVERY_CELL).items() if cell in tie_cells}
+    assert ties
     for corner in CORNERS:
-        for name, power in report_power(sta_bin, corner, EVERY_CELL, tmp_path).items():
-            assert min(power.values()) > 0, f"{corner}: {name} has {power}"
+        for name, power in report_power(sta_bin, corner, EVERY_CELL, tmp_path, ties).items():
+            if name in ties:
+                assert power["internal"] == 0 and abs(power["leakage"]) < 1e-15, f"{corner}: {name} has {power}"
+            else:
+                assert min(power.values()) > 0, f"{corner}: {name} has {power}"
 
 
 def test_shifter_internal_power_by_hand(sta_bin, tmp_path):

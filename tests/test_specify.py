@@ -149,3 +149,44 @@ def test_only_the_block_changes(tmp_path):
     stale = hand + "\tspecify\n    (A => Y) = (9.000, 9.000);\n\tendspecify\n" + tail
     rewritten = written(tmp_path, liberty([BUF]), {"buf_x1": stale})["buf_x1"]
     assert rewritten == hand + "\tspecify\n" + "".join(block[1:-1]) + "\tendspecify\n" + tail
+
+
+# TIES
+
+def tie_cell(hi='"1"', timing=""):
+    return ("  cell (tie_x1) {\n"
+            f"    pin (HI) {{\n      direction : output;\n      function : {hi};\n{timing}    }}\n"
+            '    pin (LO) {\n      direction : output;\n      function : "0";\n    }\n  }\n')
+
+
+TIE_VIEW = ("// tie_x1: hand text\n`timescale 1ns / 1ps\n`celldefine\nmodule tie_x1 (HI, LO);\n  output HI;\n"
+            "  output LO;\n  assign HI = 1'b1;\n  assign LO = 1'b0;\nendmodule\n`endcelldefine\n")
+
+
+def test_a_tie_view_is_left_without_a_block(tmp_path):
+    texts = written(tmp_path, liberty([BUF, tie_cell()]), {"buf_x1": view("buf_x1"), "tie_x1": TIE_VIEW})
+    assert texts["tie_x1"] == TIE_VIEW
+    assert paths(texts["buf_x1"]) == ["(A => Y) = (1.110, 2.110);"]
+
+
+def test_a_stale_block_in_a_tie_view_is_taken_out(tmp_path):
+    stale = TIE_VIEW.replace("endmodule\n", "  specify\n    (A => HI) = (1.000, 1.000);\n  endspecify\nendmodule\n")
+    assert written(tmp_path, liberty([tie_cell()]), {"tie_x1": stale})["tie_x1"] == TIE_VIEW
+
+
+@pytest.mark.parametrize("case, lib, cause", [
+    ("function of a pin", liberty([tie_cell('"A"')]), "no arc to HI"),
+    ("no function", liberty([tie_cell('"1"').replace('      function : "1";\n', "")]), "no arc to HI"),
+    ("not in liberty", liberty([BUF]), "no cell tie_x1"),
+    ("an arc", liberty([tie_cell(timing='      timing () {\n        related_pin : "A";\n'
+                                        "        timing_sense : positive_unate;\n"
+                                        + table("cell_rise", 1.0) + table("cell_fall", 2.0) + "      }\n")]),
+     "arc A to HI of the Liberty has no such ports"),
+])
+def test_a_tie_view_its_liberty_does_not_hold_fails(tmp_path, case, lib, cause):
+    (tmp_path / "typ.lib").write_text(lib)
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "tie_x1.v").write_text(TIE_VIEW)
+    with pytest.raises(SystemExit, match=cause):
+        specify.main(["--lib", str(tmp_path / "typ.lib"), "--views", str(tmp_path / "cells")])
+    assert (tmp_path / "cells" / "tie_x1.v").read_text() == TIE_VIEW

@@ -1,8 +1,8 @@
 use geom::{fail, Cell, Class, Direction, Point, PortUse, Rect, Result};
 
 use crate::island::island;
-use crate::mos::Kind;
-use crate::stages::{buffer, buffer_drift, expect_kind, finish, input, inverter, m1, nearest_track, new_cell, poly, poly_contact, small_inverter, strip_x};
+use crate::mos::{self, Kind};
+use crate::stages::{buffer, buffer_drift, expect_kind, finish, input, inverter, m1, nearest_track, new_cell, pmos_y0, poly, poly_contact, small_inverter, strip_x, to_vddh, to_vss};
 use crate::template::up5;
 use crate::Ctx;
 
@@ -163,6 +163,80 @@ pub(crate) fn hv_buf_x2(ctx: &Ctx) -> Result<Cell> {
     c.metal("A", "Metal1", a);
     c.label("A", "Metal1", Point::new(a_track, pc.center().y))?;
     c.label("Y", "Metal1", Point::new(b.out.track, pc.center().y))?;
+    t.frame(&mut c)?;
+    Ok(c)
+}
+
+/// hv_tie: HI = 1 and LO = 0 on VDDH, each device's gate on the other's drain. The NMOS stands
+/// source first and the PMOS drain first, so that HI runs down the left side from the PMOS drain to
+/// a contact above the NMOS gate, and LO up the right side from the NMOS drain to a contact under
+/// the PMOS gate; the gates stay apart.
+pub(crate) fn hv_tie(ctx: &Ctx) -> Result<Cell> {
+    let (t, r) = (&ctx.tpl, &ctx.tpl.rules);
+    let name = "hv_tie";
+    let s = ctx.schematic(name)?;
+    let (mn, mp) = (s.device("mn")?, s.device("mp")?);
+    expect_kind(name, mn, Kind::HvNmos)?;
+    expect_kind(name, mp, Kind::HvPmos)?;
+    if mn.ng != 1 || mp.ng != 1 {
+        return fail!("{name}: the generator draws Xmn and Xmp in one finger each");
+    }
+    let mut c = Cell::new(name, t.site, t.h);
+    c.port("HI", Direction::Output, PortUse::Signal);
+    c.port("LO", Direction::Output, PortUse::Signal);
+    c.port("VDDH", Direction::Inout, PortUse::Power);
+    c.port("VSS", Direction::Inout, PortUse::Ground);
+
+    // Devices
+    let x = t.pactiv_side;
+    let (n_y0, p_y1) = (t.nactiv_y0, t.pactiv_y1);
+    if n_y0 + mn.w > t.nactiv_y1 {
+        return fail!("{name}: Xmn w = {} nm does not fit under the NWell band (N+ Activ y {n_y0} to {})", mn.w, t.nactiv_y1);
+    }
+    let p_y0 = pmos_y0(name, t, mp)?;
+    let n = mos::place(&mut c, r, mn, x, n_y0, &[Some((n_y0, t.keepout.0)), Some((t.keepout.1, n_y0 + mn.w))], &["VSS", "LO"])?;
+    let top_cont = (p_y1 - r.act_enc_cnt - r.cnt, p_y1);
+    let p = mos::place(&mut c, r, mp, x, p_y0, &[Some((p_y0, p_y1)), Some(top_cont)], &["HI", "VDDH"])?;
+    to_vss(&mut c, &n.columns[0]);
+    to_vddh(&mut c, t, &p.columns[1]);
+    let right = n.activ.x1.max(p.activ.x1) + t.pactiv_side;
+    c.width = (right + t.site - 1) / t.site * t.site;
+
+    // Gate contacts, each over its own device's outer column
+    let (ng, pg) = (n.gates[0], p.gates[0]);
+    let clear = r.polycnt_to_act.max(r.poly_to_activ + r.poly_enc_cnt);
+    let (n_cont, n_pad) = poly_contact(&mut c, t, n.columns[0].x0, n.activ.y1 + clear);
+    poly(&mut c, Rect::new(n_pad.x0, n_pad.y0, ng.x1, n_pad.y1.max(ng.y1)));
+    let (p_cont, p_pad) = poly_contact(&mut c, t, p.columns[1].x0, p.activ.y0 - clear - r.cnt);
+    poly(&mut c, Rect::new(pg.x0, p_pad.y0.min(pg.y0), p_pad.x1, p_pad.y1));
+    if p_pad.y0 - n_pad.y1.max(ng.y1) < r.poly_space {
+        return fail!("{name}: the gate contacts are closer than Gat_b");
+    }
+
+    // HI: the PMOS drain down to the NMOS gate's contact
+    let pd = m1(&p.columns[0]);
+    let hi_track = nearest_track(t, c.width, pd.x1)?;
+    let (hx0, hx1) = strip_x(t, hi_track, (pd.x0.min(n_cont.x0 - r.m1_endcap), pd.x1.max(n_cont.x1 + r.m1_endcap)));
+    let hi = Rect::new(hx0, n_cont.y0, hx1, pd.y1);
+    c.metal("HI", "Metal1", hi);
+
+    // LO: the NMOS drain up to the PMOS gate's contact
+    let nd = m1(&n.columns[1]);
+    let lo_track = nearest_track(t, c.width, nd.x0)?;
+    let (lx0, lx1) = strip_x(t, lo_track, (nd.x0.min(p_cont.x0 - r.m1_endcap), nd.x1.max(p_cont.x1 + r.m1_endcap)));
+    let lo = Rect::new(lx0, nd.y0, lx1, p_cont.y1);
+    if lo.x0 - hi.x1 < r.m1_space {
+        return fail!("{name}: the LO strip is closer than M1_b to the HI strip");
+    }
+    if m1(&p.columns[1]).y0 - lo.y1 < r.m1_space {
+        return fail!("{name}: the LO strip is closer than M1_b to Xmp's source");
+    }
+    c.metal("LO", "Metal1", lo);
+
+    // Labels midway along the stretch both strips share
+    let y = up5((hi.y0.max(lo.y0) + hi.y1.min(lo.y1)) / 2);
+    c.label("HI", "Metal1", Point::new(hi_track, y))?;
+    c.label("LO", "Metal1", Point::new(lo_track, y))?;
     t.frame(&mut c)?;
     Ok(c)
 }

@@ -285,6 +285,64 @@ fn hv_buf_x2_refuses_fingers_its_stages_cannot_pair() {
     assert!(e.contains("one finger each"), "{e}");
 }
 
+/// hv_tie stands on VDDH alone, four sites at the schematic's sizes.
+#[test]
+fn hv_tie_is_drawn_on_vddh_alone_and_keeps_the_template() {
+    let drawn = |sets: &[&str]| {
+        let ctx = with(sets);
+        let c = generate(&ctx, "hv_tie").unwrap_or_else(|e| panic!("{sets:?}: {e}")).pop().unwrap();
+        assert_eq!(conform::breaches(&c, &ctx.tpl), Vec::<String>::new(), "{sets:?}");
+        let ports: Vec<&str> = c.ports.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(ports, ["HI", "LO", "VDDH", "VSS"], "{sets:?}");
+        assert_eq!(c.on_layer("NWell.drawing").count(), 1, "{sets:?}");
+        assert_eq!(c.on_layer("ThickGateOx.drawing").count(), 1, "{sets:?}");
+        c
+    };
+    assert_eq!(drawn(&[]).width, 4 * ctx().tpl.site);
+    for sets in [["mn.l=0.80u"], ["mp.l=0.80u"], ["mn.w=1.76u"], ["mp.w=0.30u"]] {
+        drawn(&sets);
+    }
+    let e = generate(&with(&["mn.ng=2"]), "hv_tie").unwrap_err();
+    assert!(e.0.contains("one finger each"), "{e}");
+}
+
+/// Each gate hangs on the other device's drain, so no GatPoly joins Xmn's gate to Xmp's; each
+/// gate's contact lies under the other net's pin.
+#[test]
+fn hv_tie_keeps_its_gates_apart() {
+    let ctx = ctx();
+    let t = &ctx.tpl;
+    let c = generate(&ctx, "hv_tie").unwrap().pop().unwrap();
+    let touch = |a: &Rect, b: &Rect| a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1;
+    let inside = |a: &Rect, b: &Rect| b.x0 <= a.x0 && a.x1 <= b.x1 && b.y0 <= a.y0 && a.y1 <= b.y1;
+    let poly: Vec<Rect> = c.on_layer("GatPoly.drawing").map(|s| s.bbox()).collect();
+    let activ: Vec<Rect> = c.on_layer("Activ.drawing").map(|s| s.bbox()).collect();
+    let conts: Vec<Rect> = c.on_layer("Cont.drawing").map(|s| s.bbox()).collect();
+    let nmos = *activ.iter().find(|a| a.y0 == t.nactiv_y0).unwrap();
+    let pmos = *activ.iter().find(|a| a.y1 == t.pactiv_y1).unwrap();
+
+    // GatPoly joined to the gate over one Activ
+    let joined = |activ: &Rect| {
+        let mut found: Vec<Rect> = poly.iter().filter(|g| touch(g, activ)).copied().collect();
+        loop {
+            let more: Vec<Rect> = poly.iter().filter(|g| !found.contains(g) && found.iter().any(|f| touch(g, f))).copied().collect();
+            if more.is_empty() {
+                return found;
+            }
+            found.extend(more);
+        }
+    };
+
+    for (own, other, net) in [(nmos, pmos, "HI"), (pmos, nmos, "LO")] {
+        let gate = joined(&own);
+        assert!(gate.iter().all(|g| !touch(g, &other)), "{net}: {gate:?}");
+        let on_gate: Vec<&Rect> = conts.iter().filter(|k| gate.iter().any(|g| inside(k, g))).collect();
+        assert_eq!(on_gate.len(), 1, "{net}: {on_gate:?}");
+        let pins: Vec<Rect> = c.pins.iter().filter(|p| p.net == net).map(|p| p.rect).collect();
+        assert!(pins.iter().any(|p| inside(on_gate[0], p)), "{net}: {:?} under none of {pins:?}", on_gate[0]);
+    }
+}
+
 /// Pull-ups longer than the pull-downs move m2 right; shorter ones move m1 right instead, so the
 /// NMOS stay where they stood.
 #[test]

@@ -73,6 +73,7 @@ To see the routed block, run `make picture`: it builds the block and writes
 |---|---|---|---|
 | hv_inv_x1 | Y = !A on VDDH, sg13_hv_nmos W/L 1.08/0.45, sg13_hv_pmos 0.94/0.40 | 1.92 x 5.04 | 9.6768 |
 | hv_buf_x2 | Y = A on VDDH: a small inverter, then two fingers of each device | 3.84 x 5.04 | 19.354 |
+| hv_tie | HI = 1 and LO = 0 on VDDH, each device's gate on the other's drain | 1.92 x 5.04 | 9.6768 |
 | hv_tap | VSS substrate tie and VDDH NWell tie | 1.44 x 5.04 | 7.2576 |
 | hv_fill | wells, implant, oxide and rails | 0.48 x 5.04 | 2.4192 |
 | ls_lh_cc_x1 | Y = A, A on VDDL, Y on VDDH: the six-transistor translator, R = 14 with m1 0.85 um and m3 0.80 um long, with a keeper pair, a thin-oxide input inverter and an output inverter | 12.96 x 5.04 | 65.318 |
@@ -87,6 +88,6 @@ hold their keeper pair in the PWell above the island (The row template: checks a
 schematics are sized by every locked row at the typ, slow and sf corners on drawn, extracted variants
 (The study: report, sections 1 and 2). ls_lh_cc_x1 does not meet its ramp, typ energy and typ
 delay rows; each stands open in `signoff/pending` with its figure. ls_lh_cm_x1 conducts by design
-with A low (The study: report, section 6). All eight row cells are placed
+with A low (The study: report, section 6). All nine row cells are placed
 and routed in the shifter bank, with VDDL as a net of its own (The shifter bank), and have Liberty
 with both supplies at the three locked corners and Verilog views (Characterisation).

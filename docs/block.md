@@ -8,8 +8,8 @@ kit's DRC decks and LVS on the block's GDS.
 ## 1 Netlist
 
 `block/shifter_bank.v`, structural, written by hand: eight ls_lh_cc_x1, eight ls_lh_cr_x1, four
-ls_lh_cc_x4 and four ls_lh_cm_x1, each driving one hv_inv_x1, and four hv_buf_x2 on VDDH inputs. The
-flow adds hv_tap and hv_fill, so the block holds every row cell drawn so far.
+ls_lh_cc_x4 and four ls_lh_cm_x1, each driving one hv_inv_x1, four hv_buf_x2 on VDDH inputs, and one
+hv_tie. The flow adds hv_tap and hv_fill, so the block holds every row cell drawn so far.
 
 | port | direction | domain | drives or is driven by |
 |---|---|---|---|
@@ -23,6 +23,7 @@ flow adds hv_tap and hv_fill, so the block holds every row cell drawn so far.
 | y_cm[3:0] | output | VDDH | Y of hv_inv_x1 cm0_out..cm3_out |
 | a_buf[3:0] | input | VDDH | A of hv_buf_x2 buf0..buf3 |
 | y_buf[3:0] | output | VDDH | Y of hv_buf_x2 buf0..buf3 |
+| y_hi, y_lo | output | VDDH | HI and LO of hv_tie tie0 |
 | VDDH, VDDL, VSS | supply | | block pins on Metal2 |
 
 ## 2 Flow
@@ -65,20 +66,20 @@ signoff/deltarail.toml` (routed):
 |---|---|
 | core | 53.28 x 50.40 um = 2685.312 um2, 10 rows |
 | die | 64.80 x 60.48 um |
-| cells and taps | 1969.229 um2: 52 cells and 14 hv_tap |
-| utilisation | 73.3 % |
-| routed_instances | 362, hv_fill included |
+| cells and taps | 1978.906 um2: 53 cells and 14 hv_tap |
+| utilisation | 73.7 % |
+| routed_instances | 359, hv_fill included |
 | routed drc (kit's main and maximal decks) | no violation |
-| routed lvs | 320 devices match, VDDL a net of its own |
+| routed lvs | 322 devices match, VDDL a net of its own |
 
 The [[fault]] vddl_rail_unflipped draws each MX row's VDDL rail as if the row were R0; routed's lvs
 catches it, with VDDH and VDDL shorted (`signoff run signoff/deltarail.toml --only faults`).
 
 The area and utilisation agree with a hand sum: 8 x 65.3184 + 8 x 62.8992 + 4 x 79.8336 + 4 x
-53.2224 + 24 x 9.6768 + 4 x 19.3536 + 14 x 7.2576 = 1969.229 um2, over 53.28 x 50.40 um. These figures are from
+53.2224 + 24 x 9.6768 + 4 x 19.3536 + 9.6768 + 14 x 7.2576 = 1978.906 um2, over 53.28 x 50.40 um. These figures are from
 `make block` and `signoff run signoff/deltarail.toml --only routed` on this revision, 2026-12-20. LVS
 counts 10 devices in each ls_lh_cc_x1, 12 in each ls_lh_cr_x1 and ls_lh_cc_x4, 8 in each ls_lh_cm_x1,
-2 in each of the 24 hv_inv_x1 and 4 in each hv_buf_x2: 320.
+2 in each of the 24 hv_inv_x1, 4 in each hv_buf_x2 and 2 in hv_tie: 322.
 
 `make picture` writes `build/block/shifter_bank.png` from the block's GDS through KLayout's layout
 view, with the kit's layer properties.
@@ -90,4 +91,4 @@ view, with the kit's layer properties.
 - IR drop is not computed. The straps stand only in the margins; a wider block would want straps
   across its core.
 - Placement is not timing-driven.
-- The bank holds the eight row cells drawn so far; the block of every row cell waits for the rest.
+- The bank holds the nine row cells drawn so far; the block of every row cell waits for the rest.

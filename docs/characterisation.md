@@ -20,6 +20,7 @@ outputs with function and supply. Ports and their order come from the extracted 
 | internal_power, per related_pg_pin | E_int of each supply on each output edge: the energy of section 2, less C_L x V^2 from the output's supply on a rising output |
 | pin capacitance | charge the input source delivers over each edge's window, over the swing, at slew 0.15 ns and 1 fF |
 | leakage_power, per state and related_pg_pin | V x I of each supply at a DC operating point with the input low, then high |
+| a tie's pins and leakage | hv_tie has no input: one DC operating point a corner, which must hold HI within 1 % of VDDH and LO within 1 % of VSS or the cell is not written; each output gets its function, "1" or "0", and no arc; one leakage_power a supply, without `when` |
 | cell_leakage_power | the state with the most leakage, all supplies summed |
 
 The input is a straight ramp whose 20 % to 80 % time is the table's slew. The grid is five slews
@@ -131,6 +132,9 @@ Leakage in pW, A low / A high:
 | hv_buf_x2 | typ | 1.41 / 1.33 | |
 | hv_buf_x2 | slow | 151.03 / 117.66 | |
 | hv_buf_x2 | sf | 0.76 / 0.40 | |
+
+hv_tie's leakage is -1.6e-5 pW at typ: both its devices are on with no drain bias, so what ngspice
+reads is its own noise about zero, and we write it as read.
 
 ls_lh_cm_x1's leakage_power with A low is its static power as it stands, 168 uW at typ: the cell
 conducts by design in that state (The study: report, section 7), and its cell_leakage_power is that

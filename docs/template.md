@@ -184,6 +184,9 @@ m4 and m2 on one Activ, m3 and m1 above with their drains over the pull-downs' i
   the PMOS row is shifted to keep every gate pair overlapping by 0.30 um or more.
 - hv_buf_x2 draws the same buffer stage, `buffer` in `crates/cells/src/stages.rs`, with two fingers,
   on VDDH alone: no VDDL island and no ThickGateOx hole, 3.84 um wide.
+- hv_tie stands its NMOS source first and its PMOS drain first, so that HI (the PMOS drain and the
+  NMOS gate's contact) and LO (the NMOS drain and the PMOS gate's contact) never cross; no GatPoly
+  joins the two gates. It is 1.92 um wide, and its LEF class is CORE, since the writer has no tie class.
 
 drc, abutment, lvs, pex and lef pass for all four (`signoff run signoff/deltarail.toml`, 2026-12-20).
 `cargo test` draws each at the lengths and widths its sweep varies, holds each to its area goal, and
