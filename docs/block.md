@@ -92,3 +92,9 @@ view, with the kit's layer properties.
   across its core.
 - Placement is not timing-driven.
 - The bank holds the nine row cells drawn so far; the block of every row cell waits for the rest.
+- No UPF is written. The plan records (Architecture, section 5.6) that OpenROAD 26Q2's read_upf
+  refuses create_supply_port, create_supply_net and set_domain_supply_net, and accepts a domain
+  element, an isolation signal and an interface cell that do not exist without a message, so a UPF
+  file here would be checked by nothing. We have not rerun those probes. The power intent lives in
+  the Liberty pg_pins and the flow's global connections (`block/flow.tcl`); the bank's power-sequence
+  bench is not written yet.
