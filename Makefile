@@ -7,14 +7,14 @@ CELL ?=
 GENERATOR_RULES := grid,NW_a,NW_b1,NW_c,NW_c1,NW_d,NW_d1,NW_e,NW_e1,Act_c,Act_d,Gat_a,Gat_d,TGO_b,TGO_d,pSD_a,pSD_b,pSD_c,pSD_c1,pSD_d,pSD_d1,pSD_i,pSD_i1,pSD_j1,Act_b,Cnt_a,Cnt_b,Cnt_c,Cnt_d,Cnt_e,Cnt_f,Gat_a1,Gat_a2,Gat_a3,Gat_a4,Gat_b,Gat_c,M1_a,M1_b,M1_c1,V1_a,V1_c,TGO_a,TGO_f
 RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-.PHONY: all rules check-rules gds lef extract lib verilog views block picture study template-test test cargo-test pytest signoff clean
+.PHONY: all rules check-rules gds lef extract lib verilog views block picture study template-test narrow-test test cargo-test pytest signoff clean
 
 all: check-rules gds lef extract lib block
 
 $(DRCELLS): $(RUST_SOURCES)
 	cargo build --release --locked
 
-# Rewrites [layers] and [rules] of tech/sg13g2.toml from the kit; [template] is kept.
+# Rewrites [layers], [devices] and [rules] of tech/sg13g2.toml from the kit; [template] is kept.
 rules:
 	$(PYTHON) tech/import_kit.py --require $(GENERATOR_RULES)
 
@@ -71,6 +71,7 @@ study: $(DRCELLS) gds lef
 	$(PYTHON) study/mirror_sweep.py
 	$(PYTHON) study/hl_probe.py
 	$(PYTHON) study/plot_sweep.py
+	$(PYTHON) study/plot_tradeoff.py
 
 # The row template's check: both island test cells beside the template cells, drc and abutment only.
 ISLAND_TESTS := island_lv_test island_hv_test
@@ -79,7 +80,14 @@ template-test: gds
 	$(DRCELLS) lef $(ISLAND_TESTS) --cells tests/cases/island --out build/island_test
 	signoff run signoff/template_test.toml --only drc,abutment
 
-test: cargo-test pytest all template-test signoff
+# The narrow NMOS finger's check: its test cells beside every row cell kind, drc, abutment and lvs.
+NARROW_TESTS := narrow_inv_least narrow_inv_mid narrow_buf_two
+narrow-test: gds
+	$(DRCELLS) gds $(NARROW_TESTS) --cells tests/cases/narrow --out build/narrow_test
+	$(DRCELLS) lef $(NARROW_TESTS) --cells tests/cases/narrow --out build/narrow_test
+	signoff run signoff/narrow_test.toml --only drc,abutment,lvs
+
+test: cargo-test pytest all template-test narrow-test signoff
 
 cargo-test:
 	cargo test --release --locked

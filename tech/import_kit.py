@@ -13,16 +13,23 @@ from pathlib import Path
 
 KIT_LYP = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 KIT_RULES_JSON = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+KIT_DEVICES_JSON = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 DEFAULT_TABLE = Path(__file__).resolve().parent / "sg13g2.toml"
 
 KIT_NO_VALUE = "No value"  # the kit's own marker for a rule without a value (LBE_h)
-SECTIONS = ("template", "layers", "rules")
+SECTIONS = ("template", "layers", "devices", "rules")
+
+# Each MOS model and the prefix of its PCell's parameters in the kit's technology parameters
+KIT_MOS = (("sg13_lv_nmos", "nmos"), ("sg13_lv_pmos", "pmos"), ("sg13_hv_nmos", "nmosHV"), ("sg13_hv_pmos", "pmosHV"))
+DEVICE_LIMITS = (("w_min", "minW"), ("l_min", "minL"))
+MICRONS_RE = re.compile(r"(\d+(?:\.\d+)?)u")
 
 HEADER = (
     "# Written in part by tech/import_kit.py (`make rules`): [layers] from the kit's layer properties\n"
-    "# (sg13g2.lyp) and [rules] from its default rule values (sg13g2_tech_default.json), both rewritten\n"
-    "# on every run; [template] is the project's own and is kept as written. The one rule table of\n"
-    "# deltarail (Architecture, section 5.1); edit [template] only.\n"
+    "# (sg13g2.lyp), [devices] from its PCells' technology parameters (sg13g2_tech.json) and [rules] from\n"
+    "# its default rule values (sg13g2_tech_default.json), all rewritten on every run; [template] is the\n"
+    "# project's own and is kept as written. The one rule table of deltarail (Architecture, section 5.1);\n"
+    "# edit [template] only.\n"
 )
 
 GDS_MAX = 32767  # GDS layer and datatype are signed 16-bit; the geometry core reads them as i16
@@ -142,6 +149,32 @@ def read_rules(json_path):
     return rules
 
 
+def read_devices(json_path):
+    """[(key, value in um)]: the least width and length of each MOS model, in KIT_MOS order."""
+    if not json_path.is_file():
+        raise KitError(f"technology parameters file not found: {json_path}")
+    try:
+        with open(json_path, "rb") as f:
+            data = json.load(f)
+    except (json.JSONDecodeError, UnicodeDecodeError) as err:
+        raise KitError(f"garbled technology parameters file {json_path}: {err}") from None
+    params = data.get("techParams") if isinstance(data, dict) else None
+    if not isinstance(params, dict):
+        raise KitError(f'{json_path}: no "techParams" object')
+    devices = []
+    for model, prefix in KIT_MOS:
+        for suffix, kit_suffix in DEVICE_LIMITS:
+            name = f"{prefix}_{kit_suffix}"
+            if name not in params:
+                raise KitError(f"{json_path}: no {name} for {model}")
+            value = params[name]
+            match = MICRONS_RE.fullmatch(value) if isinstance(value, str) else None
+            if not match or decimal.Decimal(match.group(1)) <= 0:
+                raise KitError(f"{json_path}: {name} for {model} is {json.dumps(value)}, not a length such as \"0.30u\"")
+            devices.append((f"{model}_{suffix}", float(match.group(1))))
+    return devices
+
+
 def read_table(table_path):
     """(text, parsed) of the table on disk; stops if it is missing, garbled or lacks [template]."""
     if not table_path.is_file():
@@ -155,7 +188,7 @@ def read_table(table_path):
     if unknown:
         # a regeneration would drop them; stop instead
         raise KitError(f"{table_path}: section or key '{unknown[0]}' is not one of "
-                       f"[template], [layers], [rules]")
+                       f"[template], [layers], [devices], [rules]")
     if "template" not in parsed:
         raise KitError(f"{table_path}: no [template] section")
     return text, parsed
@@ -180,12 +213,16 @@ def template_block(text, table_path):
     return "".join(lines[start:]).rstrip("\n") + "\n"
 
 
-def render(template, layers, rules):
+def render(template, layers, devices, rules):
     out = [HEADER, "\n", template, "\n"]
     out.append("[layers]\n")
     out.append("# Kit layer name = [GDS layer, datatype], in the order of the kit's layer properties.\n")
     for name, layer, datatype in layers:
         out.append(f"{toml_string(name)} = [{layer}, {datatype}]\n")
+    out.append("\n[devices]\n")
+    out.append("# Least width and length of each MOS model in um, as the kit's PCells take them.\n")
+    for key, value in devices:
+        out.append(f"{key} = {toml_number(value)}\n")
     out.append("\n[rules]\n")
     out.append("# Kit rule name = value as the kit's default rule values give it (lengths in um).\n")
     for rule, value in rules:
@@ -221,7 +258,7 @@ def first_difference(on_disk, expected):
     return None
 
 
-def check_readback(text, template, layers, rules, label):
+def check_readback(text, template, layers, devices, rules, label):
     """The rendered text must read back as the same values; guards the writer itself."""
     parsed = tomllib.loads(text)
     if parsed.get("template") != template:
@@ -230,6 +267,8 @@ def check_readback(text, template, layers, rules, label):
     want_layers = {name: [layer, datatype] for name, layer, datatype in layers}
     if parsed.get("layers") != want_layers:
         raise KitError(f"{label}: [layers] does not read back equal to the kit's")
+    if parsed.get("devices") != dict(devices):
+        raise KitError(f"{label}: [devices] does not read back equal to the kit's")
     want_rules = {rule: value for rule, value in rules if value is not None}
     got_rules = parsed.get("rules")
     if got_rules != want_rules or any(type(got_rules[k]) is not type(v) for k, v in want_rules.items()):
@@ -237,8 +276,10 @@ def check_readback(text, template, layers, rules, label):
 
 
 def parse_args(argv):
-    p = argparse.ArgumentParser(description="Write [layers] and [rules] of tech/sg13g2.toml from the kit.")
+    p = argparse.ArgumentParser(description="Write [layers], [devices] and [rules] of tech/sg13g2.toml from the kit.")
     p.add_argument("--lyp", type=Path, help="layer properties (default $PDK_ROOT/" + KIT_LYP + ")")
+    p.add_argument("--devices-json", type=Path,
+                   help="PCells' technology parameters (default $PDK_ROOT/" + KIT_DEVICES_JSON + ")")
     p.add_argument("--rules-json", type=Path, help="default rule values (default $PDK_ROOT/" + KIT_RULES_JSON + ")")
     p.add_argument("--table", type=Path, default=DEFAULT_TABLE, help="rule table (default tech/sg13g2.toml)")
     p.add_argument("--check", action="store_true", help="write nothing; fail if the table differs")
@@ -266,11 +307,13 @@ def run(args):
 
     lyp = kit_path(args.lyp, KIT_LYP, "--lyp")
     rules_json = kit_path(args.rules_json, KIT_RULES_JSON, "--rules-json")
+    devices_json = kit_path(args.devices_json, KIT_DEVICES_JSON, "--devices-json")
     layers = read_layers(lyp)
+    devices = read_devices(devices_json)
     rules = read_rules(rules_json)
     on_disk, parsed = read_table(args.table)
-    expected = render(template_block(on_disk, args.table), layers, rules)
-    check_readback(expected, parsed["template"], layers, rules, str(args.table))
+    expected = render(template_block(on_disk, args.table), layers, devices, rules)
+    check_readback(expected, parsed["template"], layers, devices, rules, str(args.table))
 
     problems = []
     if args.check:
@@ -280,8 +323,8 @@ def run(args):
             problems.append(f"{args.table} differs from the kit in {section} at line {line}: "
                             f"on disk '{old}', expected '{new}'; run `make rules`")
         else:
-            print(f"{args.table}: {len(layers)} layers, {sum(v is not None for _, v in rules)} rules, "
-                  "as the kit gives them")
+            print(f"{args.table}: {len(layers)} layers, {len(devices)} device limits, "
+                  f"{sum(v is not None for _, v in rules)} rules, as the kit gives them")
         table_rules = parsed.get("rules", {})
     else:
         if on_disk != expected:
@@ -291,7 +334,7 @@ def run(args):
             state = "wrote"
         else:
             state = "unchanged"
-        print(f"{state} {args.table}: {len(layers)} layers, "
+        print(f"{state} {args.table}: {len(layers)} layers, {len(devices)} device limits, "
               f"{sum(v is not None for _, v in rules)} rules")
         table_rules = tomllib.loads(args.table.read_bytes().decode("utf-8"))["rules"]
 

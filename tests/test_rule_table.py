@@ -31,15 +31,15 @@ def lyp_text(entries):
 
 @pytest.fixture
 def small(tmp_path):
-    """Copies of the three-entry inputs and the test table in tmp_path."""
-    for name in ("layers3.lyp", "rules3.json", "table.toml"):
+    """Copies of the small inputs and the test table in tmp_path."""
+    for name in ("layers3.lyp", "devices4.json", "rules3.json", "table.toml"):
         shutil.copy(CASES / name, tmp_path / name)
     return tmp_path
 
 
-def run_small(d, *extra, lyp=None, rules=None, table=None):
+def run_small(d, *extra, lyp=None, rules=None, devices=None, table=None):
     return importer("--lyp", lyp or d / "layers3.lyp", "--rules-json", rules or d / "rules3.json",
-                    "--table", table or d / "table.toml", *extra)
+                    "--devices-json", devices or d / "devices4.json", "--table", table or d / "table.toml", *extra)
 
 
 # 1. The committed table and the kit
@@ -58,7 +58,8 @@ def test_regenerated_table_equals_committed(tmp_path):
 def test_committed_table_reads_and_holds_generator_rules():
     with open(TABLE, "rb") as f:
         table = tomllib.load(f)
-    assert set(table) == {"template", "layers", "rules"}
+    assert set(table) == {"template", "layers", "devices", "rules"}
+    assert table["devices"]["sg13_hv_nmos_w_min"] == 0.30
     assert TABLE.read_text().startswith("# Written in part by tech/import_kit.py")
     r = importer("--check", "--require", GENERATOR_RULES)
     assert r.returncode == 0, r.stderr
@@ -82,6 +83,10 @@ def test_small_table_written(small):
     assert "\n[template]\n" + template + "\n[layers]\n" in text  # line for line, comments included
     layers = text.split("[layers]\n", 1)[1].split("\n\n")[0].splitlines()[1:]
     assert layers == ['"Activ.drawing" = [1, 0]', '"GatPoly.drawing" = [5, 0]', '"Metal1.drawing" = [8, 0]']
+    devices = text.split("[devices]\n", 1)[1].split("\n\n")[0].splitlines()[1:]
+    assert devices == ["sg13_lv_nmos_w_min = 0.15", "sg13_lv_nmos_l_min = 0.13", "sg13_lv_pmos_w_min = 0.15",
+                       "sg13_lv_pmos_l_min = 0.13", "sg13_hv_nmos_w_min = 0.3", "sg13_hv_nmos_l_min = 0.45",
+                       "sg13_hv_pmos_w_min = 0.3", "sg13_hv_pmos_l_min = 0.4"]
     rules = text.split("[rules]\n", 1)[1].splitlines()[1:]
     assert rules == ["grid = 0.005", "NW_b1 = 1.8", "Cnt_b1_nr = 4"]
     parsed = tomllib.loads(text)
@@ -149,6 +154,12 @@ def test_check_fails_on_removed_layer(written):
     assert "in [layers]" in r.stderr and "GatPoly.drawing" in r.stderr
 
 
+def test_check_fails_on_changed_device_limit(written):
+    r = edit_check(written, "sg13_hv_nmos_w_min = 0.3\n", "sg13_hv_nmos_w_min = 0.35\n")
+    assert r.returncode == 1
+    assert "in [devices]" in r.stderr and "sg13_hv_nmos_w_min = 0.35" in r.stderr
+
+
 def test_check_names_first_section(written):
     path = written / "table.toml"
     path.write_text(path.read_text().replace("NW_b1 = 1.8", "NW_b1 = 1.9").replace("[8, 0]", "[8, 1]"))
@@ -183,6 +194,11 @@ def test_missing_table(small):
     assert r.returncode == 1 and "absent.toml" in r.stderr and "not found" in r.stderr
 
 
+def test_missing_devices_json(small):
+    r = run_small(small, devices=small / "absent.json")
+    assert r.returncode == 1 and "absent.json" in r.stderr and "not found" in r.stderr
+
+
 def test_garbled_xml(small):
     (small / "layers3.lyp").write_text("<layer-properties><properties><name>Activ.drawing</name>")
     r = run_small(small)
@@ -193,6 +209,49 @@ def test_garbled_json(small):
     (small / "rules3.json").write_text('{"drc_rules": {"grid": 0.005,')
     r = run_small(small)
     assert r.returncode == 1 and "garbled rule values file" in r.stderr and "rules3.json" in r.stderr
+
+
+def test_garbled_devices_json(small):
+    (small / "devices4.json").write_text('{"techParams": {"nmos_minW": "0.15u",')
+    r = run_small(small)
+    assert r.returncode == 1 and "garbled technology parameters file" in r.stderr and "devices4.json" in r.stderr
+
+
+def test_devices_json_without_tech_params(small):
+    (small / "devices4.json").write_text('{"Layers": {}}')
+    r = run_small(small)
+    assert r.returncode == 1 and 'no "techParams" object' in r.stderr
+
+
+@pytest.mark.parametrize("key, model", [("nmosHV_minW", "sg13_hv_nmos"), ("pmos_minL", "sg13_lv_pmos")])
+def test_missing_device_limit(small, key, model):
+    path = small / "devices4.json"
+    data = json.loads(path.read_text())
+    del data["techParams"][key]
+    path.write_text(json.dumps(data))
+    r = run_small(small)
+    assert r.returncode == 1 and f"no {key} for {model}" in r.stderr and "devices4.json" in r.stderr
+
+
+@pytest.mark.parametrize("value", ["0.30", "0.30um", "u", "-0.30u", "0u", "0.0u", "abc", 0.3, None])
+def test_garbled_device_limit(small, value):
+    path = small / "devices4.json"
+    data = json.loads(path.read_text())
+    data["techParams"]["nmosHV_minW"] = value
+    path.write_text(json.dumps(data))
+    r = run_small(small)
+    assert r.returncode == 1 and "nmosHV_minW for sg13_hv_nmos is" in r.stderr and "not a length" in r.stderr
+
+
+def test_device_limits_on_either_side_of_garbled(small):
+    # the passing side of test_garbled_device_limit: a whole number and a long fraction are kept
+    path = small / "devices4.json"
+    data = json.loads(path.read_text())
+    data["techParams"] |= {"nmosHV_minW": "1u", "pmosHV_minW": "0.305u"}
+    path.write_text(json.dumps(data))
+    assert run_small(small).returncode == 0
+    devices = tomllib.loads((small / "table.toml").read_text())["devices"]
+    assert (devices["sg13_hv_nmos_w_min"], devices["sg13_hv_pmos_w_min"]) == (1.0, 0.305)
 
 
 @pytest.mark.parametrize("source", ["1-0", "1/", "/0", "-1/0", "1/0@1", "a/0", ""])

@@ -22,6 +22,9 @@ pub const NAMES: &[&str] = &["hv_inv_x1", "hv_tap", "hv_fill", "hv_buf_x2", "hv_
 /// The template's island test cells, drawn from schematics of their own (tests/cases/island).
 pub const TEST_NAMES: &[&str] = &["island_lv_test", "island_hv_test"];
 
+/// The narrow NMOS finger's test cells, drawn from schematics of their own (tests/cases/narrow).
+pub const NARROW_TEST_NAMES: &[&str] = &["narrow_inv_least", "narrow_inv_mid", "narrow_buf_two"];
+
 pub struct Ctx {
     pub tech: Tech,
     pub tpl: Template,
@@ -59,6 +62,8 @@ pub fn generate(ctx: &Ctx, name: &str) -> Result<Vec<Cell>> {
         "ls_lh_cm_x1" => up_shifters::ls_lh_cm_x1(ctx)?,
         "island_lv_test" => template_cells::input_test(ctx, name)?,
         "island_hv_test" => template_cells::island_test(ctx, name)?,
+        "narrow_inv_least" | "narrow_inv_mid" => template_cells::hv_inv(ctx, name)?,
+        "narrow_buf_two" => template_cells::hv_buf(ctx, name)?,
         _ => return fail!("no generator draws a cell named {name}"),
     };
     let breaches = conform::breaches(&cell, &ctx.tpl);

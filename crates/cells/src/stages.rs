@@ -1,7 +1,7 @@
 use geom::{fail, Cell, Direction, Point, PortUse, Rect, Result, Shape};
 
 use crate::island::{island, Island};
-use crate::mos::{self, Column, Kind, Placed};
+use crate::mos::{self, Column, Kind, Placed, Spec, Stand};
 use crate::schematic::{self, Device, Schematic};
 use crate::template::{Rules, Template};
 
@@ -32,9 +32,10 @@ pub(crate) struct Inverter {
 
 /// The NMOS and PMOS at x, one gate over the other: the NMOS takes its source contact below the
 /// VDDL band (none where `shared_source`, its Activ joining the one before) and its drain contact
-/// above it; the PMOS's top edge lies pSD_i1 inside the pSD band and its source takes one contact at
-/// the top. Rail straps, the poly bridge between the gates, and the output strip on net `out` over
-/// both drains and the Metal2 track beside them; no labels.
+/// above it, a narrow one its channel above the band and its source stepped down across it; the
+/// PMOS's top edge lies pSD_i1 inside the pSD band and its source takes one contact at the top. Rail
+/// straps, the poly bridge between the gates, and the output strip on net `out` over both drains and
+/// the Metal2 track beside them; no labels.
 pub(crate) fn inverter(c: &mut Cell, t: &Template, mn: &schematic::Device, mp: &schematic::Device, x: i64, out: &str, shared_source: bool) -> Result<Inverter> {
     let r = &t.rules;
     let name = c.name.clone();
@@ -42,12 +43,21 @@ pub(crate) fn inverter(c: &mut Cell, t: &Template, mn: &schematic::Device, mp: &
     if n_y0 + mn.w > t.nactiv_y1 {
         return fail!("{name}: X{} w = {} nm does not fit under the NWell band (N+ Activ y {n_y0} to {})", mn.name, mn.w, t.nactiv_y1);
     }
-    let source = if shared_source { None } else { Some((n_y0, t.keepout.0)) };
-    let n = mos::place(c, r, mn, x, n_y0, &[source, Some((t.keepout.1, n_y0 + mn.w))], &["VSS", out])?;
+    let channel = nmos_channel(&name, t, mn)?;
+    let source = channel.source(t, !shared_source);
+    let n_specs = [
+        Spec { window: if shared_source { None } else { Some((n_y0, t.keepout.0)) }, net: "VSS", stand: source },
+        Spec { window: Some((t.keepout.1, channel.y1)), net: out, stand: Stand::Near },
+    ];
+    let n = mos::place_columns(c, r, mn, x, channel.y0, &n_specs)?;
     let p_y1 = t.pactiv_y1;
     let p_y0 = pmos_y0(&name, t, mp)?;
     let top_cont = (p_y1 - r.act_enc_cnt - r.cnt, p_y1);
-    let p = mos::place(c, r, mp, x, p_y0, &[Some(top_cont), Some((p_y0, p_y1))], &["VDDH", out])?;
+    let p_specs = [
+        Spec { window: Some(top_cont), net: "VDDH", stand: source.matched() },
+        Spec { window: Some((p_y0, p_y1)), net: out, stand: Stand::Near },
+    ];
+    let p = mos::place_columns(c, r, mp, x, p_y0, &p_specs)?;
 
     if !shared_source {
         let ns = n.columns[0].m1.unwrap();
@@ -84,10 +94,11 @@ pub(crate) struct Fingers {
     pub bar: Rect,
 }
 
-/// An inverter of as many PMOS fingers as NMOS fingers at x: the NMOS on the row's N+ edge, the PMOS
-/// at the top of the band, gate over gate, columns alternating from a source at the left (without
-/// contacts where `shared_source`, its Activ joining the one before). The NMOS takes source contacts
-/// below the VDDL band and drain contacts above it, the PMOS one source contact at the top. Sources
+/// An inverter of as many PMOS fingers as NMOS fingers at x: the NMOS on the row's N+ edge, or above
+/// the VDDL band where its fingers are narrow, the PMOS at the top of the band, gate over gate,
+/// columns alternating from a source at the left (without contacts where `shared_source`, its Activ
+/// joining the one before). The NMOS takes source contacts below the VDDL band, stepped down to them
+/// where narrow, and drain contacts above it, the PMOS one source contact at the top. Sources
 /// are strapped to the rails, drains joined on Metal1, and the output strip on net `out` runs from
 /// join to join on the Metal2 track nearest their middle; no labels.
 /// Where the gates differ in length the two pitches differ too, so the PMOS is shifted by half the
@@ -99,36 +110,30 @@ pub(crate) fn fingers(c: &mut Cell, t: &Template, mn: &Device, mp: &Device, x: i
         return fail!("{name}: X{} has {} fingers and X{} {}; an inverter stage stands one PMOS finger over each NMOS finger", mn.name, mn.ng, mp.name, mp.ng);
     }
     let count = mn.ng.max(1);
-    let (n_y0, n_y1) = nmos_finger(&name, t, mn)?;
+    let channel = nmos_channel(&name, t, mn)?;
     let p_y1 = t.pactiv_y1;
     let p_y0 = p_y1 - mp.w / count;
     if p_y0 < t.pactiv_y0 {
         return fail!("{name}: X{} has fingers of {} nm; the row draws PMOS fingers up to {} nm", mp.name, mp.w / count, p_y1 - t.pactiv_y0);
     }
 
-    // Sources at even columns
+    // Sources at even columns, the PMOS spaced as the NMOS below
     let top_cont = (p_y1 - r.act_enc_cnt - r.cnt, p_y1);
-    let mut n_windows: Vec<Option<(i64, i64)>> = vec![];
-    let mut p_windows: Vec<Option<(i64, i64)>> = vec![];
-    let mut nets = vec![];
+    let mut n_specs = vec![];
+    let mut p_specs = vec![];
     for k in 0..=count {
         if k % 2 == 0 {
-            n_windows.push(Some((n_y0, t.keepout.0)));
-            p_windows.push(Some(top_cont));
-            nets.push(("VSS", "VDDH"));
+            let stand = channel.source(t, k > 0 || !shared_source);
+            let (n_window, p_window) = if k == 0 && shared_source { (None, None) } else { (Some((t.nactiv_y0, t.keepout.0)), Some(top_cont)) };
+            n_specs.push(Spec { window: n_window, net: "VSS", stand });
+            p_specs.push(Spec { window: p_window, net: "VDDH", stand: stand.matched() });
         } else {
-            n_windows.push(Some((t.keepout.1, n_y1)));
-            p_windows.push(Some((p_y0, p_y1)));
-            nets.push((out, out));
+            n_specs.push(Spec { window: Some((t.keepout.1, channel.y1)), net: out, stand: Stand::Near });
+            p_specs.push(Spec { window: Some((p_y0, p_y1)), net: out, stand: Stand::Near });
         }
     }
-    if shared_source {
-        n_windows[0] = None;
-        p_windows[0] = None;
-    }
-    let (n_nets, p_nets): (Vec<&str>, Vec<&str>) = nets.into_iter().unzip();
-    let n = mos::place(c, r, mn, x, n_y0, &n_windows, &n_nets)?;
-    let p = mos::place(c, r, mp, x + pmos_shift(mn, mp), p_y0, &p_windows, &p_nets)?;
+    let n = mos::place_columns(c, r, mn, x, channel.y0, &n_specs)?;
+    let p = mos::place_columns(c, r, mp, x + pmos_shift(mn, mp), p_y0, &p_specs)?;
 
     // Gate over gate, and the bar across
     let mut bridges = vec![];
@@ -237,7 +242,8 @@ pub(crate) fn buffer_drift(small: (&Device, &Device), out: (&Device, &Device)) -
 
 /// The small NMOS at x, drain first, and on its source column the second inverter's fingers, drawn
 /// by `fingers`; the small PMOS ends on the fingers' first PMOS source column, `buffer_drift` right
-/// of its NMOS, each Activ stepped where the widths differ. The middle net `nets.0` runs on Metal1
+/// of its NMOS, each Activ stepped where the widths differ. A narrow small NMOS steps its source
+/// column down to the contacts that the fingers share. The middle net `nets.0` runs on Metal1
 /// from both small drains across the small gate to a contact on the fingers' bar; the output strip
 /// is on `nets.1`. No labels.
 pub(crate) fn buffer(c: &mut Cell, t: &Template, small: (&Device, &Device), out: (&Device, &Device), x: i64, nets: (&str, &str)) -> Result<Buffer> {
@@ -248,15 +254,22 @@ pub(crate) fn buffer(c: &mut Cell, t: &Template, small: (&Device, &Device), out:
     let p_y0 = pmos_y0(&name, t, mid_p)?;
 
     // Small NMOS, then the fingers on its source column
-    let (y0, y1) = nmos_finger(&name, t, mid_n)?;
-    let windows = [Some((t.keepout.1, y1)), Some((y0, t.keepout.0))];
-    let mn = mos::place(c, r, mid_n, x, y0, &windows, &[mid, "VSS"])?;
+    let channel = nmos_channel(&name, t, mid_n)?;
+    let source = channel.source(t, true);
+    let n_specs = [
+        Spec { window: Some((t.keepout.1, channel.y1)), net: mid, stand: Stand::Near },
+        Spec { window: Some((t.nactiv_y0, t.keepout.0)), net: "VSS", stand: source },
+    ];
+    let mn = mos::place_columns(c, r, mid_n, x, channel.y0, &n_specs)?;
     let out = fingers(c, t, out.0, out.1, mn.columns[1].x0 - r.act_enc_cnt, y, true)?;
 
     // Small PMOS, ending on the fingers' first PMOS source column
-    let pitch = r.cnt + 2 * r.cnt_to_gate + mid_p.l;
-    let source = Some((p_y1 - r.act_enc_cnt - r.cnt, p_y1));
-    let mp = mos::place(c, r, mid_p, out.p.columns[0].x0 - r.act_enc_cnt - pitch, p_y0, &[Some((p_y0, p_y1)), source], &[mid, "VDDH"])?;
+    let pitch = r.cnt + r.cnt_to_gate + source.to_gate(r) + mid_p.l;
+    let p_specs = [
+        Spec { window: Some((p_y0, p_y1)), net: mid, stand: Stand::Near },
+        Spec { window: Some((p_y1 - r.act_enc_cnt - r.cnt, p_y1)), net: "VDDH", stand: source.matched() },
+    ];
+    let mp = mos::place_columns(c, r, mid_p, out.p.columns[0].x0 - r.act_enc_cnt - pitch, p_y0, &p_specs)?;
     step_chain(c, r, &[&mn, &out.n])?;
     step_chain(c, r, &[&mp, &out.p])?;
     to_vss(c, &mn.columns[1]);
@@ -269,10 +282,20 @@ pub(crate) fn buffer(c: &mut Cell, t: &Template, small: (&Device, &Device), out:
     poly(c, bridge);
 
     // Middle net: from both drains across the small gate to a contact on the fingers' bar, its pad
-    // drawn out to the first bridge so that no notch is left between them
+    // drawn out to the first bridge and down over the first NMOS gate so that no notch is left
+    // between them. Where the small NMOS's Activ rises above the bar, only the part over that gate
+    // goes down, since the small NMOS's Activ ends Gat_d before it.
     let (cont, pad) = poly_contact(c, t, gn.x1 + r.poly_space + r.poly_enc_cnt, (out.bar.y0 + r.poly_enc_cnt).max(mn.activ.y1 + r.polycnt_to_act));
     let first = out.bridges[0];
-    if pad.x1 < first.x0 {
+    if mn.activ.y1 + r.poly_to_activ > out.bar.y0 {
+        if pad.x1 < first.x0 {
+            poly(c, Rect::new(pad.x0, pad.y0, first.x0, pad.y1));
+        }
+        let gate = out.n.gates[0];
+        if gate.x0 < first.x0 {
+            poly(c, Rect::new(gate.x0, out.bar.y0, first.x0, pad.y1));
+        }
+    } else if pad.x1 < first.x0 {
         poly(c, Rect::new(pad.x0, pad.y0.min(out.bar.y0), first.x0, pad.y1));
     }
     let (nd, pd) = (m1(&mn.columns[0]), m1(&mp.columns[0]));
@@ -383,6 +406,56 @@ pub(crate) fn finish(c: &mut Cell, t: &Template, right: i64, column: (i64, i64),
     t.frame_with(c, Some(column), hole, notch)
 }
 
+/// Where an NMOS finger's channel lies in y.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub(crate) struct Channel {
+    pub y0: i64,
+    pub y1: i64,
+    /// Above the VDDL band, each source column stepped down across it to its contacts
+    pub narrow: bool,
+}
+
+impl Channel {
+    /// How a source column stands: stepped where it holds contacts, apart where a neighbour's Activ
+    /// holds them, so that this device's gates keep Gat_d from that Activ.
+    pub fn source(self, t: &Template, contacts: bool) -> Stand {
+        match (self.narrow, contacts) {
+            (false, _) => Stand::Near,
+            (true, true) => Stand::Stepped(t.nactiv_y0),
+            (true, false) => Stand::Apart,
+        }
+    }
+}
+
+/// The channel of an NMOS finger: from the row's N+ edge across the VDDL band, contacts on both sides
+/// of it; or, narrower, above the band from Cnt_c under its upper edge, down to the kit's least width.
+pub(crate) fn nmos_channel(name: &str, t: &Template, dev: &Device) -> Result<Channel> {
+    let r = &t.rules;
+    let finger = dev.w / dev.ng.max(1);
+    let least = mos::least_width(r, Kind::of(&dev.model)?);
+    if finger < least {
+        return fail!("{name}: X{} has fingers of {finger} nm, under the kit's least {least} nm for {}", dev.name, dev.model);
+    }
+    let across = (t.keepout.1 + r.cnt + r.act_enc_cnt - t.nactiv_y0, t.nactiv_y1 - t.nactiv_y0);
+    if (across.0..=across.1).contains(&finger) {
+        return Ok(Channel { y0: t.nactiv_y0, y1: t.nactiv_y0 + finger, narrow: false });
+    }
+    let narrow_y0 = t.keepout.1 - r.act_enc_cnt;
+    let above = (least.max(r.cnt + 2 * r.act_enc_cnt), t.nactiv_y1 - narrow_y0);
+    if (above.0..=above.1).contains(&finger) {
+        return Ok(Channel { y0: narrow_y0, y1: narrow_y0 + finger, narrow: true });
+    }
+    fail!(
+        "{name}: X{} has fingers of {finger} nm; the row draws NMOS fingers from {} to {} nm above the VDDL band and from {} to {} nm across it",
+        dev.name,
+        above.0,
+        above.1,
+        across.0,
+        across.1
+    )
+}
+
+/// A finger of the one-rectangle form only, across the VDDL band.
 pub(crate) fn nmos_finger(name: &str, t: &Template, dev: &Device) -> Result<(i64, i64)> {
     let finger = dev.w / dev.ng.max(1);
     let y0 = t.nactiv_y0;

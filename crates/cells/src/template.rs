@@ -21,6 +21,10 @@ pub struct Rules {
     pub hv_pmos_l: i64,      // Gat_a4
     pub lv_nmos_l: i64,      // Gat_a1
     pub lv_pmos_l: i64,      // Gat_a2
+    pub hv_nmos_w: i64,      // sg13_hv_nmos_w_min
+    pub hv_pmos_w: i64,      // sg13_hv_pmos_w_min
+    pub lv_nmos_w: i64,      // sg13_lv_nmos_w_min
+    pub lv_pmos_w: i64,      // sg13_lv_pmos_w_min
     pub nwell_width: i64,    // NW_a
     pub act_area: i64,       // Act_d, nm2
     pub psd_enc_p: i64,      // pSD_c
@@ -66,6 +70,10 @@ impl Rules {
             hv_pmos_l: tech.rule_nm("Gat_a4")?,
             lv_nmos_l: tech.rule_nm("Gat_a1")?,
             lv_pmos_l: tech.rule_nm("Gat_a2")?,
+            hv_nmos_w: tech.device_nm("sg13_hv_nmos_w_min")?,
+            hv_pmos_w: tech.device_nm("sg13_hv_pmos_w_min")?,
+            lv_nmos_w: tech.device_nm("sg13_lv_nmos_w_min")?,
+            lv_pmos_w: tech.device_nm("sg13_lv_pmos_w_min")?,
             nwell_width: tech.rule_nm("NW_a")?,
             act_area: (tech.rule("Act_d")? * 1e6).round() as i64,
             psd_enc_p: tech.rule_nm("pSD_c")?,

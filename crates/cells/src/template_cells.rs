@@ -8,8 +8,12 @@ use crate::Ctx;
 
 /// hv_inv_x1: Y = !A on VDDH, one sg13_hv_nmos and one sg13_hv_pmos.
 pub(crate) fn hv_inv_x1(ctx: &Ctx) -> Result<Cell> {
+    hv_inv(ctx, "hv_inv_x1")
+}
+
+/// An inverter on VDDH drawn as hv_inv_x1 from the schematic of `name`.
+pub(crate) fn hv_inv(ctx: &Ctx, name: &str) -> Result<Cell> {
     let (t, r) = (&ctx.tpl, &ctx.tpl.rules);
-    let name = "hv_inv_x1";
     let s = ctx.schematic(name)?;
     let (mn, mp) = (s.device("mn")?, s.device("mp")?);
     expect_kind(name, mn, Kind::HvNmos)?;
@@ -110,8 +114,12 @@ pub(crate) fn hv_fill(ctx: &Ctx) -> Result<Cell> {
 /// hv_buf_x2: Y = A on VDDH, a small inverter to Y_N and on its source column two fingers of each
 /// device to Y.
 pub(crate) fn hv_buf_x2(ctx: &Ctx) -> Result<Cell> {
+    hv_buf(ctx, "hv_buf_x2")
+}
+
+/// A buffer on VDDH drawn as hv_buf_x2 from the schematic of `name`.
+pub(crate) fn hv_buf(ctx: &Ctx, name: &str) -> Result<Cell> {
     let (t, r) = (&ctx.tpl, &ctx.tpl.rules);
-    let name = "hv_buf_x2";
     let s = ctx.schematic(name)?;
     let small = small_inverter(name, &s)?;
     let out = (s.device("out_n")?, s.device("out_p")?);
@@ -129,16 +137,18 @@ pub(crate) fn hv_buf_x2(ctx: &Ctx) -> Result<Cell> {
     let right = b.out.n.activ.x1.max(b.out.p.activ.x1) + t.pactiv_side;
     c.width = (right + t.site - 1) / t.site * t.site;
 
-    // Input: a contact on the bridge midway between Y_N's contact and the small PMOS, Gat_b short of
-    // the fingers' first gate; its strip reaches the first Metal2 track clear of Y_N's drains and
-    // runs from above Y_N's Metal1 across the gate to M1_b below the small PMOS's source strap
+    // Input: a contact on the bridge midway between Y_N's contact and the small PMOS, or lower where
+    // its pad would leave a notch under Gat_b below the PMOS gate, Gat_b short of the fingers' first
+    // gate; its strip reaches the first Metal2 track clear of Y_N's drains and runs from above Y_N's
+    // Metal1 across the gate to M1_b below the small PMOS's source strap
     let y_n = m1(&b.n.columns[0]).x1.max(m1(&b.p.columns[0]).x1);
     let Some(a_track) = t.m2_tracks(c.width).into_iter().find(|x| x - t.landing() >= y_n + r.m1_space) else {
         return fail!("{name}: no Metal2 track lies M1_b clear of Y_N's drains");
     };
     let gate = b.out.n.gates[0].x0.min(b.out.p.gates[0].x0);
     let x = (a_track - r.cnt / 2).min(gate - r.poly_space - r.poly_enc_cnt - r.cnt);
-    let (pc, pad) = poly_contact(&mut c, t, x, up5((b.across.y1 + b.p.activ.y0 - r.cnt) / 2));
+    let below_pmos = b.p.gates[0].y0 - r.poly_space - r.poly_enc_cnt - r.cnt;
+    let (pc, pad) = poly_contact(&mut c, t, x, up5((b.across.y1 + b.p.activ.y0 - r.cnt) / 2).min(below_pmos));
     if pc.x0 - r.m1_endcap - y_n < r.m1_space {
         return fail!("{name}: the gate contact is closer than M1_b to Y_N's drains");
     }

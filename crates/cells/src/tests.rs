@@ -18,14 +18,24 @@ fn every_cell_is_drawn_and_keeps_the_template() {
         let cell = generate(&with(&["--cells-island"]), name).unwrap().pop().unwrap();
         assert_eq!(conform::breaches(&cell, &ctx.tpl), Vec::<String>::new());
     }
+    for name in NARROW_TEST_NAMES {
+        let cell = generate(&with(&["--cells-narrow"]), name).unwrap().pop().unwrap();
+        assert_eq!(conform::breaches(&cell, &ctx.tpl), Vec::<String>::new());
+    }
 }
 
-/// A context with size overrides; "--cells-island" reads the island test cells' schematics.
+/// A context with size overrides; "--cells-island" and "--cells-narrow" read the island and narrow
+/// test cells' schematics.
 fn with(sets: &[&str]) -> Ctx {
     let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
     let tech = Tech::load(&root.join("tech/sg13g2.toml")).unwrap();
-    let island = sets.contains(&"--cells-island");
-    let dir = if island { root.join("tests/cases/island") } else { root.join("cells") };
+    let dir = if sets.contains(&"--cells-island") {
+        root.join("tests/cases/island")
+    } else if sets.contains(&"--cells-narrow") {
+        root.join("tests/cases/narrow")
+    } else {
+        root.join("cells")
+    };
     let sets = sets.iter().filter(|s| !s.starts_with("--")).map(|s| s.to_string()).collect();
     Ctx::new(tech, dir, sets).unwrap()
 }
@@ -356,6 +366,57 @@ fn longer_pull_ups_move_m2_and_shorter_ones_move_m1() {
     }
 }
 
+/// In ls_lh_cr_x1 the PMOS chain stays at the band's edge; m1 longer than the pull-downs moves the
+/// NMOS right by the difference, so that m6's gate still stands over m4's first. Within the row's
+/// sites the cell keeps 12.48 um up to m1 at 0.90 um, where a 0.50 um Xout_n takes one site more.
+#[test]
+fn longer_pull_ups_in_ls_lh_cr_x1_move_the_nmos_and_keep_m6_over_m4() {
+    let t = ctx().tpl;
+    let r = &t.rules;
+    // Pull-down gates and the chain's gates, left to right
+    let gates = |c: &Cell| {
+        let poly: Vec<Rect> = c.on_layer("GatPoly.drawing").map(|s| s.bbox()).collect();
+        let m2 = ctx().schematic("ls_lh_cr_x1").unwrap().device("m2").unwrap().clone();
+        let pull_down_top = t.nactiv_y0 + m2.w / m2.ng + r.endcap;
+        let mut nmos: Vec<Rect> = poly.iter().copied().filter(|g| g.y0 == t.nactiv_y0 - r.endcap && g.y1 == pull_down_top).collect();
+        let mut chain: Vec<Rect> = poly.iter().copied().filter(|g| g.y0 == t.pactiv_y1 - 300 - r.endcap && g.y1 == t.pactiv_y1 + r.endcap).collect();
+        nmos.sort_by_key(|g| g.x0);
+        chain.sort_by_key(|g| g.x0);
+        assert_eq!(nmos.len(), 4, "{}: {nmos:?}", c.name);
+        // m1, m5, m6, m3, then Xout_p
+        assert_eq!(chain.len(), 5, "{}: {chain:?}", c.name);
+        (nmos, chain)
+    };
+    // The widths below are those of a 1.08 um Xout_n unless a case sets another
+    let base = generate(&with(&["out_n.w=1.08u"]), "ls_lh_cr_x1").unwrap().pop().unwrap();
+    let (base_nmos, base_chain) = gates(&base);
+    for (sets, moved, sites) in [
+        (vec!["m1.l=0.60u"], 150, 26),
+        (vec!["m1.l=0.75u"], 300, 26),
+        (vec!["m1.l=0.90u"], 450, 26),
+        (vec!["m1.l=0.60u", "m3.l=0.60u"], 150, 26),
+        (vec!["m1.l=0.60u", "out_n.w=0.50u"], 150, 26),
+        (vec!["m1.l=0.75u", "out_n.w=0.50u"], 300, 26),
+        (vec!["m1.l=0.90u", "out_n.w=0.50u"], 450, 27),
+        (vec!["m1.l=0.60u", "m3.l=0.60u", "out_n.w=0.50u"], 150, 26),
+        (vec!["m1.l=0.90u", "m3.l=0.90u"], 450, 27),
+        (vec!["m1.l=0.40u"], -50, 25),
+    ] {
+        let ctx = with(&[&["out_n.w=1.08u"], &sets[..]].concat());
+        let c = generate(&ctx, "ls_lh_cr_x1").unwrap_or_else(|e| panic!("{sets:?}: {e}")).pop().unwrap();
+        assert_eq!(conform::breaches(&c, &ctx.tpl), Vec::<String>::new(), "{sets:?}");
+        let (nmos, chain) = gates(&c);
+        assert_eq!((chain[2].x0, chain[2].x1), (nmos[2].x0, nmos[2].x1), "{sets:?}: m6 {:?} over m4 {:?}", chain[2], nmos[2]);
+        assert_eq!(chain[0].x0, base_chain[0].x0, "{sets:?}: the chain moved");
+        assert_eq!(nmos[0].x0 - base_nmos[0].x0, moved, "{sets:?}");
+        assert_eq!(c.width, sites * t.site, "{sets:?}");
+    }
+    let e = generate(&with(&["m6.l=0.60u"]), "ls_lh_cr_x1").unwrap_err();
+    assert!(e.0.contains("m6 needs m4's gate length"), "{e}");
+    let e = generate(&with(&["m1.l=0.395u"]), "ls_lh_cr_x1").unwrap_err();
+    assert!(e.0.contains("Xm1 has l = 395 nm, under the kit's least 400 nm"), "{e}");
+}
+
 /// The kit's I/O LevelUp covers 95.2 um2, 18.72 um of the row; ls_lh_cc_x4 may take all of it at
 /// every m1 and m3 length the sizing sweep draws.
 #[test]
@@ -385,7 +446,7 @@ fn the_output_inverter_stands_a_pmos_finger_over_each_nmos_finger() {
     for fingers in [1, 2, 3, 4, 6] {
         let (n, p) = (format!("out_n.w={}u", 1.08 * fingers as f64), format!("out_p.w={}u", 0.94 * fingers as f64));
         let (nf, pf) = (format!("out_n.ng={fingers}"), format!("out_p.ng={fingers}"));
-        let ctx = with(&[&n, &p, &nf, &pf]);
+        let ctx = with(&[&n, &p, &nf, &pf, "mid_n.w=1.08u"]);
         let t = &ctx.tpl;
         let c = generate(&ctx, "ls_lh_cc_x4").unwrap_or_else(|e| panic!("{fingers} fingers: {e}")).pop().unwrap();
         assert_eq!(conform::breaches(&c, t), Vec::<String>::new(), "{fingers} fingers");
@@ -491,4 +552,164 @@ fn keepers_in_the_mirror_are_refused() {
 #[test]
 fn an_unknown_cell_is_refused() {
     assert!(generate(&ctx(), "nokit_inv").unwrap_err().0.contains("no generator"));
+}
+
+// NARROW NMOS FINGERS
+
+/// Each stage that draws narrow fingers, with the sets that give its NMOS fingers of `w` um.
+fn narrow_stages(w: f64) -> Vec<(&'static str, Vec<String>)> {
+    let um = |x: f64| format!("{:.3}u", x);
+    vec![
+        ("hv_inv_x1", vec![format!("mn.w={}", um(w))]),
+        ("ls_lh_cc_x1", vec![format!("out_n.w={}", um(w))]),
+        ("ls_lh_cr_x1", vec![format!("out_n.w={}", um(w))]),
+        ("ls_lh_cm_x1", vec![format!("out_n.w={}", um(w))]),
+        ("ls_lh_cc_x4", vec![format!("mid_n.w={}", um(w))]),
+        ("ls_lh_cc_x4", vec![format!("out_n.w={}", um(4.0 * w))]),
+        ("hv_buf_x2", vec![format!("mid_n.w={}", um(w)), format!("out_n.w={}", um(2.0 * w))]),
+    ]
+}
+
+fn drawn_with(cell: &str, sets: &[String]) -> Result<Cell> {
+    let sets: Vec<&str> = sets.iter().map(|s| s.as_str()).collect();
+    let ctx = with(&sets);
+    let c = generate(&ctx, cell)?.pop().unwrap();
+    assert_eq!(conform::breaches(&c, &ctx.tpl), Vec::<String>::new(), "{cell} {sets:?}");
+    Ok(c)
+}
+
+#[test]
+fn a_finger_one_step_under_the_kits_least_width_is_refused() {
+    let least = ctx().tech.device_nm("sg13_hv_nmos_w_min").unwrap();
+    assert_eq!(least, 300);
+    for (cell, sets) in narrow_stages(0.30) {
+        drawn_with(cell, &sets).unwrap_or_else(|e| panic!("{cell} {sets:?}: {e}"));
+    }
+    for (cell, sets) in narrow_stages(0.295) {
+        let e = drawn_with(cell, &sets).unwrap_err();
+        assert!(e.0.contains("fingers of 295 nm") && e.0.contains("least 300 nm for sg13_hv_nmos"), "{cell} {sets:?}: {e}");
+        let device = sets[0].split('.').next().unwrap();
+        assert!(e.0.contains(&format!("X{device}")), "{cell} {sets:?}: {e}");
+    }
+}
+
+/// Up to 0.98 um a finger lies above the VDDL band, from 1.08 um across it; between, neither form fits.
+#[test]
+fn a_finger_between_the_two_forms_is_refused_and_each_forms_end_is_drawn() {
+    for w in [0.98, 1.08, 1.76] {
+        for (cell, sets) in narrow_stages(w) {
+            drawn_with(cell, &sets).unwrap_or_else(|e| panic!("{cell} {sets:?}: {e}"));
+        }
+    }
+    for (w, nm) in [(0.985, 985), (1.075, 1075)] {
+        for (cell, sets) in narrow_stages(w) {
+            let e = drawn_with(cell, &sets).unwrap_err();
+            let device = sets[0].split('.').next().unwrap();
+            assert!(e.0.contains(&format!("X{device} has fingers of {nm} nm")), "{cell} {sets:?}: {e}");
+            assert!(e.0.contains("300 to 980 nm above the VDDL band") && e.0.contains("1080 to 1760 nm across it"), "{cell} {sets:?}: {e}");
+        }
+    }
+}
+
+/// Activ of a stepped source column: from the row's N+ edge up to a narrow channel.
+fn steps(c: &Cell, t: &template::Template) -> Vec<Rect> {
+    let narrow_y0 = t.keepout.1 - t.rules.act_enc_cnt;
+    c.on_layer("Activ.drawing").map(|s| s.bbox()).filter(|a| a.y0 == t.nactiv_y0 && a.y1 == narrow_y0).collect()
+}
+
+fn apart(a: &Rect, b: &Rect) -> f64 {
+    let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0);
+    let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0);
+    ((dx * dx + dy * dy) as f64).sqrt()
+}
+
+/// In cells whose narrow fingers stand alone, each step keeps Gat_d from every gate, holds its
+/// contacts Cnt_c inside and below the VDDL band, and meets a channel above.
+#[test]
+fn a_stepped_source_keeps_gat_d_from_the_gates_and_cnt_c_around_its_contacts() {
+    let mut cells = vec![];
+    for w in [0.30, 0.65, 0.98] {
+        for (cell, sets) in narrow_stages(w).into_iter().filter(|(cell, sets)| *cell != "ls_lh_cc_x4" || sets[0].starts_with("out_n")) {
+            cells.push(drawn_with(cell, &sets).unwrap());
+        }
+    }
+    for name in NARROW_TEST_NAMES {
+        cells.push(generate(&with(&["--cells-narrow"]), name).unwrap().pop().unwrap());
+    }
+    let t = ctx().tpl;
+    let r = &t.rules;
+    for c in &cells {
+        let found = steps(c, &t);
+        assert!(!found.is_empty(), "{}: no step", c.name);
+        let activ: Vec<Rect> = c.on_layer("Activ.drawing").map(|s| s.bbox()).collect();
+        for step in &found {
+            for gate in c.on_layer("GatPoly.drawing").map(|s| s.bbox()) {
+                assert!(apart(step, &gate) >= r.poly_to_activ as f64, "{}: gate {gate:?} {} nm from step {step:?}", c.name, apart(step, &gate));
+            }
+            let conts: Vec<Rect> = c.on_layer("Cont.drawing").map(|s| s.bbox()).filter(|k| apart(k, step) == 0.0).collect();
+            assert!(!conts.is_empty(), "{}: step {step:?} holds no contact", c.name);
+            for k in conts {
+                let inside = k.x0 - step.x0 >= r.act_enc_cnt && step.x1 - k.x1 >= r.act_enc_cnt && k.y0 - step.y0 >= r.act_enc_cnt;
+                assert!(inside && k.y1 <= t.keepout.0, "{}: contact {k:?} in step {step:?}", c.name);
+            }
+            let above = activ.iter().filter(|a| a.y0 == step.y1 && a.x0 <= step.x0 && step.x1 <= a.x1).count();
+            assert!(above >= 1, "{}: step {step:?} meets no channel", c.name);
+        }
+    }
+}
+
+/// With the stepped source the NMOS gates move right; the PMOS gates move with them.
+#[test]
+fn narrow_inverters_keep_gate_over_gate() {
+    let t = ctx().tpl;
+    let over = |c: &Cell, n_fingers: usize| {
+        let gates: Vec<Rect> = c.on_layer("GatPoly.drawing").map(|s| s.bbox()).collect();
+        let mut n: Vec<Rect> = gates.iter().copied().filter(|g| g.y0 == t.keepout.1 - t.rules.act_enc_cnt - t.rules.endcap && g.width() == t.rules.hv_nmos_l).collect();
+        let mut p: Vec<Rect> = gates.iter().copied().filter(|g| g.y1 == t.pactiv_y1 + t.rules.endcap).collect();
+        n.sort_by_key(|g| g.x0);
+        p.sort_by_key(|g| g.x0);
+        assert_eq!(n.len(), n_fingers, "{}: {n:?}", c.name);
+        for g in n {
+            let above = p.iter().max_by_key(|q| g.x1.min(q.x1) - g.x0.max(q.x0)).unwrap();
+            let overlap = g.x1.min(above.x1) - g.x0.max(above.x0);
+            assert!(overlap >= t.rules.poly_width.max(300), "{}: NMOS gate {g:?} overlaps its PMOS gate by {overlap} nm", c.name);
+            if n_fingers == 1 {
+                assert_eq!(g.x0, above.x0, "{}", c.name);
+            }
+        }
+    };
+    for w in [0.30, 0.65, 0.98] {
+        let um = format!("{w:.2}u");
+        over(&drawn_with("hv_inv_x1", &[format!("mn.w={um}")]).unwrap(), 1);
+        for cell in ["ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cm_x1"] {
+            over(&drawn_with(cell, &[format!("out_n.w={um}")]).unwrap(), 1);
+        }
+        over(&drawn_with("ls_lh_cc_x4", &[format!("out_n.w={:.2}u", 4.0 * w), format!("mid_n.w={um}")]).unwrap(), 5);
+        over(&drawn_with("hv_buf_x2", &[format!("out_n.w={:.2}u", 2.0 * w), format!("mid_n.w={um}")]).unwrap(), 3);
+    }
+    over(&generate(&with(&["--cells-narrow"]), "narrow_inv_least").unwrap().pop().unwrap(), 1);
+}
+
+/// After an m2 of two fingers the output NMOS shares m2's last source column; a narrow one stands
+/// apart from it and its channel ends Gat_d past m2's last gate where it rises above m2's Activ.
+#[test]
+fn a_narrow_output_on_m2s_shared_column_keeps_gat_d_from_m2s_gate() {
+    let t = ctx().tpl;
+    for w in ["0.30u", "0.98u"] {
+        for (cell, sets) in [
+            ("ls_lh_cc_x1", ["m2.ng=2", "m2.w=3.00u", "m4.ng=2", "m4.w=3.00u"]),
+            ("ls_lh_cm_x1", ["m3.ng=2", "m3.w=2.16u", "m4.ng=2", "m4.w=2.16u"]),
+        ] {
+            let mut sets: Vec<String> = sets.iter().map(|s| s.to_string()).collect();
+            sets.push(format!("out_n.w={w}"));
+            let c = drawn_with(cell, &sets).unwrap_or_else(|e| panic!("{cell} {sets:?}: {e}"));
+            let activ: Vec<Rect> = c.on_layer("Activ.drawing").map(|s| s.bbox()).collect();
+            let channel = *activ.iter().filter(|a| a.y0 == t.keepout.1 - t.rules.act_enc_cnt).max_by_key(|a| a.x0).unwrap();
+            let m2 = *activ.iter().filter(|a| a.y0 == t.nactiv_y0 && a.x1 > channel.x0 && a.x0 < channel.x0).max_by_key(|a| a.x1).unwrap();
+            for gate in c.on_layer("GatPoly.drawing").map(|s| s.bbox()).filter(|g| g.x1 <= channel.x0 && g.y0 < m2.y1) {
+                let dx = channel.x0 - gate.x1;
+                assert!(dx >= t.rules.poly_to_activ || channel.y1 <= m2.y1, "{cell} {w}: channel {channel:?} {dx} nm from gate {gate:?}");
+            }
+        }
+    }
 }

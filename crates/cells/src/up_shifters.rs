@@ -2,7 +2,7 @@ use geom::{fail, Cell, Direction, Point, Rect, Result};
 
 use crate::mos::{self, Column, Kind, Placed};
 use crate::schematic::{Device, Schematic};
-use crate::stages::{buffer, buffer_drift, expect_kind, finish, input, inverter, m1, new_cell, nmos_finger, pmos_y0, poly, poly_contact, reshape, small_inverter, step_chain, to_vddh, to_vss, Input};
+use crate::stages::{buffer, buffer_drift, expect_kind, finish, input, inverter, m1, new_cell, nmos_channel, nmos_finger, pmos_y0, poly, poly_contact, reshape, small_inverter, step_chain, to_vddh, to_vss, Input};
 use crate::template::{up5, Template};
 use crate::Ctx;
 
@@ -116,7 +116,7 @@ fn inner_drain(first: &Placed) -> &Column {
 /// The output inverter at x, drawn as hv_inv_x1's devices; its NMOS's source column is shared with
 /// the Activ before it when `shared`.
 fn output(c: &mut Cell, t: &Template, d: &Devices, x: i64, shared: bool) -> Result<(Placed, Placed)> {
-    nmos_finger(&c.name.clone(), t, d.out_n)?;
+    nmos_channel(&c.name.clone(), t, d.out_n)?;
     let inv = inverter(c, t, d.out_n, d.out_p, x, "Y", shared)?;
     c.label("Y", "Metal1", Point::new(inv.track, t.pin_track_ys()[1]))?;
     Ok((inv.n, inv.p))
@@ -363,7 +363,11 @@ fn latch_output(c: &mut Cell, t: &Template, d: &Devices, l: &Latch) -> Result<()
     let shared = d.m2.ng % 2 == 0;
     let out_x = if shared { m2.columns.last().unwrap().x0 - r.act_enc_cnt } else { m2.activ.x1 + r.act_space };
     let (on, op) = output(c, t, d, out_x, shared)?;
-    if shared {
+    if shared && on.activ.y0 > m2.activ.y0 {
+        // A narrow output NMOS stands apart from the shared column, where m2's Activ already ends
+        // Gat_d short of its gate; its channel ends Gat_d past m2's gate where it rises above m2
+        step_chain(c, r, &[m2, &on])?;
+    } else if shared {
         // m2's wider Activ steps down to the output NMOS's Gat_d before the output gate
         let step = on.gates[0].x0 - r.poly_to_activ;
         if step - m2.gates.last().unwrap().x1 < r.act_extension {
@@ -489,13 +493,18 @@ pub fn ls_lh_cr_x1(ctx: &Ctx) -> Result<Cell> {
     let k = keepers(&mut c, t, &s, &inp, isl.pmos.gates[0].x1 + r.poly_to_activ, isl.column.1, q_line, ("Q", "Q_N"))?;
     let cut = (isl.column.0, isl.column.1.max(k.activ.x1 + r.nwell_to_nactiv));
 
-    // NMOS at x; the PMOS chain lies so that m6's gate stands over m4's first, two pitches after m1's
+    // NMOS at x and the PMOS chain `lead` right of it, m6's gate over m4's first. The chain may not
+    // pass the band's edge, so m1 and m5 longer than m2 move the NMOS right instead, by the difference.
+    if m6d.l != d.m4.l {
+        return fail!("{name}: m6 needs m4's gate length to stand over m4's first gate");
+    }
     let pitch = r.cnt + 2 * r.cnt_to_gate + d.m2.l;
-    let x = up5((isl.nwell.x1 + r.nwell_to_nactiv).max(cut.1 + r.nwell_enc_hv_p - (d.m2.ng - 2) * pitch));
+    let lead = (d.m2.ng - 2) * pitch + 2 * d.m2.l - d.m1.l - m5d.l;
+    let x = up5((isl.nwell.x1 + r.nwell_to_nactiv).max(cut.1 + r.nwell_enc_hv_p - lead));
     let (m2, m4) = pull_downs(&mut c, t, (d.m2, d.m4), x, 0, ("Q_N", "Q"))?;
     let p_y1 = t.pactiv_y1;
     let pw = |dev: &Device| Some((p_y1 - dev.w, p_y1));
-    let chain_x = x + (d.m2.ng - 2) * pitch;
+    let chain_x = x + lead;
     let m1p = mos::place(&mut c, r, d.m1, chain_x, p_y1 - d.m1.w, &[pw(d.m1), None], &["Q_N", "S1"])?;
     let narrow = if m5d.w < m6d.w { m5d } else { m6d };
     let shared = Some((p_y1 - narrow.w + r.act_enc_cnt, p_y1));
@@ -504,7 +513,7 @@ pub fn ls_lh_cr_x1(ctx: &Ctx) -> Result<Cell> {
     let m3 = mos::place(&mut c, r, d.m3, m6.columns[1].x0 - r.act_enc_cnt, p_y1 - d.m3.w, &[None, pw(d.m3)], &["S3", "Q"])?;
     step_chain(&mut c, r, &[&m1p, &m5, &m6, &m3])?;
     if m6.gates[0].x0 != m4.gates[0].x0 || m6.gates[0].x1 != m4.gates[0].x1 {
-        return fail!("{name}: m6 needs m4's gate length to stand over m4's first gate");
+        return fail!("{name}: m6's gate does not stand over m4's first gate");
     }
     let (on, op) = output(&mut c, t, &d, m4.activ.x1.max(m3.activ.x1) + r.act_space, false)?;
     for col in m2.columns.iter().chain(m4.columns.iter().skip(1)).filter(|col| col.m1.is_some_and(|m| m.y1 <= t.keepout.0)) {

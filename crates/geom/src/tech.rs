@@ -8,6 +8,7 @@ pub struct Tech {
     pub origin: String,
     layers: BTreeMap<String, (i16, i16)>,
     rules: BTreeMap<String, f64>,
+    devices: BTreeMap<String, f64>,
     lengths: BTreeMap<String, i64>,
     counts: BTreeMap<String, i64>,
 }
@@ -38,6 +39,7 @@ impl Tech {
             origin: origin.to_string(),
             layers: BTreeMap::new(),
             rules: BTreeMap::new(),
+            devices: BTreeMap::new(),
             lengths: BTreeMap::new(),
             counts: BTreeMap::new(),
         };
@@ -60,6 +62,15 @@ impl Tech {
                 _ => return fail!("the rule table {origin}: rule {name} is not a number"),
             };
             tech.rules.insert(name.clone(), v);
+        }
+        if table.contains_key("devices") {
+            for (name, value) in section("devices")? {
+                match value {
+                    toml::Value::Float(f) => tech.devices.insert(name.clone(), *f),
+                    toml::Value::Integer(i) => tech.devices.insert(name.clone(), *i as f64),
+                    _ => return fail!("the rule table {origin}: devices.{name} is not a number"),
+                };
+            }
         }
         for (name, value) in section("template")? {
             match value {
@@ -98,6 +109,14 @@ impl Tech {
     /// A length rule in nm, refused when it is not on the grid.
     pub fn rule_nm(&self, name: &str) -> Result<i64> {
         um_to_nm(self.rule(name)?, &format!("rule {name} in {}", self.origin))
+    }
+
+    /// A device limit such as "sg13_hv_nmos_w_min" in nm, refused when it is not on the grid.
+    pub fn device_nm(&self, name: &str) -> Result<i64> {
+        match self.devices.get(name) {
+            Some(v) => um_to_nm(*v, &format!("devices.{name} in {}", self.origin)),
+            None => fail!("the rule table {} has no devices.{name}", self.origin),
+        }
     }
 
     /// A template length in nm.
@@ -173,6 +192,17 @@ Act_d = 0.122
     }
 
     #[test]
+    fn a_device_limit_is_read_and_one_the_table_lacks_is_named() {
+        let t = Tech::parse(&format!("{GOOD}[devices]\nsg13_hv_nmos_w_min = 0.3\n"), "t").unwrap();
+        assert_eq!(t.device_nm("sg13_hv_nmos_w_min").unwrap(), 300);
+        assert!(t.device_nm("sg13_hv_pmos_w_min").unwrap_err().0.contains("no devices.sg13_hv_pmos_w_min"));
+        let e = Tech::parse(&format!("{GOOD}[devices]\nsg13_hv_nmos_w_min = \"0.30u\"\n"), "t").unwrap_err();
+        assert!(e.0.contains("devices.sg13_hv_nmos_w_min"), "{e}");
+        let off = Tech::parse(&format!("{GOOD}[devices]\nsg13_hv_nmos_w_min = 0.301\n"), "t").unwrap();
+        assert!(off.device_nm("sg13_hv_nmos_w_min").unwrap_err().0.contains("grid"));
+    }
+
+    #[test]
     fn template_value_off_the_grid_is_refused_and_one_on_it_kept() {
         let on = Tech::parse(&GOOD.replace("height = 5.04", "height = 5.045"), "t").unwrap();
         assert_eq!(on.tpl("height").unwrap(), 5045);
@@ -190,5 +220,6 @@ Act_d = 0.122
         assert_eq!(t.tpl("e_nw").unwrap(), 620);
         assert_eq!(t.rule_nm("NW_b1").unwrap(), 1800);
         assert_eq!(t.layer("Activ.drawing").unwrap(), (1, 0));
+        assert_eq!(t.device_nm("sg13_hv_nmos_w_min").unwrap(), 300);
     }
 }

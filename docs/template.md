@@ -17,7 +17,7 @@ Lengths in um, y measured from the VSS edge of a cell of height H = 5.04 um.
 | VDDL band, no other Metal1 | y 0.53 to 1.15 | the track widened by M1.b (0.18) on each side |
 | N+ Activ | y >= 0.30 | template.nactiv_vss (section 2) |
 | N+ Activ | y <= 2.06 | NW.d1 (0.62) below the NWell band |
-| NMOS finger | 1.08 to 1.76 wide | source contact below the VDDL band, drain contact above it (Cnt.c, Cnt.a); NW.d1 |
+| NMOS finger | 1.08 to 1.76 wide, or 0.30 to 0.98 wide from y = 1.08 | source contact below the VDDL band, drain contact above it (Cnt.c, Cnt.a); NW.d1. Narrower: the channel above the band, each source stepped across it (section 10), down to the kit's least sg13_hv_nmos width |
 | NWell band | y 2.68 to 5.66 (2.98 tall), x -0.24 to w + 0.24 | template.nwell_y0, e_nw 0.62, nwell_side (section 5) |
 | P+ Activ in the band | y >= 3.30, x from 0.38 to w - 0.38 | NW.c1 (0.62) inside the band, also at a row's end |
 | pSD band | y 2.90 to 4.64, x 0 to w | template.psd_y0 (pSD.i1 below the lowest P+ Activ), psd_y1 |
@@ -78,7 +78,7 @@ Every cell with a VDDL island (Architecture, section 4.2) is drawn by `crates/ce
 - the VDDH band is cut over the island column, NW.b1 either side of the island, from the band's lower
   edge up to H - e_nw only; a continuous VDDH NWell strip from H - e_nw to H + e_nw stays across the
   column, so that the band between two islands of a bank still reaches an hv_tap along the row
-  (Design review: cases of the second review, case 2); at the cell's left edge the band keeps 0.62 um
+  (the design review table, DR-11); at the cell's left edge the band keeps 0.62 um
   (NW.a) with its overhang;
 - NMOS devices sit in the column's margins, NW.d1 from the island.
 
@@ -176,6 +176,11 @@ m4 and m2 on one Activ, m3 and m1 above with their drains over the pull-downs' i
   lengths, so that m1's drain still stands over m2's; the shared VSS source grows into bare
   diffusion, filled with Activ. Shorter pull-ups move m1 instead. ls_lh_cc_x1 with m1 0.85 um and
   m3 0.80 um long is two sites wider, 12.96 um.
+- ls_lh_cr_x1's PMOS chain already stands NW.c1 inside the band's edge, so there m1 or m5 longer
+  than the pull-downs moves m2, m4 and all right of them right by the difference, and m6's gate stays
+  over m4's first. It stays 12.48 um wide up to m1 at 0.90 um, where a 0.50 um Xout_n ends 10 nm past
+  the site and takes one more (12.96 um), as m3 at 0.90 um does. drc, lvs, abutment and lef pass 18
+  such variants, m1 0.40 to 0.90 um (`signoff run` on throw-away `drcells gds --as` variants, 2026-12-21).
 - In ls_lh_cm_x1 the left PMOS is the diode: its gate contact sits on its own gate, over D's strip,
   and a GatPoly bridge under both PMOS carries D on to m2's gate. It has no keepers and no pSD notch.
 - ls_lh_cc_x4's output is a stage of its own in `crates/cells/src/stages.rs`: the small inverter on Q,
@@ -192,3 +197,69 @@ drc, abutment, lvs, pex and lef pass for all four (`signoff run signoff/deltarai
 `cargo test` draws each at the lengths and widths its sweep varies, holds each to its area goal, and
 refuses what the stages cannot draw: a finger count the x4 stage does not pair, a cm diode whose gate
 is not its drain, keepers in a cm schematic.
+
+## 10 The narrow NMOS finger
+
+An NMOS finger narrower than 1.08 um cannot hold a contact on each side of the VDDL band in one
+rectangle of Activ. We draw it with its channel above the band and step each source across the band
+to its contacts. `nmos_channel` in `crates/cells/src/stages.rs` picks the form; `mos::place_columns`
+draws it.
+
+- The channel's N+ Activ runs from y = 1.08 um (Cnt.c under the band's upper edge) up to 1.08 + W,
+  at most to the row's N+ edge at 2.06 um. Drain contacts stay in the channel, from y = 1.15 um.
+- Each source column keeps its contact below the band (y 0.37 to 0.53 um, as in the wide form), in a
+  rectangle of Activ of its own from y = 0.30 um up to the channel, Cnt.c around the contact column.
+- That step faces the gate's lower end cap (y 0.90 um), so a stepped column stands Cnt.c + Gat.d =
+  0.14 um from its gates instead of Cnt.f = 0.11 um. The PMOS over it takes the same spacing, so gate
+  still stands over gate.
+- The kit's deck allows it: Gat.d (0.07 um, Euclidean) holds between gate and step, Act.c pairs only
+  enclosing edges, and the gate over Activ stays a rectangle (Gat.f).
+- A narrow finger beside a column whose contacts a neighbour holds (the buffer's shared source, a
+  shifter's output on an even m2's last source) stands apart too: the neighbour's Activ ends Cnt.c
+  past the contacts, Gat.d before the narrow gate. Where the narrow channel rises above the
+  neighbour's Activ, it ends Gat.d past the neighbour's gate (`step_chain`).
+
+| finger W, um | form |
+|---|---|
+| under 0.30 | refused: under the kit's least sg13_hv_nmos width |
+| 0.30 to 0.98 | channel above the band, sources stepped |
+| over 0.98, under 1.08 | refused, naming the device and both windows |
+| 1.08 to 1.76 | one rectangle across the band |
+
+The least width comes from the kit: `tech/import_kit.py` writes a [devices] section of the rule
+table with the least width and length of the four MOS models, read from the PCells' technology
+parameters (sg13g2_tech.json; nmosHV_minW for sg13_hv_nmos). At 0.30 um the drain column holds one
+contact (Cnt.a + 2 Cnt.c). `mos::place_columns` refuses any finger under its model's least width.
+
+The narrow form is drawn by `inverter` (hv_inv_x1 and the output stage of ls_lh_cc_x1, ls_lh_cr_x1
+and ls_lh_cm_x1), by `buffer` for the small NMOS (ls_lh_cc_x4, hv_buf_x2) and by `fingers`, one or
+several fingers (the output of ls_lh_cc_x4 and hv_buf_x2). The pull-downs, keepers and hv_tie keep
+the one-rectangle form only. Every cell drawn before keeps its `drcells shapes` output byte for byte.
+
+The runs found two faults in the buffer stage, both fixed:
+- hv_buf_x2's A contact sits lower where its pad would leave a notch under Gat.b below the small
+  PMOS's gate;
+- the middle net's GatPoly, drawn down from its pad to the fingers' bar, crossed a small NMOS whose
+  Activ rises above the fingers' and made a transistor there (Gat.b1, lvs). Now only the part over
+  the first finger's gate goes down, and always, so that no notch stays between pad and gate (Gat.b).
+  The same fault stood for a wide small NMOS wider than the fingers, which no cell draws.
+
+Test cells, drawn from schematics of their own under `tests/cases/narrow/` by the hv_inv_x1 and
+hv_buf_x2 generators; their GDS and LEF go to `build/narrow_test/`:
+
+| cell | narrow NMOS |
+|---|---|
+| narrow_inv_least | Xmn one finger of 0.30 um |
+| narrow_inv_mid | Xmn one finger of 0.65 um |
+| narrow_buf_two | Xmid_n 0.30 um, Xout_n two fingers of 0.98 um |
+
+| run | cells | result |
+|---|---|---|
+| `make narrow-test`, i.e. `signoff run signoff/narrow_test.toml --only drc,abutment,lvs` | the three test cells beside hv_inv_x1, hv_tap, hv_fill, hv_buf_x2, ls_lh_cc_x1, ls_lh_cr_x1, ls_lh_cc_x4, ls_lh_cm_x1 | drc and lvs pass every cell; abutment finds no violation on 253 side-by-side junctions in 20 rows |
+| drc and lvs on a throw-away configuration of `drcells gds --set` variants (build/narrow_variants) | 44 variants: Xout_n of 0.30, 0.50, 0.65, 0.80 and 0.98 um in ls_lh_cc_x1, ls_lh_cr_x1 and ls_lh_cm_x1; in ls_lh_cc_x4 Xmid_n at the same five, four Xout_n fingers of 0.30, 0.65 and 0.98 um, alone and with Xmid_n as narrow; hv_buf_x2 and hv_inv_x1 at 0.30, 0.65 and 0.98 um; an output of 0.30, 0.65 and 0.98 um on a two-finger m2's last source column in ls_lh_cc_x1 and ls_lh_cm_x1; a wide Xmid_n wider than the fingers (1.30 and 1.76 um in ls_lh_cc_x4, 1.76 um in hv_buf_x2) | all pass |
+| `pytest tests/test_narrow.py` | narrow_inv_least, narrow_inv_mid, extracted by `signoff extract signoff/narrow_test.toml` | the extracted sg13_hv_nmos has the schematic's w and l |
+
+`make narrow-test` is part of `make test`. `cargo test` refuses a finger one grid step under the
+kit's least width and one on either side of the gap between the forms, draws each form's ends, and
+holds each step Gat.d from every gate with its contacts Cnt.c inside, gate over gate in every narrow
+stage (runs of 2026-12-21).
