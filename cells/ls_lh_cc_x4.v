@@ -7,7 +7,7 @@ module ls_lh_cc_x4 (A, Y);
   buf (Y, A);
   specify
     // deltarail_hv_typ_1p20V_3p30V_25C, the entry nearest 0.06 ns input slew and 0.01 pF load
-    (A => Y) = (0.552, 0.372);
+    (A => Y) = (0.548, 0.349);
   endspecify
 endmodule
 `endcelldefine

@@ -7,7 +7,7 @@ module ls_lh_cr_x1 (A, Y);
   buf (Y, A);
   specify
     // deltarail_hv_typ_1p20V_3p30V_25C, the entry nearest 0.06 ns input slew and 0.01 pF load
-    (A => Y) = (0.429, 0.638);
+    (A => Y) = (0.393, 0.665);
   endspecify
 endmodule
 `endcelldefine

@@ -13,6 +13,8 @@ from pathlib import Path
 import kit
 import size_shifters as sizing
 
+mismatch = kit.bench("mismatch")
+
 REPO = kit.REPO
 RUNS = REPO / "build" / "study" / "ratio"
 RESULTS = REPO / "study" / "results"
@@ -42,6 +44,31 @@ LONG_OUTPUT_P_UM = (0.40, 0.30)
 # the rise, after m3 pulls Q up
 OWN_GRID = {"ls_lh_cc_x4": {"ratios": (12, 13, 14, 15, 16),
                             "lengths": (None, (0.70, 0.45), (0.85, 0.45), (1.00, 0.45), (0.85, 0.65))}}
+# The output NMOS, jointly with m1's length: a narrower one loads Q_N less and cuts the output stage's
+# crowbar current while Q_N rises, but pulls Y down more slowly. ls_lh_cc_x4's latch sees its small
+# inverter, so there the small NMOS is swept, and its four-finger NMOS at two widths. Widths are whole
+# devices. Each block is a product of its ratios, (m1, m3) lengths and NMOS widths; a schematic probe
+# of ls_lh_cc_x1 put the ramp row's knee against typ delay at R = 16 to 17 with m3 at 0.45 um
+OUTPUT_N_UM = (0.30, 0.50, 0.65, 0.80, 1.08)
+JOINT = {
+    "ls_lh_cc_x1": {"output_p": 0.30, "series": None, "blocks": (
+        {"ratios": (16, 17), "lengths": ((0.70, 0.45), (0.75, 0.45), (0.80, 0.45), (0.85, 0.45), (0.90, 0.45)),
+         "output_n": OUTPUT_N_UM, "middle_n": (None,)},
+        {"ratios": (16, 17), "lengths": ((0.80, 0.55), (0.85, 0.55)), "output_n": (0.50, 0.65), "middle_n": (None,)},
+        {"ratios": (14,), "lengths": ((0.85, 0.80),), "output_n": OUTPUT_N_UM, "middle_n": (None,)})},
+    "ls_lh_cr_x1": {"output_p": 0.30, "series": 0.30, "blocks": (
+        {"ratios": (11, 12, 13, 14), "lengths": (None,), "output_n": OUTPUT_N_UM, "middle_n": (None,)},
+        {"ratios": (12, 13), "lengths": ((0.60, 0.45), (0.75, 0.45), (0.90, 0.45)), "output_n": (0.50, 0.65),
+         "middle_n": (None,)})},
+    "ls_lh_cc_x4": {"output_p": 3.76, "series": None, "blocks": (
+        {"ratios": (15, 16, 17), "lengths": ((0.70, 0.45), (0.85, 0.45)), "output_n": (4.32,), "middle_n": OUTPUT_N_UM},
+        {"ratios": (16, 17), "lengths": ((0.85, 0.45),), "output_n": (3.20,), "middle_n": (0.50, 0.80)})},
+}
+GRIDS = ("all", "joint")
+# Each variant flips, or not, in every seeded mismatch sample at its vddl_min row's bound at sf
+MISMATCH_PROCESS = "sf"
+# (output NMOS, small NMOS) as every variant before the joint grid drew them
+EARLIER_N_UM = {"ls_lh_cc_x1": (1.08, None), "ls_lh_cr_x1": (1.08, None), "ls_lh_cc_x4": (4.32, 1.08)}
 WEIGHED = ("vddl_min", "worst", "energy", "vddl_off", "ramp")
 FINGER_UM = (1.08, 1.76)
 MOST_FINGERS = 3
@@ -57,47 +84,78 @@ def fingers(width):
     return None
 
 
-def variant_name(cell, r, pull_up, keeper, output_p, series=None, lengths=None):
+def variant_name(cell, r, pull_up, keeper, output_p, series=None, lengths=None, output_n=None, middle_n=None):
     name = f"{cell}_r{r:02d}_p{round(pull_up * 100):03d}_k{round(keeper * 100):03d}_o{round(output_p * 100):03d}"
     name += f"_s{round(series * 100):03d}" if series is not None else ""
-    return name + (f"_l{round(lengths[0] * 100):03d}x{round(lengths[1] * 100):03d}" if lengths else "")
+    name += f"_l{round(lengths[0] * 100):03d}x{round(lengths[1] * 100):03d}" if lengths else ""
+    name += f"_n{round(output_n * 100):03d}" if output_n is not None else ""
+    return name + (f"_m{round(middle_n * 100):03d}" if middle_n is not None else "")
 
 
-def variants(cell, base):
+def joint(cell):
+    """(R, pull-up, keeper, output PMOS, series, lengths, output NMOS, small NMOS) of the cell's joint grid
+    over its output NMOS and m1's length."""
+    grid = JOINT[cell]
+    return [(r, PULL_UPS_UM[0], LONG_KEEPERS_UM[0], grid["output_p"], grid["series"], lengths, output_n, middle_n)
+            for block in grid["blocks"]
+            for lengths, output_n, middle_n in itertools.product(block["lengths"], block["output_n"], block["middle_n"])
+            for r in block["ratios"]]
+
+
+def variants(cell, base, grid_name="all"):
     """(name, R, sizes) for every R and the widths around the chosen ones; sizes are None where no
     finger count fits m2. R is m2's W/L over a pull-up of BASE_LENGTH_UM: a longer pull-up keeps m2 and
-    weakens itself by its length."""
+    weakens itself by its length. The earlier grids draw the output NMOS, and ls_lh_cc_x4's small NMOS,
+    at the widths they had then: 1.08 um a finger."""
     parts = sizing.devices(base)
     series = SERIES_UM if "m5" in parts else (None,)
-    if cell in OWN_GRID:
+    grid = []
+    if grid_name == "all" and cell in OWN_GRID:
         own_grid = OWN_GRID[cell]
-        grid = [(r, pull_up, keeper, parts["out_p"]["w"], None, lengths)
+        grid = [(r, pull_up, keeper, parts["out_p"]["w"], None, lengths, None, None)
                 for lengths, pull_up, keeper in itertools.product(own_grid["lengths"], PULL_UPS_UM, LONG_KEEPERS_UM)
                 for r in own_grid["ratios"]]
-    else:
-        grid = [(r, pull_up, keeper, output_p, width, None)
+    elif grid_name == "all":
+        grid = [(r, pull_up, keeper, output_p, width, None, None, None)
                 for pull_up, keeper, output_p, width in itertools.product(PULL_UPS_UM, KEEPERS_UM, OUTPUT_P_UM, series)
                 for r in RATIOS]
-        grid += [(r, pull_up, keeper, output_p, width, lengths)
+        grid += [(r, pull_up, keeper, output_p, width, lengths, None, None)
                  for lengths, pull_up, keeper, output_p, width in itertools.product(
                      LENGTHS_UM.get(cell, ()), PULL_UPS_UM, LONG_KEEPERS_UM, LONG_OUTPUT_P_UM, series)
                  for r in LONG_RATIOS]
-    found = []
-    for r, pull_up, keeper, output_p, width, lengths in grid:
+    grid += joint(cell)
+    found, seen = [], set()
+    for r, pull_up, keeper, output_p, width, lengths, output_n, middle_n in grid:
         drawn = fingers(pull_up * r * parts["m2"]["l"] / BASE_LENGTH_UM)
         sizes = None if drawn is None else {"m2": drawn[1], "m1": pull_up, "m3": pull_up, "k1": keeper,
                                             "out_p": output_p, "ng": drawn[0],
                                             "m1_l": (lengths or (BASE_LENGTH_UM,))[0],
-                                            "m3_l": (lengths or (None, BASE_LENGTH_UM))[1]}
+                                            "m3_l": (lengths or (None, BASE_LENGTH_UM))[1],
+                                            "out_n": EARLIER_N_UM[cell][0] if output_n is None else output_n}
         if sizes and width is not None:
             sizes["m5"] = width
-        found.append((variant_name(cell, r, pull_up, keeper, output_p, width, lengths), r, sizes))
+        if sizes and "mid_n" in parts:
+            sizes["mid_n"] = EARLIER_N_UM[cell][1] if middle_n is None else middle_n
+        name = variant_name(cell, r, pull_up, keeper, output_p, width, lengths, *named_n(cell, output_n, middle_n))
+        if name not in seen:
+            seen.add(name)
+            found.append((name, r, sizes))
     own = {"m2": parts["m2"]["w"], "m1": parts["m1"]["w"], "m3": parts["m3"]["w"], "k1": parts["k1"]["w"],
-           "out_p": parts["out_p"]["w"], "ng": parts["m2"]["ng"], "m1_l": parts["m1"]["l"], "m3_l": parts["m3"]["l"]}
-    if "m5" in parts:
-        own["m5"] = parts["m5"]["w"]
+           "out_p": parts["out_p"]["w"], "ng": parts["m2"]["ng"], "m1_l": parts["m1"]["l"], "m3_l": parts["m3"]["l"],
+           "out_n": parts["out_n"]["w"]}
+    for device in ("m5", "mid_n"):
+        if device in parts:
+            own[device] = parts[device]["w"]
     found.append((f"{cell}_schematic", round(ratio_of(base) * BASE_LENGTH_UM / parts["m1"]["l"]), own))
     return found
+
+
+def named_n(cell, output_n, middle_n):
+    """The NMOS widths a variant's name carries: none where they are the earlier grids' own, so that
+    those variants keep their names."""
+    earlier = EARLIER_N_UM[cell]
+    return (None if output_n in (None, earlier[0]) else output_n,
+            None if middle_n in (None, earlier[1]) else middle_n)
 
 
 def schematic(base, cell, name, sizes):
@@ -125,16 +183,17 @@ def config(names):
     return "\n".join(lines)
 
 
-def draw(cell, name, text):
-    source = RUNS / "source" / name
+def draw(cell, name, text, runs=RUNS):
+    source = runs / "source" / name
     source.mkdir(parents=True, exist_ok=True)
     (source / f"{cell}.spice").write_text(re.sub(rf"\b{name}\b", cell, text))
     for view, folder in (("gds", "gds"), ("lef", "lef")):
         done = subprocess.run([str(sizing.DRCELLS), view, cell, "--cells", str(source), "--as", name,
-                               "--out", str(RUNS / folder)], cwd=REPO, capture_output=True, text=True)
+                               "--out", str(runs / folder)], cwd=REPO, capture_output=True, text=True)
         if done.returncode != 0:
             return done.stderr.strip()
-    (RUNS / "cells" / f"{name}.spice").write_text(text)
+    (runs / "cells").mkdir(parents=True, exist_ok=True)
+    (runs / "cells" / f"{name}.spice").write_text(text)
     return None
 
 
@@ -167,26 +226,32 @@ def measure(job):
         raise SystemExit(f"{name}: signoff extract wrote no {netlist}")
     try:
         found = sizing.benches(name, folder / "header.spice", netlist, folder)
-        return found | sizing.states(name, folder / "header.spice", netlist, folder)
-    except SystemExit as error:
+        found |= sizing.states(name, folder / "header.spice", netlist, folder)
+        if corner["process"] == MISMATCH_PROCESS:
+            cell = next(cell for cell in CELLS if name.startswith(cell))
+            bound = {row["name"]: row for row in kit.limits()["spec"]}[f"vddl_min_{cell}"]["max"]
+            verdicts = mismatch.verdicts(name, corner_name, netlist, folder / "mismatch", bound)
+            found["flips"] = sum(verdicts.values())
+        return found
+    except (SystemExit, mismatch.Failed) as error:
         return {"failed": str(error)}
 
 
 COLUMNS = ["cell", "variant", "ratio_target", "ratio", "m2_w_um", "pull_up_w_um", "series_w_um", "keeper_w_um",
-           "output_p_w_um", "m1_l_um", "m3_l_um", "m2_fingers", "status", "area_um2", "corner", "vddl_min_v", "rise_ns", "fall_ns", "worst_edge_ns",
-           "vddh_energy_fj", "vddl_energy_fj", "vddl_off_i_vddh_a", "ramp_a1_charge_vddh_c", "leak_worst_w"]
+           "output_p_w_um", "output_n_w_um", "middle_n_w_um", "m1_l_um", "m3_l_um", "m2_fingers", "status", "area_um2", "corner", "vddl_min_v", "rise_ns", "fall_ns", "worst_edge_ns",
+           "vddh_energy_fj", "vddl_energy_fj", "vddl_off_i_vddh_a", "ramp_a1_charge_vddh_c", "leak_worst_w", "mismatch_flips"]
 
 
 def read(path):
     return kit.table(path, "study/ratio_sweep.py", "the ratio sweep's table", COLUMNS)
 
 
-def kept_rows(path, swept):
-    """The rows of the table at path of every cell not swept again; the table must be readable
-    unless every cell is swept."""
-    if set(swept) == set(CELLS):
+def kept_rows(path, swept, planned=None):
+    """The rows of the table at path of every cell not swept again and, where only some variants are
+    planned, of every variant not planned; the table must be readable unless every cell is swept whole."""
+    if planned is None and set(swept) == set(CELLS):
         return []
-    return [row for row in read(path) if row["cell"] not in swept]
+    return [row for row in read(path) if row["cell"] not in swept or (planned is not None and row["variant"] not in planned)]
 
 
 def figures(table, cell):
@@ -221,15 +286,26 @@ def least_meeting(table, cell):
     return min(meeting) if meeting else None
 
 
+def robust_under_mismatch(points):
+    """Whether a variant flipped in every seeded mismatch sample; a variant not sampled has not."""
+    flips = [p["mismatch_flips"] for p in points.values() if p.get("mismatch_flips")]
+    return len(flips) == 1 and int(flips[0]) == len(mismatch.SEEDS)
+
+
 def choose_from(table, cell):
     """The sizing rule over the cell's measured variants: ((name, area, energy, least margin, set by),
-    qualifies, meets every row). Where no variant meets every spare, the largest least margin is taken
-    among the variants that meet every row at its bound, and among all only where none does: a margin
-    set by one unreachable spare must not buy a variant that fails another row."""
+    qualifies, meets every row). Only variants that flip in every mismatch sample are weighed where any
+    does. Where no variant meets every spare, the largest least margin is taken among the variants that
+    meet every row at its bound, and among all only where none does: a margin set by one unreachable
+    spare must not buy a variant that fails another row."""
     rows = sizing.gating_rows(cell, {row["name"]: row for row in kit.limits()["spec"]}, tuple(kit.corners()), WEIGHED)
     bounds = [(name, figure, limit, (0.0, 0.0), corners, stretch) for name, figure, limit, _, corners, stretch in rows]
+    measured = figures(table, cell)
+    robust = {name for name, points in measured.items() if robust_under_mismatch(points)}
     candidates, where, meets = [], {}, {}
-    for name, points in figures(table, cell).items():
+    for name, points in measured.items():
+        if robust and name not in robust:
+            continue
         found = {corner: {"vddl_min": value(p["vddl_min_v"]), "worst": value(p["worst_edge_ns"]),
                           "energy": float(p["vddh_energy_fj"]), "vddl_off": float(p["vddl_off_i_vddh_a"]),
                           "ramp": float(p["ramp_a1_charge_vddh_c"])} for corner, p in points.items()}
@@ -249,31 +325,33 @@ def write_choice():
         file.write("# generated by study/ratio_sweep.py: the variant chosen for each cell from ratio_sweep.csv\n")
         out = csv.writer(file)
         out.writerow(["cell", "variant", "ratio", "m2_w_um", "m2_fingers", "pull_up_w_um", "series_w_um", "keeper_w_um",
-                      "output_p_w_um", "m1_l_um", "m3_l_um", "area_um2", "vddh_energy_typ_fj", "least_margin", "set_by", "qualifies",
-                      "meets_rows", "least_ratio"])
+                      "output_p_w_um", "output_n_w_um", "middle_n_w_um", "m1_l_um", "m3_l_um", "area_um2", "vddh_energy_typ_fj", "least_margin", "set_by", "qualifies",
+                      "meets_rows", "mismatch_flips", "least_ratio"])
         for cell in CELLS:
             (name, area, energy, least, where), qualifies, meets = choose_from(table, cell)
             row = next(r for r in table if r["variant"] == name)
             least_r = least_meeting(table, cell)
             out.writerow([cell, name, row["ratio"], row["m2_w_um"], row["m2_fingers"], row["pull_up_w_um"], row["series_w_um"],
-                          row["keeper_w_um"], row["output_p_w_um"], row["m1_l_um"], row["m3_l_um"], f"{area:.4f}", f"{energy:.2f}", f"{least:.4f}", where, "yes" if qualifies else "no",
-                          "yes" if meets else "no", least_r or "none"])
+                          row["keeper_w_um"], row["output_p_w_um"], row["output_n_w_um"], row["middle_n_w_um"], row["m1_l_um"], row["m3_l_um"], f"{area:.4f}", f"{energy:.2f}", f"{least:.4f}", where, "yes" if qualifies else "no",
+                          "yes" if meets else "no", next((r["mismatch_flips"] for r in table if r["variant"] == name and r["mismatch_flips"]), "not sampled"),
+                          least_r or "none"])
             print(f"{cell}: {name}, least margin {least:.4f} ({where}); the least R meeting the VDDL_min row with "
                   f"{sizing.SPARE_V * 1000:.0f} mV to spare is {least_r}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="VDDL_min, edges and energy of drawn, extracted variants against R")
-    parser.add_argument("--ratios", nargs="+", type=int, default=list(RATIOS))
+    parser.add_argument("--ratios", nargs="+", type=int, help="only these target R; every R of the grid by default")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--cells", nargs="+", choices=CELLS, default=list(CELLS),
                         help="cells to sweep; the other cells keep their rows of the committed table")
+    parser.add_argument("--grid", choices=GRIDS, default="all",
+                        help="joint: only the output NMOS against m1's length; every other row of the table is kept")
     parser.add_argument("--choose", action="store_true", help="only choose again from the committed table")
     args = parser.parse_args(argv)
     if args.choose:
         write_choice()
         return 0
-    kept = kept_rows(RESULTS / "ratio_sweep.csv", args.cells)
     if not sizing.DRCELLS.is_file():
         raise SystemExit(f"{sizing.DRCELLS} is missing: run `cargo build --release`")
 
@@ -282,8 +360,8 @@ def main(argv=None):
     plan, refused = [], {}
     for cell in args.cells:
         base = (REPO / "cells" / f"{cell}.spice").read_text()
-        for name, r, sizes in variants(cell, base):
-            if r not in args.ratios and not name.endswith("_schematic"):
+        for name, r, sizes in variants(cell, base, args.grid):
+            if args.ratios and r not in args.ratios and not name.endswith("_schematic"):
                 continue
             if sizes is None:
                 refused[name] = "not drawn: no finger count of 1.08 to 1.76 um fits m2"
@@ -294,6 +372,7 @@ def main(argv=None):
             if refusal:
                 refused[name] = f"not drawn: {refusal}"
             plan.append((cell, r, name, sizes, ratio_of(text)))
+    kept = kept_rows(RESULTS / "ratio_sweep.csv", args.cells, None if args.grid == "all" else {p[2] for p in plan})
     drawn = [p[2] for p in plan if p[2] not in refused]
     CONFIG.write_text(config(drawn))
     failing = checked(drawn)
@@ -322,7 +401,7 @@ def main(argv=None):
     for cell, r, name, sizes, exact in plan:
         sizes = sizes or {}
         head = [cell, name, r, f"{exact:.3f}",
-                *(f"{sizes[k]:.3f}" if k in sizes else "" for k in ("m2", "m1", "m5", "k1", "out_p", "m1_l", "m3_l")),
+                *(f"{sizes[k]:.3f}" if k in sizes else "" for k in ("m2", "m1", "m5", "k1", "out_p", "out_n", "mid_n", "m1_l", "m3_l")),
                 sizes.get("ng", "")]
         if name in refused:
             lines.append((cell, head + [refused[name]] + [""] * (len(COLUMNS) - len(head) - 1)))
@@ -332,7 +411,7 @@ def main(argv=None):
             lines.append((cell, head + ["measured", f"{areas[name]:.4f}", corner_name, sizing.shown(f["vddl_min"], 4),
                                         sizing.shown(f["rise"], 4), sizing.shown(f["fall"], 4), sizing.shown(f["worst"], 4),
                                         f"{f['energy']:.2f}", f"{f['energy_l']:.2f}", f"{f['vddl_off']:.4e}",
-                                        f"{f['ramp']:.4e}", f"{f['leak']:.4e}"]))
+                                        f"{f['ramp']:.4e}", f"{f['leak']:.4e}", f.get("flips", "")]))
     with open(RESULTS / "ratio_sweep.csv", "w", newline="") as file:
         file.write("# generated by study/ratio_sweep.py: drawn, extracted variants against R, benches/vddl_min.py, "
                    "benches/edges.py and benches/supply_states.py\n")

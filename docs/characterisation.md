@@ -76,9 +76,8 @@ No figure is ever written as a zero in place of one that was not measured.
 
 ## 5 Results
 
-From `lib/` as `make views` wrote it on 2026-12-20 for the sizes of the ratio sweep with longer
-pull-ups (405 runs, 247 s on 8 cores shared with other runs); hv_buf_x2's rows come from the run that
-added it, which left every other cell's text as it was. Each figure is the table entry at
+From `lib/` as `make views` wrote it on 2026-12-21 for the sizes of the ratio sweep's joint grid
+(489 runs over the three corners in 381 s, on 8 cores shared with the rival table's run). Each figure is the table entry at
 slew 0.06 ns and 10 fF, or 12 fF for ls_lh_cc_x4, whose loads run from 4 to 240 fF. E_H and E_L are
 the supply's whole energy over the window, less static current; on a rising Y the load's C_L x
 VDDH^2 is in E_H, and Liberty's internal_power holds E_H less it. Y's rise is A's rise in the
@@ -86,15 +85,15 @@ up-shifters and hv_buf_x2, and A's fall in hv_inv_x1.
 
 | cell | corner | rise (ns) | fall (ns) | E_H, Y rise (fJ) | E_H, Y fall (fJ) | E_L, Y rise (fJ) | E_L, Y fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| ls_lh_cc_x1 | typ | 0.4101 | 0.6482 | 229.1 | 170.8 | -0.46 | 17.69 |
-| ls_lh_cc_x1 | slow | 0.7213 | 1.1300 | 191.0 | 138.7 | -0.24 | 13.72 |
-| ls_lh_cc_x1 | sf | 0.4396 | 0.5680 | 294.5 | 214.0 | -0.47 | 14.18 |
-| ls_lh_cr_x1 | typ | 0.4287 | 0.6377 | 219.4 | 147.9 | -0.38 | 16.23 |
-| ls_lh_cr_x1 | slow | 0.7677 | 1.1179 | 183.5 | 119.8 | -0.16 | 12.70 |
-| ls_lh_cr_x1 | sf | 0.4890 | 0.5826 | 292.2 | 190.0 | -0.35 | 13.11 |
-| ls_lh_cc_x4 | typ | 0.5518 | 0.3718 | 405.4 | 368.9 | -1.06 | 19.37 |
-| ls_lh_cc_x4 | slow | 0.9110 | 0.6738 | 326.1 | 304.1 | -0.73 | 15.04 |
-| ls_lh_cc_x4 | sf | 0.4842 | 0.4842 | 498.9 | 537.5 | -1.05 | 15.64 |
+| ls_lh_cc_x1 | typ | 0.3685 | 0.6198 | 215.2 | 171.9 | -0.39 | 20.49 |
+| ls_lh_cc_x1 | slow | 0.6286 | 1.0775 | 178.2 | 144.5 | -0.19 | 15.85 |
+| ls_lh_cc_x1 | sf | 0.3644 | 0.5671 | 268.2 | 222.7 | -0.39 | 16.39 |
+| ls_lh_cr_x1 | typ | 0.3927 | 0.6653 | 216.0 | 130.6 | -0.40 | 17.12 |
+| ls_lh_cr_x1 | slow | 0.6884 | 1.1512 | 179.2 | 106.7 | -0.18 | 13.38 |
+| ls_lh_cr_x1 | sf | 0.4198 | 0.5959 | 276.1 | 167.2 | -0.37 | 13.81 |
+| ls_lh_cc_x4 | typ | 0.5481 | 0.3489 | 383.8 | 315.3 | -0.30 | 20.40 |
+| ls_lh_cc_x4 | slow | 0.9012 | 0.6141 | 309.6 | 260.1 | -0.11 | 15.78 |
+| ls_lh_cc_x4 | sf | 0.4743 | 0.4246 | 471.7 | 439.5 | -0.30 | 16.30 |
 | ls_lh_cm_x1 | typ | 0.4700 | 0.3567 | 168.7 | 39.0 | -0.42 | 6.99 |
 | ls_lh_cm_x1 | slow | 0.8655 | 0.6680 | 136.5 | 34.4 | -0.19 | 5.43 |
 | ls_lh_cm_x1 | sf | 0.5316 | 0.3977 | 204.5 | 57.0 | -0.37 | 5.41 |
@@ -114,14 +113,14 @@ Leakage in pW, A low / A high:
 
 | cell | corner | VDDH | VDDL |
 |---|---|---|---|
-| ls_lh_cc_x1 | typ | 2.31 / 2.32 | 27.71 / 49.36 |
-| ls_lh_cc_x1 | slow | 169.18 / 162.25 | 78.61 / 420.95 |
+| ls_lh_cc_x1 | typ | 2.83 / 2.53 | 27.71 / 49.36 |
+| ls_lh_cc_x1 | slow | 203.94 / 175.95 | 78.61 / 420.95 |
 | ls_lh_cc_x1 | sf | 0.32 / 0.21 | 12.10 / 4.10 |
-| ls_lh_cr_x1 | typ | 1.99 / 2.01 | 27.71 / 49.36 |
-| ls_lh_cr_x1 | slow | 151.44 / 145.26 | 78.61 / 420.95 |
+| ls_lh_cr_x1 | typ | 2.12 / 1.97 | 27.71 / 49.36 |
+| ls_lh_cr_x1 | slow | 158.64 / 142.91 | 78.61 / 420.95 |
 | ls_lh_cr_x1 | sf | 0.30 / 0.19 | 12.10 / 4.10 |
-| ls_lh_cc_x4 | typ | 4.58 / 4.18 | 27.71 / 49.36 |
-| ls_lh_cc_x4 | slow | 429.23 / 314.73 | 78.61 / 420.95 |
+| ls_lh_cc_x4 | typ | 4.72 / 3.99 | 27.71 / 49.36 |
+| ls_lh_cc_x4 | slow | 437.32 / 303.91 | 78.61 / 420.95 |
 | ls_lh_cc_x4 | sf | 1.70 / 0.62 | 12.10 / 4.10 |
 | ls_lh_cm_x1 | typ | 168 120 000 / 1.94 | 27.71 / 49.36 |
 | ls_lh_cm_x1 | slow | 65 305 800 / 120.58 | 78.61 / 420.95 |

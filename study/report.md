@@ -32,6 +32,33 @@ runs. The supply-states bench cannot finish two ls_lh_cr_x1 variants, R = 14 and
 and the 0.30 um output PMOS: at sf the ramp from Y high with A low stops with "Timestep too small" on
 S1, though their schematics run. The sweep lists both as not measured, and so does signoff/pending.
 
+The joint grid (`python3 study/ratio_sweep.py --grid joint --jobs 7`, run of 2026-12-21). The row now
+draws NMOS fingers down to the kit's least sg13_hv_nmos width, 0.30 um (The row template: checks and
+changes, section 10), so the sweep adds the output NMOS's width, 0.30, 0.50, 0.65, 0.80 and 1.08 um,
+jointly with m1's length; in ls_lh_cc_x4 the small inverter's NMOS takes those widths, and the
+four-finger NMOS 4.32 or 3.20 um. Keepers 0.30 um, output PMOS 0.30 um (3.76 um in the x4), m5 0.30 um:
+
+| cell | R | m1 / m3, um | NMOS widths |
+|---|---|---|---|
+| ls_lh_cc_x1 | 16, 17 | 0.70, 0.75, 0.80, 0.85, 0.90 / 0.45 | all five |
+| ls_lh_cc_x1 | 16, 17 | 0.80, 0.85 / 0.55 | 0.50, 0.65 |
+| ls_lh_cc_x1 | 14 | 0.85 / 0.80 (the earlier choice) | all five |
+| ls_lh_cr_x1 | 11 to 14 | 0.45 / 0.45 | all five |
+| ls_lh_cr_x1 | 12, 13 | 0.60, 0.75, 0.90 / 0.45 | 0.50, 0.65 |
+| ls_lh_cc_x4 | 15 to 17 | 0.70, 0.85 / 0.45 | small NMOS all five, x4 stage 4.32 |
+| ls_lh_cc_x4 | 16, 17 | 0.85 / 0.45 | small NMOS 0.50, 0.80, x4 stage 3.20 |
+
+A schematic probe of ls_lh_cc_x1 (by hand, not kept) put the ramp row's knee against the typ delay
+row at R = 16 to 17 with m3 at 0.45 um, which set the grid; R = 17 is the most that three fingers of
+at most 1.76 um give. Each variant is also judged under mismatch at sf (section 10). The first run
+drew 120 of 124 variants: the ls_lh_cr_x1 generator could not yet draw a pull-up longer than the
+pull-downs. It took 51 min on the wall and 340.6 CPU-minutes (330.1 user, 10.4 system) on 7 workers,
+signing off and measuring 120 variants at 360 points. With the generator drawing longer pull-ups in
+ls_lh_cr_x1 (The row template: checks and changes, section 9), `--grid joint --cells ls_lh_cr_x1`
+measured its 33 variants in 14 min and 90.1 CPU-minutes; the 423 rows of ls_lh_cr_x1 that both runs
+measured agree byte for byte, and so do the 30 rows of earlier variants that the joint grid measured
+again. The joint grid keeps every earlier row of the table.
+
 ls_lh_cc_x1 at 0.30 um keepers, by R, pull-up lengths (m1 / m3) and output PMOS. VDDL_min in V, worst
 edge in ns, VDDH energy of one cycle in fJ and ramp charge in pC, each at typ / slow / sf; area in
 um2:
@@ -85,34 +112,44 @@ What the sweep shows:
 
 ## 2 The choice
 
-By the sizing rule (The study: sizing the up-shifters, section 6) over the 198 measured variants,
-`study/results/ratio_choice.csv`. No variant of either cell meets every gating row with its spare,
-so each takes the variant with the largest least margin:
+By the sizing rule (The study: sizing the up-shifters, section 6) over every measured variant of the
+table, `study/results/ratio_choice.csv`, with one addition: where any variant of a cell flips in all
+24 mismatch samples at sf (section 10), only those are weighed. Each chosen variant flips in all 24.
 
-| cell | chosen | R | least margin, set by | E_H at typ |
+| cell | chosen | R | least margin, set by | E_H at typ | area |
+|---|---|---|---|---|---|
+| ls_lh_cc_x1 | m2 = m4 5.10 um in 3 fingers, m1 0.75 and m3 0.45 um long, output NMOS 0.65 um, out_p 0.30 um | 17 | -9.4 %, energy at typ against its spare | 387.55 fJ | 62.8992 um2 |
+| ls_lh_cr_x1 | m2 = m4 3.30 um in 2 fingers, every pull-up and series device 0.30/0.45 um, output NMOS 0.65 um | 11 | -0.3 %, VDDL_min at sf against its spare | 346.81 fJ | 62.8992 um2 |
+| ls_lh_cc_x4 | m2 = m4 5.10 um in 3 fingers, m1 0.85 um long, small NMOS 0.80 um, x4 stage 4 x 0.80 um | 17 | +0.5 %, VDDL_min at sf | 680.53 fJ | 79.8336 um2 |
+
+Every cell keeps its keepers (0.30/0.45 um), pull-up widths (0.30 um) and input inverter. The
+schematics took these sizes; the layout, LEF, Liberty and Verilog followed. ls_lh_cc_x4 meets every
+spare. ls_lh_cc_x1 and ls_lh_cr_x1 meet every row, and the spares they miss are listed:
+
+| cell | figure against its spare | value | row's bound | with spare |
 |---|---|---|---|---|
-| ls_lh_cc_x1 | m2 = m4 4.20 um in 3 fingers, m1 = m3 0.30 um wide, m1 0.85 and m3 0.80 um long, keepers 0.30 um, out_p 0.30 um | 14 | -12.7 %, energy at typ | 400.39 fJ |
-| ls_lh_cr_x1 | m2 = m4 3.00 um in 2 fingers, m1 = m3 = m5 = m6 0.30 um, keepers 0.30 um, out_p 0.30 um | 10 | -4.2 %, energy at typ | 367.39 fJ |
+| ls_lh_cc_x1 | energy at typ | 387.55 fJ | 390 fJ, met | 351 fJ, not met |
+| ls_lh_cc_x1 | ramp charge at sf | 6.87 pC | 7.0 pC, met | 6.3 pC, not met |
+| ls_lh_cc_x1 | worst edge at typ | 0.6076 ns | 0.63 ns, met | 0.567 ns, not met |
+| ls_lh_cc_x1 | VDDL_min at sf | 0.9229 V | 0.95 V, met | 0.93 V, met |
+| ls_lh_cr_x1 | VDDL_min at sf | 0.8825 V | 0.90 V, met | 0.88 V, not met |
+| ls_lh_cr_x1 | ramp charge at sf | 6.00 pC | 7.0 pC, met | 6.3 pC, met |
+| ls_lh_cr_x1 | energy at typ | 346.81 fJ | 390 fJ, met | 351 fJ, met |
 
-The previous choice for ls_lh_cc_x1, R = 16 at 0.45 um pull-ups, had a least margin of -76.9 %, set
-by its 11.68 pC ramp charge at sf. We changed the schematic to the new sizes; the layout, LEF,
-Liberty and Verilog followed. ls_lh_cr_x1 keeps its sizes. Each shortfall of the chosen variants,
-against the row and against its spare, is a listed miss:
-
-| cell | row | figure | row's bound | with spare |
-|---|---|---|---|---|
-| ls_lh_cc_x1 | energy_typ_ls_lh_cc_x1 | 400.39 fJ | 390 fJ, not met | 351 fJ |
-| ls_lh_cc_x1 | ramp_ls_lh_cc_x1 | 7.17 pC at sf | 7.0 pC, not met | 6.3 pC |
-| ls_lh_cc_x1 | delay_typ_ls_lh_cc_x1 | 0.6362 ns | 0.63 ns, not met | 0.567 ns |
-| ls_lh_cc_x1 | vddl_min_ls_lh_cc_x1 | 0.8896 V at sf | met | 0.93 V, met |
-| ls_lh_cr_x1 | energy_typ_ls_lh_cr_x1 | 367.39 fJ | met | 351 fJ, not met |
-| ls_lh_cr_x1 | vddl_min_ls_lh_cr_x1 | 0.8950 V at sf | met | 0.88 V, not met |
-| ls_lh_cr_x1 | delay_ls_lh_cr_x1 | 1.1048 ns at slow | met | 1.188 ns, met |
-| ls_lh_cr_x1 | ramp_ls_lh_cr_x1 | 6.31 pC at sf | met | 6.3 pC, not met |
-
-ls_lh_cr_x1's worst edge at typ, 0.6251 ns, meets its stretch row of 0.63 ns, without the spare. The
-three rows that ls_lh_cc_x1 does not meet stay open in signoff/pending with these figures. The rule
-trades one row missed by two thirds for three missed by 1 to 3 %.
+ls_lh_cr_x1's worst edge at typ, 0.6527 ns, misses its stretch row of 0.63 ns; the earlier choice,
+R = 10 with the 1.08 um NMOS, met it at 0.6251 ns but missed three spares. What moved the choices:
+- At a fixed m1 a narrower output NMOS only trades energy for the falling edge, as the plan's review
+  found: ls_lh_cc_x1 at the earlier sizes (R = 14, m1 0.85 / m3 0.80 um) goes from 400.39 fJ and
+  0.6362 ns at 1.08 um to 383.92 fJ and 0.6502 ns at 0.80 um and 360.78 fJ and 0.7478 ns at 0.30 um,
+  while the ramp charge stays at 6.98 to 7.17 pC.
+- The saved energy pays for a wider m2. At R = 17, m2 wins sooner on the ramp, so m1 may be shorter
+  for the same charge, and a shorter m1 gives back the falling edge. m3 at the least length costs
+  VDDL_min at sf (0.9229 V against 0.8896 V), which the wider m2 leaves inside its spare; it also
+  frees a site, 62.90 against 65.32 um2.
+- In ls_lh_cc_x4 Y rises as Y_N falls through the small NMOS: at R = 16 with m1 0.85 um, 0.30 um
+  slows the worst edge at typ to 0.6941 ns, and 0.80 um keeps 0.5543 ns and draws 13 fJ less than
+  1.08 um. The x4 stage at four 0.80 um fingers loads Y_N less: 679.50 against 743.35 fJ, and
+  0.5283 ns. R = 17 brings VDDL_min at sf to 0.9256 V, inside its spare.
 
 ## 3 The sweep against the schematics
 
@@ -328,8 +365,9 @@ does (`study/ratio_sweep.py`, `choose_from`; `tests/test_ratio_sweep.py` holds a
 the bound, in both orders). It takes R = 15 with m1 at 0.85 um: m2 = m4 4.50 um in three fingers,
 least margin -6.9 %, set by energy at typ, 756.11 fJ, and every row met. The same order leaves the
 choices of ls_lh_cc_x1, which meets no row set, and ls_lh_cr_x1, which meets every row, as they were.
-Its VDDL_min at sf is 3.7 mV under the row, short of the 20 mV spare; both shortfalls are a listed
-miss.
+Its VDDL_min at sf is 3.7 mV under the row, short of the 20 mV spare, and it flipped in 18 of 24
+mismatch samples at 0.95 V (section 10). The joint grid of section 1 replaced this choice with R = 17,
+a 0.80 um small NMOS and a four-finger 0.80 um x4 NMOS, which meets every spare (section 2).
 
 ## 7 ls_lh_cm_x1
 
@@ -405,3 +443,57 @@ Worst edge in ns and the greatest thin-oxide voltage, settled / on the edges, in
 
 This probe chooses no topology yet. Open: the pass candidates, a slower thick stage against the kick,
 and the layout.
+
+## 9 ls_lh_cc_x1: the ramp against the typ delay
+
+With the keepers, m1 alone sets the ramp charge (m2 fights it from Y low until the latch flips) and
+pulls Q_N up on Y's falling edge, so the ramp row wants m1 long and the typ delay row wants it short.
+At the chosen R = 17 and 0.65 um output NMOS, over m1's length (m3 0.45 um), from the joint grid of
+section 1; `python3 study/plot_tradeoff.py` prints the table and draws
+`study/tradeoff_ls_lh_cc_x1.png` with both bounds:
+
+| m1 length, um | worst edge at typ, ns | ramp charge at sf, pC | energy at typ, fJ | rows met |
+|---|---|---|---|---|
+| 0.70 | 0.5833 | 7.41 | 383.38 | delay_typ |
+| 0.75 (chosen) | 0.6076 | 6.87 | 387.55 | delay_typ, ramp |
+| 0.80 | 0.6321 | 6.33 | 392.03 | ramp |
+| 0.85 | 0.6567 | 5.92 | 396.79 | ramp |
+| 0.90 | 0.6817 | 5.61 | 401.93 | ramp |
+
+![ramp charge at sf against the worst edge at typ](tradeoff_ls_lh_cc_x1.png)
+
+Each 0.05 um on m1 costs about 0.025 ns and takes off 0.3 to 0.5 pC. At R = 14 with the 1.08 um NMOS
+the line lay outside both bounds (0.6362 ns with 7.17 pC at m1 0.85 um); at R = 17 with the 0.65 um
+NMOS one length, 0.75 um, meets both, 3.6 % under the delay bound and 1.9 % under the ramp's. The rule
+gave up no row. It misses the three spares above (section 2), which no variant meets together.
+
+## 10 Mismatch at sf
+
+`benches/mismatch.py` judges a cell under the kit's mismatch models: the corner's MOS sections
+become their `_mismatch` sections (w, l, delvto and factuo drawn per instance), each seed is fixed by
+`.option seed=N` in its deck, and A rises, falls and rises again from VDDL with 10 fF on Y. A sample
+flips when Y settles within 10 % of its rail within 10 ns of each edge's 50 % point. The case
+(`tests/test_mismatch_case.py`, in CI): each up-shifter at sf (-40 C, VDDH 3.6 V) at its vddl_min
+row's bound, seeds 1 to 24, every sample judged; it passes when all 24 flip.
+
+On the cells as they stood before this resizing (`$PYTHON_EXE -m pytest tests/test_mismatch_case.py`
+on their extracted netlists, 2026-12-21):
+
+| cell | VDDL, V | flips | samples that hold one state | nominal VDDL_min at sf, V |
+|---|---|---|---|---|
+| ls_lh_cc_x1 | 0.95 | 24 of 24 | | 0.8896 |
+| ls_lh_cr_x1 | 0.90 | 19 of 24 | seeds 5, 8, 9, 11, 22 | 0.8950 |
+| ls_lh_cc_x4 | 0.95 | 18 of 24 | seeds 3, 6, 7, 9, 14, 18 | 0.9463 |
+| ls_lh_cm_x1 | 0.95 | 24 of 24 | | 0.6740 |
+
+Both failing cells had missed the sizing rule's 20 mV VDDL_min spare. In a failing sample the latch
+holds one state whatever A does; no sample was borderline (every reading of a flipping sample lay
+within 2 % of its rail). The ratio sweep now runs the same 24 samples on every variant at its bound
+(column `mismatch_flips`), and the choice weighs only variants that flip in all of them. The chosen
+variants of section 2 flip in 24 of 24, with nominal VDDL_min at sf of 0.9229 V (cc_x1), 0.8825 V
+(cr_x1) and 0.9256 V (cc_x4). Fifteen variants of the joint grid fail it: ls_lh_cc_x4 at R = 15 (18 to
+23 flips) and at R = 16 with m1 0.85 um and the 1.08 um small NMOS (23), ls_lh_cc_x1 at R = 16 with m1 0.85 um
+(23), and the two earlier schematics, whose counts in the sweep, 19 (cr_x1) and 18 (cc_x4), equal
+the case's above.
+The bench's step is 100 ps: only Y at the four readings counts, and 5, 10, 50 and 200 ps gave the
+same verdict on every sample of the case.
