@@ -24,7 +24,7 @@ TYP = "typ_1p20V_3p30V_25C"
 
 # m2 and m4 stay equal, in the schematic's finger count, so that they share one Activ; the pull-ups,
 # and in ls_lh_cr_x1 the series devices, are free on each side of the latch.
-PULL_DOWNS = (2.20, 2.40, 2.70, 3.00, 3.30, 3.50, 4.20, 4.80)
+PULL_DOWNS = (2.20, 2.40, 2.70, 3.00, 3.30, 3.50, 4.20, 4.80, 5.10)
 GRID = {
     "ls_lh_cc_x1": {"m1": (0.30, 0.40, 0.50, 0.60), "m3": (0.30, 0.40)},
     "ls_lh_cr_x1": {"m1": (0.30, 0.45), "m3": (0.30,), "m5": (0.30, 0.45, 0.60, 0.80), "m6": (0.30, 0.45, 0.60)},

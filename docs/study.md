@@ -7,9 +7,9 @@ schematic run below came before the keepers and was not rerun.
 
 | cell | circuit | sizes (W/L, um) | R, m2 side / m4 side |
 |---|---|---|---|
-| ls_lh_cc_x1 | thin-oxide input inverter on VDDL; pull-downs m2 (gate A) and m4 (gate A_N); cross-fed pull-ups m1 and m3; keepers k1 on Q_N (gate Q) and k2 on Q (gate Q_N); output inverter on VDDH from Q_N, so Y = A | in_n 0.50/0.13, in_p 1.00/0.13; m2, m4 4.20/0.45 in three fingers; m1 0.30/0.85, m3 0.30/0.80; k1, k2 0.30/0.45; out_n 1.08/0.45, out_p 0.30/0.40 | 26.4 / 24.9 (14 over a 0.45 um pull-up) |
-| ls_lh_cr_x1 | as ls_lh_cc_x1, with m1 in series with m5 (gate A) and m3 with m6 (gate A_N) | input inverter and keepers as cc; m2, m4 3.00/0.45 in two fingers; m1, m3, m5, m6 0.30/0.45; out_n 1.08/0.45, out_p 0.30/0.40 | 10 / 10 |
-| ls_lh_cc_x4 | ls_lh_cc_x1's latch and keepers; a small inverter on Q, then a four-finger inverter, so Y = A | input inverter and keepers as cc; m2, m4 4.50/0.45 in three fingers; m1 0.30/0.85, m3 0.30/0.45; mid_n 1.08/0.45, mid_p 0.94/0.40; out_n 4.32/0.45 and out_p 3.76/0.40 in four fingers | 28.3 / 15 |
+| ls_lh_cc_x1 | thin-oxide input inverter on VDDL; pull-downs m2 (gate A) and m4 (gate A_N); cross-fed pull-ups m1 and m3; keepers k1 on Q_N (gate Q) and k2 on Q (gate Q_N); output inverter on VDDH from Q_N, so Y = A | in_n 0.50/0.13, in_p 1.00/0.13; m2, m4 5.10/0.45 in three fingers; m1 0.30/0.75, m3 0.30/0.45; k1, k2 0.30/0.45; out_n 0.65/0.45, out_p 0.30/0.40 | 28.3 / 17 (17 over a 0.45 um pull-up) |
+| ls_lh_cr_x1 | as ls_lh_cc_x1, with m1 in series with m5 (gate A) and m3 with m6 (gate A_N) | input inverter and keepers as cc; m2, m4 3.30/0.45 in two fingers; m1, m3, m5, m6 0.30/0.45; out_n 0.65/0.45, out_p 0.30/0.40 | 11 / 11 |
+| ls_lh_cc_x4 | ls_lh_cc_x1's latch and keepers; a small inverter on Q, then a four-finger inverter, so Y = A | input inverter and keepers as cc; m2, m4 5.10/0.45 in three fingers; m1 0.30/0.85, m3 0.30/0.45; mid_n 0.80/0.45, mid_p 0.94/0.40; out_n 3.20/0.45 and out_p 3.76/0.40 in four fingers | 32.1 / 17 |
 | ls_lh_cm_x1 | thin-oxide input inverter; m3 (gate A_N) draws through the diode m1, mirrored by m2 onto O; m4 (gate A) pulls O down; output inverter from O | input inverter as cc; m1, m2 0.30/0.45; m3, m4 1.08/0.45; out_n 1.08/0.45, out_p 0.40/0.40 | none |
 
 in_n and in_p are sg13_lv devices in one ThickGateOx hole (The row template: checks and changes,
@@ -103,9 +103,13 @@ In ls_lh_cr_x1 a wider m5 trades VDDL_min for the falling edge: at m2 2.20 um, m
 This run's choice is a first pass on schematics, without keepers and by the rule as it then stood
 (VDDL_min and the worst edge only). The sweep of drawn, extracted variants first chose R = 11 for
 ls_lh_cc_x1 and R = 9 for ls_lh_cr_x1; rerun with keepers, it chose R = 16 and R = 10, and with
-longer pull-ups in ls_lh_cc_x1, R = 14 with m1 0.85 um and m3 0.80 um long (The study: report,
-sections 1 and 2), which the schematics now hold. This schematic grid does not vary lengths, and the
-committed sizing tables predate the keepers.
+longer pull-ups in ls_lh_cc_x1, R = 14 with m1 0.85 um and m3 0.80 um long; with the output NMOS
+swept jointly with m1's length, R = 17 with m1 0.75 um and a 0.65 um output NMOS for ls_lh_cc_x1 and
+R = 11 with a 0.65 um output NMOS for ls_lh_cr_x1 (The study: report, sections 1 and 2), which the
+schematics now hold. This schematic grid does not vary lengths or the output NMOS, and the
+committed sizing tables predate the keepers. Its m2 widths 4.20, 4.80 and 5.10 um were added as the
+extracted sweep chose them, so that the grid holds each schematic's own point; the tables were not
+rerun with them.
 
 ## 4 On the extracted netlists
 
