@@ -64,20 +64,21 @@ signoff/deltarail.toml` (routed):
 
 | figure | value |
 |---|---|
-| core | 53.28 x 50.40 um = 2685.312 um2, 10 rows |
-| die | 64.80 x 60.48 um |
-| cells and taps | 1978.906 um2: 53 cells and 14 hv_tap |
-| utilisation | 73.7 % |
-| routed_instances | 359, hv_fill included |
+| core | 52.80 x 50.40 um = 2661.120 um2, 10 rows |
+| die | 64.32 x 60.48 um |
+| cells and taps | 1945.037 um2: 53 cells and 12 hv_tap |
+| utilisation | 73.1 % |
+| routed_instances | 361, hv_fill included |
 | routed drc (kit's main and maximal decks) | no violation |
 | routed lvs | 322 devices match, VDDL a net of its own |
 
 The [[fault]] vddl_rail_unflipped draws each MX row's VDDL rail as if the row were R0; routed's lvs
 catches it, with VDDH and VDDL shorted (`signoff run signoff/deltarail.toml --only faults`).
 
-The area and utilisation agree with a hand sum: 8 x 65.3184 + 8 x 62.8992 + 4 x 79.8336 + 4 x
-53.2224 + 24 x 9.6768 + 4 x 19.3536 + 9.6768 + 14 x 7.2576 = 1978.906 um2, over 53.28 x 50.40 um. These figures are from
-`make block` and `signoff run signoff/deltarail.toml --only routed` on this revision, 2026-12-20. LVS
+The area and utilisation agree with a hand sum: 8 x 62.8992 + 8 x 62.8992 + 4 x 79.8336 + 4 x
+53.2224 + 24 x 9.6768 + 4 x 19.3536 + 9.6768 + 12 x 7.2576 = 1945.037 um2, over 52.80 x 50.40 um.
+These figures are from `make block` and `signoff run signoff/deltarail.toml` inside `.ci/run` on a
+clean clone of this revision, 2026-12-21. LVS
 counts 10 devices in each ls_lh_cc_x1, 12 in each ls_lh_cr_x1 and ls_lh_cc_x4, 8 in each ls_lh_cm_x1,
 2 in each of the 24 hv_inv_x1, 4 in each hv_buf_x2 and 2 in hv_tie: 322.
 

@@ -139,9 +139,10 @@ ls_lh_cm_x1's leakage_power with A low is its static power as it stands, 168 uW 
 conducts by design in that state (The study: report, section 7), and its cell_leakage_power is that
 state's.
 
-The VDDH energy of one cycle at typ, 229.1 + 170.8 = 399.9 fJ for ls_lh_cc_x1, agrees with a second
-simulation on the same netlist: the bench edges_ls_lh_cc_x1 prints 400.39 fJ with a 50 ps ramp
-(`signoff run signoff/deltarail.toml` on this revision, 2026-12-20). signoff's arcs check passes
+The VDDH energy of one cycle at typ, 215.2 + 171.9 = 387.1 fJ for ls_lh_cc_x1, agrees with a second
+simulation on the same netlist: the bench edges_ls_lh_cc_x1 prints 387.55 fJ with a 50 ps ramp
+(`signoff run signoff/deltarail.toml` inside `.ci/run` on a clean clone of this revision,
+2026-12-21). signoff's arcs check passes
 every delay, slew, capacitance, leakage and energy item of the six characterised cells at the three
 corners (162 of 162, the same run).
 

@@ -115,23 +115,22 @@ rerun with them.
 
 `signoff run signoff/deltarail.toml` runs `vddl_min_CELL`, `edges_CELL`, `supply_states_CELL` and
 `stress_CELL` on the netlists that `signoff extract` writes from the drawn cells (capacitance only).
-From `signoff run signoff/deltarail.toml` on this revision, 2026-12-20, at the sizes of the table at
-the top; each figure at typ / slow / sf:
+From `signoff run signoff/deltarail.toml` inside `.ci/run` on a clean clone of this revision,
+2026-12-21, at the sizes of the table at the top; each figure at typ / slow / sf:
 
 | row's figure | ls_lh_cc_x1 | ls_lh_cr_x1 | ls_lh_cc_x4 | ls_lh_cm_x1 | bound |
 |---|---|---|---|---|---|
-| VDDL_min (V) | 0.8124 / 0.7998 / 0.8896 | 0.8196 / 0.8043 / 0.8950 | 0.8744 / 0.8654 / 0.9463 | 0.6066 / 0.6048 / 0.6740 | 0.95 (0.90 for cr) |
-| worst edge (ns) | **0.6362** / 1.1176 / 0.5542 | 0.6251 / 1.1048 / 0.5688 | 0.5325 / 0.8885 / 0.4671 | 0.4576 / 0.8520 / 0.5170 | 1.32; 0.63 at typ (a stretch row for cr) |
-| VDDH energy of one cycle (fJ) | **400.39** / 330.00 / 508.77 | 367.39 / 303.37 / 482.28 | 756.11 / 614.96 / 1015.81 | no row | 800, 390 at typ; 1600, 780 at typ for x4 |
-| leakage, worst input state (pW) | 51.69 / 583.19 / 12.43 | 51.38 / 566.21 / 12.41 | 53.55 / 735.68 / 13.81 | 168.1 / 65.3 / 146.7 uW, the stretch row static | 1000; 100 at typ; 30 uW for cm |
-| I(VDDH) with VDDL off (pA) | 0.70 / 56.39 / 0.09 | 0.61 / 50.48 / 0.08 | 1.39 / 143.08 / 0.47 | 0.73 / 47.05 / 0.07 | 1000 |
-| VDDL ramp charge from VDDH (pC) | 4.00 / 2.43 / **7.17** | 3.56 / 2.09 / 6.31 | 3.31 / 2.06 / 5.73 | no row | 7.0 |
+| VDDL_min (V) | 0.8528 / 0.8438 / 0.9229 | 0.8070 / 0.7926 / 0.8825 | 0.8555 / 0.8456 / 0.9256 | 0.6066 / 0.6048 / 0.6740 | 0.95 (0.90 for cr) |
+| worst edge (ns) | 0.6076 / 1.0648 / 0.5533 | 0.6527 / 1.1381 / 0.5821 | 0.5283 / 0.8782 / 0.4540 | 0.4576 / 0.8520 / 0.5170 | 1.32; 0.63 at typ (a stretch row for cr) |
+| VDDH energy of one cycle (fJ) | 387.55 / 323.11 / 491.27 | 346.81 / 285.95 / 443.43 | 680.53 / 554.18 / 890.13 | no row | 800, 390 at typ; 1600, 780 at typ for x4 |
+| leakage, worst input state (pW) | 51.90 / 596.90 / 12.43 | 51.33 / 563.86 / 12.41 | 53.36 / 724.86 / 13.81 | 168.1 / 65.3 / 146.7 uW, the stretch row static | 1000; 100 at typ; 30 uW for cm |
+| I(VDDH) with VDDL off (pA) | 0.86 / 67.98 / 0.09 | 0.64 / 52.88 / 0.08 | 1.43 / 145.77 / 0.47 | 0.73 / 47.05 / 0.07 | 1000 |
+| VDDL ramp charge from VDDH (pC) | 3.83 / 2.42 / 6.87 | 3.47 / 2.04 / 6.00 | 3.18 / 1.99 / 5.58 | no row | 7.0 |
 | greatest thin-oxide voltage (V) | 1.20 / 1.08 / 1.08 | 1.20 / 1.08 / 1.08 | 1.20 / 1.08 / 1.08 | 1.20 / 1.08 / 1.08 | 1.32 |
 
-The figures in bold are over their rows; they stand open in `signoff/pending`, and The study:
-report, section 2, says why. ls_lh_cr_x1 passes every gating row, and its stretch row at typ by
-5 ps. ls_lh_cc_x4 and ls_lh_cm_x1 pass every gating row; ls_lh_cm_x1's static power is over its
-stretch row at every corner, by design (The study: report, section 7).
+Every gating row of the four cells passes. ls_lh_cr_x1's worst edge at typ is over its stretch row
+by 23 ps; ls_lh_cm_x1's static power is over its stretch row at every corner, by design (The study:
+report, section 7). The spares the sizing rule could not meet are in The study: report, section 2.
 
 ## 5 Why the input inverter is thin oxide
 
@@ -167,21 +166,19 @@ These bind the sweep of extracted variants and the benches, besides the plan's o
 
 ## 7 Fault 3: m2 weakened
 
-`tests/faults/half_m2.patch` cuts m2 of ls_lh_cc_x1 in the schematic from three fingers of 1.40 um to
-one. Half of m2 would need fingers of 0.70 or 1.05 um, under the row's 1.08 um, and two fingers keep
-two thirds; one finger is the nearest cut at or past half that the row draws. The layout follows the
-schematic and lvs still matches. With the longer pull-ups the cell has more VDDL_min to spare, and
-the two-finger cut of the previous sizes now escapes: 0.9382 V at sf against 0.95 V (`signoff run
-signoff/deltarail.toml`, faults, on this revision before the patch changed). An exact half on the
-schematic, 2.10 um in three 0.70 um fingers, needs 0.9975 V at sf (`benches/vddl_min.py` by hand,
-2026-12-20). The [[fault]] half_m2 (build `make gds CELL=ls_lh_cc_x1`) is caught by the row
-vddl_min_ls_lh_cc_x1: VDDL_min rises to 0.9615 / 0.9786 / 1.0738 V at typ / slow / sf against
-0.95 V (`signoff run signoff/deltarail.toml --only faults`, 2026-12-20).
+`tests/faults/half_m2.patch` cuts m2 of ls_lh_cc_x1 in the schematic from three fingers of 1.70 um to
+one. Half of m2, 2.55 um, would need m2's fingers to differ from m4's, with which they share one
+Activ, and two fingers keep two thirds; one finger is the nearest cut at or past half that the row
+draws. The layout follows the schematic and lvs still matches. The [[fault]] half_m2 (build `make
+gds CELL=ls_lh_cc_x1`) is caught by the row vddl_min_ls_lh_cc_x1: VDDL_min rises to 0.9489 / 0.9346
+/ 1.0397 V at typ / slow / sf against 0.95 V (`signoff run signoff/deltarail.toml` inside `.ci/run`
+on a clean clone of this revision, 2026-12-21, faults); the same cut on the schematic needs 1.0388 V
+at sf (`benches/vddl_min.py` by hand, 2026-12-21).
 
 ## 8 The keepers' fault
 
 `tests/faults/no_keepers.patch` takes the keeper pair out of ls_lh_cc_x1's schematic and generator
 together, so lvs still matches. The [[fault]] no_keepers (build `make gds CELL=ls_lh_cc_x1`) is caught
 by the row vddl_off_ls_lh_cc_x1: held high with VDDL off, Q_N leaks up and the output stage draws
-49.07 uA from VDDH at sf against 1 nA (the same run). The patch takes the keepers out of the latch that
+30.15 uA from VDDH at sf against 1 nA (the same run). The patch takes the keepers out of the latch that
 ls_lh_cc_x4 shares, but the fault rebuilds ls_lh_cc_x1 alone.

@@ -198,23 +198,24 @@ a wrapper subckt onto the bench's ports:
   The kit's `sg13g2_io.lef` (and `sg13g2_io_notracks.lef`) holds only the pads, fillers and corner, so
   the LevelUp's and LevelDown's areas are not in the kit's LEF.
 
-Run of 2026-12-20, `python3 study/rivals.py --jobs 4`, on the final cells: 120 runs (a transient, two
-operating points, a trip point sweep and the stress bench for each entry and corner), 1080 s on the
-wall on 4 workers, most of it the LevelDown's transients grinding before they stop; it exits with 2
-for the three LevelDown rows. The kit's rows are the same, digit for digit, as the previous run's. Results: `study/results/rivals.csv`. Delays in ns, energies in fJ by
+Run of 2026-12-21, `python3 study/rivals.py --jobs 7`, on the cells of the joint grid's choice
+(section 2): 120 runs (a transient, two operating points, a trip point sweep and the stress bench for
+each entry and corner), 1080 s on the wall and 57.8 CPU-minutes on 7 workers, most of it the
+LevelDown's transients grinding before they stop; it exits with 2 for the three LevelDown rows. The
+kit's rows and ls_lh_cm_x1's are the same, digit for digit, as the previous run's. Results: `study/results/rivals.csv`. Delays in ns, energies in fJ by
 Y's edge, leakage in pA as VDDH / VDDL, trip points and thin-oxide voltages in V, area in um2:
 
 | entry | corner | rise | fall | E_L rise | E_H rise | E_L fall | E_H fall | leakage A = 0 | leakage A = 1 | trip up / down | thin oxide, settled / edges | area |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ls_lh_cc_x1 | typ | 0.4101 | 0.6483 | -0.46 | 229.11 | 17.69 | 170.80 | 0.70 / 23.09 | 0.70 / 41.14 | 0.8035 / 0.6105 | 1.2000 / 1.2000 | 65.3184 |
-| ls_lh_cc_x1 | slow | 0.7213 | 1.1301 | -0.24 | 190.97 | 13.72 | 138.71 | 56.39 / 72.79 | 54.08 / 389.77 | 0.7905 / 0.5455 | 1.0800 / 1.0800 | 65.3184 |
-| ls_lh_cc_x1 | sf | 0.4396 | 0.5680 | -0.47 | 294.46 | 14.18 | 214.02 | 0.09 / 11.21 | 0.06 / 3.80 | 0.8805 / 0.5735 | 1.0800 / 1.0800 | 65.3184 |
-| ls_lh_cr_x1 | typ | 0.4287 | 0.6377 | -0.38 | 219.39 | 16.23 | 147.86 | 0.60 / 23.09 | 0.61 / 41.14 | 0.8185 / 0.6095 | 1.2000 / 1.2040 | 62.8992 |
-| ls_lh_cr_x1 | slow | 0.7677 | 1.1179 | -0.16 | 183.48 | 12.70 | 119.77 | 50.48 / 72.79 | 48.42 / 389.77 | 0.8025 / 0.5455 | 1.0800 / 1.0819 | 62.8992 |
-| ls_lh_cr_x1 | sf | 0.4890 | 0.5826 | -0.35 | 292.16 | 13.11 | 189.99 | 0.08 / 11.21 | 0.05 / 3.80 | 0.8945 / 0.5725 | 1.0800 / 1.0815 | 62.8992 |
-| ls_lh_cc_x4 | typ | 0.5475 | 0.3680 | -1.06 | 384.58 | 19.37 | 371.28 | 1.39 / 23.09 | 1.27 / 41.14 | 0.7865 / 0.6065 | 1.2000 / 1.2000 | 79.8336 |
-| ls_lh_cc_x4 | slow | 0.9041 | 0.6680 | -0.73 | 308.74 | 15.04 | 305.94 | 143.08 / 72.79 | 104.91 / 389.77 | 0.7735 / 0.5415 | 1.0800 / 1.0800 | 79.8336 |
-| ls_lh_cc_x4 | sf | 0.4809 | 0.4810 | -1.05 | 474.32 | 15.64 | 541.18 | 0.47 / 11.21 | 0.17 / 3.80 | 0.8625 / 0.5695 | 1.0800 / 1.0800 | 79.8336 |
+| ls_lh_cc_x1 | typ | 0.3685 | 0.6198 | -0.39 | 215.15 | 20.49 | 171.90 | 0.86 / 23.09 | 0.77 / 41.14 | 0.7855 / 0.6075 | 1.2000 / 1.2000 | 62.8992 |
+| ls_lh_cc_x1 | slow | 0.6286 | 1.0775 | -0.19 | 178.18 | 15.85 | 144.53 | 67.98 / 72.79 | 58.65 / 389.77 | 0.7725 / 0.5425 | 1.0800 / 1.0800 | 62.8992 |
+| ls_lh_cc_x1 | sf | 0.3644 | 0.5671 | -0.39 | 268.17 | 16.39 | 222.72 | 0.09 / 11.21 | 0.06 / 3.80 | 0.8605 / 0.5715 | 1.0800 / 1.0800 | 62.8992 |
+| ls_lh_cr_x1 | typ | 0.3927 | 0.6653 | -0.40 | 215.99 | 17.12 | 130.65 | 0.64 / 23.09 | 0.60 / 41.14 | 0.8065 / 0.6105 | 1.2000 / 1.2049 | 62.8992 |
+| ls_lh_cr_x1 | slow | 0.6884 | 1.1512 | -0.18 | 179.17 | 13.38 | 106.65 | 52.88 / 72.79 | 47.64 / 389.77 | 0.7905 / 0.5465 | 1.0800 / 1.0825 | 62.8992 |
+| ls_lh_cr_x1 | sf | 0.4198 | 0.5959 | -0.37 | 276.08 | 13.81 | 167.20 | 0.08 / 11.21 | 0.05 / 3.80 | 0.8815 / 0.5735 | 1.0800 / 1.0814 | 62.8992 |
+| ls_lh_cc_x4 | typ | 0.5436 | 0.3448 | -0.30 | 363.10 | 20.40 | 317.29 | 1.43 / 23.09 | 1.21 / 41.14 | 0.7715 / 0.6075 | 1.2000 / 1.2000 | 79.8336 |
+| ls_lh_cc_x4 | slow | 0.8940 | 0.6079 | -0.11 | 292.37 | 15.78 | 261.54 | 145.78 / 72.79 | 101.30 / 389.77 | 0.7595 / 0.5425 | 1.0800 / 1.0800 | 79.8336 |
+| ls_lh_cc_x4 | sf | 0.4709 | 0.4212 | -0.30 | 447.32 | 16.30 | 442.52 | 0.47 / 11.21 | 0.17 / 3.80 | 0.8465 / 0.5705 | 1.0800 / 1.0800 | 79.8336 |
 | ls_lh_cm_x1 | typ | 0.4700 | 0.3567 | -0.42 | 168.73 | 6.99 | 39.04 | 50.95 uA / 23.09 | 0.59 / 41.14 | 0.6235 / 0.6235 | 1.2000 / 1.2001 | 53.2224 |
 | ls_lh_cm_x1 | slow | 0.8655 | 0.6680 | -0.19 | 136.46 | 5.43 | 34.42 | 21.77 uA / 72.79 | 40.19 / 389.77 | 0.5625 / 0.5625 | 1.0800 / 1.0801 | 53.2224 |
 | ls_lh_cm_x1 | sf | 0.5316 | 0.3977 | -0.37 | 204.49 | 5.41 | 56.99 | 40.76 uA / 11.21 | 0.05 / 3.80 | 0.5915 / 0.5915 | 1.0800 / 1.0801 | 53.2224 |
@@ -248,27 +249,27 @@ r_SE = VDDL^2 / VDDH^2 against the measured E_L / E_H of each up-shifter, both e
 
 | corner | VDDL / VDDH (V) | r_SE | ls_lh_cc_x1 | ls_lh_cr_x1 | ls_lh_cc_x4 | ls_lh_cm_x1 | sg13g2_LevelUp |
 |---|---|---|---|---|---|---|---|
-| typ | 1.2 / 3.3 | 0.1322 | 0.0431 | 0.0432 | 0.0242 | 0.0316 | 0.0241 |
-| slow | 1.08 / 3.0 | 0.1296 | 0.0409 | 0.0414 | 0.0233 | 0.0306 | 0.0208 |
-| sf | 1.08 / 3.6 | 0.0900 | 0.0270 | 0.0265 | 0.0144 | 0.0193 | 0.0093 |
+| typ | 1.2 / 3.3 | 0.1322 | 0.0519 | 0.0483 | 0.0295 | 0.0316 | 0.0241 |
+| slow | 1.08 / 3.0 | 0.1296 | 0.0485 | 0.0462 | 0.0283 | 0.0306 | 0.0208 |
+| sf | 1.08 / 3.6 | 0.0900 | 0.0326 | 0.0303 | 0.0180 | 0.0193 | 0.0093 |
 
 What the table shows:
 - r_SE is what E_L / E_H would be if both rails switched the same capacitance and nothing fought.
-  The measured ratios lie below it: at typ VDDH gives 3.1 times its share in ls_lh_cc_x1 and in
+  The measured ratios lie below it: at typ VDDH gives 2.6 times its share in ls_lh_cc_x1, 2.7 in
   ls_lh_cr_x1 and 5.5 in the LevelUp. Part of that is the VDDH side's larger capacitance, the 10 fF
   load first, which hardly moves between corners. What moves is contention: at sf the factors rise to
-  3.3, 3.4 and 9.7. The LevelUp, whose pull-downs are only R = 6.3 times its pull-ups (1.9 against
-  0.3 um at L = 0.45 um), loses most: its VDDH gives 1597 fJ a cycle at sf against 508 fJ in
-  ls_lh_cc_x1. ls_lh_cc_x4's ratio is the LevelUp's at typ, from its own x4 stage's charge, not from
-  contention: 756 fJ a cycle at typ against the LevelUp's 777.
+  2.8, 3.0 and 9.7. The LevelUp, whose pull-downs are only R = 6.3 times its pull-ups (1.9 against
+  0.3 um at L = 0.45 um), loses most: its VDDH gives 1597 fJ a cycle at sf against 491 fJ in
+  ls_lh_cc_x1. ls_lh_cc_x4's ratio comes near the LevelUp's at typ, from its own x4 stage's charge,
+  not from contention: 680 fJ a cycle at typ against the LevelUp's 777.
 - ls_lh_cm_x1's edges draw the least from VDDH, 208 fJ a cycle at typ with its static current
   billed to the states; it draws 50.95 uA from VDDH with A low, where the latches leak under 2 pA.
-- ls_lh_cc_x1 rises 1.3 times as fast as the LevelUp at typ and falls 1.8 % slower (0.6483 against
-  0.6371 ns); at sf it is 3.3 and 2.6 times as fast. The LevelUp's worst edges, 0.6371 ns at typ and
+- ls_lh_cc_x1 rises 1.5 times as fast as the LevelUp at typ and falls 2.7 % faster (0.6198 against
+  0.6371 ns); at sf it is 4.0 and 2.6 times as fast. The LevelUp's worst edges, 0.6371 ns at typ and
   1.3363 ns at slow, are within 1.3 % of the 0.63 and 1.32 ns that the delay rows take from it.
-- With keepers our latches trip up where m2 beats m1 outright, 0.8035 V (cc), 0.8185 V (cr) and
-  0.7865 V (cc_x4) at typ, against 0.6535 V for the LevelUp; they trip down near half of VDDL, so each
-  holds about 0.18 to 0.32 V of hysteresis at the input. ls_lh_cm_x1, sg13g2_inv_1 and the LevelDown's
+- With keepers our latches trip up where m2 beats m1 outright, 0.7855 V (cc), 0.8065 V (cr) and
+  0.7715 V (cc_x4) at typ, against 0.6535 V for the LevelUp; they trip down near half of VDDL, so each
+  holds about 0.16 to 0.31 V of hysteresis at the input. ls_lh_cm_x1, sg13g2_inv_1 and the LevelDown's
   input inverter have none.
 - Every thin gate of our cells, the LevelUp and sg13g2_inv_1 on VDDL sees at most VDDL, settled and
   on the edges within 5 mV. sg13g2_inv_1 with its input from VDDH, the paper's "no shifter" path for
@@ -299,17 +300,18 @@ leakage_CELL, vddl_off_CELL, ramp_CELL and stress_CELL read:
   edges.
 
 Supply states at typ (ls_lh_cc_x1 / ls_lh_cr_x1 / ls_lh_cc_x4 / ls_lh_cm_x1; currents drawn from
-each supply), from `signoff run signoff/deltarail.toml` on this revision, 2026-12-20:
+each supply), from `signoff run signoff/deltarail.toml` inside `.ci/run` on a clean clone of this
+revision, 2026-12-21:
 
 | state | I(VDDH) | I(VDDL) | V(Y) |
 |---|---|---|---|
-| both up, A low | 0.70 / 0.60 / 1.39 pA / 50.95 uA | 23.1 pA, each | 0 V |
-| both up, A high | 0.70 / 0.61 / 1.27 / 0.59 pA | 41.1 pA, each | 3.3 V |
-| VDDL off from Y low | 0.70 / 0.60 / 1.39 / 0.72 pA | 0 | 0 V |
-| VDDL off from Y high | 0.70 / 0.61 / 1.27 / 0.73 pA | 0 | 3.3 V; 0 V in ls_lh_cm_x1 |
+| both up, A low | 0.86 / 0.64 / 1.43 pA / 50.95 uA | 23.1 pA, each | 0 V |
+| both up, A high | 0.77 / 0.60 / 1.21 / 0.59 pA | 41.1 pA, each | 3.3 V |
+| VDDL off from Y low | 0.86 / 0.64 / 1.43 / 0.72 pA | 0 | 0 V |
+| VDDL off from Y high | 0.77 / 0.60 / 1.21 / 0.73 pA | 0 | 3.3 V; 0 V in ls_lh_cm_x1 |
 | VDDH off, A low / high | 0 | 23.1 / 41.1 pA, each | 0 V |
-| VDDL ramp, A tied to VDDL: peak I(VDDH), charge | 78 / 75 / 458 / 44 uA, 4.00 / 3.56 / 3.31 / 1.25 pC | | |
-| VDDL ramp, A low: peak I(VDDH), charge | 83 / 80 / 459 / 51 uA, 3.84 / 3.10 / 9.03 / 15.32 pC | | |
+| VDDL ramp, A tied to VDDL: peak I(VDDH), charge | 72 / 73 / 397 / 44 uA, 3.83 / 3.47 / 3.18 / 1.25 pC | | |
+| VDDL ramp, A low: peak I(VDDH), charge | 91 / 72 / 414 / 51 uA, 6.88 / 3.02 / 8.72 / 15.32 pC | | |
 
 - With VDDL off, each latch cell keeps the output it held and draws only leakage from VDDH: the keepers
   hold the low node that the pull-downs no longer hold. ls_lh_cm_x1 has no latch; its O settles high
@@ -318,8 +320,8 @@ each supply), from `signoff run signoff/deltarail.toml` on this revision, 2026-1
   (the supply-states bench on the drawn cells as they were before the keepers, run by hand on
   2026-12-20). The unseeded bench of the previous revision read picoamps there.
 - The ramp: from Y low, as VDDL rises with A on it, m2 turns on and fights m1 until it wins outright,
-  and only then does the latch flip; from Y high nothing moves. At sf the peaks are 120 and 116 uA
-  and the charges 7.17 and 6.31 pC in ls_lh_cc_x1 and ls_lh_cr_x1, and 575 uA and 5.73 pC in
+  and only then does the latch flip; from Y high nothing moves. At sf the peaks are 116 and 106 uA
+  and the charges 6.87 and 6.00 pC in ls_lh_cc_x1 and ls_lh_cr_x1, and 586 uA and 5.58 pC in
   ls_lh_cc_x4, whose four-finger stage conducts while Q passes its threshold. With A held low,
   ls_lh_cm_x1 draws its static current as soon as A_N follows VDDL up: 15.32 pC over the 1 us ramp
   at typ. The ramp rows read the start with A tied to VDDL. Before the keepers the worse start was
@@ -328,7 +330,7 @@ each supply), from `signoff run signoff/deltarail.toml` on this revision, 2026-1
 - With VDDH off the output cannot be driven; it is unsupported, and reported only.
 - Every thin-oxide device sees at most VDDL in every supported state and along the ramps: 1.20 V at
   typ and 1.08 V at slow and sf, in all four cells, set by the input inverter. Over the input edges
-  ls_lh_cr_x1's reaches 1.2040 V at typ, from gate to drain, for a moment.
+  ls_lh_cr_x1's reaches 1.2049 V at typ, from gate to drain, for a moment.
 
 ## 6 ls_lh_cc_x4
 
