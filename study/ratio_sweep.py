@@ -357,22 +357,22 @@ def main(argv=None):
 
     for folder in ("gds", "lef", "cells"):
         (RUNS / folder).mkdir(parents=True, exist_ok=True)
+    wanted = [(cell, base, name, r, sizes) for cell in args.cells
+              for base in [(REPO / "cells" / f"{cell}.spice").read_text()]
+              for name, r, sizes in variants(cell, base, args.grid)
+              if not args.ratios or r in args.ratios or name.endswith("_schematic")]
+    kept = kept_rows(RESULTS / "ratio_sweep.csv", args.cells, None if args.grid == "all" else {w[2] for w in wanted})
     plan, refused = [], {}
-    for cell in args.cells:
-        base = (REPO / "cells" / f"{cell}.spice").read_text()
-        for name, r, sizes in variants(cell, base, args.grid):
-            if args.ratios and r not in args.ratios and not name.endswith("_schematic"):
-                continue
-            if sizes is None:
-                refused[name] = "not drawn: no finger count of 1.08 to 1.76 um fits m2"
-                plan.append((cell, r, name, None, float(r)))
-                continue
-            text = schematic(base, cell, name, sizes)
-            refusal = draw(cell, name, text)
-            if refusal:
-                refused[name] = f"not drawn: {refusal}"
-            plan.append((cell, r, name, sizes, ratio_of(text)))
-    kept = kept_rows(RESULTS / "ratio_sweep.csv", args.cells, None if args.grid == "all" else {p[2] for p in plan})
+    for cell, base, name, r, sizes in wanted:
+        if sizes is None:
+            refused[name] = "not drawn: no finger count of 1.08 to 1.76 um fits m2"
+            plan.append((cell, r, name, None, float(r)))
+            continue
+        text = schematic(base, cell, name, sizes)
+        refusal = draw(cell, name, text)
+        if refusal:
+            refused[name] = f"not drawn: {refusal}"
+        plan.append((cell, r, name, sizes, ratio_of(text)))
     drawn = [p[2] for p in plan if p[2] not in refused]
     CONFIG.write_text(config(drawn))
     failing = checked(drawn)
