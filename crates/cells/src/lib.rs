@@ -14,10 +14,10 @@ use geom::{fail, Cell, Result, Tech};
 
 use schematic::Schematic;
 use template::Template;
-use template_cells::{hv_buf_x2, hv_fill, hv_inv_x1, hv_tap, hv_tie};
+use template_cells::{hv_buf_x2, hv_fill, hv_inv_x1, hv_tap, hv_tie, iso_lo_x1};
 
 /// Every cell the generators draw, in library order.
-pub const NAMES: &[&str] = &["hv_inv_x1", "hv_tap", "hv_fill", "hv_buf_x2", "hv_tie", "ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4", "ls_lh_cm_x1"];
+pub const NAMES: &[&str] = &["hv_inv_x1", "hv_tap", "hv_fill", "hv_buf_x2", "hv_tie", "iso_lo_x1", "ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4", "ls_lh_cm_x1"];
 
 /// The template's island test cells, drawn from schematics of their own (tests/cases/island).
 pub const TEST_NAMES: &[&str] = &["island_lv_test", "island_hv_test"];
@@ -56,6 +56,7 @@ pub fn generate(ctx: &Ctx, name: &str) -> Result<Vec<Cell>> {
         "hv_fill" => hv_fill(ctx)?,
         "hv_buf_x2" => hv_buf_x2(ctx)?,
         "hv_tie" => hv_tie(ctx)?,
+        "iso_lo_x1" => iso_lo_x1(ctx)?,
         "ls_lh_cc_x1" => up_shifters::ls_lh_cc_x1(ctx)?,
         "ls_lh_cr_x1" => up_shifters::ls_lh_cr_x1(ctx)?,
         "ls_lh_cc_x4" => up_shifters::ls_lh_cc_x4(ctx)?,

@@ -249,43 +249,20 @@ pub(crate) fn buffer_drift(small: (&Device, &Device), out: (&Device, &Device)) -
 pub(crate) fn buffer(c: &mut Cell, t: &Template, small: (&Device, &Device), out: (&Device, &Device), x: i64, nets: (&str, &str)) -> Result<Buffer> {
     let r = &t.rules;
     let name = c.name.clone();
-    let ((mid_n, mid_p), (mid, y)) = (small, nets);
-    let p_y1 = t.pactiv_y1;
-    let p_y0 = pmos_y0(&name, t, mid_p)?;
+    let (mid, y) = nets;
 
-    // Small NMOS, then the fingers on its source column
-    let channel = nmos_channel(&name, t, mid_n)?;
-    let source = channel.source(t, true);
-    let n_specs = [
-        Spec { window: Some((t.keepout.1, channel.y1)), net: mid, stand: Stand::Near },
-        Spec { window: Some((t.nactiv_y0, t.keepout.0)), net: "VSS", stand: source },
-    ];
-    let mn = mos::place_columns(c, r, mid_n, x, channel.y0, &n_specs)?;
+    // Small NMOS, the fingers on its source column, then the small PMOS; the small PMOS's width is
+    // judged before anything is drawn
+    pmos_y0(&name, t, small.1)?;
+    let (mn, source) = small_nmos(c, t, small.0, x, mid)?;
     let out = fingers(c, t, out.0, out.1, mn.columns[1].x0 - r.act_enc_cnt, y, true)?;
-
-    // Small PMOS, ending on the fingers' first PMOS source column
-    let pitch = r.cnt + r.cnt_to_gate + source.to_gate(r) + mid_p.l;
-    let p_specs = [
-        Spec { window: Some((p_y0, p_y1)), net: mid, stand: Stand::Near },
-        Spec { window: Some((p_y1 - r.act_enc_cnt - r.cnt, p_y1)), net: "VDDH", stand: source.matched() },
-    ];
-    let mp = mos::place_columns(c, r, mid_p, out.p.columns[0].x0 - r.act_enc_cnt - pitch, p_y0, &p_specs)?;
-    step_chain(c, r, &[&mn, &out.n])?;
-    step_chain(c, r, &[&mp, &out.p])?;
-    to_vss(c, &mn.columns[1]);
-    to_vddh(c, t, &mp.columns[1]);
-    let (gn, gp) = (mn.gates[0], mp.gates[0]);
-    let bridge = Rect::new(gn.x0.max(gp.x0), gn.y1 - r.endcap, gn.x1.min(gp.x1), gp.y0 + r.endcap);
-    if bridge.width() < r.poly_width {
-        return fail!("{name}: X{}'s and X{}'s gates overlap by {} nm, under Gat_a", mid_n.name, mid_p.name, bridge.width());
-    }
-    poly(c, bridge);
+    let (mp, bridge) = small_pmos(c, t, small, (&mn, source), (&out.n, &out.p), mid)?;
 
     // Middle net: from both drains across the small gate to a contact on the fingers' bar, its pad
     // drawn out to the first bridge and down over the first NMOS gate so that no notch is left
     // between them. Where the small NMOS's Activ rises above the bar, only the part over that gate
     // goes down, since the small NMOS's Activ ends Gat_d before it.
-    let (cont, pad) = poly_contact(c, t, gn.x1 + r.poly_space + r.poly_enc_cnt, (out.bar.y0 + r.poly_enc_cnt).max(mn.activ.y1 + r.polycnt_to_act));
+    let (cont, pad) = poly_contact(c, t, mn.gates[0].x1 + r.poly_space + r.poly_enc_cnt, (out.bar.y0 + r.poly_enc_cnt).max(mn.activ.y1 + r.polycnt_to_act));
     let first = out.bridges[0];
     if mn.activ.y1 + r.poly_to_activ > out.bar.y0 {
         if pad.x1 < first.x0 {
@@ -308,6 +285,154 @@ pub(crate) fn buffer(c: &mut Cell, t: &Template, small: (&Device, &Device), out:
     c.metal(mid, "Metal1", Rect::new(pd.x0, cont.y0, pd.x1, pd.y1));
     c.metal(mid, "Metal1", across);
     Ok(Buffer { n: mn, p: mp, bridge, across, out })
+}
+
+/// A small inverter's NMOS at x, drain first on `mid`; the next stage stands on its source column,
+/// at that column's x less Cnt_c. With it, how the source column stands.
+pub(crate) fn small_nmos(c: &mut Cell, t: &Template, dev: &Device, x: i64, mid: &str) -> Result<(Placed, Stand)> {
+    let r = &t.rules;
+    let channel = nmos_channel(&c.name.clone(), t, dev)?;
+    let source = channel.source(t, true);
+    let specs = [
+        Spec { window: Some((t.keepout.1, channel.y1)), net: mid, stand: Stand::Near },
+        Spec { window: Some((t.nactiv_y0, t.keepout.0)), net: "VSS", stand: source },
+    ];
+    Ok((mos::place_columns(c, r, dev, x, channel.y0, &specs)?, source))
+}
+
+/// The small inverter's PMOS, drain first on `mid`, ending on the first PMOS source column of `next`,
+/// the stage drawn on the small NMOS's source column; each Activ stepped where the widths differ,
+/// both sources strapped to the rails and the gates bridged. With it, the bridge.
+pub(crate) fn small_pmos(c: &mut Cell, t: &Template, small: (&Device, &Device), mn: (&Placed, Stand), next: (&Placed, &Placed), mid: &str) -> Result<(Placed, Rect)> {
+    let r = &t.rules;
+    let name = c.name.clone();
+    let ((mid_n, mid_p), (mn, source)) = (small, mn);
+    let p_y1 = t.pactiv_y1;
+    let p_y0 = pmos_y0(&name, t, mid_p)?;
+    let pitch = r.cnt + r.cnt_to_gate + source.to_gate(r) + mid_p.l;
+    let specs = [
+        Spec { window: Some((p_y0, p_y1)), net: mid, stand: Stand::Near },
+        Spec { window: Some((p_y1 - r.act_enc_cnt - r.cnt, p_y1)), net: "VDDH", stand: source.matched() },
+    ];
+    let mp = mos::place_columns(c, r, mid_p, next.1.columns[0].x0 - r.act_enc_cnt - pitch, p_y0, &specs)?;
+    step_chain(c, r, &[mn, next.0])?;
+    step_chain(c, r, &[&mp, next.1])?;
+    to_vss(c, &mn.columns[1]);
+    to_vddh(c, t, &mp.columns[1]);
+    let (gn, gp) = (mn.gates[0], mp.gates[0]);
+    let bridge = Rect::new(gn.x0.max(gp.x0), gn.y1 - r.endcap, gn.x1.min(gp.x1), gp.y0 + r.endcap);
+    if bridge.width() < r.poly_width {
+        return fail!("{name}: X{}'s and X{}'s gates overlap by {} nm, under Gat_a", mid_n.name, mid_p.name, bridge.width());
+    }
+    poly(c, bridge);
+    Ok((mp, bridge))
+}
+
+/// A two-input NOR, drawn by `nor`; each pair is (outer input's device, inner input's device).
+pub(crate) struct Nor {
+    pub n: (Placed, Placed),
+    pub p: (Placed, Placed),
+    /// GatPoly from each NMOS gate to the PMOS gate over it
+    pub bridges: (Rect, Rect),
+    /// The output's Metal1 from the NMOS drain across the inner gate to the output strip
+    pub across: Rect,
+    /// The output strip from `across` up to the PMOS drain
+    pub out: Rect,
+    /// The Metal2 track the output strip covers
+    pub track: i64,
+}
+
+/// How far right of the NMOS `nor` draws the PMOS: where the gates differ in length the pitches
+/// differ too, and the shift puts the middle of the two gate pairs over each other, on the 5 nm grid.
+pub(crate) fn nor_shift(outer: (&Device, &Device), inner: (&Device, &Device)) -> i64 {
+    (3 * (outer.0.l - outer.1.l) + inner.0.l - inner.1.l) / 20 * 5
+}
+
+/// A two-input NOR at x, one Activ a row. The NMOS stand in parallel on one output column: source,
+/// outer gate, output, inner gate, source. The PMOS stand in series over them: the outer input's
+/// PMOS at VDDH, the series node bare between the gates, the inner input's PMOS at the output. The
+/// first source column takes no contacts where `shared_source`, its Activ joining the one before.
+/// Sources are strapped to the rails and each gate bridged to the gate over it. The output `out` runs
+/// on Metal1 from the NMOS drain across the inner gate at the drain's height to a Metal2 track at the
+/// PMOS drain, and up that track to it, leaving room for a gate contact centred on the inner bridge;
+/// no gate contacts, no labels.
+pub(crate) fn nor(c: &mut Cell, t: &Template, outer: (&Device, &Device), inner: (&Device, &Device), x: i64, out: &str, shared_source: bool) -> Result<Nor> {
+    let r = &t.rules;
+    let name = c.name.clone();
+    for dev in [outer.0, inner.0, outer.1, inner.1] {
+        if dev.ng != 1 {
+            return fail!("{name}: X{} has {} fingers; the NOR stage draws one a device", dev.name, dev.ng);
+        }
+    }
+    let channel = nmos_channel(&name, t, outer.0)?;
+    if nmos_channel(&name, t, inner.0)? != channel {
+        return fail!("{name}: X{} and X{} need one width to share their Activ", outer.0.name, inner.0.name);
+    }
+    let p_y0 = pmos_y0(&name, t, outer.1)?;
+    if pmos_y0(&name, t, inner.1)? != p_y0 {
+        return fail!("{name}: X{} and X{} need one width to share their Activ", outer.1.name, inner.1.name);
+    }
+    let p_y1 = t.pactiv_y1;
+    let terminals = |dev: &Device| [dev.nets[0].clone(), dev.nets[2].clone()];
+    let Some(series) = terminals(outer.1).into_iter().find(|net| terminals(inner.1).iter().any(|other| other.eq_ignore_ascii_case(net))) else {
+        return fail!("{name}: X{} and X{} share no source or drain, and the NOR draws them in series", outer.1.name, inner.1.name);
+    };
+
+    // NMOS in parallel on the output column
+    let (first, last) = (channel.source(t, !shared_source), channel.source(t, true));
+    let sources = Some((t.nactiv_y0, t.keepout.0));
+    let drain = Spec { window: Some((t.keepout.1, channel.y1)), net: out, stand: Stand::Near };
+    let n_specs = [Spec { window: if shared_source { None } else { sources }, net: "VSS", stand: first }, drain];
+    let n_outer = mos::place_columns(c, r, outer.0, x, channel.y0, &n_specs)?;
+    let n_specs = [Spec { window: None, ..drain }, Spec { window: sources, net: "VSS", stand: last }];
+    let n_inner = mos::place_columns(c, r, inner.0, n_outer.columns[1].x0 - r.act_enc_cnt, channel.y0, &n_specs)?;
+
+    // PMOS in series, the node between them without contacts
+    let top_cont = Some((p_y1 - r.act_enc_cnt - r.cnt, p_y1));
+    let node = Spec { window: None, net: &series, stand: Stand::Near };
+    let p_specs = [Spec { window: if shared_source { None } else { top_cont }, net: "VDDH", stand: first.matched() }, node];
+    let p_outer = mos::place_columns(c, r, outer.1, x + nor_shift(outer, inner), p_y0, &p_specs)?;
+    let p_specs = [node, Spec { window: Some((p_y0, p_y1)), net: out, stand: last.matched() }];
+    let p_inner = mos::place_columns(c, r, inner.1, p_outer.columns[1].x0 - r.act_enc_cnt, p_y0, &p_specs)?;
+
+    // Gate over gate
+    let mut bridges = vec![];
+    for (n, p, pair) in [(&n_outer, &p_outer, outer), (&n_inner, &p_inner, inner)] {
+        let (ng, pg) = (n.gates[0], p.gates[0]);
+        let (x0, x1) = (ng.x0.max(pg.x0), ng.x1.min(pg.x1));
+        if x1 - x0 < r.poly_width {
+            return fail!("{name}: X{}'s gate drifts from X{}'s; they overlap by {} nm, under Gat_a", pair.1.name, pair.0.name, x1 - x0);
+        }
+        let bridge = Rect::new(x0, ng.y1 - r.endcap, x1, pg.y0 + r.endcap);
+        poly(c, bridge);
+        bridges.push(bridge);
+    }
+
+    // Sources to the rails
+    if !shared_source {
+        to_vss(c, &n_outer.columns[0]);
+        to_vddh(c, t, &p_outer.columns[0]);
+    }
+    to_vss(c, &n_inner.columns[1]);
+
+    // Output: across the inner gate, then up the track nearest the PMOS drain, or the first one right
+    // of it that leaves M1_b to a contact centred on the inner bridge. Where the strip misses the
+    // drain, Metal1 the drain's height joins them, since a thinner jog leaves a notch under M1_b.
+    let (nd, pd) = (m1(&n_outer.columns[1]), m1(&p_inner.columns[1]));
+    let half = t.landing();
+    let centre = (bridges[1].x0 + bridges[1].x1) / 2;
+    let clear = centre + r.cnt / 2 + r.m1_endcap + r.m1_space + half;
+    let track = t.track_near((pd.x0 + pd.x1) / 2);
+    let track = if track >= clear { track } else { t.m2_offset + (clear - t.m2_offset + t.m2_pitch - 1).div_euclid(t.m2_pitch) * t.m2_pitch };
+    let (sx0, sx1) = strip_x(t, track, (track, track));
+    let across = Rect::new(nd.x0, nd.y0, sx1, nd.y0 + r.m1_width);
+    let strip = Rect::new(sx0, nd.y0, sx1, pd.y1);
+    c.metal(out, "Metal1", across);
+    c.metal(out, "Metal1", strip);
+    if sx0 >= pd.x1 {
+        c.metal(out, "Metal1", Rect::new(pd.x0, pd.y0, sx1, pd.y1));
+    }
+    Ok(Nor { n: (n_outer, n_inner), p: (p_outer, p_inner), bridges: (bridges[0], bridges[1]), across, out: strip, track })
 }
 
 pub(crate) fn expect_kind(cell: &str, dev: &schematic::Device, kind: Kind) -> Result<()> {

@@ -2,7 +2,7 @@ use geom::{fail, Cell, Class, Direction, Point, PortUse, Rect, Result};
 
 use crate::island::island;
 use crate::mos::{self, Kind};
-use crate::stages::{buffer, buffer_drift, expect_kind, finish, input, inverter, m1, nearest_track, new_cell, pmos_y0, poly, poly_contact, small_inverter, strip_x, to_vddh, to_vss};
+use crate::stages::{buffer, buffer_drift, expect_kind, finish, input, inverter, m1, nearest_track, new_cell, nor, nor_shift, pmos_y0, poly, poly_contact, small_inverter, small_nmos, small_pmos, strip_x, to_vddh, to_vss};
 use crate::template::up5;
 use crate::Ctx;
 
@@ -247,6 +247,131 @@ pub(crate) fn hv_tie(ctx: &Ctx) -> Result<Cell> {
     let y = up5((hi.y0.max(lo.y0) + hi.y1.min(lo.y1)) / 2);
     c.label("HI", "Metal1", Point::new(hi_track, y))?;
     c.label("LO", "Metal1", Point::new(lo_track, y))?;
+    t.frame(&mut c)?;
+    Ok(c)
+}
+
+/// iso_lo_x1: Y = A & !ISO on VDDH. A small inverter gives A_N, and on its source column a NOR of
+/// ISO (outer, its PMOS at VDDH) and A_N (inner, its PMOS at Y). A_N runs from the inverter's drains
+/// over ISO's gate to a contact on A_N's bridge above Y's Metal1; A and ISO take contacts on their
+/// bridges above A_N, on strips up to M1_b under the shared VDDH column.
+pub(crate) fn iso_lo_x1(ctx: &Ctx) -> Result<Cell> {
+    let (t, r) = (&ctx.tpl, &ctx.tpl.rules);
+    let name = "iso_lo_x1";
+    let s = ctx.schematic(name)?;
+    let (in_n, in_p) = (s.device("in_n")?, s.device("in_p")?);
+    let (n_a, n_iso, p_iso, p_a) = (s.device("n_a")?, s.device("n_iso")?, s.device("p_iso")?, s.device("p_a")?);
+    for (dev, kind) in [(in_n, Kind::HvNmos), (n_a, Kind::HvNmos), (n_iso, Kind::HvNmos), (in_p, Kind::HvPmos), (p_a, Kind::HvPmos), (p_iso, Kind::HvPmos)] {
+        expect_kind(name, dev, kind)?;
+    }
+    if in_n.ng != 1 || in_p.ng != 1 {
+        return fail!("{name}: the generator draws Xin_n and Xin_p in one finger each");
+    }
+
+    // Gates and the series PMOS as the layout joins them
+    let a_n = in_n.nets[0].as_str();
+    for (dev, pin, net, part) in [(in_n, 1, "A", "gate"), (in_p, 1, "A", "gate"), (in_p, 0, a_n, "drain"), (n_a, 1, a_n, "gate"), (p_a, 1, a_n, "gate"), (n_iso, 1, "ISO", "gate"), (p_iso, 1, "ISO", "gate"), (p_iso, 2, "VDDH", "source"), (p_a, 0, "Y", "drain")] {
+        if !dev.nets[pin].eq_ignore_ascii_case(net) {
+            return fail!("{name}: X{} has its {part} on {}, where the layout draws {net}", dev.name, dev.nets[pin]);
+        }
+    }
+
+    let mut c = Cell::new(name, t.site, t.h);
+    c.port("A", Direction::Input, PortUse::Signal);
+    c.port("ISO", Direction::Input, PortUse::Signal);
+    c.port("Y", Direction::Output, PortUse::Signal);
+    c.port("VDDH", Direction::Inout, PortUse::Power);
+    c.port("VSS", Direction::Inout, PortUse::Ground);
+
+    // Small NMOS, the NOR on its source column, then the small PMOS, each Activ NW_c1 inside the band
+    let (outer, inner) = ((n_iso, p_iso), (n_a, p_a));
+    let x = t.pactiv_side + (in_p.l - in_n.l - nor_shift(outer, inner)).max(0);
+    let (mn, source) = small_nmos(&mut c, t, in_n, x, a_n)?;
+    let stage = nor(&mut c, t, outer, inner, mn.columns[1].x0 - r.act_enc_cnt, "Y", true)?;
+    let (mp, bridge) = small_pmos(&mut c, t, (in_n, in_p), (&mn, source), (&stage.n.0, &stage.p.0), a_n)?;
+    let right = stage.n.1.activ.x1.max(stage.p.1.activ.x1) + t.pactiv_side;
+    c.width = (right.max(stage.out.x1 + r.m1_space / 2) + t.site - 1) / t.site * t.site;
+
+    // A_N: a contact on the inner bridge, Cnt_e above the NOR's NMOS and M1_b above Y's Metal1,
+    // joined to both drains over ISO's gate
+    let y_top = m1(&stage.n.0.columns[1]).y1.max(stage.across.y1);
+    let y = (stage.n.0.activ.y1.max(stage.n.1.activ.y1) + r.polycnt_to_act).max(y_top + r.m1_space);
+    let inner_bridge = stage.bridges.1;
+    let (cont, pad) = poly_contact(&mut c, t, (inner_bridge.x0 + inner_bridge.x1 - r.cnt) / 2 / 5 * 5, y);
+    if stage.out.x0 - (cont.x1 + r.m1_endcap) < r.m1_space {
+        return fail!("{name}: {a_n}'s contact is closer than M1_b to Y's strip");
+    }
+    if pad.x0 - stage.bridges.0.x1 < r.poly_space {
+        return fail!("{name}: {a_n}'s contact is closer than Gat_b to ISO's gate");
+    }
+    let (nd, pd) = (m1(&mn.columns[0]), m1(&mp.columns[0]));
+    let across = Rect::new(nd.x0.min(pd.x0), cont.y0, cont.x1 + r.m1_endcap, cont.y1);
+    c.metal(a_n, "Metal1", Rect::new(nd.x0, nd.y0, nd.x1, cont.y1));
+    c.metal(a_n, "Metal1", Rect::new(pd.x0, cont.y0, pd.x1, pd.y1));
+    c.metal(a_n, "Metal1", across);
+
+    // A: a contact on the small bridge midway between A_N and the PMOS, or lower where its pad would
+    // come closer than Gat_b to the PMOS gate, on the first Metal2 track clear of A_N's drains and
+    // Gat_b short of ISO's gate
+    let half = t.landing();
+    let tracks = t.m2_tracks(c.width);
+    let a_n_right = nd.x1.max(pd.x1);
+    let Some(&a_track) = tracks.iter().find(|&&x| x - half >= a_n_right + r.m1_space) else {
+        return fail!("{name}: no Metal2 track lies M1_b clear of {a_n}'s drains");
+    };
+    let iso_gate = stage.n.0.gates[0].x0.min(stage.p.0.gates[0].x0);
+    let below_pmos = mp.gates[0].y0 - r.poly_space - r.poly_enc_cnt - r.cnt;
+    let pin_y = up5((across.y1 + mp.activ.y0 - r.cnt) / 2).min(below_pmos);
+    let (a_cont, a_pad) = poly_contact(&mut c, t, (a_track - r.cnt / 2).min(iso_gate - r.poly_space - r.poly_enc_cnt - r.cnt), pin_y);
+    if a_pad.x0 > bridge.x1 {
+        poly(&mut c, Rect::new(bridge.x0, a_pad.y0, a_pad.x0, a_pad.y1));
+    }
+    let (ax0, ax1) = strip_x(t, a_track, (a_cont.x0 - r.m1_endcap, a_cont.x1 + r.m1_endcap));
+    if ax0 - a_n_right < r.m1_space {
+        return fail!("{name}: the A strip is closer than M1_b to {a_n}'s drains");
+    }
+
+    // ISO: a contact at A's contact's height on the next track, or right of it by as much as Gat_b
+    // from A's pad asks, on GatPoly out to the outer bridge where it misses it
+    let Some(&iso_track) = tracks.iter().find(|&&x| x - half >= ax1 + r.m1_space) else {
+        return fail!("{name}: no Metal2 track lies M1_b clear of the A strip");
+    };
+    let outer_bridge = stage.bridges.0;
+    let iso_x = (iso_track - r.cnt / 2).max(a_pad.x1 + r.poly_space + r.poly_enc_cnt);
+    let (iso_cont, iso_pad) = poly_contact(&mut c, t, iso_x, pin_y);
+    if iso_pad.x1 < outer_bridge.x0 {
+        poly(&mut c, Rect::new(iso_pad.x1, iso_pad.y0, outer_bridge.x0, iso_pad.y1));
+    } else if iso_pad.x0 > outer_bridge.x1 {
+        poly(&mut c, Rect::new(outer_bridge.x1, iso_pad.y0, iso_pad.x0, iso_pad.y1));
+    }
+    if inner_bridge.x0.min(pad.x0) - iso_pad.x1.max(outer_bridge.x1) < r.poly_space {
+        return fail!("{name}: ISO's gate contact is closer than Gat_b to {a_n}'s gate");
+    }
+
+    // Both strips from M1_b above A_N to M1_b under the VDDH column
+    let top = m1(&mp.columns[1]).y0 - r.m1_space;
+    let a = Rect::new(ax0, across.y1 + r.m1_space, ax1, top);
+    let (ix0, ix1) = strip_x(t, iso_track, (iso_cont.x0 - r.m1_endcap, iso_cont.x1 + r.m1_endcap));
+    let iso = Rect::new(ix0, a.y0, ix1, top);
+    for (strip, contact, net) in [(a, a_cont, "A"), (iso, iso_cont, "ISO")] {
+        if strip.y1 < contact.y1 + r.m1_endcap || strip.y0 > contact.y0 - r.m1_endcap {
+            return fail!("{name}: the {net} strip does not cover its gate contact with M1_c1");
+        }
+        if contact.y0 - stage.n.0.activ.y1.max(mn.activ.y1) < r.polycnt_to_act || mp.activ.y0 - contact.y1 < r.polycnt_to_act {
+            return fail!("{name}: {net}'s gate contact is closer than Cnt_e to Activ");
+        }
+    }
+    if stage.out.x0 - iso.x1 < r.m1_space {
+        return fail!("{name}: the ISO strip is closer than M1_b to Y's strip");
+    }
+    c.metal("A", "Metal1", a);
+    c.metal("ISO", "Metal1", iso);
+
+    // Labels at the contacts' height
+    let label_y = a_cont.center().y;
+    c.label("A", "Metal1", Point::new(a_track, label_y))?;
+    c.label("ISO", "Metal1", Point::new(iso_track, label_y))?;
+    c.label("Y", "Metal1", Point::new(stage.track, label_y))?;
     t.frame(&mut c)?;
     Ok(c)
 }

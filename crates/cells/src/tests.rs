@@ -353,6 +353,97 @@ fn hv_tie_keeps_its_gates_apart() {
     }
 }
 
+/// iso_lo_x1 stands on VDDH alone, eight sites at the schematic's sizes.
+#[test]
+fn iso_lo_x1_is_drawn_on_vddh_alone_and_keeps_the_template() {
+    let drawn = |sets: &[&str]| {
+        let ctx = with(sets);
+        let c = generate(&ctx, "iso_lo_x1").unwrap_or_else(|e| panic!("{sets:?}: {e}")).pop().unwrap();
+        assert_eq!(conform::breaches(&c, &ctx.tpl), Vec::<String>::new(), "{sets:?}");
+        let ports: Vec<&str> = c.ports.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(ports, ["A", "ISO", "Y", "VDDH", "VSS"], "{sets:?}");
+        assert_eq!(c.on_layer("NWell.drawing").count(), 1, "{sets:?}");
+        assert_eq!(c.on_layer("ThickGateOx.drawing").count(), 1, "{sets:?}");
+        c
+    };
+    assert_eq!(drawn(&[]).width, 8 * ctx().tpl.site);
+    // Longer gates push A_N's bridge past Y's nearest track or shift the PMOS off ISO's; narrow
+    // NMOS fingers step their sources
+    let variants: [&[&str]; 8] = [
+        &["n_a.l=0.80u"],
+        &["p_a.l=0.80u"],
+        &["in_p.l=0.80u"],
+        &["n_iso.l=0.80u", "p_iso.l=0.80u"],
+        &["n_iso.w=0.30u", "n_a.w=0.30u"],
+        &["n_iso.w=1.76u", "n_a.w=1.76u"],
+        &["p_iso.w=0.30u", "p_a.w=0.30u"],
+        &["in_n.w=0.30u"],
+    ];
+    for sets in variants {
+        drawn(sets);
+    }
+}
+
+/// The NMOS stand in parallel on one output column under a Y pin; the PMOS in series on one Activ,
+/// with no contact on the node between their gates.
+#[test]
+fn iso_lo_x1_shares_the_output_column_and_the_series_activ() {
+    let ctx = ctx();
+    let t = &ctx.tpl;
+    let c = generate(&ctx, "iso_lo_x1").unwrap().pop().unwrap();
+    let gates = |y: i64| {
+        let mut found: Vec<Rect> = c.on_layer("GatPoly.drawing").map(|s| s.bbox()).filter(|g| g.y0 < y && y < g.y1 && g.height() > 1000).collect();
+        found.sort_by_key(|g| g.x0);
+        found
+    };
+    let conts: Vec<Rect> = c.on_layer("Cont.drawing").map(|s| s.bbox()).collect();
+    let between = |a: &Rect, b: &Rect, y: (i64, i64)| conts.iter().filter(|k| k.x0 >= a.x1 && k.x1 <= b.x0 && k.y0 >= y.0 && k.y1 <= y.1).copied().collect::<Vec<Rect>>();
+
+    // in_n, n_iso, n_a; in_p, p_iso, p_a
+    let nmos = gates(t.nactiv_y0 + 100);
+    let pmos = gates(t.pactiv_y1 - 100);
+    assert_eq!((nmos.len(), pmos.len()), (3, 3), "{nmos:?} {pmos:?}");
+    let output = between(&nmos[1], &nmos[2], (t.nactiv_y0, t.nactiv_y1));
+    assert!(!output.is_empty());
+    let y_pins: Vec<Rect> = c.pins.iter().filter(|p| p.net == "Y").map(|p| p.rect).collect();
+    for k in &output {
+        assert!(y_pins.iter().any(|p| p.x0 <= k.x0 && k.x1 <= p.x1 && p.y0 <= k.y0 && k.y1 <= p.y1), "{k:?} under no Y pin");
+    }
+    assert_eq!(between(&pmos[1], &pmos[2], (t.pactiv_y0, t.pactiv_y1)), vec![]);
+    let band: Vec<Rect> = c.on_layer("Activ.drawing").map(|s| s.bbox()).filter(|a| a.y1 == t.pactiv_y1).collect();
+    for x in (pmos[1].x1..=pmos[2].x0).step_by(5) {
+        assert!(band.iter().any(|a| a.x0 <= x && x <= a.x1), "no Activ at x = {x} nm between the series gates");
+    }
+}
+
+#[test]
+fn iso_lo_x1_refuses_a_schematic_without_a_device() {
+    for device in ["Xin_p", "Xn_a", "Xn_iso", "Xp_iso"] {
+        let e = edited("iso_lo_x1", "iso_missing", |text| text.lines().filter(|l| !l.starts_with(&format!("{device} "))).collect::<Vec<&str>>().join("\n")).unwrap_err();
+        assert!(e.0.contains(&format!("the schematic of iso_lo_x1 has no device {device}")), "{device}: {e}");
+    }
+}
+
+/// The band holds 0.94 um of P+ Activ; one 5 nm step more in any PMOS is refused, naming it.
+#[test]
+fn iso_lo_x1_refuses_a_pmos_wider_than_the_band() {
+    for device in ["in_p", "p_iso", "p_a"] {
+        assert!(generate(&with(&[&format!("{device}.w=0.94u")]), "iso_lo_x1").is_ok(), "{device}");
+        let e = generate(&with(&[&format!("{device}.w=0.945u")]), "iso_lo_x1").unwrap_err();
+        assert!(e.0.contains(&format!("X{device} w = 945 nm does not fit in the band (P+ Activ y 3300 to 4240)")), "{device}: {e}");
+    }
+    let e = generate(&with(&["p_a.w=0.90u"]), "iso_lo_x1").unwrap_err();
+    assert!(e.0.contains("Xp_iso and Xp_a need one width"), "{e}");
+}
+
+/// ISO's PMOS stands at VDDH and A_N's at Y; a schematic with the two swapped is refused.
+#[test]
+fn iso_lo_x1_refuses_its_series_pmos_swapped() {
+    let swapped = |text: &str| text.replace("Xp_iso S ISO VDDH VDDH", "Xp_iso Y ISO S VDDH").replace("Xp_a Y A_N S VDDH", "Xp_a S A_N VDDH VDDH");
+    let e = edited("iso_lo_x1", "iso_swapped", swapped).unwrap_err();
+    assert!(e.0.contains("Xp_iso has its source on S, where the layout draws VDDH"), "{e}");
+}
+
 /// Pull-ups longer than the pull-downs move m2 right; shorter ones move m1 right instead, so the
 /// NMOS stay where they stood.
 #[test]
@@ -520,18 +611,22 @@ fn ls_lh_cm_x1_draws_pull_downs_of_one_to_three_fingers() {
     assert!(e.0.contains("m1 and m2 in one"), "{e}");
 }
 
-/// ls_lh_cm_x1 drawn from its schematic as edited by `edit`, in a folder of its own.
-fn mirror_edited(folder: &str, edit: impl Fn(&str) -> String) -> Result<Vec<Cell>> {
+/// A cell drawn from its schematic as edited by `edit`, in a folder of its own.
+fn edited(cell: &str, folder: &str, edit: impl Fn(&str) -> String) -> Result<Vec<Cell>> {
     let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
-    let text = std::fs::read_to_string(root.join("cells/ls_lh_cm_x1.spice")).unwrap();
+    let text = std::fs::read_to_string(root.join(format!("cells/{cell}.spice"))).unwrap();
     let edited = edit(&text);
     assert_ne!(edited, text);
     let dir = std::env::temp_dir().join(format!("drcells_{folder}_{}", std::process::id()));
     std::fs::create_dir_all(&dir).unwrap();
-    std::fs::write(dir.join("ls_lh_cm_x1.spice"), edited).unwrap();
-    let drawn = generate(&Ctx::new(Tech::load(&root.join("tech/sg13g2.toml")).unwrap(), dir.clone(), vec![]).unwrap(), "ls_lh_cm_x1");
+    std::fs::write(dir.join(format!("{cell}.spice")), edited).unwrap();
+    let drawn = generate(&Ctx::new(Tech::load(&root.join("tech/sg13g2.toml")).unwrap(), dir.clone(), vec![]).unwrap(), cell);
     std::fs::remove_dir_all(&dir).unwrap();
     drawn
+}
+
+fn mirror_edited(folder: &str, edit: impl Fn(&str) -> String) -> Result<Vec<Cell>> {
+    edited("ls_lh_cm_x1", folder, edit)
 }
 
 #[test]
