@@ -1,4 +1,5 @@
 pub mod conform;
+pub mod down_shifter;
 pub mod island;
 pub mod lef;
 pub mod mos;
@@ -17,7 +18,7 @@ use template::Template;
 use template_cells::{hv_buf_x2, hv_fill, hv_inv_x1, hv_tap, hv_tie};
 
 /// Every cell the generators draw, in library order.
-pub const NAMES: &[&str] = &["hv_inv_x1", "hv_tap", "hv_fill", "hv_buf_x2", "hv_tie", "ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4", "ls_lh_cm_x1"];
+pub const NAMES: &[&str] = &["hv_inv_x1", "hv_tap", "hv_fill", "hv_buf_x2", "hv_tie", "ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4", "ls_lh_cm_x1", "ls_hl_x1"];
 
 /// The template's island test cells, drawn from schematics of their own (tests/cases/island).
 pub const TEST_NAMES: &[&str] = &["island_lv_test", "island_hv_test"];
@@ -60,6 +61,7 @@ pub fn generate(ctx: &Ctx, name: &str) -> Result<Vec<Cell>> {
         "ls_lh_cr_x1" => up_shifters::ls_lh_cr_x1(ctx)?,
         "ls_lh_cc_x4" => up_shifters::ls_lh_cc_x4(ctx)?,
         "ls_lh_cm_x1" => up_shifters::ls_lh_cm_x1(ctx)?,
+        "ls_hl_x1" => down_shifter::ls_hl_x1(ctx)?,
         "island_lv_test" => template_cells::input_test(ctx, name)?,
         "island_hv_test" => template_cells::island_test(ctx, name)?,
         "narrow_inv_least" | "narrow_inv_mid" => template_cells::hv_inv(ctx, name)?,

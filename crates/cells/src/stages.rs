@@ -399,11 +399,17 @@ pub(crate) fn new_cell(name: &str, t: &Template, signals: &[(&str, Direction)]) 
 /// Width from the rightmost Activ, the frame with the island column, and the VDDL pin strip on its
 /// track across the whole cell.
 pub(crate) fn finish(c: &mut Cell, t: &Template, right: i64, column: (i64, i64), hole: Option<Rect>, notch: Option<Rect>) -> Result<()> {
+    let holes: Vec<Rect> = hole.into_iter().collect();
+    finish_holes(c, t, right, column, &holes, notch)
+}
+
+/// The finish of `finish` with ThickGateOx open over each of `holes`, left to right.
+pub(crate) fn finish_holes(c: &mut Cell, t: &Template, right: i64, column: (i64, i64), holes: &[Rect], notch: Option<Rect>) -> Result<()> {
     let least = right.max(column.1 + t.remnant);
     c.width = (least + t.site - 1) / t.site * t.site;
     c.metal("VDDL", "Metal1", Rect::new(0, t.vddl.0, c.width, t.vddl.1));
     c.label("VDDL", "Metal1", Point::new(c.width / 2, (t.vddl.0 + t.vddl.1) / 2))?;
-    t.frame_with(c, Some(column), hole, notch)
+    t.frame_holes(c, Some(column), holes, notch)
 }
 
 /// Where an NMOS finger's channel lies in y.

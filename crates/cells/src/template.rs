@@ -35,6 +35,7 @@ pub struct Rules {
     pub nwell_enc_lv_p: i64, // NW_c
     pub nwell_enc_hv_tie: i64, // NW_e1
     pub nwell_enc_lv_tie: i64, // NW_e
+    pub tgo_enc_activ: i64,  // TGO_a
     pub tgo_to_activ: i64,   // TGO_b
     pub tgo_to_gate: i64,    // TGO_d
     pub act_extension: i64,  // Act_c
@@ -84,6 +85,7 @@ impl Rules {
             nwell_enc_lv_p: tech.rule_nm("NW_c")?,
             nwell_enc_hv_tie: tech.rule_nm("NW_e1")?,
             nwell_enc_lv_tie: tech.rule_nm("NW_e")?,
+            tgo_enc_activ: tech.rule_nm("TGO_a")?,
             tgo_to_activ: tech.rule_nm("TGO_b")?,
             tgo_to_gate: tech.rule_nm("TGO_d")?,
             act_extension: tech.rule_nm("Act_c")?,
@@ -229,6 +231,13 @@ impl Template {
     /// to H - e_nw, with the strip above it kept across the column, ThickGateOx open over `hole`,
     /// and the pSD band notched from its lower edge up to the top of `notch` over N+ Activ.
     pub fn frame_with(&self, cell: &mut Cell, column: Option<(i64, i64)>, hole: Option<Rect>, notch: Option<Rect>) -> Result<()> {
+        let holes: Vec<Rect> = hole.into_iter().collect();
+        self.frame_holes(cell, column, &holes, notch)
+    }
+
+    /// The frame of `frame_with` with ThickGateOx open over each of `holes`, which stand apart in x,
+    /// left to right.
+    pub fn frame_holes(&self, cell: &mut Cell, column: Option<(i64, i64)>, holes: &[Rect], notch: Option<Rect>) -> Result<()> {
         let w = cell.width;
         if w % self.site != 0 {
             return fail!("{}: width {w} nm is not a whole number of sites", cell.name);
@@ -272,13 +281,27 @@ impl Template {
         }
         let o = self.tgo_overhang;
         let oxide = Rect::new(-o, -o, w + o, self.h + o);
-        match hole {
-            None => cell.rect("ThickGateOx.drawing", oxide),
-            Some(h) => {
+        match holes {
+            [] => cell.rect("ThickGateOx.drawing", oxide),
+            [h] => {
                 cell.rect("ThickGateOx.drawing", Rect::new(oxide.x0, oxide.y0, oxide.x1, h.y0));
                 cell.rect("ThickGateOx.drawing", Rect::new(oxide.x0, h.y1, oxide.x1, oxide.y1));
                 cell.rect("ThickGateOx.drawing", Rect::new(oxide.x0, h.y0, h.x0, h.y1));
                 cell.rect("ThickGateOx.drawing", Rect::new(h.x1, h.y0, oxide.x1, h.y1));
+            }
+            _ => {
+                if let Some(pair) = holes.windows(2).find(|p| p[1].x0 - p[0].x1 < self.rules.tgo_width) {
+                    return fail!("{}: the ThickGateOx between holes at x = {} and {} nm is narrower than TGO_f", cell.name, pair[0].x1, pair[1].x0);
+                }
+                // Full-height columns beside the holes, the oxide under and over each
+                let mut x = oxide.x0;
+                for h in holes {
+                    cell.rect("ThickGateOx.drawing", Rect::new(x, oxide.y0, h.x0, oxide.y1));
+                    cell.rect("ThickGateOx.drawing", Rect::new(h.x0, oxide.y0, h.x1, h.y0));
+                    cell.rect("ThickGateOx.drawing", Rect::new(h.x0, h.y1, h.x1, oxide.y1));
+                    x = h.x1;
+                }
+                cell.rect("ThickGateOx.drawing", Rect::new(x, oxide.y0, oxide.x1, oxide.y1));
             }
         }
         cell.rect("prBoundary.boundary", Rect::new(0, 0, w, self.h));

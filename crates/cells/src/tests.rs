@@ -713,3 +713,131 @@ fn a_narrow_output_on_m2s_shared_column_keeps_gat_d_from_m2s_gate() {
         }
     }
 }
+
+// LS_HL_X1
+
+/// ls_hl_x1 drawn from its schematic with each line that starts with a key rewritten by its edit, in
+/// a folder of its own.
+fn hl_edited(folder: &str, edits: &[(&str, &str, &str)]) -> Result<Cell> {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+    let text = std::fs::read_to_string(root.join("cells/ls_hl_x1.spice")).unwrap();
+    let lines: Vec<String> = text
+        .lines()
+        .map(|line| match edits.iter().find(|(key, _, _)| line.starts_with(key)) {
+            Some((_, from, to)) => line.replace(from, to),
+            None => line.to_string(),
+        })
+        .collect();
+    let dir = std::env::temp_dir().join(format!("drcells_{folder}_{}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    std::fs::write(dir.join("ls_hl_x1.spice"), lines.join("\n")).unwrap();
+    let drawn = generate(&Ctx::new(Tech::load(&root.join("tech/sg13g2.toml")).unwrap(), dir.clone(), vec![]).unwrap(), "ls_hl_x1");
+    std::fs::remove_dir_all(&dir).unwrap();
+    Ok(drawn?.pop().unwrap())
+}
+
+/// Whether the rectangles cover r whole.
+fn covered(r: &Rect, by: &[Rect]) -> bool {
+    let mut xs: Vec<i64> = by.iter().flat_map(|b| [b.x0, b.x1]).filter(|x| r.x0 < *x && *x < r.x1).chain([r.x0, r.x1]).collect();
+    let mut ys: Vec<i64> = by.iter().flat_map(|b| [b.y0, b.y1]).filter(|y| r.y0 < *y && *y < r.y1).chain([r.y0, r.y1]).collect();
+    xs.sort();
+    ys.sort();
+    xs.dedup();
+    ys.dedup();
+    xs.windows(2).all(|x| {
+        ys.windows(2).all(|y| {
+            let (cx, cy) = (x[0] + x[1], y[0] + y[1]);
+            by.iter().any(|b| 2 * b.x0 <= cx && cx <= 2 * b.x1 && 2 * b.y0 <= cy && cy <= 2 * b.y1)
+        })
+    })
+}
+
+#[test]
+fn an_in_p_finger_one_step_over_0_48_um_and_six_fingers_are_refused() {
+    drawn_with("ls_hl_x1", &["in_p.w=2.40u".into(), "in_p.ng=5".into()]).unwrap();
+    let e = drawn_with("ls_hl_x1", &["in_p.w=1.94u".into(), "in_p.ng=4".into()]).unwrap_err();
+    assert!(e.0.contains("Xin_p has fingers of 485 nm") && e.0.contains("sg13_hv_pmos finger in the VDDL island is at most 480 nm"), "{e}");
+    let e = drawn_with("ls_hl_x1", &["in_p.w=2.88u".into(), "in_p.ng=6".into()]).unwrap_err();
+    assert!(e.0.contains("Xin_p has 6 fingers") && e.0.contains("one to 5"), "{e}");
+}
+
+/// in_n from the kit's least width through the gap between the row's two NMOS finger forms to
+/// 1.76 um, out_n from 0.30 to 1.29 um, out_p from 0.30 to 1.10 um; one step past each end is
+/// refused, naming the device and the bound.
+#[test]
+fn ls_hl_x1_draws_its_size_range_and_refuses_one_step_past_it() {
+    for w in ["0.30u", "0.65u", "0.98u", "0.985u", "1.00u", "1.075u", "1.08u", "1.76u"] {
+        drawn_with("ls_hl_x1", &[format!("in_n.w={w}")]).unwrap_or_else(|e| panic!("in_n {w}: {e}"));
+    }
+    for (device, least, most) in [("out_n", "0.30u", "1.29u"), ("out_p", "0.30u", "1.10u")] {
+        for w in [least, "0.50u", "1.00u", most] {
+            drawn_with("ls_hl_x1", &[format!("{device}.w={w}")]).unwrap_or_else(|e| panic!("{device} {w}: {e}"));
+        }
+    }
+    for (set, says) in [
+        ("in_n.w=0.295u", "Xin_n w = 295 nm; the generator draws a sg13_hv_nmos in_n from 300 to 1760 nm"),
+        ("in_n.w=1.765u", "Xin_n w = 1765 nm; the generator draws a sg13_hv_nmos in_n from 300 to 1760 nm"),
+        ("out_n.w=0.295u", "Xout_n w = 295 nm; the generator draws it from 300 to 1290 nm"),
+        ("out_n.w=1.295u", "Xout_n w = 1295 nm; the generator draws it from 300 to 1290 nm"),
+        ("out_p.w=0.295u", "Xout_p w = 295 nm; the island draws it from 300 to 1100 nm"),
+        ("out_p.w=1.105u", "Xout_p w = 1105 nm; the island draws it from 300 to 1100 nm"),
+        ("in_n.ng=2", "Xin_n has 2 fingers; the generator draws it in one"),
+    ] {
+        let e = drawn_with("ls_hl_x1", &[set.to_string()]).unwrap_err();
+        assert!(e.0.contains(says), "{set}: {e}");
+    }
+}
+
+/// The cell is as wide as the island column and the band's side remnants need, to the next site,
+/// the island starting NW_b1 from the left remnant: 17, 19, 21, 22 and 24 sites for one to five
+/// fingers of in_p.
+#[test]
+fn ls_hl_x1_is_as_narrow_as_its_island_column() {
+    let t = ctx().tpl;
+    for (fingers, sites) in [(1, 17), (2, 19), (3, 21), (4, 22), (5, 24)] {
+        let sets = [format!("in_p.w={:.2}u", 0.48 * fingers as f64), format!("in_p.ng={fingers}"), "in_p.l=0.40u".into(), "in_n.w=0.65u".into(), "in_n.l=0.45u".into(), "out_p.l=0.13u".into()];
+        let c = drawn_with("ls_hl_x1", &sets).unwrap_or_else(|e| panic!("{fingers} fingers: {e}"));
+        let island = c.on_layer("NWell.drawing").map(|s| s.bbox()).find(|r| r.y0 < t.nwell_y0).unwrap();
+        assert_eq!(island.x0, t.remnant + t.nw_b1, "{fingers} fingers");
+        let least = island.x1 + t.nw_b1 + t.remnant;
+        assert_eq!(c.width, (least + t.site - 1) / t.site * t.site, "{fingers} fingers");
+        assert_eq!(c.width, sites * t.site, "{fingers} fingers");
+    }
+}
+
+/// Each input device stands in the oxide its model names, the output stage always in a hole: a
+/// thin channel keeps TGO_d from all ThickGateOx, a thick device's Activ lies TGO_a inside it. A thin
+/// in_n beside a thick in_p takes a hole of its own.
+#[test]
+fn ls_hl_x1_draws_each_input_device_in_the_oxide_its_model_names() {
+    let t = ctx().tpl;
+    let r = &t.rules;
+    for (folder, in_n, in_p, holes) in [
+        ("hl_hv", "sg13_hv_nmos", "sg13_hv_pmos", 1),
+        ("hl_lv", "sg13_lv_nmos", "sg13_lv_pmos", 1),
+        ("hl_lv_n", "sg13_lv_nmos", "sg13_hv_pmos", 2),
+        ("hl_lv_p", "sg13_hv_nmos", "sg13_lv_pmos", 1),
+    ] {
+        let edits = [("Xin_n ", "sg13_hv_nmos", in_n), ("Xin_p ", "sg13_hv_pmos", in_p)];
+        let c = hl_edited(folder, &edits).unwrap_or_else(|e| panic!("{in_n} {in_p}: {e}"));
+        assert_eq!(conform::breaches(&c, &t), Vec::<String>::new(), "{in_n} {in_p}");
+        let oxide: Vec<Rect> = c.on_layer("ThickGateOx.drawing").map(|s| s.bbox()).collect();
+        assert_eq!(oxide.len(), 1 + 3 * holes, "{in_n} {in_p}: {oxide:?}");
+        let activ: Vec<Rect> = c.on_layer("Activ.drawing").map(|s| s.bbox()).collect();
+        let (mut thick, mut thin) = (0, 0);
+        for gate in c.on_layer("GatPoly.drawing").map(|s| s.bbox()) {
+            let Some(own) = activ.iter().find(|a| a.x0 < gate.x0 && gate.x1 < a.x1 && gate.y0 < a.y0 && a.y1 < gate.y1) else { continue };
+            let channel = Rect::new(gate.x0, own.y0, gate.x1, own.y1);
+            let apart = channel.grown(r.tgo_to_gate);
+            if oxide.iter().all(|o| o.x1 <= apart.x0 || apart.x1 <= o.x0 || o.y1 <= apart.y0 || apart.y1 <= o.y0) {
+                thin += 1;
+            } else {
+                assert!(covered(&own.grown(r.tgo_enc_activ), &oxide), "{in_n} {in_p}: {own:?} neither thin nor under ThickGateOx");
+                thick += 1;
+            }
+        }
+        let fingers = ctx().schematic("ls_hl_x1").unwrap().device("in_p").unwrap().ng;
+        let thin_in = (in_n.contains("lv") as i64) + fingers * (in_p.contains("lv") as i64);
+        assert_eq!((thick, thin), (1 + fingers - thin_in, 2 + thin_in), "{in_n} {in_p}");
+    }
+}
