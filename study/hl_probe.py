@@ -26,14 +26,15 @@ def thick_then_thin(n_w, p_fingers, thin_n=0.50, thin_p=1.00):
         f"Xout_p Y A_N VDDL VDDL sg13_lv_pmos w={thin_p:.2f}u l=0.13u ng=1"])
 
 
-# A thick NMOS passes A up to a threshold under VDDL; a thin PMOS fed back from the next stage
-# restores the node to VDDL, and two thin inverters give Y = A
-def pass_then_thin(pass_w, keeper_l):
+# A thick NMOS with its gate on VDDL passes A up to a threshold under VDDL, a thin PMOS fed back
+# from the next stage restores the node to VDDL, and two thin inverters give Y = A. The middle
+# inverter is skewed low, since the passed level at sf is only a few hundred mV.
+def pass_then_thin(pass_w, keeper_l, mid_n=1.00, mid_p=0.30):
     return "\n".join([
-        f"Xpass M A VDDL VSS sg13_hv_nmos w={pass_w:.2f}u l=0.45u ng=1",
+        f"Xpass A VDDL M VSS sg13_hv_nmos w={pass_w:.2f}u l=0.45u ng=1",
         f"Xkeep M A_N VDDL VDDL sg13_lv_pmos w=0.15u l={keeper_l:.2f}u ng=1",
-        "Xmid_n A_N M VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1",
-        "Xmid_p A_N M VDDL VDDL sg13_lv_pmos w=1.00u l=0.13u ng=1",
+        f"Xmid_n A_N M VSS VSS sg13_lv_nmos w={mid_n:.2f}u l=0.13u ng=1",
+        f"Xmid_p A_N M VDDL VDDL sg13_lv_pmos w={mid_p:.2f}u l=0.13u ng=1",
         "Xout_n Y A_N VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1",
         "Xout_p Y A_N VDDL VDDL sg13_lv_pmos w=1.00u l=0.13u ng=1"])
 
@@ -43,13 +44,20 @@ CANDIDATES = {
     "thick_n108_p2x048": thick_then_thin(1.08, 2),
     "thick_n108_p3x048": thick_then_thin(1.08, 3),
     "thick_n108_p2x048_thin2x": thick_then_thin(1.08, 2, 1.00, 2.00),
+    "thick_n108_p4x048": thick_then_thin(1.08, 4),
+    "thick_n108_p5x048": thick_then_thin(1.08, 5),
+    "thick_n065_p4x048": thick_then_thin(0.65, 4),
+    "thick_n108_p4x048_skew": thick_then_thin(1.08, 4, 1.00, 1.00),
+    "thick_n065_p4x048_skew": thick_then_thin(0.65, 4, 1.00, 1.00),
+    "thick_n065_p3x048_skew": thick_then_thin(0.65, 3, 1.00, 1.00),
     "pass_w108_keep013": pass_then_thin(1.08, 0.13),
     "pass_w108_keep030": pass_then_thin(1.08, 0.30),
+    "pass_w216_keep030": pass_then_thin(2.16, 0.30),
 }
 
 BENCHES = ("edges", "stress")
-FIGURES = {"edges": ("rise_ns", "fall_ns", "worst_edge_ns"), "stress": ("thin_oxide_v", "thin_oxide_peak_v")}
-COLUMNS = ["candidate", "corner", "status", "rise_ns", "fall_ns", "worst_edge_ns", "thin_oxide_v", "thin_oxide_peak_v"]
+FIGURES = {"edges": ("rise_ns", "fall_ns", "worst_edge_ns", "vddl_energy_fj"), "stress": ("thin_oxide_v", "thin_oxide_peak_v")}
+COLUMNS = ["candidate", "corner", "status", "rise_ns", "fall_ns", "worst_edge_ns", "vddl_energy_fj", "thin_oxide_v", "thin_oxide_peak_v"]
 
 
 def netlist(body):

@@ -24,8 +24,9 @@ def test_a_bench_that_prints_no_edge_is_a_failed_point(tmp_path, monkeypatch):
     monkeypatch.setattr(probe.subprocess, "run", lambda *args, **kwargs: Done())
     corner = {"process": "tt", "temp": 25, "vdd": 3.3, "params": {"vddl": 1.2}}
     found = probe.run(("thick_n108_p1x048", "typ", corner, "edges"))
-    assert found == {"failed": "edges: no fall_ns, worst_edge_ns"}
-    Done.stdout = "rise_ns = 0.1\nfall_ns = 0.2\nworst_edge_ns = 0.2\n"
-    assert probe.run(("thick_n108_p1x048", "typ", corner, "edges")) == {"rise_ns": 0.1, "fall_ns": 0.2, "worst_edge_ns": 0.2}
+    assert found == {"failed": "edges: no fall_ns, worst_edge_ns, vddl_energy_fj"}
+    Done.stdout = "rise_ns = 0.1\nfall_ns = 0.2\nworst_edge_ns = 0.2\nvddl_energy_fj = 30.0\n"
+    assert probe.run(("thick_n108_p1x048", "typ", corner, "edges")) == {"rise_ns": 0.1, "fall_ns": 0.2, "worst_edge_ns": 0.2,
+                                                                         "vddl_energy_fj": 30.0}
     Done.returncode, Done.stderr = 1, "edges: ngspice exit code 1\n"
     assert probe.run(("thick_n108_p1x048", "typ", corner, "edges")) == {"failed": "edges: edges: ngspice exit code 1"}
