@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import importlib.util
 import re
 import sys
@@ -357,12 +358,22 @@ def measure(cell, header, netlist, folder, input_supply="vddl"):
     return found
 
 
+def arguments(argv):
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--input-supply", choices=SUPPLIES, default="vddl")
+    known, rest = parser.parse_known_args(argv)
+    args = vddl_min.arguments(
+        "supply currents and output of a level shifter in each supply state, and the charge that VDDL's "
+        "ramp draws from VDDH; --input-supply vddl|vdd names the supply that A swings to (vddl)", rest)
+    args.input_supply = known.input_supply
+    return args
+
+
 def main(argv=None):
-    args = vddl_min.arguments("supply currents and output of an up-shifter in each supply state, and "
-                              "the charge that VDDL's ramp draws from VDDH", argv)
+    args = arguments(argv)
 
     try:
-        found = measure(args.cell, args.header, args.netlist, args.dir)
+        found = measure(args.cell, args.header, args.netlist, args.dir, args.input_supply)
     except Failed as error:
         print(f"supply_states: {error}", file=sys.stderr)
         return 2

@@ -1,5 +1,6 @@
 import importlib.util
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -185,3 +186,37 @@ def test_the_mirror_current_at_its_dc_point_matches_the_held_transient(tmp_path)
     assert found["both_a0_i_vddh"] > 10e-6
     assert found["both_a0_i_vddh"] == pytest.approx(tail, rel=0.01)
     assert found["both_a1_i_vddh"] < 1e-3 * found["both_a0_i_vddh"]
+
+
+# A DOWN-SHIFTER'S INPUT
+
+def run_with(tmp_path, cell, netlist, *options, corner=TYP):
+    header = tmp_path / "header.spice"
+    header.write_text(kit.header(kit.corners()[corner]))
+    env = kit.environment(tmp_path / "spiceinit")
+    return subprocess.run([sys.executable, str(BENCH), cell, "--header", str(header), "--netlist", str(netlist),
+                           "--dir", str(tmp_path / "run"), *options], capture_output=True, text=True, env=env)
+
+
+# Y copies A, so Y in the held-high state reads the level that A was taken to, and VDDH's leak through
+# r_a1 with VDDL's through r_vddl add up in the worst state either way.
+@pytest.mark.parametrize("options, supply", [([], "vddl"), (["--input-supply", "vddl"], "vddl"),
+                                             (["--input-supply", "vdd"], "vdd")])
+def test_a_held_high_input_stands_at_the_named_supply(tmp_path, options, supply):
+    netlist = ideal(tmp_path, "ideal_supplies", r_a1=1e10, r_vddl=1e11)
+    found = printed(run_with(tmp_path, "ideal_case", netlist, *options))
+    corner = kit.corners()[TYP]
+    vddl = corner["params"]["vddl"]
+    level = {"vdd": VDDH, "vddl": vddl}[supply]
+    assert found["both_a1_v_y"] == pytest.approx(level, abs=1e-3)
+    assert found["both_a0_v_y"] == pytest.approx(0, abs=1e-3)
+    assert found["leak_worst_w"] == pytest.approx(VDDH ** 2 / 1e10 + vddl ** 2 / 1e11, rel=0.01)
+
+
+@pytest.mark.parametrize("options", [["--input-supply"], ["--input-supply", "vddh"], ["--input-supply", "VDD"],
+                                     ["--input-supply", ""], ["--input-supply=vdd/2"]])
+def test_a_missing_or_garbled_input_supply_fails(tmp_path, options):
+    done = run_with(tmp_path, "ideal_case", ideal(tmp_path, "ideal_supplies"), *options)
+    assert done.returncode == 2 and "--input-supply" in done.stderr
+    assert done.stdout == ""
+    assert not (tmp_path / "run").exists()
