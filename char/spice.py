@@ -41,20 +41,28 @@ def supplies_lines(volts):
     return [f"V{name.lower()} {name} 0 {value:.6g}" for name, value in volts.items()]
 
 
-def transient(cell, ports, header, netlist, volts, pin, swing, output, slew_ns, load_pf, tail_ns):
-    """One run: `pin` rises then falls over `swing` V; `output` carries load_pf. ngspice measures the
-    50 % times and integrates each supply's and the input's current over each edge's window; the
-    vectors are written for the second integration."""
+def transient(cell, ports, header, netlist, volts, pin, swing, output, slew_ns, load_pf, tail_ns, held=None,
+              moves=True, step_ps=STEP_PS):
+    """One run: `pin` rises then falls over `swing` V while the inputs in `held` sit at their levels;
+    `output` carries load_pf. ngspice measures the 50 % times and integrates each supply's and the
+    input's current over each edge's window; the vectors are written for the second integration.
+    Where the edges move no output, each window ends tail_ns after the input's 50 % point and the
+    output is not measured. The step is at most step_ps."""
+    held = held or {}
     rise, fall, stop = timeline(slew_ns)
     ramp = ramp_ns(slew_ns)
     vout = volts[output["power"]]
     nodes = " ".join("0" if port == "VSS" else port for port in ports)
-    lines = [f"* {cell}: {pin} rises and falls, slew {slew_ns} ns, load {load_pf} pF", *header_lines(header, netlist)]
+    title = f"* {cell}: {pin} rises and falls, slew {slew_ns} ns, load {load_pf} pF"
+    if held:
+        title += ", " + " ".join(f"{name}={value:.6g}" for name, value in held.items()) + " held"
+    lines = [title, *header_lines(header, netlist)]
     lines += supplies_lines(volts)
-    lines += [f"Vpin {pin} 0 PWL(0 0 {rise}n 0 {rise + ramp}n {swing:.6g} {fall}n {swing:.6g} {fall + ramp}n 0)",
-              f"Xdut {nodes} {cell}",
+    lines += [f"Vpin {pin} 0 PWL(0 0 {rise}n 0 {rise + ramp}n {swing:.6g} {fall}n {swing:.6g} {fall + ramp}n 0)"]
+    lines += [f"Vheld_{name} {name} 0 {value:.6g}" for name, value in held.items()]
+    lines += [f"Xdut {nodes} {cell}",
               f"Cload {output['name']} 0 {load_pf}p",
-              f".tran {STEP_PS / 10:g}p {stop}n 0 {STEP_PS:g}p",
+              f".tran {step_ps / 10:g}p {stop}n 0 {step_ps:g}p",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -62,12 +70,13 @@ def transient(cell, ports, header, netlist, volts, pin, swing, output, slew_ns, 
     out = output["name"].lower()
     currents = ["vpin"] + [f"v{name.lower()}" for name in volts]
     for edge, start, sense in (("r", rise, "rise"), ("f", fall, "fall")):
-        lines += [f"meas tran tin_{edge} when v({pin.lower()})={swing / 2:.6g} {sense}=1 td={start}n",
-                  f"meas tran tout_{edge} when v({out})={vout / 2:.6g} cross=1 td={start}n",
-                  f"meas tran lo_{edge} when v({out})={0.2 * vout:.6g} cross=1 td={start}n",
-                  f"meas tran hi_{edge} when v({out})={0.8 * vout:.6g} cross=1 td={start}n",
-                  f"let w0_{edge} = {start - OPEN_EARLY_NS}e-9",
-                  f"let w1_{edge} = tout_{edge} + {tail_ns}e-9",
+        lines += [f"meas tran tin_{edge} when v({pin.lower()})={swing / 2:.6g} {sense}=1 td={start}n"]
+        if moves:
+            lines += [f"meas tran tout_{edge} when v({out})={vout / 2:.6g} cross=1 td={start}n",
+                      f"meas tran lo_{edge} when v({out})={0.2 * vout:.6g} cross=1 td={start}n",
+                      f"meas tran hi_{edge} when v({out})={0.8 * vout:.6g} cross=1 td={start}n"]
+        lines += [f"let w0_{edge} = {start - OPEN_EARLY_NS}e-9",
+                  f"let w1_{edge} = {'tout' if moves else 'tin'}_{edge} + {tail_ns}e-9",
                   f"print w0_{edge} w1_{edge}"]
         lines += [f"meas tran q_{source}_{edge} integ i({source}) from=$&w0_{edge} to=$&w1_{edge}" for source in currents]
     lines += [f"wrdata data.txt v({pin.lower()}) v({out}) " + " ".join(f"i({source})" for source in currents),

@@ -122,8 +122,10 @@ budget, a flow step, an order of work or a document.
        no Liberty.
      - medium
      - The window ends a tail after the input's 50 % point, its energy on the input pin under a
-       ``when`` (Characterisation, section 2, rule 3); not in the characteriser yet.
-     - none yet: waits for the cell (open:cell:iso_lo_x1)
+       ``when`` (Characterisation, section 2, rule 3); its Liberty waits for the drawn cell
+       (open:cell:iso_lo_x1).
+     - tests/test_char.py (ideal_iso; iso_lo_x1's schematic with ISO = 1 against a deck of the
+       test's own)
    * - DR-17
      - A thick-oxide input inverter makes the up-shifters fall about four times slower than they
        rise.

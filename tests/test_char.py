@@ -73,7 +73,7 @@ def statics(typ, cell, entry, netlist, folder):
     jobs = [(cell, entry, corner, header, netlist, nodes, {pin: level}, Path(folder) / f"static_{int(state)}")
             for state, level in ((False, 0.0), (True, high))]
     with ThreadPoolExecutor(2) as pool:
-        return dict(zip((False, True), pool.map(characterise.static, jobs)))
+        return dict(zip(((False,), (True,)), pool.map(characterise.static, jobs)))
 
 
 def points(typ, cell, entries, netlist, pairs, folder):
@@ -89,7 +89,7 @@ def points(typ, cell, entries, netlist, pairs, folder):
 def energies(run, static, volts):
     """Edge energy of each supply on each input edge, static current taken off by state, in fJ."""
     found = {}
-    for edge, before, after in (("r", False, True), ("f", True, False)):
+    for edge, before, after in (("r", (False,), (True,)), ("f", (True,), (False,))):
         for name, value in volts.items():
             measured, _ = run[edge]["charges"][f"v{name.lower()}"]
             found[name, edge] = characterise.edge_energy(measured, value, static[before][name], static[after][name],
@@ -116,7 +116,8 @@ def ideal(typ, tmp_path_factory):
     pairs = [(grid["slews_ns"][i], grid["loads_pf"][j]) for i, j in keys]
     static = statics(typ, "ideal_gate", entry, IDEAL, folder)
     results = dict(zip(keys, points(typ, "ideal_gate", [entry] * len(keys), IDEAL, pairs, folder)))
-    figures = characterise.tables("ideal_gate", entry, typ[0], grid, results, static)
+    case, = characterise.cases(entry)
+    figures = characterise.tables("ideal_gate", entry, typ[0], grid, {case: results}, static)
     return grid, results, static, figures
 
 
@@ -132,7 +133,7 @@ def test_ideal_gate_edge_energy_is_the_charge_its_switches_pass(ideal):
 
 def test_ideal_gate_internal_energy_tables(ideal):
     grid, _, _, figures = ideal
-    energy = figures["energy"]
+    energy = figures["arcs"]["A"]["energy"]
     for i in range(len(grid["slews_ns"])):
         for j in range(len(grid["loads_pf"])):
             assert abs(energy["rise"]["VDDH"][i][j]) < 0.2e-3
@@ -142,27 +143,28 @@ def test_ideal_gate_internal_energy_tables(ideal):
 
 def test_ideal_gate_delay_is_one_pole_from_the_switch(ideal):
     grid, _, _, figures = ideal
-    assert figures["sense"] == "positive_unate"
+    arc = figures["arcs"]["A"]
+    assert arc["sense"] == "positive_unate"
     for i in range(len(grid["slews_ns"])):
         for j, load in enumerate(grid["loads_pf"]):
             tau_ns = load * 1e-12 * math.log(2) * 1e9
-            assert figures["delay"]["rise"][i][j] == pytest.approx(R_UP * tau_ns, rel=0.02)
-            assert figures["delay"]["fall"][i][j] == pytest.approx(R_DOWN * tau_ns, rel=0.02)
+            assert arc["delay"]["rise"][i][j] == pytest.approx(R_UP * tau_ns, rel=0.02)
+            assert arc["delay"]["fall"][i][j] == pytest.approx(R_DOWN * tau_ns, rel=0.02)
 
 
 def test_ideal_gate_pin_capacitance_is_its_capacitor(ideal):
     _, _, _, figures = ideal
-    assert figures["capacitance"]["rise"] == pytest.approx(C_PIN * 1e12, rel=0.03)
-    assert figures["capacitance"]["fall"] == pytest.approx(C_PIN * 1e12, rel=0.03)
+    assert figures["capacitance"]["A"]["rise"] == pytest.approx(C_PIN * 1e12, rel=0.03)
+    assert figures["capacitance"]["A"]["fall"] == pytest.approx(C_PIN * 1e12, rel=0.03)
 
 
 def test_ideal_gate_leaks_through_its_resistor_while_a_is_high(ideal):
     _, _, _, figures = ideal
     leakage = figures["leakage"]
-    assert leakage[True]["VDDL"] == pytest.approx(VDDL ** 2 / R_LEAK * 1e12, rel=0.01)
-    assert leakage[True]["VDDH"] < 1.0
-    assert leakage[False]["VDDH"] < 1.0 and leakage[False]["VDDL"] < 1.0
-    assert figures["worst_leakage"][0] is True
+    assert leakage[True,]["VDDL"] == pytest.approx(VDDL ** 2 / R_LEAK * 1e12, rel=0.01)
+    assert leakage[True,]["VDDH"] < 1.0
+    assert leakage[False,]["VDDH"] < 1.0 and leakage[False,]["VDDL"] < 1.0
+    assert figures["worst_leakage"][0] == (True,)
 
 
 # THE SHIFTER'S ENERGY WINDOW
@@ -359,19 +361,20 @@ def hand_results(off):
         for source in ("vvddh", "vvddl"):
             charges[source] = (charge[source, edge], charge[source, edge] * off.get((source, edge), 1.0))
         results[edge] = {"delay": 1e-10, "slew": 2e-10, "t_half": t_half, "window": window[edge], "charges": charges}
-    return {(0, 0): results}
+    return {("A", (), True): {(0, 0): results}}
 
 
 HAND_GRID = {"slews_ns": [0.06], "loads_pf": [0.004], "capacitance_at": [0, 0]}
-HAND_STATICS = {False: {"VDDH": 0.0, "VDDL": 0.0}, True: {"VDDH": 0.0, "VDDL": 0.0}}
+HAND_STATICS = {(False,): {"VDDH": 0.0, "VDDL": 0.0}, (True,): {"VDDH": 0.0, "VDDL": 0.0}}
 HAND_ENTRY = {"supplies": ["VDDH", "VDDL"], "inputs": {"A": "VDDL"},
               "outputs": {"Y": {"function": "A", "power": "VDDH"}}, "tail_ns": 3.0}
 
 
 def test_agreeing_integrals_make_tables():
     figures = characterise.tables("ideal_gate", HAND_ENTRY, kit.corners()[TYP], HAND_GRID, hand_results({}), HAND_STATICS)
-    assert abs(figures["energy"]["rise"]["VDDH"][0][0]) < 1e-9
-    assert figures["energy"]["rise"]["VDDL"][0][0] == pytest.approx(C_INT * VDDL ** 2 * 1e12, rel=1e-9)
+    energy = figures["arcs"]["A"]["energy"]
+    assert abs(energy["rise"]["VDDH"][0][0]) < 1e-9
+    assert energy["rise"]["VDDL"][0][0] == pytest.approx(C_INT * VDDL ** 2 * 1e12, rel=1e-9)
 
 
 @pytest.mark.parametrize("source", ["vvddh", "vvddl"])
@@ -400,7 +403,8 @@ CORNER = {"name": TYP, "temp": 25, "vdd": 3.3, "params": {"vddl": 1.2}}
 
 
 def made_figures(grid, cells):
-    """Figures of every cell with logic over its own loads, each entry telling its cell, slew and load apart."""
+    """Figures of every cell with logic over its own loads, each entry telling its cell, pin, state, slew and
+    load apart."""
     figures = {}
     for name, entry in cells.items():
         if "no_logic" in entry:
@@ -408,7 +412,6 @@ def made_figures(grid, cells):
         if "tie" in entry:
             figures[name] = {"leakage": {supply: 1.5 + s for s, supply in enumerate(entry["supplies"])}}
             continue
-        (pin, _), = entry["inputs"].items()
         (_, spec), = entry["outputs"].items()
         seed = 1 + sum(map(ord, name)) % 11
         slews, loads = range(len(grid["slews_ns"])), range(len(liberty.loads_of(grid, entry)))
@@ -416,17 +419,28 @@ def made_figures(grid, cells):
         def made(scale):
             return [[scale * seed * (1 + i) * (3 + 7 * j) / 17 for j in loads] for i in slews]
 
-        leakage = {state: {supply: (seed + 5 * state) / (3 + s) for s, supply in enumerate(entry["supplies"])}
-                   for state in (False, True)}
-        figures[name] = {
-            "sense": characterise.sense(spec["function"], pin),
-            "delay": {"rise": made(0.011), "fall": made(0.013)},
-            "slew": {"rise": made(0.007), "fall": made(0.005)},
-            "energy": {edge: {supply: made(scale / (2 + s)) for s, supply in enumerate(entry["supplies"])}
-                       for edge, scale in (("rise", 0.0003), ("fall", -0.00002))},
-            "capacitance": {"rise": 0.005 * seed / 3, "fall": 0.005 * seed / 7},
-            "leakage": leakage,
-            "worst_leakage": characterise.worst_state(list(leakage.items()))}
+        leakage = {state: {supply: (seed + 5 * int("".join(str(int(level)) for level in state), 2)) / (3 + s)
+                           for s, supply in enumerate(entry["supplies"])}
+                   for state in characterise.states(entry)}
+        found = {"arcs": {}, "hidden": {}, "capacitance": {}, "leakage": leakage,
+                 "worst_leakage": characterise.worst_state(list(leakage.items()))}
+        for pin, side, moves in characterise.cases(entry):
+            order = 1 + list(entry["inputs"]).index(pin)
+            if not moves:
+                found["hidden"].setdefault(pin, []).append({"side": side, "energy": {
+                    edge: {supply: [scale * seed * order * (1 + i) / (2 + s) for i in slews]
+                           for s, supply in enumerate(entry["supplies"])}
+                    for edge, scale in (("rise", 0.0005), ("fall", 0.0001))}})
+                continue
+            found["arcs"][pin] = {
+                "side": side,
+                "sense": characterise.sense(spec["function"], pin, side),
+                "delay": {"rise": made(0.011 * order), "fall": made(0.013 * order)},
+                "slew": {"rise": made(0.007 * order), "fall": made(0.005 * order)},
+                "energy": {edge: {supply: made(scale * order / (2 + s)) for s, supply in enumerate(entry["supplies"])}
+                           for edge, scale in (("rise", 0.0003), ("fall", -0.00002))}}
+            found["capacitance"][pin] = {"rise": 0.005 * seed * order / 3, "fall": 0.005 * seed * order / 7}
+        figures[name] = found
     return figures
 
 
@@ -525,7 +539,7 @@ def test_specify_reads_each_cell_at_the_nearest_point_of_its_own_index(cell, col
     row = grid["slews_ns"].index(0.06)
     for kind, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
         picked = specify.entry(library, "own_loads_first", cell, timing, kind)
-        assert picked == pytest.approx(figures[cell]["delay"][edge][row][column], rel=1e-5)
+        assert picked == pytest.approx(figures[cell]["arcs"]["A"]["delay"][edge][row][column], rel=1e-5)
 
 
 def test_tables_that_do_not_fit_the_cells_loads_fail():
@@ -614,23 +628,23 @@ def test_each_cell_runs_over_its_own_loads(typ, tmp_path, monkeypatch):
     loads = {}
 
     def point(job):
-        name, *_, load, folder = job
+        name, *_, load, folder, _ = job
         loads.setdefault(name, []).append(load)
-        results = hand_results({})[(0, 0)]
+        results = hand_results({})["A", (), True][(0, 0)]
         if folder.name == "s2_l0":
             results = {edge: dict(run, charges=dict(run["charges"], vpin=(2 * run["charges"]["vpin"][0],) * 2))
                        for edge, run in results.items()}
         return results
 
     monkeypatch.setattr(characterise, "point", point)
-    monkeypatch.setattr(characterise, "static", lambda job: dict(HAND_STATICS[False]))
+    monkeypatch.setattr(characterise, "static", lambda job: dict(HAND_STATICS[False,]))
     figures, count = characterise.characterise(cells, grid, corner, header, tmp_path, tmp_path / "runs", 1)
     slews = len(grid["slews_ns"])
     assert loads == {X4: X4_LOADS * slews, "ls_lh_cc_x1": GRID_LOADS * slews}
     assert count == 2 * (slews * 5 + 2)
     for name in cells:
-        assert [len(line) for line in figures[name]["delay"]["rise"]] == [5] * slews
-        assert figures[name]["capacitance"]["rise"] == pytest.approx(2 * C_PIN * 1e12)
+        assert [len(line) for line in figures[name]["arcs"]["A"]["delay"]["rise"]] == [5] * slews
+        assert figures[name]["capacitance"]["A"]["rise"] == pytest.approx(2 * C_PIN * 1e12)
 
 
 def test_the_ideal_gate_runs_at_its_own_load(typ, tmp_path):
@@ -639,8 +653,9 @@ def test_the_ideal_gate_runs_at_its_own_load(typ, tmp_path):
     figures, count = characterise.characterise(cells, grid, corner, header, CASES, tmp_path, 1)
     assert count == 3
     tau_ns = 0.008e-12 * math.log(2) * 1e9
-    assert figures["ideal_gate"]["delay"]["rise"] == [[pytest.approx(R_UP * tau_ns, rel=0.02)]]
-    assert figures["ideal_gate"]["delay"]["fall"] == [[pytest.approx(R_DOWN * tau_ns, rel=0.02)]]
+    delay = figures["ideal_gate"]["arcs"]["A"]["delay"]
+    assert delay["rise"] == [[pytest.approx(R_UP * tau_ns, rel=0.02)]]
+    assert delay["fall"] == [[pytest.approx(R_DOWN * tau_ns, rel=0.02)]]
 
 
 # TIES
@@ -819,3 +834,367 @@ def test_specify_leaves_the_view_of_a_written_tie_without_a_block(tmp_path):
     assert specify.main(["--lib", str(tmp_path / "typ.lib"), "--views", str(tmp_path / "cells")]) == 0
     assert (tmp_path / "cells" / "hv_tie.v").read_text() == view
     assert "specify" not in [line.strip() for line in view.splitlines()]
+
+
+# TWO INPUTS BY HAND
+
+IDEAL_ISO = CASES / "ideal_iso.spice"
+# ideal_iso.spice's defaults
+R_ISO_UP = 60e3 + 40e3
+R_ISO_DOWN = {"A": 75e3, "ISO": 150e3}
+C_OWN = {"A": 10e-15, "ISO": 4e-15}
+C_ISO_PIN = {"A": 5e-15, "ISO": 3e-15}
+IDEAL_ISO_CELLS = """
+[grid]
+slews_ns = [0.02, 0.15]
+loads_pf = [0.002, 0.004]
+capacitance_at = [1, 0]
+
+[[cell]]
+name = "ideal_iso"
+supplies = ["VDDH", "VDDL"]
+inputs = { A = "VDDH", ISO = "VDDH" }
+outputs = { Y = { function = "A & !ISO", power = "VDDH" } }
+isolation_enable = "ISO"
+tail_ns = 3.0
+"""
+
+
+@pytest.fixture(scope="module")
+def ideal_iso(typ, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ideal_iso")
+    (folder / "cells.toml").write_text(IDEAL_ISO_CELLS)
+    grid, cells = characterise.load_cells(folder / "cells.toml")
+    corner, header = typ
+    figures, count = characterise.characterise(cells, grid, corner, header, CASES, folder, 3)
+    return grid, cells, figures["ideal_iso"], count
+
+
+def test_ideal_iso_runs_each_arc_over_the_grid_and_each_held_edge_over_the_slews(ideal_iso):
+    _, _, _, count = ideal_iso
+    assert count == 2 * 2 * 2 + 2 * 2 + 4
+
+
+def test_ideal_iso_arcs_are_one_pole_from_their_switches(ideal_iso):
+    grid, _, figures, _ = ideal_iso
+    arcs = figures["arcs"]
+    assert {pin: (arc["side"], arc["sense"]) for pin, arc in arcs.items()} == {
+        "A": ((("ISO", False),), "positive_unate"), "ISO": ((("A", True),), "negative_unate")}
+    for pin, arc in arcs.items():
+        for i in range(len(grid["slews_ns"])):
+            for j, load in enumerate(grid["loads_pf"]):
+                tau_ns = load * 1e-12 * math.log(2) * 1e9
+                assert arc["delay"]["rise"][i][j] == pytest.approx(R_ISO_UP * tau_ns, rel=0.02)
+                assert arc["delay"]["fall"][i][j] == pytest.approx(R_ISO_DOWN[pin] * tau_ns, rel=0.02)
+
+
+# A's capacitor charges from VDDL and ISO's from VDDH, on the input's rise, in every state.
+def test_ideal_iso_edge_energy_is_the_charge_of_the_inputs_own_capacitor(ideal_iso):
+    grid, _, figures, _ = ideal_iso
+    own = {"A": ("VDDL", C_OWN["A"] * VDDL ** 2 * 1e12), "ISO": ("VDDH", C_OWN["ISO"] * VDDH ** 2 * 1e12)}
+    held = {pin: hidden for pin, (hidden,) in figures["hidden"].items()}
+    assert {pin: hidden["side"] for pin, hidden in held.items()} == {"A": (("ISO", True),), "ISO": (("A", False),)}
+    for pin, (supply, energy_pj) in own.items():
+        other = "VDDH" if supply == "VDDL" else "VDDL"
+        arc = figures["arcs"][pin]
+        input_rise = "rise" if arc["sense"] == "positive_unate" else "fall"
+        input_fall = "fall" if input_rise == "rise" else "rise"
+        for i in range(len(grid["slews_ns"])):
+            assert held[pin]["energy"]["rise"][supply][i] == pytest.approx(energy_pj, rel=0.02)
+            assert abs(held[pin]["energy"]["rise"][other][i]) < 0.2e-3
+            assert abs(held[pin]["energy"]["fall"][supply][i]) < 0.2e-3
+            assert abs(held[pin]["energy"]["fall"][other][i]) < 0.2e-3
+            for j in range(len(grid["loads_pf"])):
+                assert arc["energy"][input_rise][supply][i][j] == pytest.approx(energy_pj, rel=0.02)
+                assert abs(arc["energy"][input_rise][other][i][j]) < 0.2e-3
+                assert abs(arc["energy"][input_fall][supply][i][j]) < 0.2e-3
+                assert abs(arc["energy"][input_fall][other][i][j]) < 0.2e-3
+
+
+def test_ideal_iso_pin_capacitance_is_each_inputs_capacitor(ideal_iso):
+    _, _, figures, _ = ideal_iso
+    for pin, capacitance in C_ISO_PIN.items():
+        assert figures["capacitance"][pin]["rise"] == pytest.approx(capacitance * 1e12, rel=0.03)
+        assert figures["capacitance"][pin]["fall"] == pytest.approx(capacitance * 1e12, rel=0.03)
+
+
+def test_ideal_iso_leaks_while_both_inputs_are_high(ideal_iso):
+    _, _, figures, _ = ideal_iso
+    leakage = figures["leakage"]
+    assert list(leakage) == [(False, False), (False, True), (True, False), (True, True)]
+    assert leakage[True, True]["VDDH"] == pytest.approx(VDDH ** 2 / R_LEAK * 1e12, rel=0.01)
+    for state, supplies in leakage.items():
+        for supply, value in supplies.items():
+            if (state, supply) != ((True, True), "VDDH"):
+                assert abs(value) < 1.0
+    assert figures["worst_leakage"][0] == (True, True)
+
+
+def test_ideal_iso_liberty_reads_back(ideal_iso):
+    grid, cells, figures, _ = ideal_iso
+    text = liberty.library(TYP, CORNER, grid, cells, {"ideal_iso": figures}, {"ideal_iso": 1.0})
+    group, = specify.parse(text).named("cell")
+    pins = {pin.args[0]: pin for pin in group.named("pin")}
+    for pin, supply, when in (("A", "VDDL", "ISO"), ("ISO", "VDDH", "!A")):
+        powers = {power.attributes["related_pg_pin"]: power for power in pins[pin].named("internal_power")}
+        assert sorted(powers) == ["VDDH", "VDDL"] and all(p.attributes["when"] == when for p in powers.values())
+        rise, = powers[supply].named("rise_power")
+        values = specify.numbers(rise.complex["values"][0][0], "rise_power")
+        assert values == [pytest.approx(C_OWN[pin] * figures["volts"][supply] ** 2 * 1e12, rel=0.02)] * 2
+
+
+# THE ISOLATION CELL'S SCHEMATIC
+
+ISO_CELL = "iso_lo_x1"
+ISO_SCHEMATIC = ROOT / "cells" / f"{ISO_CELL}.spice"
+ISO_SLEW_NS = 0.15
+CHECK_STEP_PS = 0.2
+
+
+def check_deck(header, run, slew, load, window, edge):
+    """VDDH's charge over one edge's window from a deck of the check's own, at its own step."""
+    rise, fall, stop = spice.timeline(slew)
+    ramp = spice.ramp_ns(slew)
+    start, end = window
+    lines = ["* iso_lo_x1: A rises and falls under ISO = 1, the check's own deck", f'.include "{header}"',
+             f'.include "{ISO_SCHEMATIC}"', f"Vvddh VDDH 0 {VDDH:g}", f"Viso ISO 0 {VDDH:g}",
+             f"Va A 0 PWL(0 0 {rise}n 0 {rise + ramp}n {VDDH:g} {fall}n {VDDH:g} {fall + ramp}n 0)",
+             f"Xdut A ISO Y VDDH 0 {ISO_CELL}", f"Cload Y 0 {load}p",
+             f".tran {CHECK_STEP_PS / 10:g}p {stop}n 0 {CHECK_STEP_PS:g}p",
+             ".control", "run", f"meas tran q integ i(vvddh) from={start:.9e} to={end:.9e}", "quit", ".endc",
+             ".end", ""]
+    return -spice.printed(spice.run("\n".join(lines), run / f"check_{edge}", "check"), ["q"])["q"]
+
+
+def test_iso_held_edges_energy_agrees_with_a_second_deck(typ, tmp_path):
+    corner, header = typ
+    grid, cells = characterise.load_cells()
+    entry = cells[ISO_CELL]
+    nodes = characterise.ports(ISO_SCHEMATIC, ISO_CELL)
+    case = ("A", (("ISO", True),), False)
+    assert case in characterise.cases(entry)
+    assert CHECK_STEP_PS != entry["step_ps"]
+    load = liberty.loads_of(grid, entry)[characterise.HIDDEN_LOAD]
+    jobs = [(ISO_CELL, entry, corner, header, ISO_SCHEMATIC, nodes, {"A": level, "ISO": VDDH},
+             tmp_path / f"static_{k}") for k, level in enumerate((0.0, VDDH))]
+    with ThreadPoolExecutor(3) as pool:
+        low, high = pool.map(characterise.static, jobs)
+        run = pool.submit(characterise.point, (ISO_CELL, entry, corner, header, ISO_SCHEMATIC, nodes, ISO_SLEW_NS,
+                                               load, tmp_path / "edges", case)).result()
+    for edge, before, after in (("r", low, high), ("f", high, low)):
+        found = run[edge]
+        assert "delay" not in found
+        energy = characterise.edge_energy(found["charges"]["vvddh"][0], VDDH, before["VDDH"], after["VDDH"],
+                                          found["window"], found["t_half"])
+        assert found["window"][1] - found["t_half"] == pytest.approx(entry["tail_ns"] * 1e-9, rel=1e-6)
+        charge = check_deck(Path(header).resolve(), tmp_path, ISO_SLEW_NS, load, found["window"], edge)
+        check = characterise.edge_energy(charge, VDDH, before["VDDH"], after["VDDH"], found["window"], found["t_half"])
+        assert energy > 1 * FJ
+        assert energy == pytest.approx(check, rel=0.02)
+
+
+# Y rises slowest into the largest load, through both PMOS. A doubled tail does not fit inside the hold
+# before the next edge, so both runs get twice the hold.
+def test_doubling_the_isolation_cells_tail_moves_its_energy_under_one_percent(typ, tmp_path, monkeypatch):
+    corner, header = typ
+    monkeypatch.setattr(spice, "HOLD_NS", 2 * spice.HOLD_NS)
+    grid, cells = characterise.load_cells()
+    entry = cells[ISO_CELL]
+    nodes = characterise.ports(ISO_SCHEMATIC, ISO_CELL)
+    case = ("A", (("ISO", False),), True)
+    point = (grid["slews_ns"][len(grid["slews_ns"]) // 2], liberty.loads_of(grid, entry)[-1])
+    longer = dict(entry, tail_ns=2 * entry["tail_ns"])
+    statics = [(ISO_CELL, entry, corner, header, ISO_SCHEMATIC, nodes, {"A": level, "ISO": 0.0},
+                tmp_path / f"static_{k}") for k, level in enumerate((0.0, VDDH))]
+    runs = [(ISO_CELL, tail, corner, header, ISO_SCHEMATIC, nodes, *point, tmp_path / f"tail_{k}", case)
+            for k, tail in enumerate((entry, longer))]
+    with ThreadPoolExecutor(3) as pool:
+        low, high = pool.map(characterise.static, statics)
+        first, second = pool.map(characterise.point, runs)
+    found = []
+    for run in (first, second):
+        found.append({edge: characterise.edge_energy(run[edge]["charges"]["vvddh"][0], VDDH, before["VDDH"],
+                                                     after["VDDH"], run[edge]["window"], run[edge]["t_half"]) / FJ
+                      for edge, before, after in (("r", low, high), ("f", high, low))})
+    assert second["r"]["window"][1] - first["r"]["window"][1] == pytest.approx(entry["tail_ns"] * 1e-9, rel=1e-3)
+    share, tiny = moved(*found)
+    assert share < 0.01 and tiny < 0.01
+
+
+# ENTRIES OF SEVERAL INPUTS
+
+ISO_ENTRY = '''
+[[cell]]
+name = "iso_lo_x1"
+supplies = ["VDDH"]
+inputs = { A = "VDDH", ISO = "VDDH" }
+outputs = { Y = { function = "A & !ISO", power = "VDDH" } }
+isolation_enable = "ISO"
+tail_ns = 2.0
+'''
+
+
+def iso_cells(tmp_path, old=None, new=None):
+    entry = ISO_ENTRY if old is None else ISO_ENTRY.replace(old, new)
+    assert old is None or entry != ISO_ENTRY
+    path = tmp_path / "cells.toml"
+    text = GRID_CELLS.read_text()
+    tap = '[[cell]]\nname = "hv_tap"'
+    assert text.count(tap) == 1
+    path.write_text(text.replace(tap, entry.lstrip() + "\n" + tap))
+    return path
+
+
+def test_an_isolation_entry_loads_with_an_arc_and_a_held_edge_per_input(tmp_path):
+    _, cells = characterise.load_cells(iso_cells(tmp_path))
+    assert characterise.cases(cells["iso_lo_x1"]) == [
+        ("A", (("ISO", False),), True), ("A", (("ISO", True),), False),
+        ("ISO", (("A", False),), False), ("ISO", (("A", True),), True)]
+
+
+@pytest.mark.parametrize("old, new, cause", [
+    ('function = "A & !ISO"', 'function = "A & !ISO | !A & ISO"', "moves with A in 2 states of the other inputs"),
+    ('function = "A & !ISO"', 'function = "A & !EN"', "names EN"),
+    ('function = "A & !ISO"', 'function = "A & !A & ISO"', "does not depend on A"),
+    ('function = "A & !ISO"', 'function = "A & ^ISO"', "neither a pin nor"),
+    ('function = "A & !ISO"', 'function = "A & & ISO"', "not a well-formed expression"),
+    ('isolation_enable = "ISO"', 'isolation_enable = "Y"', "isolation_enable 'Y' is not one of its inputs"),
+    ('isolation_enable = "ISO"', 'isolation_enable = "EN"', "isolation_enable 'EN' is not one of its inputs"),
+    ('isolation_enable = "ISO"', 'isolation_enable = ["ISO"]', "is not one of its inputs"),
+    ('inputs = { A = "VDDH", ISO = "VDDH" }', 'inputs = { A = "VDDH", ISO = "VDDL" }', "ISO swings to 'VDDL'"),
+    ('inputs = { A = "VDDH", ISO = "VDDH" }', 'inputs = "A ISO"', "not a table of one or more pins"),
+    ('inputs = { A = "VDDH", ISO = "VDDH" }', "inputs = {}", "not a table of one or more pins"),
+    ('outputs = { Y = { function = "A & !ISO", power = "VDDH" } }',
+     'outputs = { Y = { function = "A & !ISO", power = "VDDH" }, Z = { function = "A", power = "VDDH" } }',
+     "not a table of one output"),
+    ('{ function = "A & !ISO", power = "VDDH" }', '"A & !ISO"', "not a table of a function and a power"),
+    ('power = "VDDH" }', 'power = "VDDL" }', "power 'VDDL'"),
+    ("tail_ns = 2.0", "tail_ns = -2.0", "tail_ns is -2.0"),
+    ("tail_ns = 2.0", 'tail_ns = "2"', "tail_ns is '2'"),
+    ("tail_ns = 2.0", 'tail_ns = 2.0\nlevel_shifter = "LH"', "a level shifter of 2 inputs"),
+], ids=["two_states", "foreign_pin", "blind", "operator", "garbled_function", "enable_is_output", "enable_absent",
+        "enable_list", "foreign_supply", "inputs_string", "inputs_empty", "two_outputs", "bare_function",
+        "foreign_power", "negative_tail", "string_tail", "shifter"])
+def test_a_wrong_entry_of_several_inputs_fails_naming_the_file_and_cell(tmp_path, old, new, cause):
+    path = iso_cells(tmp_path, old, new)
+    with pytest.raises(Failed, match=rf"^{re.escape(str(path))}: iso_lo_x1: .*{re.escape(cause)}"):
+        characterise.load_cells(path)
+
+
+def test_a_garbled_entry_of_several_inputs_fails_naming_the_file(tmp_path):
+    path = iso_cells(tmp_path, 'inputs = { A = "VDDH", ISO = "VDDH" }', 'inputs = { A = "VDDH", ISO = "VDDH" ')
+    with pytest.raises(Failed, match=rf"^{re.escape(str(path))}: garbled"):
+        characterise.load_cells(path)
+
+
+def test_an_input_missing_from_the_netlist_fails_naming_it(typ, tmp_path):
+    corner, header = typ
+    (tmp_path / "cells.toml").write_text(IDEAL_ISO_CELLS)
+    grid, cells = characterise.load_cells(tmp_path / "cells.toml")
+    netlist = IDEAL_ISO.read_text().replace("subckt ideal_iso A ISO Y", "subckt ideal_iso A Y")
+    (tmp_path / "ideal_iso.spice").write_text(netlist)
+    with pytest.raises(Failed, match="ideal_iso has no port ISO"):
+        characterise.characterise(cells, grid, corner, header, tmp_path, tmp_path / "runs", 1)
+
+
+# A wrong function sends A's edges under ISO = 1 through a held run although they move Y.
+def test_a_held_edge_that_moves_the_output_fails(typ, tmp_path):
+    corner, header = typ
+    (tmp_path / "cells.toml").write_text(IDEAL_ISO_CELLS.replace('"A & !ISO"', '"A & ISO"'))
+    grid, cells = characterise.load_cells(tmp_path / "cells.toml")
+    entry = cells["ideal_iso"]
+    nodes = characterise.ports(IDEAL_ISO, "ideal_iso")
+    case = ("A", (("ISO", False),), False)
+    job = ("ideal_iso", entry, corner, header, IDEAL_ISO, nodes, 0.02, 0.002, tmp_path / "run", case)
+    with pytest.raises(Failed, match="Y reaches .* V over an edge that its function says leaves it low"):
+        characterise.point(job)
+
+
+# LIBERTY OF SEVERAL INPUTS
+
+def iso_group(text):
+    group, = (group for group in specify.parse(text).named("cell") if group.args == ["iso_lo_x1"])
+    return group
+
+
+def test_the_isolation_cell_is_marked_and_each_pin_has_its_supplies(tmp_path):
+    *_, text = written(iso_cells(tmp_path))
+    group = iso_group(text)
+    assert group.attributes["is_isolation_cell"] == "true"
+    pins = {pin.args[0]: pin for pin in group.named("pin")}
+    assert list(pins) == ["A", "ISO", "Y"]
+    for name, pin in pins.items():
+        assert pin.attributes["related_power_pin"] == "VDDH" and pin.attributes["related_ground_pin"] == "VSS"
+        assert ("isolation_cell_enable_pin" in pin.attributes) == (name == "ISO")
+    assert pins["ISO"].attributes["isolation_cell_enable_pin"] == "true"
+
+
+def test_the_isolation_cell_has_one_timing_group_and_internal_power_per_input(tmp_path):
+    *_, text = written(iso_cells(tmp_path))
+    output = {pin.args[0]: pin for pin in iso_group(text).named("pin")}["Y"]
+    assert [(t.attributes["related_pin"], t.attributes["timing_sense"], "when" in t.attributes)
+            for t in output.named("timing")] == [("A", "positive_unate", False), ("ISO", "negative_unate", False)]
+    assert [(p.attributes["related_pin"], p.attributes["related_pg_pin"]) for p in output.named("internal_power")] == [
+        ("A", "VDDH"), ("ISO", "VDDH")]
+
+
+def test_held_edges_go_to_the_input_pins_own_internal_power(tmp_path):
+    grid, _, figures, text = written(iso_cells(tmp_path))
+    library = specify.parse(text)
+    template, = (t for t in library.named("power_lut_template") if t.args == ["input_energy_template"])
+    assert template.attributes == {"variable_1": "input_transition_time"}
+    assert specify.numbers(template.complex["index_1"][0][0], "index_1") == grid["slews_ns"]
+    assert "index_2" not in template.complex
+    pins = {pin.args[0]: pin for pin in iso_group(text).named("pin")}
+    for pin, when in (("A", "ISO"), ("ISO", "!A")):
+        power, = pins[pin].named("internal_power")
+        assert power.attributes == {"when": when, "related_pg_pin": "VDDH"}
+        hidden, = figures["iso_lo_x1"]["hidden"][pin]
+        for edge in ("rise", "fall"):
+            table, = power.named(f"{edge}_power")
+            assert table.args == ["input_energy_template"]
+            values = specify.numbers(table.complex["values"][0][0], edge)
+            assert values == [pytest.approx(value, rel=1e-5) for value in hidden["energy"][edge]["VDDH"]]
+
+
+def test_the_isolation_cell_leaks_per_state_of_every_input(tmp_path):
+    *_, figures, text = written(iso_cells(tmp_path))
+    group = iso_group(text)
+    found = [(p.attributes["when"], p.attributes["related_pg_pin"]) for p in group.named("leakage_power")]
+    assert found == [("!A & !ISO", "VDDH"), ("!A & ISO", "VDDH"), ("A & !ISO", "VDDH"), ("A & ISO", "VDDH")]
+    worst, leakage = figures["iso_lo_x1"]["worst_leakage"]
+    assert worst == (True, True)
+    assert float(group.attributes["cell_leakage_power"]) == pytest.approx(leakage["VDDH"], rel=1e-5)
+
+
+def test_an_isolation_cell_leaves_every_other_cells_text_as_it_was(tmp_path):
+    *_, text = written(iso_cells(tmp_path))
+    header, found = blocks(text)
+    iso_text = "\n  cell (" + found["iso_lo_x1"]
+    template = ('  power_lut_template (input_energy_template) {\n    variable_1 : input_transition_time;\n'
+                '    index_1 ("0.02, 0.06, 0.15, 0.4, 1");\n  }\n')
+    assert text.count(iso_text) == 1 and text.count(template) == 1
+    assert text.replace(iso_text, "").replace(template, "") == (CASES / "grid_cells.lib").read_text()
+
+
+def test_a_library_without_held_edges_has_no_input_energy_template():
+    *_, text = written(GRID_CELLS)
+    assert "input_energy_template" not in text
+
+
+def test_specify_writes_a_path_per_arc_of_the_isolation_cell(tmp_path):
+    *_, figures, text = written(iso_cells(tmp_path))
+    (tmp_path / "typ.lib").write_text(text)
+    (tmp_path / "cells").mkdir()
+    view = ("// iso_lo_x1: hand text\n`timescale 1ns / 1ps\n`celldefine\nmodule iso_lo_x1 (A, ISO, Y);\n  input A;\n"
+            "  input ISO;\n  output Y;\n  assign Y = A & ~ISO;\nendmodule\n`endcelldefine\n")
+    (tmp_path / "cells" / "iso_lo_x1.v").write_text(view)
+    assert specify.main(["--lib", str(tmp_path / "typ.lib"), "--views", str(tmp_path / "cells")]) == 0
+    written_view = (tmp_path / "cells" / "iso_lo_x1.v").read_text()
+    row, column = (0.06, 0.010)
+    arcs = figures["iso_lo_x1"]["arcs"]
+    grid = characterise.load_cells(GRID_CELLS)[0]
+    i, j = grid["slews_ns"].index(row), grid["loads_pf"].index(column)
+    assert [line.strip() for line in written_view.splitlines() if "=>" in line] == [
+        f"({pin} => Y) = ({arcs[pin]['delay']['rise'][i][j]:.3f}, {arcs[pin]['delay']['fall'][i][j]:.3f});"
+        for pin in ("A", "ISO")]

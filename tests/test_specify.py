@@ -190,3 +190,29 @@ def test_a_tie_view_its_liberty_does_not_hold_fails(tmp_path, case, lib, cause):
     with pytest.raises(SystemExit, match=cause):
         specify.main(["--lib", str(tmp_path / "typ.lib"), "--views", str(tmp_path / "cells")])
     assert (tmp_path / "cells" / "tie_x1.v").read_text() == TIE_VIEW
+
+
+# SEVERAL INPUTS
+
+def gate_cell(name):
+    """A cell of inputs A and B, an arc from each to Y, and an input internal_power with a `when` on A."""
+    hidden = ('      internal_power () {\n        when : "!B";\n        related_pg_pin : VDDH;\n'
+              '        rise_power (input_energy_template) {\n          values ("0.1, 0.2, 0.3");\n        }\n      }\n')
+    arcs = "".join(f'      timing () {{\n        related_pin : "{pin}";\n        timing_sense : negative_unate;\n'
+                   + table("cell_rise", rise) + table("cell_fall", fall) + "      }\n"
+                   for pin, rise, fall in (("A", 5.0, 6.0), ("B", 7.0, 8.0)))
+    return (f"  cell ({name}) {{\n    pin (A) {{\n      direction : input;\n{hidden}    }}\n"
+            "    pin (B) { direction : input; }\n"
+            f'    pin (Y) {{\n      direction : output;\n      function : "!(A & B)";\n{arcs}    }}\n  }}\n')
+
+
+GATE_VIEW = ("// nand2_x1: hand text\n`timescale 1ns / 1ps\n`celldefine\nmodule nand2_x1 (A, B, Y);\n  input A;\n"
+             "  input B;\n  output Y;\n  nand (Y, A, B);\nendmodule\n`endcelldefine\n")
+
+
+def test_a_cell_of_two_inputs_gets_a_path_per_arc_and_a_one_input_cell_keeps_its_own(tmp_path):
+    (tmp_path / "alone").mkdir()
+    alone = written(tmp_path / "alone", liberty([BUF]), {"buf_x1": view("buf_x1")})["buf_x1"]
+    texts = written(tmp_path, liberty([BUF, gate_cell("nand2_x1")]), {"buf_x1": view("buf_x1"), "nand2_x1": GATE_VIEW})
+    assert paths(texts["nand2_x1"]) == ["(A => Y) = (5.110, 6.110);", "(B => Y) = (7.110, 8.110);"]
+    assert texts["buf_x1"] == alone

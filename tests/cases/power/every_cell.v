@@ -1,7 +1,8 @@
-module every_cell (a_inv, a_buf, a_cc, a_cr, a_x4, a_cm, y_inv, y_buf, y_cc, y_cr, y_x4, y_cm, y_hi, y_lo);
-  input a_inv, a_buf, a_cc, a_cr, a_x4, a_cm;
+module every_cell (a_inv, a_buf, a_cc, a_cr, a_x4, a_cm, a_iso, iso, y_inv, y_buf, y_cc, y_cr, y_x4, y_cm, y_iso,
+                   y_hi, y_lo);
+  input a_inv, a_buf, a_cc, a_cr, a_x4, a_cm, a_iso, iso;
   output y_hi, y_lo;
-  output y_inv, y_buf, y_cc, y_cr, y_x4, y_cm;
+  output y_inv, y_buf, y_cc, y_cr, y_x4, y_cm, y_iso;
 
   hv_inv_x1 u_inv (.A(a_inv), .Y(y_inv));
   hv_buf_x2 u_buf (.A(a_buf), .Y(y_buf));
@@ -10,4 +11,5 @@ module every_cell (a_inv, a_buf, a_cc, a_cr, a_x4, a_cm, y_inv, y_buf, y_cc, y_c
   ls_lh_cr_x1 u_cr (.A(a_cr), .Y(y_cr));
   ls_lh_cc_x4 u_x4 (.A(a_x4), .Y(y_x4));
   ls_lh_cm_x1 u_cm (.A(a_cm), .Y(y_cm));
+  iso_lo_x1 u_iso (.A(a_iso), .ISO(iso), .Y(y_iso));
 endmodule

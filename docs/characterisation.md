@@ -8,18 +8,28 @@ views` copies the result over the committed `lib/`, which [[rebuilt]] compares.
 ## 1 What each cell gets
 
 `char/cells.toml` names each cell's supplies, its inputs with the supply each swings to, and its
-outputs with function and supply. Ports and their order come from the extracted netlist.
+outputs with function and supply; an isolation cell also names its enable (`isolation_enable`). Ports
+and their order come from the extracted netlist.
+
+A cell of several inputs is run input by input, the others held at each of their states. In one
+state an input's edges move the output: that is its arc. In every other state they move nothing, and
+their energy still counts (A under ISO = 1 in iso_lo_x1, ISO under A = 0). An input that moves the
+output in more than one state (an XOR) would need a timing group per state, and the characteriser
+stops on it rather than pick one.
 
 | Liberty item | how it is measured |
 |---|---|
 | voltage_map, pg_pin | VDDH (the corner's vdd), VDDL (the corner's vddl), VSS; every supply a primary_power pg_pin |
 | related_power_pin, related_ground_pin | the input's own supply (VDDL for A of an up-shifter), the output's supply; VSS |
 | is_level_shifter, level_shifter_type, input_signal_level, level_shifter_data_pin | on the up-shifters: LH, A at VDDL |
+| is_isolation_cell, isolation_cell_enable_pin | on iso_lo_x1: the cell, and ISO |
+| timing | one group an input, for its arc; no `when` |
 | cell_rise, cell_fall | 50 % of the input's swing to 50 % of the output's |
 | rise_transition, fall_transition | 20 % to 80 % of the output's swing |
-| internal_power, per related_pg_pin | E_int of each supply on each output edge: the energy of section 2, less C_L x V^2 from the output's supply on a rising output |
-| pin capacitance | charge the input source delivers over each edge's window, over the swing, at slew 0.15 ns and 1 fF |
-| leakage_power, per state and related_pg_pin | V x I of each supply at a DC operating point with the input low, then high |
+| internal_power of the output, per related_pin and related_pg_pin | E_int of each supply on each output edge of the input's arc: the energy of section 2, less C_L x V^2 from the output's supply on a rising output |
+| internal_power of an input, per state and related_pg_pin | the energy of each supply on each edge of the input that moves no output, `when` naming the other inputs' state; a table over input slew only (`input_energy_template`, written only where a cell needs it), run at the cell's least load |
+| pin capacitance | charge the input source delivers over each edge's window, over the swing, at slew 0.15 ns and 1 fF, in the state of the input's arc |
+| leakage_power, per state and related_pg_pin | V x I of each supply at a DC operating point in each state of the inputs, `when` naming every input |
 | a tie's pins and leakage | hv_tie has no input: one DC operating point a corner, which must hold HI within 1 % of VDDH and LO within 1 % of VSS or the cell is not written; each output gets its function, "1" or "0", and no arc; one leakage_power a supply, without `when` |
 | cell_leakage_power | the state with the most leakage, all supplies summed |
 
@@ -42,7 +52,9 @@ dont_touch and dont_use, and signoff's logic and arcs notes say there is nothing
 ## 2 Energy
 
 Each edge has a window from 0.2 ns before the input ramp starts to a fixed tail after the output's
-50 % point (`tail_ns` in `char/cells.toml`: 2 ns for hv_inv_x1, 3 ns for the shifters). Over it:
+50 % point, or after the input's where the edge moves no output (`tail_ns` in `char/cells.toml`: 2 ns
+for hv_inv_x1, 3 ns for the shifters, 4 ns for iso_lo_x1, whose Y rises through two PMOS in series).
+Over it:
 - the charge each supply delivers is integrated twice, by ngspice's `meas integ` and by numpy on
   the written vectors, and the run fails where the two energies differ by more than 1 % or 0.01 fJ,
   whichever is larger;
@@ -55,8 +67,13 @@ Rules the characteriser keeps, besides the plan's own:
 2. Static current is subtracted by state (DR-13).
 3. Where an edge moves no output (A under ISO = 1 in iso_lo_x1), the window ends a fixed tail after
    the input's 50 % point, and that energy is the input pin's internal_power with a `when` for the
-   state that holds the output (DR-16). No cell drawn so far has such an edge; the rule binds
-   iso_lo_x1 when it is drawn.
+   state that holds the output (DR-16). The output's 50 % point is not measured on such an edge;
+   instead the run fails where the output leaves the half of its swing the function holds it in.
+4. A cell may run at a finer step than the usual 2 ps (`step_ps`). iso_lo_x1 runs at 0.5 ps: its
+   energies on fast edges are small differences between the charge its gates push into VDDH and draw
+   back, and at 2 ps the two integrals part by 0.03 fJ on ISO rising in 0.02 ns into 10 fF, and by
+   0.023 fJ on A rising in 0.02 ns under ISO = 1, against 0.003 fJ at 0.5 ps (characterise.py on the
+   schematic at typ).
 
 ## 3 What signoff sees differently
 
@@ -68,7 +85,11 @@ the two figures still lie within the check's factor of 1.35.
 ## 4 Failures
 
 A run stops the whole characterisation, naming the cell, corner and cause, where:
-- a cell's extracted netlist is missing or lacks its subcircuit;
+- a cell's entry is wrong: an input on a supply the cell lacks, a function naming a pin the cell
+  lacks or using other than ! & | and brackets, an input the function ignores or that moves the
+  output in more than one state of the others, an isolation enable that is not an input;
+- a cell's extracted netlist is missing, lacks its subcircuit, or lacks a port of an input, the
+  output or a supply;
 - ngspice prints an error or exits non-zero, or a measure is missing, doubled or not a number;
 - the written vectors hold an unreadable line, or end before the run's stop time;
 - the two integrals disagree, or a window runs into the next edge.
