@@ -36,13 +36,14 @@ INPUT_SUPPLIES = {"VDDL": "vddl", "VDDH": "vdd"}
 
 # ENTRIES
 
-OURS = ("ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4", "ls_lh_cm_x1")
-NOT_BUILT = ("ls_hl_x1",)
+OURS = ("ls_lh_cc_x1", "ls_lh_cr_x1", "ls_lh_cc_x4", "ls_lh_cm_x1", "ls_hl_x1")
+NOT_BUILT = ()
 
 # Each kit entry: its library, its ports onto the bench's, and the bench entry; an entry that is not
 # named after its cell names the cell and its label in the table. vss and iovss of the LevelDown both
 # go to VSS, since the bench has one ground. A bench port that the cell lacks but the bench drives is
-# open in the wrapper.
+# open in the wrapper. An entry of several stages chains that many copies of its cell, each copy's
+# output on the next one's input.
 KIT = {
     "sg13g2_LevelUp": {
         "library": "sg13g2_io",
@@ -72,6 +73,15 @@ KIT = {
         "open": ("VDDH",),
         "entry": {"supplies": ["VDDH", "VDDL"], "inputs": {"A": "VDDH"},
                   "outputs": {"Y": {"function": "!A", "power": "VDDL"}}, "tail_ns": TAIL_NS},
+    },    "sg13g2_inv_1_x2_from_vddh": {
+        "cell": "sg13g2_inv_1",
+        "label": "two sg13g2_inv_1 (A from VDDH)",
+        "library": "sg13g2_stdcell",
+        "ports": {"Y": "Y", "A": "A", "VDD": "VDDL", "VSS": "VSS"},
+        "open": ("VDDH",),
+        "stages": 2,
+        "entry": {"supplies": ["VDDH", "VDDL"], "inputs": {"A": "VDDH"},
+                  "outputs": {"Y": {"function": "A", "power": "VDDL"}}, "tail_ns": TAIL_NS},
     },
 }
 
@@ -115,8 +125,9 @@ def libraries(cell, corner):
 
 # WRAPPERS
 
-def placed(cell, ports, netlist):
-    """The lines of the kit cell's subckt with its ports renamed to the bench's."""
+def placed(cell, ports, netlist, copy=None):
+    """The lines of the kit cell's subckt with its ports renamed to the bench's; with a copy name, its
+    devices and inner nodes, but not ground or a global node, take that name as a suffix."""
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     body = re.search(rf"(?ims)^\s*\.subckt\s+{re.escape(cell)}\s.*?$(.*?)^\s*\.ends\b", text)
     if not body:
@@ -141,13 +152,32 @@ def placed(cell, ports, netlist):
                 words[index] = renamed[node]
             elif node in taken:
                 raise Failed(f"{netlist}: {cell} has an inner node {words[index]} named as a bench port")
+            elif copy is not None and node != "0" and not node.endswith("!"):
+                words[index] = f"{words[index]}_{copy}"
+        if copy is not None:
+            words[0] = f"{words[0]}_{copy}"
         lines.append(" ".join(words))
     return lines
 
 
-def wrapper(cell, ports, netlist, folder, substrate=None, open_ports=(), flat=False):
+def chained(ports, stages):
+    """Each stage's ports, the bench's A on the first stage's input and Y on the last one's output, and
+    node S1, S2, ... between stages."""
+    found = []
+    for stage in range(stages):
+        renamed = dict(ports)
+        for port, bench in ports.items():
+            if bench == "A" and stage > 0:
+                renamed[port] = f"S{stage}"
+            elif bench == "Y" and stage < stages - 1:
+                renamed[port] = f"S{stage + 1}"
+        found.append(renamed)
+    return found
+
+
+def wrapper(cell, ports, netlist, folder, substrate=None, open_ports=(), flat=False, stages=1):
     """A subckt on the bench's ports that holds the kit cell, read from the kit's own file at run time:
-    an instance of it, or flat, its own lines."""
+    an instance of it, or flat, its own lines; several stages in a chain."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise Failed(f"{cell}: no kit netlist {netlist}")
@@ -167,7 +197,14 @@ def wrapper(cell, ports, netlist, folder, substrate=None, open_ports=(), flat=Fa
     lines += [f"Vsubstrate {substrate} 0 0"] if substrate and flat else []
     lines += [f'.include "{netlist.resolve()}"', f".subckt {cell}_bench {' '.join(outer)}"]
     lines += [f"Vsubstrate {substrate} VSS 0"] if substrate and not flat else []
-    lines += placed(cell, ports, netlist) if flat else [f"Xkit {' '.join(ports[port] for port in order)} {cell}"]
+    if stages < 1:
+        raise Failed(f"{cell}: {stages} stages")
+    for stage, renamed in enumerate(chained(ports, stages)):
+        copy = None if stages == 1 else str(stage)
+        if flat:
+            lines += placed(cell, renamed, netlist, copy)
+        else:
+            lines += [f"Xkit{copy or ''} {' '.join(renamed[port] for port in order)} {cell}"]
     lines += [f".ends {cell}_bench", ""]
     path.write_text("\n".join(lines))
     return f"{cell}_bench", path, outer
@@ -230,13 +267,13 @@ def plan(cell, corner, runs, extracted=EXTRACTED):
         entry = spec["entry"]
         source = kit_netlist(spec["library"])
         name, netlist, nodes = wrapper(kit_cell(cell), spec["ports"], source, folder, spec.get("substrate"),
-                                       spec.get("open", ()))
+                                       spec.get("open", ()), stages=spec.get("stages", 1))
         # The stress bench looks for thin devices among the lines of the subckt it is given, not inside
         # the subckts those lines name, so its wrapper holds the kit cell's own lines. It drives all five
         # ports.
         unused = [port for port in PORTS if port not in spec["ports"].values()]
         oxide_name, oxide_netlist, _ = wrapper(kit_cell(cell), spec["ports"], source, folder / "stress",
-                                               spec.get("substrate"), unused, flat=True)
+                                               spec.get("substrate"), unused, flat=True, stages=spec.get("stages", 1))
     else:
         entry = characterise.load_cells()[1][cell]
         name, netlist = cell, Path(extracted) / f"{cell}.spice"
@@ -372,7 +409,8 @@ def not_built(cell, corner):
 
 def area(cell, lef=LEF):
     if cell in KIT:
-        return kit_area(kit_lef(KIT[cell]["library"]), kit_cell(cell))
+        found = kit_area(kit_lef(KIT[cell]["library"]), kit_cell(cell))
+        return found if isinstance(found, str) else round(found * KIT[cell].get("stages", 1), 6)
     return characterise.areas(lef, [cell])[cell]
 
 
@@ -380,7 +418,7 @@ def write(rows, path=RESULTS):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as file:
-        file.write("# generated by study/rivals.py: the up-shifters against the kit's LevelUp, LevelDown and inv_1 on "
+        file.write("# generated by study/rivals.py: the level shifters against the kit's LevelUp, LevelDown and inv_1 on "
                    "one bench, 10 fF on Y and a 60 ps input slew; thin-oxide stress from benches/stress.py\n")
         out = csv.DictWriter(file, COLUMNS)
         out.writeheader()
@@ -388,7 +426,7 @@ def write(rows, path=RESULTS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="the up-shifters against the kit's level shifters and inverter")
+    parser = argparse.ArgumentParser(description="the level shifters against the kit's level shifters and inverter")
     parser.add_argument("--runs", type=Path, default=RUNS)
     parser.add_argument("--out", type=Path, default=RESULTS)
     parser.add_argument("--jobs", type=int, default=os.cpu_count())

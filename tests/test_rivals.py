@@ -38,7 +38,8 @@ def currents(entry, ports, folder, flat):
     """The current that each bench port's source delivers into the wrapped stand-in."""
     cell, spec = rivals.kit_cell(entry), rivals.KIT[entry]
     unused = [port for port in rivals.PORTS if port not in ports.values()] if flat else spec.get("open", ())
-    name, path, outer = rivals.wrapper(cell, ports, FAKES[cell], folder, spec.get("substrate"), unused, flat)
+    name, path, outer = rivals.wrapper(cell, ports, FAKES[cell], folder, spec.get("substrate"), unused, flat,
+                                       spec.get("stages", 1))
     lines = [f"* {cell} ports", f'.include "{path}"']
     lines += [f"V{port} {port} 0 {VOLTS[port]}" for port in outer]
     lines += [f"Xdut {' '.join(outer)} {name}", ".control", "op"]
@@ -54,14 +55,18 @@ def currents(entry, ports, folder, flat):
     return found
 
 
-# An open port draws nothing; the flat wrapper ties sub! to ground, so its stand-in resistor has 0 V across it
+# An open port draws nothing; the flat wrapper ties sub! to ground, so its stand-in resistor has 0 V across it.
+# In a chain, A lands on the first stage only and Y on the last only; the nodes between draw from no port.
 def expected(entry, flat):
     cell = rivals.kit_cell(entry)
+    stages = rivals.KIT[entry].get("stages", 1)
     outer = rivals.PORTS if flat else {*INTENDED[cell].values(), *rivals.KIT[entry].get("open", ())}
     found = {port: 0.0 for port in rivals.PORTS if port in outer}
-    for port, bench in INTENDED[cell].items():
-        if not (flat and port == "sub!"):
-            found[bench] += VOLTS[bench] / OHMS[port]
+    for stage in range(stages):
+        for port, bench in INTENDED[cell].items():
+            between = (bench == "A" and stage > 0) or (bench == "Y" and stage < stages - 1)
+            if not (flat and port == "sub!") and not between:
+                found[bench] += VOLTS[bench] / OHMS[port]
     return found
 
 
@@ -166,3 +171,30 @@ def test_a_missing_or_garbled_stress_figure_fails(held):
     found = {"thin_oxide_peak_v": PEAK} if held is None else {"thin_oxide_v": held, "thin_oxide_peak_v": PEAK}
     with pytest.raises(Failed, match="thin_oxide_v"):
         rivals.oxide_cells(found)
+
+
+def test_a_chain_of_two_puts_the_first_output_on_the_second_input():
+    ports = {"Y": "Y", "A": "A", "VDD": "VDDL", "VSS": "VSS"}
+    assert rivals.chained(ports, 2) == [{"Y": "S1", "A": "A", "VDD": "VDDL", "VSS": "VSS"},
+                                        {"Y": "Y", "A": "S1", "VDD": "VDDL", "VSS": "VSS"}]
+    assert rivals.chained(ports, 1) == [ports]
+
+
+def test_a_chain_of_no_stage_fails(tmp_path):
+    with pytest.raises(Failed, match="0 stages"):
+        rivals.wrapper("sg13g2_inv_1", rivals.KIT["sg13g2_inv_1"]["ports"], FAKES["sg13g2_inv_1"], tmp_path, stages=0)
+
+
+def test_the_chain_reads_twice_the_kit_cells_area():
+    single, double = rivals.area("sg13g2_inv_1"), rivals.area("sg13g2_inv_1_x2_from_vddh")
+    assert double == pytest.approx(2 * single)
+
+
+def test_two_inverters_driven_from_vddh_see_vddh_on_the_first_ones_thin_gate(tmp_path, monkeypatch):
+    for name, value in kit.environment(tmp_path / "spiceinit").items():
+        monkeypatch.setenv(name, value)
+    corner = kit.corners()[TYP]
+    *_, oxide = rivals.plan("sg13g2_inv_1_x2_from_vddh", corner, tmp_path / "runs")
+    found = rivals.oxide_stress(oxide)
+    assert found["thin_oxide_v"][0] == pytest.approx(3.3, abs=3e-3)
+    assert found["thin_oxide_v"][1].endswith("_0 (sg13_lv_nmos)")
