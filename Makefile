@@ -49,7 +49,7 @@ lib: extract lef
 # The bank of shifters placed and routed on the committed LEF, then written to GDS with the cells' own.
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK := shifter_bank
-BLOCK_CELLS := hv_inv_x1 hv_buf_x2 hv_tie hv_tap hv_fill ls_lh_cc_x1 ls_lh_cr_x1 ls_lh_cc_x4 ls_lh_cm_x1
+BLOCK_CELLS := hv_inv_x1 hv_buf_x2 hv_tie iso_lo_x1 hv_tap hv_fill ls_lh_cc_x1 ls_lh_cr_x1 ls_lh_cc_x4 ls_lh_cm_x1 ls_hl_x1
 BLOCK_LEF := $(KIT_LEF) lef/deltarail_site.lef $(BLOCK_CELLS:%=lef/%.lef)
 BLOCK_LIB := lib/deltarail_hv_typ_1p20V_3p30V_25C.lib
 block: gds

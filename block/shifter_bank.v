@@ -1,4 +1,4 @@
-module shifter_bank (a_cc, a_cr, a_x4, a_cm, a_buf, y_cc, y_cr, y_x4, y_cm, y_buf, y_hi, y_lo);
+module shifter_bank (a_cc, a_cr, a_x4, a_cm, a_buf, a_hl, iso, y_cc, y_cr, y_x4, y_cm, y_buf, y_hl, y_hi, y_lo);
   input [7:0] a_cc;
   input [7:0] a_cr;
   output [7:0] y_cc;
@@ -9,6 +9,9 @@ module shifter_bank (a_cc, a_cr, a_x4, a_cm, a_buf, y_cc, y_cr, y_x4, y_cm, y_bu
   output [3:0] y_cm;
   input [3:0] a_buf;
   output [3:0] y_buf;
+  input [3:0] a_hl;
+  output [3:0] y_hl;
+  input iso;
   output y_hi;
   output y_lo;
 
@@ -61,18 +64,23 @@ module shifter_bank (a_cc, a_cr, a_x4, a_cm, a_buf, y_cc, y_cr, y_x4, y_cm, y_bu
   hv_inv_x1 x43_out (.A(s_x4[3]), .Y(y_x4[3]));
 
   ls_lh_cm_x1 cm0 (.A(a_cm[0]), .Y(s_cm[0]));
-  hv_inv_x1 cm0_out (.A(s_cm[0]), .Y(y_cm[0]));
+  iso_lo_x1 cm0_iso (.A(s_cm[0]), .ISO(iso), .Y(y_cm[0]));
   ls_lh_cm_x1 cm1 (.A(a_cm[1]), .Y(s_cm[1]));
-  hv_inv_x1 cm1_out (.A(s_cm[1]), .Y(y_cm[1]));
+  iso_lo_x1 cm1_iso (.A(s_cm[1]), .ISO(iso), .Y(y_cm[1]));
   ls_lh_cm_x1 cm2 (.A(a_cm[2]), .Y(s_cm[2]));
-  hv_inv_x1 cm2_out (.A(s_cm[2]), .Y(y_cm[2]));
+  iso_lo_x1 cm2_iso (.A(s_cm[2]), .ISO(iso), .Y(y_cm[2]));
   ls_lh_cm_x1 cm3 (.A(a_cm[3]), .Y(s_cm[3]));
-  hv_inv_x1 cm3_out (.A(s_cm[3]), .Y(y_cm[3]));
+  iso_lo_x1 cm3_iso (.A(s_cm[3]), .ISO(iso), .Y(y_cm[3]));
 
   hv_buf_x2 buf0 (.A(a_buf[0]), .Y(y_buf[0]));
   hv_buf_x2 buf1 (.A(a_buf[1]), .Y(y_buf[1]));
   hv_buf_x2 buf2 (.A(a_buf[2]), .Y(y_buf[2]));
   hv_buf_x2 buf3 (.A(a_buf[3]), .Y(y_buf[3]));
+
+  ls_hl_x1 hl0 (.A(a_hl[0]), .Y(y_hl[0]));
+  ls_hl_x1 hl1 (.A(a_hl[1]), .Y(y_hl[1]));
+  ls_hl_x1 hl2 (.A(a_hl[2]), .Y(y_hl[2]));
+  ls_hl_x1 hl3 (.A(a_hl[3]), .Y(y_hl[3]));
 
   hv_tie tie0 (.HI(y_hi), .LO(y_lo));
 endmodule

@@ -9,9 +9,9 @@ module iso_lo_x1 (A, ISO, Y);
   not (A_N, A);
   nor (Y, A_N, ISO);
   specify
-    // placeholders until the typ Liberty holds iso_lo_x1 and char/specify.py rewrites this block
-    (A => Y) = (0.150, 0.150);
-    (ISO => Y) = (0.150, 0.150);
+    // deltarail_hv_typ_1p20V_3p30V_25C, the entry nearest 0.06 ns input slew and 0.01 pF load
+    (A => Y) = (0.235, 0.131);
+    (ISO => Y) = (0.209, 0.060);
   endspecify
 endmodule
 `endcelldefine

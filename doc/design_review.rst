@@ -66,8 +66,10 @@ budget, a flow step, an order of work or a document.
      - high
      - The supply-states bench: both up, VDDL off and VDDH off, printing I(VDDH), I(VDDL) and V(Y)
        (The study: report, section 5).
-     - benches/supply_states.py; tests/test_supply_states.py; ls_hl_x1 and iso_lo_x1 wait for their
-       cells (open:cell:ls_hl_x1, open:cell:iso_lo_x1)
+     - benches/supply_states.py, A on VDDH with ``--input-supply vdd`` for ls_hl_x1;
+       tests/test_supply_states.py; signoff/deltarail.toml (supply_states_ls_hl_x1). iso_lo_x1 is on
+       VDDH alone; its output held low while VDDL is off waits for the bank's bench
+       (open:block:every)
    * - DR-8
      - Outputs that swing to VDDL never cross a trip point at VDDH/2.
      - medium
@@ -122,10 +124,9 @@ budget, a flow step, an order of work or a document.
        no Liberty.
      - medium
      - The window ends a tail after the input's 50 % point, its energy on the input pin under a
-       ``when`` (Characterisation, section 2, rule 3); its Liberty waits for the drawn cell
-       (open:cell:iso_lo_x1).
+       ``when`` (Characterisation, section 2, rule 3).
      - tests/test_char.py (ideal_iso; iso_lo_x1's schematic with ISO = 1 against a deck of the
-       test's own)
+       test's own); char/cells.toml (iso_lo_x1); signoff/deltarail.toml (liberty, arcs)
    * - DR-17
      - A thick-oxide input inverter makes the up-shifters fall about four times slower than they
        rise.
@@ -175,8 +176,8 @@ budget, a flow step, an order of work or a document.
      - medium
      - The gating row judges settled states; the edges' peak is a stretch row for ls_hl_x1 (The
        study: report, section 8).
-     - benches/stress.py; tests/test_stress.py; study/hl_probe.py; ls_hl_x1 waits
-       (open:cell:ls_hl_x1, deltarail:spec:stress_ls_hl_x1)
+     - benches/stress.py; tests/test_stress.py; study/hl_probe.py; signoff/deltarail.toml
+       (stress_ls_hl_x1; stress_peak_ls_hl_x1, a stretch row that ls_hl_x1 misses)
    * - DR-24
      - No x4 stage meets 800 fJ, and the sizing rule did not weigh energy at every corner.
      - medium

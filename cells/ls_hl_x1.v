@@ -1,0 +1,13 @@
+// ls_hl_x1: Y = A, A on VDDH, Y on VDDL. Function by hand; the specify block is written by char/specify.py from the typ Liberty.
+`timescale 1ns / 1ps
+`celldefine
+module ls_hl_x1 (A, Y);
+  input A;
+  output Y;
+  buf (Y, A);
+  specify
+    // deltarail_hv_typ_1p20V_3p30V_25C, the entry nearest 0.06 ns input slew and 0.01 pF load
+    (A => Y) = (0.092, 0.246);
+  endspecify
+endmodule
+`endcelldefine

@@ -57,7 +57,7 @@ To see the routed block, run `make picture`: it builds the block and writes
 | `tech/shapes_to_gds.py` | the klayout.db fallback writer: GDS from `drcells shapes`; a test XORs it against gds21's |
 | `cells/CELL.spice`, `cells/CELL.v` | schematics written by hand (device sizes are read from here), Verilog functions |
 | `block/` | the shifter bank: its netlist, the OpenROAD flow (`flow.tcl`), the GDS writer (`def_to_gds.py`), the picture (`picture.py`) |
-| `benches/` | ngspice benches: `vddl_min.py`, the least VDDL at which an up-shifter flips both ways; `edges.py`, the delay of both edges and each supply's energy, A on VDDL or, with `--input-supply vdd`, on VDDH; `trip_point.py`, the DC trip point up and down; `supply_states.py`, leakage, the VDDL-off current and the VDDL ramp, each state reached by a transient from a held output; `stress.py`, the greatest voltage across any thin-oxide gate in those states and on the input edges |
+| `benches/` | ngspice benches: `vddl_min.py`, the least VDDL at which an up-shifter flips both ways; `edges.py`, the delay of both edges and each supply's energy, A on VDDL or, with `--input-supply vdd`, on VDDH; `trip_point.py`, the DC trip point up and down; `supply_states.py`, leakage, the VDDL-off current and the VDDL ramp, each state reached by a transient from a held output, A on VDDL or, with `--input-supply vdd`, on VDDH; `stress.py`, the greatest voltage across any thin-oxide gate in those states and on the input edges |
 | `tests/cases/island/` | schematics of the row template's island test cells, island_lv_test and island_hv_test |
 | `tests/cases/block/` | a two-cell netlist for the flow's tests |
 | `tests/faults/` | the faults planted by signoff's faults check, each a patch whose first lines say it is a deliberate test bug |
@@ -77,12 +77,14 @@ To see the routed block, run `make picture`: it builds the block and writes
 | hv_inv_x1 | Y = !A on VDDH, sg13_hv_nmos W/L 1.08/0.45, sg13_hv_pmos 0.94/0.40 | 1.92 x 5.04 | 9.6768 |
 | hv_buf_x2 | Y = A on VDDH: a small inverter, then two fingers of each device | 3.84 x 5.04 | 19.354 |
 | hv_tie | HI = 1 and LO = 0 on VDDH, each device's gate on the other's drain | 1.92 x 5.04 | 9.6768 |
+| iso_lo_x1 | Y = A & !ISO on VDDH, holding Y low while ISO is high: an inverter on A, then a NOR of A_N and ISO | 3.84 x 5.04 | 19.354 |
 | hv_tap | VSS substrate tie and VDDH NWell tie | 1.44 x 5.04 | 7.2576 |
 | hv_fill | wells, implant, oxide and rails | 0.48 x 5.04 | 2.4192 |
 | ls_lh_cc_x1 | Y = A, A on VDDL, Y on VDDH: the six-transistor translator, R = 17 with m1 0.75 um long, with a keeper pair, a thin-oxide input inverter and an output inverter whose 0.65 um NMOS steps across the VDDL band | 12.48 x 5.04 | 62.899 |
 | ls_lh_cr_x1 | as ls_lh_cc_x1, each pull-up in series with a PMOS gated as its branch's pull-down; R = 11 | 12.48 x 5.04 | 62.899 |
 | ls_lh_cc_x4 | as ls_lh_cc_x1 with a tapered output, a small inverter on Q then a four-finger one, their NMOS fingers 0.80 um; R = 17 with m1 0.85 um long | 15.84 x 5.04 | 79.834 |
 | ls_lh_cm_x1 | Y = A through a current mirror: it draws a steady current from VDDH while A is low | 10.56 x 5.04 | 53.222 |
+| ls_hl_x1 | Y = A, A on VDDH, Y on VDDL: a thick-oxide inverter on VDDL, its four PMOS fingers in the VDDL island, then a thin-oxide inverter | 10.56 x 5.04 | 53.222 |
 
 Areas are signoff's `CELL.area_um2` figures from `signoff run signoff/deltarail.toml`. The up-shifters
 take VDDL on a full-width Metal1 pin strip on the VDDL track and hold their input PMOS in a VDDL
@@ -92,6 +94,8 @@ schematics are sized by every locked row at the typ, slow and sf corners on draw
 (The study: report, sections 1, 2, 9 and 10), mismatch at sf included. NMOS fingers under 1.08 um
 keep their channel above the VDDL band and step their source across it (The row template: checks and
 changes, section 10). ls_lh_cm_x1 conducts by design
-with A low (The study: report, section 6). All nine row cells are placed
+with A low (The study: report, section 6). ls_hl_x1 takes A only on thick gates; its topology was
+chosen on schematics by the thin gates' voltage and the worst edge together (The study: report,
+section 8). All eleven row cells are placed
 and routed in the shifter bank, with VDDL as a net of its own (The shifter bank), and have Liberty
 with both supplies at the three locked corners and Verilog views (Characterisation).

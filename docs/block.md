@@ -7,8 +7,9 @@ kit's DRC decks and LVS on the block's GDS.
 
 ## 1 Netlist
 
-`block/shifter_bank.v`, structural, written by hand: eight ls_lh_cc_x1, eight ls_lh_cr_x1, four
-ls_lh_cc_x4 and four ls_lh_cm_x1, each driving one hv_inv_x1, four hv_buf_x2 on VDDH inputs, and one
+`block/shifter_bank.v`, structural, written by hand: eight ls_lh_cc_x1, eight ls_lh_cr_x1 and four
+ls_lh_cc_x4, each driving one hv_inv_x1; four ls_lh_cm_x1, each into an iso_lo_x1 under the one ISO
+input; four ls_hl_x1 from VDDH inputs to VDDL outputs; four hv_buf_x2 on VDDH inputs, and one
 hv_tie. The flow adds hv_tap and hv_fill, so the block holds every row cell drawn so far.
 
 | port | direction | domain | drives or is driven by |
@@ -20,7 +21,10 @@ hv_tie. The flow adds hv_tap and hv_fill, so the block holds every row cell draw
 | a_x4[3:0] | input | VDDL | A of ls_lh_cc_x4 x40..x43 |
 | a_cm[3:0] | input | VDDL | A of ls_lh_cm_x1 cm0..cm3 |
 | y_x4[3:0] | output | VDDH | Y of hv_inv_x1 x40_out..x43_out |
-| y_cm[3:0] | output | VDDH | Y of hv_inv_x1 cm0_out..cm3_out |
+| y_cm[3:0] | output | VDDH | Y of iso_lo_x1 cm0_iso..cm3_iso, so y_cm = a_cm & !iso |
+| iso | input | VDDH | ISO of iso_lo_x1 cm0_iso..cm3_iso |
+| a_hl[3:0] | input | VDDH | A of ls_hl_x1 hl0..hl3 |
+| y_hl[3:0] | output | VDDL | Y of ls_hl_x1 hl0..hl3 |
 | a_buf[3:0] | input | VDDH | A of hv_buf_x2 buf0..buf3 |
 | y_buf[3:0] | output | VDDH | Y of hv_buf_x2 buf0..buf3 |
 | y_hi, y_lo | output | VDDH | HI and LO of hv_tie tie0 |

@@ -21,7 +21,7 @@ stops on it rather than pick one.
 |---|---|
 | voltage_map, pg_pin | VDDH (the corner's vdd), VDDL (the corner's vddl), VSS; every supply a primary_power pg_pin |
 | related_power_pin, related_ground_pin | the input's own supply (VDDL for A of an up-shifter), the output's supply; VSS |
-| is_level_shifter, level_shifter_type, input_signal_level, level_shifter_data_pin | on the up-shifters: LH, A at VDDL |
+| is_level_shifter, level_shifter_type, input_signal_level, level_shifter_data_pin | on the up-shifters: LH, A at VDDL; on ls_hl_x1: HL, A at VDDH |
 | is_isolation_cell, isolation_cell_enable_pin | on iso_lo_x1: the cell, and ISO |
 | timing | one group an input, for its arc; no `when` |
 | cell_rise, cell_fall | 50 % of the input's swing to 50 % of the output's |
@@ -53,7 +53,7 @@ dont_touch and dont_use, and signoff's logic and arcs notes say there is nothing
 
 Each edge has a window from 0.2 ns before the input ramp starts to a fixed tail after the output's
 50 % point, or after the input's where the edge moves no output (`tail_ns` in `char/cells.toml`: 2 ns
-for hv_inv_x1, 3 ns for the shifters, 4 ns for iso_lo_x1, whose Y rises through two PMOS in series).
+for hv_inv_x1 and ls_hl_x1, 3 ns for the up-shifters, 4 ns for iso_lo_x1, whose Y rises through two PMOS in series).
 Over it:
 - the charge each supply delivers is integrated twice, by ngspice's `meas integ` and by numpy on
   the written vectors, and the run fails where the two energies differ by more than 1 % or 0.01 fJ,
@@ -73,7 +73,9 @@ Rules the characteriser keeps, besides the plan's own:
    energies on fast edges are small differences between the charge its gates push into VDDH and draw
    back, and at 2 ps the two integrals part by 0.03 fJ on ISO rising in 0.02 ns into 10 fF, and by
    0.023 fJ on A rising in 0.02 ns under ISO = 1, against 0.003 fJ at 0.5 ps (characterise.py on the
-   schematic at typ).
+   schematic at typ). ls_hl_x1 runs at 0.5 ps too: A's swing to VDDH pushes charge back into VDDL
+   through its thick PMOS gates, and at 2 ps the two integrals of VDDL's energy on A's 0.02 ns rise
+   into 1 fF part by 0.013 fJ (`make lib`, extracted cell, typ).
 
 ## 3 What signoff sees differently
 

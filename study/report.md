@@ -160,7 +160,7 @@ section 4).
 
 ## 4 The rivals
 
-`study/rivals.py` puts our four up-shifters and three kit cells on one bench: the characteriser's
+`study/rivals.py` puts our four up-shifters, the down-shifter and three kit cells on one bench: the characteriser's
 transient (`characterise.point`) at a slew of 0.06 ns, a straight ramp of 0.1 ns whose 20 to 80 % time
 is 60 ps, with 10 fF on Y, and its operating points with A low and high (`characterise.static`).
 - Each delay runs from A's 50 % to Y's 50 %, by Y's edge; for sg13g2_inv_1, Y rises as A falls.
@@ -182,9 +182,12 @@ a wrapper subckt onto the bench's ports:
 | entry | netlist | kit port on bench port | A swings to | Y swings to | models besides MOS |
 |---|---|---|---|---|---|
 | ls_lh_cc_x1, ls_lh_cr_x1, ls_lh_cc_x4, ls_lh_cm_x1 | `build/extracted/CELL.spice` | A, Y, VDDH, VDDL, VSS | VDDL | VDDH | |
+| ls_hl_x1 | `build/extracted/ls_hl_x1.spice` | A, Y, VDDH, VDDL, VSS | VDDH | VDDL | |
 | sg13g2_LevelUp | `libs.ref/sg13g2_io/spice/sg13g2_io.spi` | vdd VDDL, iovdd VDDH, vss VSS, i A, o Y | VDDL | VDDH | |
 | sg13g2_LevelDown | the same | vdd VDDL, iovdd VDDH, vss and iovss VSS, pad A, core Y | VDDH | VDDL | cornerRES.lib res_typ / res_wcs / res_wcs, cornerDIO.lib dio_tt / dio_ss / dio_ss |
 | sg13g2_inv_1 | `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` | Y Y, A A, VDD VDDL, VSS VSS | VDDL | VDDL | |
+| sg13g2_inv_1 (A from VDDH) | the same | as above | VDDH | VDDL | |
+| two sg13g2_inv_1 (A from VDDH) | the same, two copies, the first's Y on the second's A | as above | VDDH | VDDL | |
 
 - The MOS sections are the corner's, mos_tt, mos_ss and mos_sf. The kit has no sf section for its
   resistors and diodes; at slow and sf we take the worst-case resistor (res_wcs, rppd 286 ohm/sq) and
@@ -198,11 +201,11 @@ a wrapper subckt onto the bench's ports:
   The kit's `sg13g2_io.lef` (and `sg13g2_io_notracks.lef`) holds only the pads, fillers and corner, so
   the LevelUp's and LevelDown's areas are not in the kit's LEF.
 
-Run of 2026-12-21, `python3 study/rivals.py --jobs 7`, on the cells of the joint grid's choice
-(section 2): 120 runs (a transient, two operating points, a trip point sweep and the stress bench for
-each entry and corner), 1080 s on the wall and 57.8 CPU-minutes on 7 workers, most of it the
-LevelDown's transients grinding before they stop; it exits with 2 for the three LevelDown rows. The
-kit's rows and ls_lh_cm_x1's are the same, digit for digit, as the previous run's. Results: `study/results/rivals.csv`. Delays in ns, energies in fJ by
+Run of 2026-12-21, `python3 study/rivals.py --jobs 4`, on the cells of the joint grid's choice
+(section 2) and ls_hl_x1 as drawn (section 8): 150 runs (a transient, two operating points, a trip
+point sweep and the stress bench for each entry and corner), 1007 s on the wall on 4 workers, most of
+it the LevelDown's transients grinding before they stop; it exits with 2 for the three LevelDown
+rows. Every row of the run before, the up-shifters' and the kit's, is the same digit for digit. Results: `study/results/rivals.csv`. Delays in ns, energies in fJ by
 Y's edge, leakage in pA as VDDH / VDDL, trip points and thin-oxide voltages in V, area in um2:
 
 | entry | corner | rise | fall | E_L rise | E_H rise | E_L fall | E_H fall | leakage A = 0 | leakage A = 1 | trip up / down | thin oxide, settled / edges | area |
@@ -219,7 +222,9 @@ Y's edge, leakage in pA as VDDH / VDDL, trip points and thin-oxide voltages in V
 | ls_lh_cm_x1 | typ | 0.4700 | 0.3567 | -0.42 | 168.73 | 6.99 | 39.04 | 50.95 uA / 23.09 | 0.59 / 41.14 | 0.6235 / 0.6235 | 1.2000 / 1.2001 | 53.2224 |
 | ls_lh_cm_x1 | slow | 0.8655 | 0.6680 | -0.19 | 136.46 | 5.43 | 34.42 | 21.77 uA / 72.79 | 40.19 / 389.77 | 0.5625 / 0.5625 | 1.0800 / 1.0801 | 53.2224 |
 | ls_lh_cm_x1 | sf | 0.5316 | 0.3977 | -0.37 | 204.49 | 5.41 | 56.99 | 40.76 uA / 11.21 | 0.05 / 3.80 | 0.5915 / 0.5915 | 1.0800 / 1.0801 | 53.2224 |
-| ls_hl_x1 | | not built | | | | | | | | | | |
+| ls_hl_x1 | typ | 0.0919 | 0.2456 | 12.47 | -0.06 | 15.96 | 0.06 | 0.00 / 70.47 | 0.00 / 37.03 | 0.6232 / 0.6232 | 1.2000 / 1.5894 | 53.2224 |
+| ls_hl_x1 | slow | 0.1396 | 0.4005 | 10.36 | -0.05 | 12.93 | 0.05 | 0.00 / 398.41 | 0.00 / 185.90 | 0.5904 / 0.5904 | 1.0800 / 1.4825 | 53.2224 |
+| ls_hl_x1 | sf | 0.0858 | 0.3049 | 8.35 | -0.10 | 14.69 | 0.11 | 0.00 / 9.00 | 0.00 / 11.36 | 0.5928 / 0.5928 | 1.0800 / 1.4508 | 53.2224 |
 | sg13g2_LevelUp | typ | 0.5531 | 0.6371 | -5.78 | 442.85 | 24.47 | 334.22 | 1.19 / 169.67 | 0.58 / 154.28 | 0.6535 / 0.5815 | 1.2000 / 1.2000 | not in the kit's LEF |
 | sg13g2_LevelUp | slow | 1.3363 | 1.2580 | -4.02 | 436.82 | 18.97 | 281.12 | 91.76 / 713.13 | 41.23 / 1761.26 | 0.6015 / 0.5135 | 1.0800 / 1.0800 | not in the kit's LEF |
 | sg13g2_LevelUp | sf | 1.4720 | 1.4496 | -5.13 | 928.98 | 19.93 | 668.48 | 1.46 / 67.79 | 0.12 / 11.67 | 0.6335 / 0.5515 | 1.0800 / 1.0802 | not in the kit's LEF |
@@ -232,6 +237,9 @@ Y's edge, leakage in pA as VDDH / VDDL, trip points and thin-oxide voltages in V
 | sg13g2_inv_1 (A from VDDH) | typ | 0.0790 | 0.0020 | 21.62 | - | -3.38 | - | - / 33.88 | - / 6701.00 | 0.6059 / 0.6059 | 3.3000 / 3.3000 | 5.4432 |
 | sg13g2_inv_1 (A from VDDH) | slow | 0.1020 | 0.0103 | 17.54 | - | -2.52 | - | - / 123.11 | - / 8202.01 | 0.5453 / 0.5453 | 3.0000 / 3.0000 | 5.4432 |
 | sg13g2_inv_1 (A from VDDH) | sf | 0.0833 | -0.0009 | 18.56 | - | -3.57 | - | - / 14.75 | - / 6129.40 | 0.5806 / 0.5806 | 3.6000 / 3.6000 | 5.4432 |
+| two sg13g2_inv_1 (A from VDDH) | typ | 0.0366 | 0.1015 | 15.49 | - | 11.45 | - | - / 100.16 | - / 6734.88 | 0.6056 / 0.6056 | 3.3000 / 3.3000 | 10.8864 |
+| two sg13g2_inv_1 (A from VDDH) | slow | 0.0667 | 0.1387 | 12.74 | - | 9.16 | - | - / 563.27 | - / 8325.13 | 0.5450 / 0.5450 | 3.0000 / 3.0000 | 10.8864 |
+| two sg13g2_inv_1 (A from VDDH) | sf | 0.0367 | 0.1198 | 11.85 | - | 10.28 | - | - / 22.94 | - / 6144.15 | 0.5784 / 0.5784 | 3.6000 / 3.6000 | 10.8864 |
 
 `benches/stress.py` reads the kit cells through a flat copy of the kit's own subckt lines, made at
 run time, so that it sees their sg13_lv devices. The stress bench needs a transient even for its
@@ -271,14 +279,27 @@ What the table shows:
   0.7715 V (cc_x4) at typ, against 0.6535 V for the LevelUp; they trip down near half of VDDL, so each
   holds about 0.16 to 0.31 V of hysteresis at the input. ls_lh_cm_x1, sg13g2_inv_1 and the LevelDown's
   input inverter have none.
-- Every thin gate of our cells, the LevelUp and sg13g2_inv_1 on VDDL sees at most VDDL, settled and
-  on the edges within 5 mV. sg13g2_inv_1 with its input from VDDH, the paper's "no shifter" path for
+- Every thin gate of our up-shifters, the LevelUp and sg13g2_inv_1 on VDDL sees at most VDDL, settled
+  and on the edges within 5 mV. sg13g2_inv_1 with its input from VDDH, the paper's "no shifter" path for
   a 3.3 V signal into the core, puts the whole VDDH across its thin gates: 3.30 V at typ and 3.60 V
   at sf, against 1.32 V. It also leaks 6.7 nA from VDDL with A high at typ, 150 times the inverter
   driven from VDDL; we have not traced that current to a device. Its fall delay is timed from A's
   50 % of VDDH while it switches near half of VDDL, so that figure means little.
 - The LevelUp's thin-oxide input NMOS is 5.5 times as wide as ours (2.75 against 0.50 um); with A
   low at typ it leaks 169.67 pA from VDDL against our 23.09 pA.
+
+The down path, A from VDDH into VDDL, at typ:
+- ls_hl_x1 takes 0.0919 ns to rise and 0.2456 ns to fall: its thick PMOS, with VDDL of gate drive,
+  sets the fall (section 8). Two sg13g2_inv_1 take 0.0366 and 0.1015 ns, but their first thin gate
+  holds the whole VDDH, 3.30 V settled against 1.32 V, and leaks 6.73 nA from VDDL with A high.
+- ls_hl_x1 keeps every thin gate at VDDL once settled; on A's edges its thin gates see 1.5894 V for a
+  moment (the stretch row stress_peak_ls_hl_x1, missed). The LevelDown's stress bench stops with
+  its transients.
+- Leakage with A low and high, from VDDL: ls_hl_x1 70.47 and 37.03 pA, the LevelDown 250.65 and
+  169.91 pA (and 9.90 pA from VDDH with A low). Trip points: 0.6232 V for ls_hl_x1, 0.5886 V for the
+  LevelDown, each without hysteresis.
+- VDDL gives ls_hl_x1 28.43 fJ a cycle against 26.94 fJ for the two inverters.
+- ls_hl_x1 takes 53.2224 um2, the two inverters 10.8864 um2; the LevelDown is not in the kit's LEF.
 
 For context, not as pass marks: the paper measures 1.08 ns rise, 1.18 ns fall and 13.9 pA static
 current in a 2 um process at 3 V and 5 V. At typ ours switch faster and leak more, in SG13G2 at
@@ -413,38 +434,76 @@ variants that meet the VDDL-off row. On the extracted cell (`signoff extract`, t
 hand at the three corners, 2026-12-20): worst edge 0.458 / 0.852 / 0.517 ns, VDDL_min 0.607 / 0.605 /
 0.674 V, VDDL-off current 0.73 / 47.0 / 0.07 pA.
 
-## 8 The down-shifter's topology, first probe
+## 8 The down-shifter's topology
 
 ls_hl_x1 takes A on VDDH and drives Y on VDDL; its thin gates must not see more than 1.32 V.
-`study/hl_probe.py --jobs 2` (run of 2026-12-20, on schematics, sharing the machine with a CI run)
-puts each candidate through `benches/edges.py --input-supply vdd` and `benches/stress.py
---input-supply vdd` at the three corners; `study/results/hl_probe.csv`. The candidates:
-- a thick inverter on VDDL, sg13_hv_nmos 1.08/0.45 um and its sg13_hv_pmos in the island in one to
-  three fingers of 0.48/0.40 um, then a thin inverter, 0.50 and 1.00 um at 0.13 um, or twice that;
-- a thick NMOS passing A to a node under VDDL, a thin PMOS keeper from the next stage, and two thin
-  inverters.
+`python3 study/hl_probe.py --jobs 6` (run of 2026-12-21, on schematics, kit models, 10 fF on Y) puts
+each candidate through `benches/edges.py --input-supply vdd` and `benches/stress.py --input-supply
+vdd` at the three corners; `study/results/hl_probe.csv`. The candidates:
+- thick: an sg13_hv inverter on VDDL, its NMOS 0.65 or 1.08/0.45 um and its PMOS in the island in one
+  to five fingers of 0.48/0.40 um, then a thin inverter, 0.50/1.00 um at 0.13 um (1.00/1.00 where
+  marked skew, 1.00/2.00 where marked thin 2x);
+- pass: an sg13_hv_nmos, its gate on VDDL, passing A to a node M that it cannot pull above VDDL less
+  a threshold; a thin PMOS keeper gated from the next stage restores M to VDDL; two thin inverters,
+  the first skewed low (1.00/0.30 um).
 
-Worst edge in ns and the greatest thin-oxide voltage, settled / on the edges, in V; typ / slow / sf:
+Figures typ / slow / sf; edges in ns, VDDL's energy per cycle in fJ, thin-oxide voltage in V:
 
-| candidate | worst edge | thin oxide, settled | thin oxide, on the edges |
-|---|---|---|---|
-| thick, p 1 x 0.48 | 0.6267 / 1.1082 / 0.7995 | 1.20 / 1.08 / 1.08 | 1.6799 / 1.5947 / 1.5301 |
-| thick, p 2 x 0.48 | 0.3751 / 0.6527 / 0.4753 | 1.20 / 1.08 / 1.08 | 1.7226 / 1.6360 / 1.5778 |
-| thick, p 3 x 0.48 | 0.2916 / 0.5057 / 0.3661 | 1.20 / 1.08 / 1.08 | 1.7428 / 1.6595 / 1.6012 |
-| thick, p 2 x 0.48, thin stage twice | 0.4928 / 0.8504 / 0.6272 | 1.20 / 1.08 / 1.08 | 1.5995 / 1.5077 / 1.4528 |
-| pass NMOS 1.08 um, keeper 0.15/0.13 or 0.15/0.30 um | no edge | | |
+| candidate | rise | fall | VDDL energy | settled | on the edges |
+|---|---|---|---|---|---|
+| thick, n 1.08, p 1 x 0.48 | 0.0666 / 0.1007 / 0.0649 | 0.6267 / 1.1082 / 0.7995 | 25.19 / 20.57 / 20.24 | 1.20 / 1.08 / 1.08 | 1.6799 / 1.5947 / 1.5301 |
+| thick, n 1.08, p 2 x 0.48 | 0.0681 / 0.1026 / 0.0664 | 0.3751 / 0.6527 / 0.4753 | 25.61 / 20.96 / 20.79 | 1.20 / 1.08 / 1.08 | 1.7226 / 1.6360 / 1.5778 |
+| thick, n 1.08, p 2 x 0.48, thin 2x | 0.0589 / 0.0882 / 0.0557 | 0.4928 / 0.8504 / 0.6272 | 33.51 / 27.24 / 26.61 | 1.20 / 1.08 / 1.08 | 1.5995 / 1.5077 / 1.4528 |
+| thick, n 1.08, p 3 x 0.48 | 0.0700 / 0.1052 / 0.0681 | 0.2916 / 0.5057 / 0.3661 | 26.38 / 21.66 / 21.43 | 1.20 / 1.08 / 1.08 | 1.7428 / 1.6595 / 1.6012 |
+| thick, n 1.08, p 4 x 0.48 | 0.0713 / 0.1070 / 0.0694 | 0.2395 / 0.4151 / 0.2989 | 26.91 / 22.12 / 21.88 | 1.20 / 1.08 / 1.08 | 1.7614 / 1.6892 / 1.6271 |
+| thick, n 1.08, p 5 x 0.48 | 0.0730 / 0.1096 / 0.0710 | 0.2085 / 0.3644 / 0.2577 | 27.61 / 22.77 / 22.42 | 1.20 / 1.08 / 1.08 | 1.7641 / 1.7047 / 1.6320 |
+| thick, n 0.65, p 4 x 0.48 | 0.0799 / 0.1202 / 0.0768 | 0.2242 / 0.3830 / 0.2796 | 26.20 / 21.43 / 21.29 | 1.20 / 1.08 / 1.08 | 1.7447 / 1.6662 / 1.6099 |
+| thick, n 1.08, p 4 x 0.48, skew | 0.0769 / 0.1162 / 0.0750 | 0.2363 / 0.4094 / 0.2939 | 29.70 / 24.37 / 24.10 | 1.20 / 1.08 / 1.08 | 1.7251 / 1.6490 / 1.5868 |
+| thick, n 0.65, p 3 x 0.48, skew | 0.0853 / 0.1290 / 0.0818 | 0.2719 / 0.4630 / 0.3411 | 28.30 / 23.09 / 22.92 | 1.20 / 1.08 / 1.08 | 1.6675 / 1.5720 / 1.5257 |
+| thick, n 0.65, p 4 x 0.48, skew (chosen) | 0.0874 / 0.1319 / 0.0836 | 0.2212 / 0.3767 / 0.2749 | 28.91 / 23.58 / 23.44 | 1.20 / 1.08 / 1.08 | 1.7005 / 1.6152 / 1.5646 |
+| pass 1.08 um, keeper 0.15/0.13 | 1.0408 / 3.2549 / no edge | 0.3359 / 1.0343 / no edge | 41.48 / 46.04 / - | 1.20 / 1.08 / - | 1.2344 / 1.1069 / - |
+| pass 1.08 um, keeper 0.15/0.30 | 1.1497 / 3.3478 / no edge | 0.2460 / 0.4558 / no edge | 36.75 / 32.87 / - | 1.20 / 1.08 / - | 1.2342 / 1.1068 / - |
+| pass 2.16 um, keeper 0.15/0.30 | 0.8549 / 2.3758 / no edge | 0.2034 / 0.3485 / no edge | 34.67 / 29.93 / - | 1.20 / 1.08 / - | 1.2727 / 1.1298 / - |
 
-- The thick PMOS, with only VDDL of overdrive, sets the fall; three fingers meet 0.30 ns at typ and
-  miss 0.50 ns at slow by 6 ps.
-- Settled, every thin gate sees VDDL, under the 1.32 V row. On A's 50 ps edges A_N is kicked past its
-  rails through the thick inverter's gate-to-drain capacitance, and the thin gates see 1.45 to 1.74 V
-  for a moment, over the stretch row; the wider the thick stage, the larger the kick, and a heavier
-  thin stage damps it at the cost of speed.
-- The pass candidates print no edge: Y never crosses at any corner. We have not traced why; the
-  keeper sizes were a first guess.
+- Settled, every thin gate sees VDDL in every candidate, under the 1.32 V row.
+- In the thick candidates the thick PMOS, with only VDDL of overdrive, sets the fall. On A's 50 ps
+  edges A_N is kicked past its rails through the thick inverter's gate-to-drain capacitance, and the
+  thin gates see 1.45 to 1.76 V for a moment. More PMOS fingers speed the fall and raise the kick; a
+  heavier thin stage damps it and costs speed.
+- The pass candidates keep the thin gates at 1.23 to 1.27 V on the edges, the only ones under the
+  stretch row. They pay on the rise: M reaches a threshold under VDDL through the pass device alone
+  and the keeper finishes it, 0.85 to 1.15 ns at typ. At sf (VDDL 1.08 V, slow NMOS at -40 C) M stays
+  under the first inverter's threshold and Y never rises.
+- A narrower thick NMOS (0.65 against 1.08 um) loads A_N less: the fall gets faster and the kick
+  smaller, and the rise, which has margin, slows by about 10 ps. A skewed thin stage (1.00/1.00 um)
+  trips earlier on A_N's slow rise and damps the kick further, for about 2.7 fJ more per cycle.
 
-This probe chooses no topology yet. Open: the pass candidates, a slower thick stage against the kick,
-and the layout.
+We took the thick inverter of a 0.65 um NMOS and four 0.48 um PMOS fingers, then the skewed thin
+inverter. It has the fastest worst edge of the thick candidates but the five-finger one, the lowest
+kick of those that meet the delay rows on the schematic with room for extraction (0.2212 ns at typ
+against 0.30 ns, 0.3767 ns at slow against 0.50 ns), and no candidate that meets them stays under
+1.32 V on the edges, so `stress_peak_ls_hl_x1` stays a stretch row that the cell misses.
+
+The drawn cell, 10.56 x 5.04 um (53.222 um2): in_n in the island column's left margin, one VDDL
+island holding in_p's four fingers, out_p in its ThickGateOx hole and the island's tie, out_n in the
+right margin. On its extracted netlist, from `signoff run signoff/deltarail.toml` of 2026-12-21 (the
+same figures as `benches/*.py ls_hl_x1 --input-supply vdd` by hand); typ / slow / sf:
+
+| figure | ls_hl_x1 | row |
+|---|---|---|
+| rise (ns) | 0.0865 / 0.1317 / 0.0823 | |
+| fall (ns) | 0.2345 / 0.3972 / 0.2961 | worst edge at most 0.50; 0.30 at typ |
+| VDDL energy of one cycle (fJ) | 29.03 / 23.77 / 23.51 | no row |
+| leakage, worst input state (pW) | 84.57 / 430.28 / 12.27 | at most 1000; 100 at typ |
+| greatest thin-oxide voltage, settled (V) | 1.20 / 1.08 / 1.08 | at most 1.32 |
+| greatest thin-oxide voltage, on A's edges (V) | 1.5894 / 1.4825 / 1.4508 | stretch row, at most 1.32: missed |
+| trip point, up and down (V) | 0.6232 / 0.5904 / 0.5928 | no row |
+
+Every gating row is met. The extraction adds 6 % to the schematic's fall at typ (0.2345 against
+0.2212 ns) and lowers the kick (1.5894 against 1.7005 V): the drawn A_N carries 1.09 fF of wiring to
+VDDL that the schematic lacks, which damps it. The leakage at typ is 15 % under its row; with A low, out_p's 1.00 um thin channel
+and in_n leak from VDDL (70.47 pA in the rival table), with A high out_n and the thick PMOS fingers
+(37.03 pA).
 
 ## 9 ls_lh_cc_x1: the ramp against the typ delay
 
