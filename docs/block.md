@@ -68,23 +68,26 @@ signoff/deltarail.toml` (routed):
 
 | figure | value |
 |---|---|
-| core | 52.80 x 50.40 um = 2661.120 um2, 10 rows |
-| die | 64.32 x 60.48 um |
-| cells and taps | 1945.037 um2: 53 cells and 12 hv_tap |
+| core | 54.72 x 55.44 um = 3033.677 um2, 11 rows |
+| die | 66.24 x 65.52 um |
+| cells and taps | 2218.406 um2: 61 cells and 15 hv_tap |
 | utilisation | 73.1 % |
-| routed_instances | 361, hv_fill included |
+| routed_instances | 409, hv_fill included |
 | routed drc (kit's main and maximal decks) | no violation |
-| routed lvs | 322 devices match, VDDL a net of its own |
+| routed lvs | 354 devices match, VDDL a net of its own |
 
 The [[fault]] vddl_rail_unflipped draws each MX row's VDDL rail as if the row were R0; routed's lvs
 catches it, with VDDH and VDDL shorted (`signoff run signoff/deltarail.toml --only faults`).
 
-The area and utilisation agree with a hand sum: 8 x 62.8992 + 8 x 62.8992 + 4 x 79.8336 + 4 x
-53.2224 + 24 x 9.6768 + 4 x 19.3536 + 9.6768 + 12 x 7.2576 = 1945.037 um2, over 52.80 x 50.40 um.
+The area and utilisation agree with a hand sum: 8 x 62.8992 (ls_lh_cc_x1) + 8 x 62.8992 (ls_lh_cr_x1)
++ 4 x 79.8336 (ls_lh_cc_x4) + 4 x 53.2224 (ls_lh_cm_x1) + 4 x 53.2224 (ls_hl_x1) + 20 x 9.6768
+(hv_inv_x1) + 4 x 19.3536 (hv_buf_x2) + 4 x 19.3536 (iso_lo_x1) + 9.6768 (hv_tie) + 15 x 7.2576
+(hv_tap) = 2218.406 um2, over 54.72 x 55.44 um.
 These figures are from `make block` and `signoff run signoff/deltarail.toml` inside `.ci/run` on a
 clean clone of this revision, 2026-12-21. LVS
 counts 10 devices in each ls_lh_cc_x1, 12 in each ls_lh_cr_x1 and ls_lh_cc_x4, 8 in each ls_lh_cm_x1,
-2 in each of the 24 hv_inv_x1, 4 in each hv_buf_x2 and 2 in hv_tie: 322.
+4 in each ls_hl_x1 (in_p's four fingers count as one device), 2 in each of the 20 hv_inv_x1, 4 in each
+hv_buf_x2, 6 in each iso_lo_x1 and 2 in hv_tie: 354.
 
 `make picture` writes `build/block/shifter_bank.png` from the block's GDS through KLayout's layout
 view, with the kit's layer properties.
@@ -96,7 +99,8 @@ view, with the kit's layer properties.
 - IR drop is not computed. The straps stand only in the margins; a wider block would want straps
   across its core.
 - Placement is not timing-driven.
-- The bank holds the nine row cells drawn so far; the block of every row cell waits for the rest.
+- The block holds every row cell, but not yet as the specification's bank, and the bank's
+  power-sequence bench is not written (open:block:every).
 - No UPF is written. The plan records (Architecture, section 5.6) that OpenROAD 26Q2's read_upf
   refuses create_supply_port, create_supply_net and set_domain_supply_net, and accepts a domain
   element, an isolation signal and an interface cell that do not exist without a message, so a UPF
