@@ -69,13 +69,16 @@ Rules the characteriser keeps, besides the plan's own:
    the input's 50 % point, and that energy is the input pin's internal_power with a `when` for the
    state that holds the output (DR-16). The output's 50 % point is not measured on such an edge;
    instead the run fails where the output leaves the half of its swing the function holds it in.
-4. A cell may run at a finer step than the usual 2 ps (`step_ps`). iso_lo_x1 runs at 0.5 ps: its
+4. A cell may run at a finer step than the usual 2 ps (`step_ps`). iso_lo_x1 runs at 1 ps: its
    energies on fast edges are small differences between the charge its gates push into VDDH and draw
    back, and at 2 ps the two integrals part by 0.03 fJ on ISO rising in 0.02 ns into 10 fF, and by
    0.023 fJ on A rising in 0.02 ns under ISO = 1, against 0.003 fJ at 0.5 ps (characterise.py on the
-   schematic at typ). ls_hl_x1 runs at 0.5 ps too: A's swing to VDDH pushes charge back into VDDL
+   schematic at typ). ls_hl_x1 runs at 1 ps too: A's swing to VDDH pushes charge back into VDDL
    through its thick PMOS gates, and at 2 ps the two integrals of VDDL's energy on A's 0.02 ns rise
-   into 1 fF part by 0.013 fJ (`make lib`, extracted cell, typ).
+   into 1 fF part by 0.013 fJ (`make lib`, extracted cell, typ). At 0.5 ps the two cells' 273 runs
+   took 37.8 CPU-minutes over the three corners, at 1 ps 21.0, with every pair of integrals within
+   its bound at both (characterise.py on the two cells alone, 2026-12-21); we run them at 1 ps to keep
+   CI within its budget.
 
 ## 3 What signoff sees differently
 
