@@ -7,7 +7,7 @@ CELL ?=
 GENERATOR_RULES := grid,NW_a,NW_b1,NW_c,NW_c1,NW_d,NW_d1,NW_e,NW_e1,Act_c,Act_d,Gat_a,Gat_d,TGO_b,TGO_d,pSD_a,pSD_b,pSD_c,pSD_c1,pSD_d,pSD_d1,pSD_i,pSD_i1,pSD_j1,Act_b,Cnt_a,Cnt_b,Cnt_c,Cnt_d,Cnt_e,Cnt_f,Gat_a1,Gat_a2,Gat_a3,Gat_a4,Gat_b,Gat_c,M1_a,M1_b,M1_c1,V1_a,V1_c,TGO_a,TGO_f
 RUST_SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 
-.PHONY: all rules check-rules gds lef extract lib verilog views block picture study template-test narrow-test test cargo-test pytest signoff clean
+.PHONY: all rules check-rules gds lef extract lib verilog views block picture sequence-bank study template-test narrow-test test cargo-test pytest signoff clean
 
 all: check-rules gds lef extract lib block
 
@@ -63,6 +63,21 @@ block: gds
 picture: block
 	$(PYTHON) block/picture.py build/block/$(BLOCK).gds --out build/block/$(BLOCK).png
 
+# The bank through its power sequence at every locked corner, three at a time, each run with one
+# ngspice thread in build/sequence/CORNER; then each corner's figures against the bank's locked rows.
+# A run that fails leaves no figures, and the judge fails on them. It reads build/extracted/.
+SEQUENCE_CORNERS = $(shell $(PYTHON) -c 'import sys; sys.path.insert(0, "study"); import kit; print(*kit.corners())')
+sequence-bank:
+	-$(MAKE) -k -j3 $(SEQUENCE_CORNERS:%=sequence-run-%)
+	$(PYTHON) block/sequence.py --judge build/sequence
+
+sequence-run-%:
+	mkdir -p build/sequence/$*
+	rm -f build/sequence/$*/figures
+	$(PYTHON) block/sequence.py --corner $* --dir build/sequence/$* > build/sequence/$*/figures.part \
+	    2> build/sequence/$*/log || { cat build/sequence/$*/log; exit 1; }
+	mv build/sequence/$*/figures.part build/sequence/$*/figures
+
 # Schematic sizing of the up-shifters at every locked corner, then the sweep of drawn, extracted
 # variants against R and its plot; not in CI, its results are committed.
 study: $(DRCELLS) gds lef
@@ -87,7 +102,7 @@ narrow-test: gds
 	$(DRCELLS) lef $(NARROW_TESTS) --cells tests/cases/narrow --out build/narrow_test
 	signoff run signoff/narrow_test.toml --only drc,abutment,lvs
 
-test: cargo-test pytest all template-test narrow-test signoff
+test: cargo-test pytest all template-test narrow-test sequence-bank signoff
 
 cargo-test:
 	cargo test --release --locked

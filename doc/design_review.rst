@@ -232,31 +232,32 @@ budget, a flow step, an order of work or a document.
      - The bank's VDDL-off current read in a 10 us hold: a keeperless latch reads 0.11 pA there and
        48.9 uA at its DC point.
      - high
-     - Not built yet: the figure from a DC point of the whole bank seeded from the hold's end, and a
-       keeperless [[fault]] (Architecture, section 5.6).
-     - none yet: pending rows deltarail:spec:bank_vddl_off and open:block:every
+     - The figure from a DC point of the whole bank seeded from the hold's end, and a keeperless
+       [[fault]] (The shifter bank, section 4).
+     - block/sequence.py; tests/test_sequence.py; signoff/deltarail.toml (bank_no_keepers)
    * - DR-33
      - OpenROAD 26Q2's read_upf refuses the supply commands and accepts elements that do not exist,
        so nothing would check a UPF.
      - low
      - No UPF is written; the power intent lives in the Liberty pg_pins, the flow's global
        connections and the sequence bench (Architecture, section 5.6).
-     - docs/block.md, section 4 (the reason as the plan records it; the read_upf probes were not rerun here)
+     - docs/block.md, section 5 (the reason as the plan records it; the read_upf probes were not rerun here)
    * - DR-34
      - The sequence bench judged its own figures against its own limits, outside signoff.
      - medium
-     - Not built yet: a signoff command bench with four locked rows and two [[fault]] entries
-       (Architecture, section 5.6).
-     - none yet: pending rows deltarail:spec:bank_iso, bank_vddl_off, bank_follows, bank_stress and
-       open:block:every
+     - A command bench with four locked rows and two [[fault]] entries; signoff takes no bench whose
+       cell is the bank, so the rows stand under a 'tool:' pending row and ``make sequence-bank``
+       judges them in CI (The shifter bank, section 4).
+     - block/sequence.py; tests/test_sequence.py; Makefile (sequence-bank); signoff/deltarail.toml
+       (bank_iso_bypassed, bank_no_keepers); pending rows deltarail:spec:bank_iso, bank_vddl_off,
+       bank_follows, bank_stress
    * - DR-35
      - A partial bank over a 14 us sequence took about 3 CPU-minutes a corner; the full bank would
        take the whole budget margin.
      - low
-     - Not built yet: 4 CPU-minutes for every corner, one edge pair an input a phase, a 2 us hold, a
-       fixed step count (Architecture, sections 5.6 and 6).
-     - none yet: pending rows deltarail:spec:bank_iso, bank_vddl_off, bank_follows, bank_stress and
-       open:block:every
+     - 4 CPU-minutes for every corner, one edge pair an input a phase, a 2 us hold, a step of at most
+       1 ns (The shifter bank, section 4).
+     - block/sequence.py (the judge prints each corner's CPU time against the budget)
    * - DR-36
      - At a fixed m1 a narrower output NMOS trades ls_lh_cc_x1's energy for fall delay, so the sizing
        rule keeps 1.08 um.

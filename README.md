@@ -13,7 +13,8 @@ architecture, revision 7); its design review's findings stand in [the design rev
 | command | does |
 |---|---|
 | `make` | the main job: checks the rule table against the kit, draws every cell (GDS under `build/gds/`, LEF under `build/lef/`), extracts each cell (`build/extracted/`), characterises every cell at the three locked corners (Liberty under `build/lib/`, run count in `build/char.log`), places and routes the shifter bank (`build/block/`) |
-| `make test` | the tests: `cargo test`, pytest, the main job, the row template's check (`make template-test`), the narrow NMOS finger's check (`make narrow-test`), then `signoff run signoff/deltarail.toml` whole, and prints `signoff/pending` whole. CI (`.ci/run`) runs this |
+| `make sequence-bank` | the shifter bank through its power sequence at the three locked corners in parallel (`block/sequence.py`, runs under `build/sequence/`), then each figure judged against the bank's rows in the lock; reads `build/extracted/` |
+| `make test` | the tests: `cargo test`, pytest, the main job, the row template's check (`make template-test`), the narrow NMOS finger's check (`make narrow-test`), the bank's power sequence (`make sequence-bank`), then `signoff run signoff/deltarail.toml` whole, and prints `signoff/pending` whole. CI (`.ci/run`) runs this |
 
 Per stage, for working loops: `make rules` (rewrite the rule table's kit sections from the kit),
 `make gds CELL=hv_inv_x1`, `make lef`, `make extract CELL=hv_inv_x1`, `make lib` (all cells, all
@@ -56,7 +57,7 @@ To see the routed block, run `make picture`: it builds the block and writes
 | `crates/cli` | the binary `drcells`: `drcells list`, `drcells gds|lef|shapes [CELL...] --out DIR [--set DEV.w=...|DEV.l=...|DEV.ng=...] [--as NAME]`, the last drawing a study variant under a name of its own |
 | `tech/shapes_to_gds.py` | the klayout.db fallback writer: GDS from `drcells shapes`; a test XORs it against gds21's |
 | `cells/CELL.spice`, `cells/CELL.v` | schematics written by hand (device sizes are read from here), Verilog functions |
-| `block/` | the shifter bank: its netlist, the OpenROAD flow (`flow.tcl`), the GDS writer (`def_to_gds.py`), the picture (`picture.py`) |
+| `block/` | the shifter bank: its netlist, the OpenROAD flow (`flow.tcl`), the GDS writer (`def_to_gds.py`), the picture (`picture.py`), the power-sequence bench and its judge (`sequence.py`) |
 | `benches/` | ngspice benches: `vddl_min.py`, the least VDDL at which an up-shifter flips both ways; `edges.py`, the delay of both edges and each supply's energy, A on VDDL or, with `--input-supply vdd`, on VDDH; `trip_point.py`, the DC trip point up and down; `supply_states.py`, leakage, the VDDL-off current and the VDDL ramp, each state reached by a transient from a held output, A on VDDL or, with `--input-supply vdd`, on VDDH; `stress.py`, the greatest voltage across any thin-oxide gate in those states and on the input edges |
 | `tests/cases/island/` | schematics of the row template's island test cells, island_lv_test and island_hv_test |
 | `tests/cases/block/` | a two-cell netlist for the flow's tests |

@@ -7,27 +7,24 @@ kit's DRC decks and LVS on the block's GDS.
 
 ## 1 Netlist
 
-`block/shifter_bank.v`, structural, written by hand: eight ls_lh_cc_x1, eight ls_lh_cr_x1 and four
-ls_lh_cc_x4, each driving one hv_inv_x1; four ls_lh_cm_x1, each into an iso_lo_x1 under the one ISO
-input; four ls_hl_x1 from VDDH inputs to VDDL outputs; four hv_buf_x2 on VDDH inputs, and one
-hv_tie. The flow adds hv_tap and hv_fill, so the block holds every row cell drawn so far.
+`block/shifter_bank.v`, structural, written by hand, is the bank a chip would put between its 1.2 V
+core and its 3.3 V logic:
+- eight up channels, two of each up-shifter (ls_lh_cc_x1, ls_lh_cr_x1, ls_lh_cc_x4, ls_lh_cm_x1), each
+  into an iso_lo_x1 under the one buffered ISO net; the even channels then drive an hv_buf_x2, the
+  odd ones their output straight;
+- three down channels of ls_hl_x1, from VDDH inputs to VDDL outputs; the spare one has its input held
+  low by hv_tie;
+- ISO buffered by two hv_inv_x1.
+
+The flow adds hv_tap and hv_fill, so the block holds every row cell.
 
 | port | direction | domain | drives or is driven by |
 |---|---|---|---|
-| a_cc[7:0] | input | VDDL | A of ls_lh_cc_x1 cc0..cc7 |
-| a_cr[7:0] | input | VDDL | A of ls_lh_cr_x1 cr0..cr7 |
-| y_cc[7:0] | output | VDDH | Y of hv_inv_x1 cc0_out..cc7_out, so y_cc = !a_cc |
-| y_cr[7:0] | output | VDDH | Y of hv_inv_x1 cr0_out..cr7_out |
-| a_x4[3:0] | input | VDDL | A of ls_lh_cc_x4 x40..x43 |
-| a_cm[3:0] | input | VDDL | A of ls_lh_cm_x1 cm0..cm3 |
-| y_x4[3:0] | output | VDDH | Y of hv_inv_x1 x40_out..x43_out |
-| y_cm[3:0] | output | VDDH | Y of iso_lo_x1 cm0_iso..cm3_iso, so y_cm = a_cm & !iso |
-| iso | input | VDDH | ISO of iso_lo_x1 cm0_iso..cm3_iso |
-| a_hl[3:0] | input | VDDH | A of ls_hl_x1 hl0..hl3 |
-| y_hl[3:0] | output | VDDL | Y of ls_hl_x1 hl0..hl3 |
-| a_buf[3:0] | input | VDDH | A of hv_buf_x2 buf0..buf3 |
-| y_buf[3:0] | output | VDDH | Y of hv_buf_x2 buf0..buf3 |
-| y_hi, y_lo | output | VDDH | HI and LO of hv_tie tie0 |
+| a_up[7:0] | input | VDDL | A of up0..up7: ls_lh_cc_x1 (0, 1), ls_lh_cr_x1 (2, 3), ls_lh_cc_x4 (4, 5), ls_lh_cm_x1 (6, 7) |
+| y_up[7:0] | output | VDDH | a_up & !iso: Y of hv_buf_x2 up0_out, up2_out, up4_out, up6_out and of iso_lo_x1 up1_iso, up3_iso, up5_iso, up7_iso |
+| iso | input | VDDH | A of hv_inv_x1 iso_in; iso_out drives ISO of every iso_lo_x1 |
+| a_dn[1:0] | input | VDDH | A of ls_hl_x1 dn0, dn1 |
+| y_dn[2:0] | output | VDDL | Y of ls_hl_x1 dn0, dn1 and dn_spare, whose A is hv_tie's LO |
 | VDDH, VDDL, VSS | supply | | block pins on Metal2 |
 
 ## 2 Flow
@@ -68,42 +65,107 @@ signoff/deltarail.toml` (routed):
 
 | figure | value |
 |---|---|
-| core | 54.72 x 55.44 um = 3033.677 um2, 11 rows |
-| die | 66.24 x 65.52 um |
-| cells and taps | 2218.406 um2: 61 cells and 15 hv_tap |
-| utilisation | 73.1 % |
-| routed_instances | 409, hv_fill included |
+| core | 38.40 x 35.28 um = 1354.752 um2, 7 rows |
+| die | 49.92 x 45.36 um |
+| cells and taps | 1003.968 um2: 26 cells and 9 hv_tap |
+| utilisation | 74.1 % |
+| routed_instances | 180, hv_fill included |
 | routed drc (kit's main and maximal decks) | no violation |
-| routed lvs | 354 devices match, VDDL a net of its own |
+| routed lvs | 166 devices match, VDDL a net of its own |
 
 The [[fault]] vddl_rail_unflipped draws each MX row's VDDL rail as if the row were R0; routed's lvs
 catches it, with VDDH and VDDL shorted (`signoff run signoff/deltarail.toml --only faults`).
 
-The area and utilisation agree with a hand sum: 8 x 62.8992 (ls_lh_cc_x1) + 8 x 62.8992 (ls_lh_cr_x1)
-+ 4 x 79.8336 (ls_lh_cc_x4) + 4 x 53.2224 (ls_lh_cm_x1) + 4 x 53.2224 (ls_hl_x1) + 20 x 9.6768
-(hv_inv_x1) + 4 x 19.3536 (hv_buf_x2) + 4 x 19.3536 (iso_lo_x1) + 9.6768 (hv_tie) + 15 x 7.2576
-(hv_tap) = 2218.406 um2, over 54.72 x 55.44 um.
-These figures are from `make block` and `signoff run signoff/deltarail.toml` inside `.ci/run` on a
-clean clone of this revision, 2026-12-21. LVS
-counts 10 devices in each ls_lh_cc_x1, 12 in each ls_lh_cr_x1 and ls_lh_cc_x4, 8 in each ls_lh_cm_x1,
-4 in each ls_hl_x1 (in_p's four fingers count as one device), 2 in each of the 20 hv_inv_x1, 4 in each
-hv_buf_x2, 6 in each iso_lo_x1 and 2 in hv_tie: 354.
+The area and utilisation agree with a hand sum: 2 x 62.8992 (ls_lh_cc_x1) + 2 x 62.8992 (ls_lh_cr_x1)
++ 2 x 79.8336 (ls_lh_cc_x4) + 2 x 53.2224 (ls_lh_cm_x1) + 3 x 53.2224 (ls_hl_x1) + 2 x 9.6768
+(hv_inv_x1) + 4 x 19.3536 (hv_buf_x2) + 8 x 19.3536 (iso_lo_x1) + 9.6768 (hv_tie) + 9 x 7.2576
+(hv_tap) = 1003.968 um2, over 38.40 x 35.28 um. These figures are from `make block` and `signoff
+run signoff/deltarail.toml --only routed` on this revision, 2026-12-21. LVS counts 10 devices in each
+ls_lh_cc_x1, 12 in each ls_lh_cr_x1 and ls_lh_cc_x4, 8 in each ls_lh_cm_x1, 4 in each ls_hl_x1 (in_p's
+four fingers count as one device), 2 in each hv_inv_x1, 4 in each hv_buf_x2, 6 in each iso_lo_x1 and
+2 in hv_tie: 166.
 
 `make picture` writes `build/block/shifter_bank.png` from the block's GDS through KLayout's layout
 view, with the kit's layer properties.
 
-## 4 Not checked here
+## 4 Power sequence
+
+`block/sequence.py` takes the bank through the sequence a chip runs, as one transient on the cells'
+extracted netlists (`build/extracted/CELL.spice`, one include a cell); the routed wires are not in
+the deck. It reads the bank's Verilog bit by bit and each cell's pins and supplies from
+`char/cells.toml`. VDDH, VDDL and VSS reach every cell through its supply ports, and each output
+carries 10 fF.
+
+| phase | starts (ns) | what moves |
+|---|---|---|
+| both_up | 0 | both supplies up, ISO low; each input toggles at 5 ns and back at 20 ns |
+| isolated | 35 | ISO rises |
+| vddl_off | 50 | VDDL falls to 0 V in 1 us and is held 2 us; the VDDH inputs toggle at 1550 ns and back at 2050 ns |
+| vddl_up | 3050 | VDDL rises in 1 us, the VDDL inputs on the inverse of their held pattern |
+| released | 4065 | ISO falls; each input toggles at 4080 ns and back at 4095 ns; the run stops at 4110 ns |
+
+Edges take 50 ps, each input to its own supply, and a high VDDL input rides VDDL's ramps. Each
+supply's data inputs alternate 1, 0, ... from the first bit, so each pair of up-shifters goes into
+the hold with one output of each level and comes back through the ramp against it. The step is at
+most 1 ns (`MAX_STEP`), so the run takes at least 4110 steps; ngspice adds its own at edges and flips
+(4331 to 4340 points).
+
+- `iso_out_frac`: the isolated output furthest from VSS, signed, over VDDH, from 10 ns after ISO
+  rises to ISO's fall. An output counts as isolated when it leaves on VDDH from a VDDL input, found by
+  tracing its channel, so a channel wired around its iso_lo_x1 still counts.
+- `vddl_off_na_per_shifter`: the magnitude of I(VDDH) at a DC point of the whole bank with VDDL at
+  0 V and each input at its level at the hold's end, every node seeded from the hold's end with
+  `.nodeset`, over the up-shifters, in nA. A seed that ngspice drops, or gmin or source stepping,
+  fails the run.
+- `follows`: 1 when every output stands within 10 % of its own supply of its channel's input level
+  from 10 ns after each edge (ISO's fall and both input edges) to the next; a tied channel follows its
+  tie.
+- `thin_oxide_v`: the greatest gate-to-drain, source or body voltage of any sg13_lv device at the end
+  of each phase and at the DC point. Each of their nodes must move under 10 mV over the last 5 ns of a
+  phase.
+
+`make sequence-bank` runs the three locked corners in parallel under `build/sequence/CORNER`, then
+`block/sequence.py --judge build/sequence` sets each figure beside its row in the lock and exits
+non-zero if one fails or is missing. signoff takes no [[bench]] whose cell is the bank: with `cell =
+"shifter_bank"` it stops with "shifter_bank is not in library.cells and has no [[cell]] entry". So
+the four rows stand in signoff/pending under a 'tool:' reason, `make test` runs `make sequence-bank`
+before signoff, and the two [[fault]] entries of the bank, bank_iso_bypassed and bank_no_keepers,
+run it as their command and must print `failed: bank_iso` and `failed: bank_vddl_off`. On the
+extracted netlists of this revision (`make sequence-bank`, 2026-12-21):
+
+| corner | iso_out_frac | vddl_off_na_per_shifter | follows | thin_oxide_v (V) | CPU (s) |
+|---|---|---|---|---|---|
+| typ | -0.0057 | 1.340e-03 | 1 | 1.2001 | 34.2 |
+| slow | -0.0092 | 1.310e-01 | 1 | 1.0801 | 32.5 |
+| sf | 0.0032 | 3.612e-04 | 1 | 1.0801 | 34.7 |
+
+Every row passes, and the three corners take 101.4 CPU-seconds of the bench's 240. The isolated
+outputs move most where a latch flips on the VDDL ramp. Rerun by hand with `MAX_STEP` at 0.25 ns
+(about 100 CPU-seconds a corner), that glitch reads -0.0101 at typ and -0.0097 at sf and the other
+figures do not move: the 1 ns step reads the glitch low, at a tenth of its bound either way. The
+thin-oxide figure is VDDL itself, on the input inverters' gates.
+
+Two hand runs at the plan's faults: with ls_lh_cc_x1's keeper pair (X9 and X13 of its extracted
+netlist) dropped through `--netlist`, the bank reads 3769 nA per up-shifter at sf; with up1 wired
+around its iso_lo_x1 in a copy of the Verilog, `iso_out_frac` reads 1.0122 at typ.
+
+The VDDL-off current is not all the up-shifters'. At typ the bank draws 10.72 pA, and the
+supply-states bench's `vddl_off_y0_i_vddh` and `vddl_off_y1_i_vddh`, summed over the state each
+up-shifter holds, give 6.96 pA; `tests/test_sequence.py` checks the two within a factor of 2 at typ.
+Rerun by hand with the up-shifters on a VDDH source of their own, the DC point gives them 6.96 pA at
+typ and 1.06 pA at sf, as their own benches do; the rest is the VDDH cells' leakage, which at sf
+outweighs theirs (the bank draws 2.89 pA), so the factor of 2 would not hold there.
+
+## 5 Not checked here
 
 - Timing, antennas and metal density: signoff's routed check leaves them out. The flow reads the
   cells' typ Liberty, but no SDC is set and no timing is reported.
 - IR drop is not computed. The straps stand only in the margins; a wider block would want straps
   across its core.
 - Placement is not timing-driven.
-- The block holds every row cell, but not yet as the specification's bank, and the bank's
-  power-sequence bench is not written (open:block:every).
 - No UPF is written. The plan records (Architecture, section 5.6) that OpenROAD 26Q2's read_upf
   refuses create_supply_port, create_supply_net and set_domain_supply_net, and accepts a domain
   element, an isolation signal and an interface cell that do not exist without a message, so a UPF
   file here would be checked by nothing. We have not rerun those probes. The power intent lives in
-  the Liberty pg_pins and the flow's global connections (`block/flow.tcl`); the bank's power-sequence
-  bench is not written yet.
+  the Liberty pg_pins, the flow's global connections (`block/flow.tcl`) and the power-sequence bench
+  of section 4.
