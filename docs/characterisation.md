@@ -80,6 +80,13 @@ Rules the characteriser keeps, besides the plan's own:
    its bound at both (characterise.py on the two cells alone, 2026-12-21); we run them at 1 ps to keep
    CI within its budget.
 
+The whole library now takes 762 runs. `make views` of 2026-12-21 (the 1 ps step, local, 8 cores)
+spent 50.3 CPU-minutes of user time, extraction and Verilog included, against the plan's budget of
+35 for characterisation; the two new cells' 273 runs are 21.0 of them. In the clean-clone CI run
+of the bank's revision the whole of CI took 99.98 CPU-minutes against its 100. We have not yet cut
+the characterisation back into its budget: at 1.5 ps ls_hl_x1's two integrals part by 0.0108 fJ at
+slow, over their bound, and ngspice's trtol=1 at 2 ps leaves them where they were.
+
 ## 3 What signoff sees differently
 
 signoff's arcs check counts every source at a leakage state, the input's too. With A high, the thin
@@ -103,7 +110,8 @@ No figure is ever written as a zero in place of one that was not measured.
 ## 5 Results
 
 From `lib/` as `make views` wrote it on 2026-12-21 for the sizes of the ratio sweep's joint grid
-(489 runs over the three corners in 381 s, on 8 cores shared with the rival table's run). Each figure is the table entry at
+(489 runs over the three corners in 381 s, on 8 cores shared with the rival table's run); adding
+ls_hl_x1 and iso_lo_x1 left these cells' text unchanged byte for byte. Each figure is the table entry at
 slew 0.06 ns and 10 fF, or 12 fF for ls_lh_cc_x4, whose loads run from 4 to 240 fF. E_H and E_L are
 the supply's whole energy over the window, less static current; on a rising Y the load's C_L x
 VDDH^2 is in E_H, and Liberty's internal_power holds E_H less it. Y's rise is A's rise in the
