@@ -1,9 +1,9 @@
 use geom::{fail, Cell, Direction, Point, Rect, Result};
 
 use crate::island::{pair, Pair};
-use crate::mos::{self, Column, Kind, Placed, Spec, Stand};
+use crate::mos::{self, Kind, Placed, Spec, Stand};
 use crate::schematic::{Device, Schematic};
-use crate::stages::{expect_kind, finish_holes, m1, new_cell, poly, poly_contact, strip_x, to_vss, Channel};
+use crate::stages::{expect_kind, finish_holes, jumper, m1, new_cell, poly, poly_contact, strip_x, to_vss, Channel};
 use crate::template::{up5, Template};
 use crate::Ctx;
 
@@ -119,23 +119,6 @@ fn input_nmos(c: &mut Cell, t: &Template, dev: &Device, a_n: &str) -> Result<Inp
             Ok(InputNmos { n, hole: Some(hole), jumper: Some(jumper), to_island: r.nwell_to_lv_nactiv })
         }
     }
-}
-
-/// A GatPoly jumper with its contacts at x: one under the VDDL band, on VSS Metal1 down to the
-/// rail, and one over it, on VSS Metal1 across to `source`. No Metal1 crosses the band, and a
-/// thin NMOS's Activ stands too far from the VSS edge for a contact under it.
-fn jumper(c: &mut Cell, t: &Template, x: i64, source: &Column) -> Rect {
-    let r = &t.rules;
-    let below = Rect::new(x, t.keepout.0 - r.cnt, x + r.cnt, t.keepout.0);
-    let above = Rect::new(x, t.keepout.1, x + r.cnt, t.keepout.1 + r.cnt);
-    c.rect("Cont.drawing", below);
-    c.rect("Cont.drawing", above);
-    let line = Rect::new(below.x0, below.y0, above.x1, above.y1).grown(r.poly_enc_cnt);
-    poly(c, line);
-    let s = m1(source);
-    c.metal("VSS", "Metal1", Rect::new(below.x0 - r.m1_endcap, 0, below.x1 + r.m1_endcap, below.y1));
-    c.metal("VSS", "Metal1", Rect::new((above.x0 - r.m1_endcap).min(s.x0), above.y0, (above.x1 + r.m1_endcap).max(s.x1), above.y1));
-    line
 }
 
 /// A: GatPoly from in_n's gate along a bar Gat_d over both Activ to in_p's gates; a contact above

@@ -601,6 +601,23 @@ pub(crate) fn nmos_finger(name: &str, t: &Template, dev: &Device) -> Result<(i64
     Ok((y0, y0 + finger))
 }
 
+/// A GatPoly jumper with its contacts at x: one under the VDDL band, on VSS Metal1 down to the
+/// rail, and one over it, on VSS Metal1 across to `source`. No Metal1 crosses the band, and a
+/// thin NMOS's Activ stands too far from the VSS edge for a contact under it.
+pub(crate) fn jumper(c: &mut Cell, t: &Template, x: i64, source: &Column) -> Rect {
+    let r = &t.rules;
+    let below = Rect::new(x, t.keepout.0 - r.cnt, x + r.cnt, t.keepout.0);
+    let above = Rect::new(x, t.keepout.1, x + r.cnt, t.keepout.1 + r.cnt);
+    c.rect("Cont.drawing", below);
+    c.rect("Cont.drawing", above);
+    let line = Rect::new(below.x0, below.y0, above.x1, above.y1).grown(r.poly_enc_cnt);
+    poly(c, line);
+    let s = m1(source);
+    c.metal("VSS", "Metal1", Rect::new(below.x0 - r.m1_endcap, 0, below.x1 + r.m1_endcap, below.y1));
+    c.metal("VSS", "Metal1", Rect::new((above.x0 - r.m1_endcap).min(s.x0), above.y0, (above.x1 + r.m1_endcap).max(s.x1), above.y1));
+    line
+}
+
 /// The input stage, thin oxide: in_n in the island column's left margin and in_p in the VDDL island,
 /// both in one ThickGateOx hole; A on poly from in_n's gate under the island's Activ to in_p's gate,
 /// the inverter's output on Metal1 over the VDDL strap.
@@ -645,15 +662,9 @@ pub(crate) fn input(c: &mut Cell, t: &Template, s: &Schematic, out: &str) -> Res
     // VSS jumper: no Metal1 crosses the VDDL band and the neighbour row's ThickGateOx keeps thin
     // Activ away from the VSS edge, so in_n's source reaches the rail on GatPoly under the track
     let jx0 = n.activ.x0 - r.polycnt_to_act.max(r.poly_to_activ + r.poly_enc_cnt) - r.cnt;
-    let below = Rect::new(jx0, t.keepout.0 - r.cnt, jx0 + r.cnt, t.keepout.0);
-    let above = Rect::new(jx0, t.keepout.1, jx0 + r.cnt, t.keepout.1 + r.cnt);
-    c.rect("Cont.drawing", below);
-    c.rect("Cont.drawing", above);
-    let jumper = Rect::new(below.x0, below.y0, above.x1, above.y1).grown(r.poly_enc_cnt);
-    poly(c, jumper);
+    let jumper = jumper(c, t, jx0, &n.columns[0]);
     let source = m1(&n.columns[0]);
-    c.metal("VSS", "Metal1", Rect::new(below.x0 - r.m1_endcap, 0, below.x1 + r.m1_endcap, below.y1));
-    c.metal("VSS", "Metal1", Rect::new(above.x0 - r.m1_endcap, above.y0, source.x1, above.y1));
+    let above = Rect::new(jx0, t.keepout.1, jx0 + r.cnt, t.keepout.1 + r.cnt);
 
     // A pin: a contact above in_n, on poly to in_n's gate, on a strip over two track crossings
     let g = n.gates[0];
