@@ -82,8 +82,9 @@ Rules the characteriser keeps, besides the plan's own:
 
 The whole library now takes 762 runs. `make views` of 2026-12-21 (the 1 ps step, local, 8 cores)
 spent 50.3 CPU-minutes of user time, extraction and Verilog included, against the plan's budget of
-35 for characterisation; the two new cells' 273 runs are 21.0 of them. In the clean-clone CI run
-of the bank's revision the whole of CI took 99.98 CPU-minutes against its 100. We have not yet cut
+35 for characterisation; the two new cells' 273 runs are 21.0 of them. A clean-clone CI run of the
+revision that shares the jumper stage took 89.9 CPU-minutes in all against CI's 100 (85m36s user,
+4m20s system, nothing else running). We have not yet cut
 the characterisation back into its budget: at 1.5 ps ls_hl_x1's two integrals part by 0.0108 fJ at
 slow, over their bound, and ngspice's trtol=1 at 2 ps leaves them where they were.
 
