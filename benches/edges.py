@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import importlib.util
 import re
 import subprocess
@@ -151,14 +150,9 @@ def measure(cell, header, netlist, folder, input_supply="vddl"):
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(add_help=False)
-    parser.add_argument("--input-supply", choices=tuple(OUTPUT), default="vddl")
-    known, rest = parser.parse_known_args(argv)
-    args = vddl_min.arguments(
+    return vddl_min.arguments(
         "delay of each edge of a level shifter, Y swinging to the other supply, and each supply's energy of "
-        "one cycle; --input-supply vddl|vdd names the supply that A swings to (vddl)", rest)
-    args.input_supply = known.input_supply
-    return args
+        "one cycle", argv, input_supply=True)
 
 
 def main(argv=None):

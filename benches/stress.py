@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import importlib.util
 import re
 import sys
@@ -124,14 +123,9 @@ def measure(cell, header, netlist, folder, input_supply="vddl"):
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(add_help=False)
-    parser.add_argument("--input-supply", choices=("vddl", "vdd"), default="vddl")
-    known, rest = parser.parse_known_args(argv)
-    args = supply_states.vddl_min.arguments(
+    return supply_states.vddl_min.arguments(
         "greatest voltage across a thin-oxide gate in the supported supply states, along VDDL's ramp and "
-        "on the input edges; --input-supply vddl|vdd names the supply that A swings to (vddl)", rest)
-    args.input_supply = known.input_supply
-    return args
+        "on the input edges", argv, input_supply=True)
 
 
 def main(argv=None):

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import importlib.util
 import re
 import sys
@@ -359,14 +358,9 @@ def measure(cell, header, netlist, folder, input_supply="vddl"):
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(add_help=False)
-    parser.add_argument("--input-supply", choices=SUPPLIES, default="vddl")
-    known, rest = parser.parse_known_args(argv)
-    args = vddl_min.arguments(
+    return vddl_min.arguments(
         "supply currents and output of a level shifter in each supply state, and the charge that VDDL's "
-        "ramp draws from VDDH; --input-supply vddl|vdd names the supply that A swings to (vddl)", rest)
-    args.input_supply = known.input_supply
-    return args
+        "ramp draws from VDDH", argv, input_supply=True)
 
 
 def main(argv=None):

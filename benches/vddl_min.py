@@ -122,10 +122,14 @@ def vddl_min(cell, header, netlist, folder):
     return search(flips)
 
 
-# The cell, and signoff's header, netlist and run folder, or the same given by hand
-def arguments(description, argv):
+# The cell, and signoff's header, netlist and run folder, or the same given by hand; a bench that can
+# take A on either supply also reads --input-supply
+def arguments(description, argv, input_supply=False):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("cell")
+    if input_supply:
+        parser.add_argument("--input-supply", choices=("vddl", "vdd"), default="vddl",
+                            help="the supply that A swings to (vddl)")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
