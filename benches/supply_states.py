@@ -36,16 +36,17 @@ HOLD = 500e-9
 OFF_START = EDGE_START + EDGE + HOLD
 OFF = 100e-9
 HELD_STOP = OFF_START + OFF + HOLD
-MAX_STEP = 1e-9
+HELD_STEP = 1e-9
 
-# A hold has settled when no node of the cell moves DRIFT or more over its last SETTLE_STEPS steps.
+# A hold has settled when no node of the cell moves DRIFT or more over its last SETTLE.
 DRIFT = 10e-3
-SETTLE_STEPS = 20
+SETTLE = 20e-9
 
 RAMP_START = 50e-9
 RAMP = 1e-6
 TAIL = 100e-9
 RAMP_STOP = RAMP_START + RAMP + TAIL
+RAMP_STEP = 1e-10
 RAMP_CASES = ("a0", "a1")
 STARTS = ("y0", "y1")
 CHARGE_SHARE = 0.01
@@ -64,11 +65,11 @@ def instance(cell, copy, renamed):
     return f"X{copy} {' '.join(renamed.values())} {cell}"
 
 
-# At ngspice's default trtol of 7 a latch flips inside one step of MAX_STEP, and the two integrals
-# of the ramp's charge part by percents; trtol=1 cuts the steps through the flip. Gear integration,
+# At ngspice's default trtol of 7 a latch flips inside one largest step, and the two integrals of
+# the ramp's charge part by percents; trtol=1 cuts the steps through the flip. Gear integration,
 # since the trapezoidal rule at trtol=1 stops some flips with "Timestep too small" on A_N.
-def transient(stop):
-    return [".options trtol=1 method=gear", f".tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}"]
+def transient(stop, step):
+    return [".options trtol=1 method=gear", f".tran {step:g} {stop:g} 0 {step:g}"]
 
 
 def pwl(points):
@@ -132,7 +133,7 @@ def inner(node_volts):
 
 
 def settled(name, time, node_volts, end):
-    start = end - SETTLE_STEPS * MAX_STEP
+    start = end - SETTLE
     inside = (time >= start) & (time <= end)
     for node, values in inner(node_volts).items():
         window = numpy.concatenate([numpy.interp([start, end], time, values), values[inside]])
@@ -169,7 +170,7 @@ def held_deck(cell, nodes, header, netlist, input_supply):
                   f"Vvddl_{state} {renamed['VDDL']} 0 {pwl(wave['vddl'])}",
                   f"Va_{state} {renamed['A']} 0 {pwl(wave['a'])}",
                   instance(cell, state, renamed)]
-    lines += [*transient(HELD_STOP), *closing("run", "held"), "quit", ".endc", ".end", ""]
+    lines += [*transient(HELD_STOP, HELD_STEP), *closing("run", "held"), "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -270,8 +271,10 @@ def ramp_nets(copy, nodes, case, input_supply):
     return renamed
 
 
-# One deck a copy, as for the DC points, each seeded from the VDDL-off state it starts in
-def ramp_deck(cell, nodes, header, netlist, input_supply, case, start, seed):
+# One deck a copy, as for the DC points, each seeded from the VDDL-off state it starts in. The ramp
+# runs at a tenth of the holds' largest step: at 1 ns a latch that fights its input through the ramp
+# reads its charge 2 to 3 % low, and the two integrals, which read the same samples, cannot see it.
+def ramp_deck(cell, nodes, header, netlist, input_supply, case, start, seed, step):
     copy = copy_name(case, start)
     renamed = ramp_nets(copy, nodes, case, input_supply)
     vddl = pwl([(0, "0"), (RAMP_START, "0"), (RAMP_START + RAMP, "{vddl}")])
@@ -280,7 +283,7 @@ def ramp_deck(cell, nodes, header, netlist, input_supply, case, start, seed):
              f"Vvddl_{copy} {renamed['VDDL']} 0 {vddl}"]
     if case == "a0":
         lines.append(f"Va_{copy} {renamed['A']} 0 0")
-    lines += [instance(cell, copy, renamed), *seeds(copy, seed), *transient(RAMP_STOP), *closing("run", copy),
+    lines += [instance(cell, copy, renamed), *seeds(copy, seed), *transient(RAMP_STOP, step), *closing("run", copy),
               f"let i_vddh = -i(vvddh_{copy})",
               f"meas tran ramp_{copy}_peak_i_vddh max i_vddh from={RAMP_START:g} to={RAMP_STOP:g}",
               f"meas tran ramp_{copy}_charge_vddh integ i_vddh from={RAMP_START:g} to={RAMP_STOP:g}",
@@ -312,7 +315,7 @@ def trace(vectors, renamed, copy, seed):
     return {"time": time, "i_vddh": -vector(vectors, f"i(vvddh_{copy})", copy), "volts": node_volts}
 
 
-def ramps(cell, header, netlist, folder, solved, input_supply="vddl"):
+def ramps(cell, header, netlist, folder, solved, input_supply="vddl", step=RAMP_STEP):
     """The VDDL ramp from each VDDL-off state, in both cases: what ngspice measured, and each copy's
     traces by (case, start)."""
     nodes = ports(netlist, cell)
@@ -320,7 +323,8 @@ def ramps(cell, header, netlist, folder, solved, input_supply="vddl"):
     for case, start in copies():
         copy = copy_name(case, start)
         seed = solved[f"vddl_off_{start}"]["volts"]
-        text = spice.run(ramp_deck(cell, nodes, header, netlist, input_supply, case, start, seed), folder, copy)
+        text = spice.run(ramp_deck(cell, nodes, header, netlist, input_supply, case, start, seed, step), folder,
+                         copy)
         honoured(text, f"ramp_{copy}")
         measured = spice.printed(text, [f"ramp_{copy}_peak_i_vddh", f"ramp_{copy}_charge_vddh"])
         traced[(case, start)] = trace(raw(Path(folder) / f"{copy}.raw"), ramp_nets(copy, nodes, case, input_supply),
