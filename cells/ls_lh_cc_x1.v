@@ -7,7 +7,7 @@ module ls_lh_cc_x1 (A, Y);
   buf (Y, A);
   specify
     // deltarail_hv_typ_1p20V_3p30V_25C, the entry nearest 0.06 ns input slew and 0.01 pF load
-    (A => Y) = (0.369, 0.620);
+    (A => Y) = (0.368, 0.625);
   endspecify
 endmodule
 `endcelldefine

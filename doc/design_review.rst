@@ -153,10 +153,12 @@ budget, a flow step, an order of work or a document.
    * - DR-20
      - No bench ramps VDDL with VDDH up, where a held latch draws up to 27 uA from VDDH.
      - medium
-     - The supply-states bench ramps VDDL in 1 us in both input states; the ramp_CELL rows (The
-       study: report, section 5).
-     - benches/supply_states.py; tests/test_supply_states.py; ramp_ls_lh_cc_x1 stays open in
-       signoff/pending
+     - The supply-states bench ramps VDDL in 1 us in both input states, at a largest step of 0.1 ns;
+       the ramp_CELL rows (The study: report, section 5). A 1 ns step read ls_lh_cc_x1's charge at sf
+       as 6.87 pC and hid 7.01 pC, over the row; m1 went from 0.75 to 0.76 um (The study: report,
+       section 9).
+     - benches/supply_states.py; tests/test_supply_states.py; tests/test_ramp_step.py (the step
+       halved, and ramp_ls_lh_cc_x1 at every corner)
    * - DR-21
      - The budget table added up to 95 of the 100 CPU-minutes before installs.
      - low

@@ -48,14 +48,18 @@ OWN_GRID = {"ls_lh_cc_x4": {"ratios": (12, 13, 14, 15, 16),
 # crowbar current while Q_N rises, but pulls Y down more slowly. ls_lh_cc_x4's latch sees its small
 # inverter, so there the small NMOS is swept, and its four-finger NMOS at two widths. Widths are whole
 # devices. Each block is a product of its ratios, (m1, m3) lengths and NMOS widths; a schematic probe
-# of ls_lh_cc_x1 put the ramp row's knee against typ delay at R = 16 to 17 with m3 at 0.45 um
+# of ls_lh_cc_x1 put the ramp row's knee against typ delay at R = 16 to 17 with m3 at 0.45 um. The
+# last block of ls_lh_cc_x1 steps m1 by 10 nm at the chosen R and NMOS, where the ramp and energy rows
+# leave a window of a few tens of nm
 OUTPUT_N_UM = (0.30, 0.50, 0.65, 0.80, 1.08)
 JOINT = {
     "ls_lh_cc_x1": {"output_p": 0.30, "series": None, "blocks": (
         {"ratios": (16, 17), "lengths": ((0.70, 0.45), (0.75, 0.45), (0.80, 0.45), (0.85, 0.45), (0.90, 0.45)),
          "output_n": OUTPUT_N_UM, "middle_n": (None,)},
         {"ratios": (16, 17), "lengths": ((0.80, 0.55), (0.85, 0.55)), "output_n": (0.50, 0.65), "middle_n": (None,)},
-        {"ratios": (14,), "lengths": ((0.85, 0.80),), "output_n": OUTPUT_N_UM, "middle_n": (None,)})},
+        {"ratios": (14,), "lengths": ((0.85, 0.80),), "output_n": OUTPUT_N_UM, "middle_n": (None,)},
+        {"ratios": (17,), "lengths": ((0.76, 0.45), (0.77, 0.45), (0.78, 0.45)), "output_n": (0.65,),
+         "middle_n": (None,)})},
     "ls_lh_cr_x1": {"output_p": 0.30, "series": 0.30, "blocks": (
         {"ratios": (11, 12, 13, 14), "lengths": (None,), "output_n": OUTPUT_N_UM, "middle_n": (None,)},
         {"ratios": (12, 13), "lengths": ((0.60, 0.45), (0.75, 0.45), (0.90, 0.45)), "output_n": (0.50, 0.65),

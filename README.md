@@ -81,7 +81,7 @@ To see the routed block, run `make picture`: it builds the block and writes
 | iso_lo_x1 | Y = A & !ISO on VDDH, holding Y low while ISO is high: an inverter on A, then a NOR of A_N and ISO | 3.84 x 5.04 | 19.354 |
 | hv_tap | VSS substrate tie and VDDH NWell tie | 1.44 x 5.04 | 7.2576 |
 | hv_fill | wells, implant, oxide and rails | 0.48 x 5.04 | 2.4192 |
-| ls_lh_cc_x1 | Y = A, A on VDDL, Y on VDDH: the six-transistor translator, R = 17 with m1 0.75 um long, with a keeper pair, a thin-oxide input inverter and an output inverter whose 0.65 um NMOS steps across the VDDL band | 12.48 x 5.04 | 62.899 |
+| ls_lh_cc_x1 | Y = A, A on VDDL, Y on VDDH: the six-transistor translator, R = 17 with m1 0.76 um long, with a keeper pair, a thin-oxide input inverter and an output inverter whose 0.65 um NMOS steps across the VDDL band | 12.48 x 5.04 | 62.899 |
 | ls_lh_cr_x1 | as ls_lh_cc_x1, each pull-up in series with a PMOS gated as its branch's pull-down; R = 11 | 12.48 x 5.04 | 62.899 |
 | ls_lh_cc_x4 | as ls_lh_cc_x1 with a tapered output, a small inverter on Q then a four-finger one, their NMOS fingers 0.80 um; R = 17 with m1 0.85 um long | 15.84 x 5.04 | 79.834 |
 | ls_lh_cm_x1 | Y = A through a current mirror: it draws a steady current from VDDH while A is low | 10.56 x 5.04 | 53.222 |

@@ -135,19 +135,20 @@ extracted netlists of this revision (`make sequence-bank`, 2026-12-21):
 
 | corner | iso_out_frac | vddl_off_na_per_shifter | follows | thin_oxide_v (V) | CPU (s) |
 |---|---|---|---|---|---|
-| typ | -0.0057 | 1.340e-03 | 1 | 1.2001 | 34.2 |
-| slow | -0.0092 | 1.310e-01 | 1 | 1.0801 | 32.5 |
-| sf | 0.0032 | 3.612e-04 | 1 | 1.0801 | 34.7 |
+| typ | 0.0039 | 1.340e-03 | 1 | 1.2001 | 19.8 |
+| slow | 0.0040 | 1.310e-01 | 1 | 1.0801 | 19.1 |
+| sf | 0.0046 | 3.608e-04 | 1 | 1.0802 | 21.2 |
 
-Every row passes, and the three corners take 101.4 CPU-seconds of the bench's 240. The isolated
-outputs move most where a latch flips on the VDDL ramp. Rerun by hand with `MAX_STEP` at 0.25 ns
-(about 100 CPU-seconds a corner), that glitch reads -0.0101 at typ and -0.0097 at sf and the other
-figures do not move: the 1 ns step reads the glitch low, at a tenth of its bound either way. The
-thin-oxide figure is VDDL itself, on the input inverters' gates.
+Every row passes, and the three corners take 60.1 CPU-seconds of the bench's 240. The isolated
+outputs move most where a latch flips on the VDDL ramp. Rerun by hand with `MAX_STEP` at 0.25 ns,
+that glitch reads -0.0107 at typ and -0.0097 at sf, and the other figures move by under 0.2 %: the
+1 ns step misreads the glitch in sign and size, and the glitch itself stays within a ninth of its
+bound. The thin-oxide figure is VDDL itself, on the input inverters' gates.
 
-Two hand runs at the plan's faults: with ls_lh_cc_x1's keeper pair (X9 and X13 of its extracted
-netlist) dropped through `--netlist`, the bank reads 3769 nA per up-shifter at sf; with up1 wired
-around its iso_lo_x1 in a copy of the Verilog, `iso_out_frac` reads 1.0122 at typ.
+The plan's two faults: with ls_lh_cc_x1 rebuilt without its keeper pair (the fault bank_no_keepers in
+signoff's faults check), the bank reads 3741.6 nA per up-shifter at sf; with up1 wired around its
+iso_lo_x1 in a copy of the Verilog (by hand, the fault bank_iso_bypassed's patch), `iso_out_frac`
+reads 1.0016 at typ.
 
 The VDDL-off current is not all the up-shifters'. At typ the bank draws 10.72 pA, and the
 supply-states bench's `vddl_off_y0_i_vddh` and `vddl_off_y1_i_vddh`, summed over the state each

@@ -110,9 +110,9 @@ No figure is ever written as a zero in place of one that was not measured.
 
 ## 5 Results
 
-From `lib/` as `make views` wrote it on 2026-12-21 for the sizes of the ratio sweep's joint grid
-(489 runs over the three corners in 381 s, on 8 cores shared with the rival table's run); adding
-ls_hl_x1 and iso_lo_x1 left these cells' text unchanged byte for byte. Each figure is the table entry at
+From `lib/` as `make views` wrote it on 2026-12-21 for the sizes of the ratio sweep's choice (762
+runs over the three corners, 5 min 40 s on the wall and 38.3 CPU-minutes on 8 cores); m1 at 0.76 um
+changed ls_lh_cc_x1's text alone, and every other cell's is the same byte for byte. Each figure is the table entry at
 slew 0.06 ns and 10 fF, or 12 fF for ls_lh_cc_x4, whose loads run from 4 to 240 fF. E_H and E_L are
 the supply's whole energy over the window, less static current; on a rising Y the load's C_L x
 VDDH^2 is in E_H, and Liberty's internal_power holds E_H less it. Y's rise is A's rise in the
@@ -120,9 +120,9 @@ up-shifters and hv_buf_x2, and A's fall in hv_inv_x1.
 
 | cell | corner | rise (ns) | fall (ns) | E_H, Y rise (fJ) | E_H, Y fall (fJ) | E_L, Y rise (fJ) | E_L, Y fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| ls_lh_cc_x1 | typ | 0.3685 | 0.6198 | 215.2 | 171.9 | -0.39 | 20.49 |
-| ls_lh_cc_x1 | slow | 0.6286 | 1.0775 | 178.2 | 144.5 | -0.19 | 15.85 |
-| ls_lh_cc_x1 | sf | 0.3644 | 0.5671 | 268.2 | 222.7 | -0.39 | 16.39 |
+| ls_lh_cc_x1 | typ | 0.3684 | 0.6247 | 214.9 | 173.1 | -0.38 | 20.49 |
+| ls_lh_cc_x1 | slow | 0.6281 | 1.0860 | 177.9 | 145.5 | -0.18 | 15.84 |
+| ls_lh_cc_x1 | sf | 0.3638 | 0.5706 | 267.6 | 224.0 | -0.39 | 16.39 |
 | ls_lh_cr_x1 | typ | 0.3927 | 0.6653 | 216.0 | 130.6 | -0.40 | 17.12 |
 | ls_lh_cr_x1 | slow | 0.6884 | 1.1512 | 179.2 | 106.7 | -0.18 | 13.38 |
 | ls_lh_cr_x1 | sf | 0.4198 | 0.5959 | 276.1 | 167.2 | -0.37 | 13.81 |
@@ -149,7 +149,7 @@ Leakage in pW, A low / A high:
 | cell | corner | VDDH | VDDL |
 |---|---|---|---|
 | ls_lh_cc_x1 | typ | 2.83 / 2.53 | 27.71 / 49.36 |
-| ls_lh_cc_x1 | slow | 203.94 / 175.95 | 78.61 / 420.95 |
+| ls_lh_cc_x1 | slow | 203.94 / 175.76 | 78.61 / 420.95 |
 | ls_lh_cc_x1 | sf | 0.32 / 0.21 | 12.10 / 4.10 |
 | ls_lh_cr_x1 | typ | 2.12 / 1.97 | 27.71 / 49.36 |
 | ls_lh_cr_x1 | slow | 158.64 / 142.91 | 78.61 / 420.95 |
@@ -174,14 +174,14 @@ ls_lh_cm_x1's leakage_power with A low is its static power as it stands, 168 uW 
 conducts by design in that state (The study: report, section 7), and its cell_leakage_power is that
 state's.
 
-The VDDH energy of one cycle at typ, 215.2 + 171.9 = 387.1 fJ for ls_lh_cc_x1, agrees with a second
-simulation on the same netlist: the bench edges_ls_lh_cc_x1 prints 387.55 fJ with a 50 ps ramp
+The VDDH energy of one cycle at typ, 214.9 + 173.1 = 388.0 fJ for ls_lh_cc_x1, agrees with a second
+simulation on the same netlist: the bench edges_ls_lh_cc_x1 prints 388.42 fJ with a 50 ps ramp
 (`signoff run signoff/deltarail.toml` inside `.ci/run` on a clean clone of this revision,
 2026-12-21). signoff's arcs check passes
-every delay, slew, capacitance, leakage and energy item of the six characterised cells at the three
-corners (162 of 162, the same run).
+every delay, slew, capacitance, leakage and energy item of the characterised cells at the three
+corners (263 of 263, the same run).
 
 The Liberty leakage comes from operating points with both supplies up and A held, where the driven
 latch has one solution. The supply-states bench, which reaches each state by a transient from a held
-output, agrees: ls_lh_cc_x1 with A low draws 0.6994 pA from VDDH at typ, 2.308 pW, the table's entry,
+output, agrees: ls_lh_cc_x1 with A low draws 0.8584 pA from VDDH at typ, 2.833 pW, the table's entry,
 and ls_lh_cm_x1 50.946 uA, 168.12 uW (the same run).

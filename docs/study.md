@@ -7,7 +7,7 @@ schematic run below came before the keepers and was not rerun.
 
 | cell | circuit | sizes (W/L, um) | R, m2 side / m4 side |
 |---|---|---|---|
-| ls_lh_cc_x1 | thin-oxide input inverter on VDDL; pull-downs m2 (gate A) and m4 (gate A_N); cross-fed pull-ups m1 and m3; keepers k1 on Q_N (gate Q) and k2 on Q (gate Q_N); output inverter on VDDH from Q_N, so Y = A | in_n 0.50/0.13, in_p 1.00/0.13; m2, m4 5.10/0.45 in three fingers; m1 0.30/0.75, m3 0.30/0.45; k1, k2 0.30/0.45; out_n 0.65/0.45, out_p 0.30/0.40 | 28.3 / 17 (17 over a 0.45 um pull-up) |
+| ls_lh_cc_x1 | thin-oxide input inverter on VDDL; pull-downs m2 (gate A) and m4 (gate A_N); cross-fed pull-ups m1 and m3; keepers k1 on Q_N (gate Q) and k2 on Q (gate Q_N); output inverter on VDDH from Q_N, so Y = A | in_n 0.50/0.13, in_p 1.00/0.13; m2, m4 5.10/0.45 in three fingers; m1 0.30/0.76, m3 0.30/0.45; k1, k2 0.30/0.45; out_n 0.65/0.45, out_p 0.30/0.40 | 28.7 / 17 (17 over a 0.45 um pull-up) |
 | ls_lh_cr_x1 | as ls_lh_cc_x1, with m1 in series with m5 (gate A) and m3 with m6 (gate A_N) | input inverter and keepers as cc; m2, m4 3.30/0.45 in two fingers; m1, m3, m5, m6 0.30/0.45; out_n 0.65/0.45, out_p 0.30/0.40 | 11 / 11 |
 | ls_lh_cc_x4 | ls_lh_cc_x1's latch and keepers; a small inverter on Q, then a four-finger inverter, so Y = A | input inverter and keepers as cc; m2, m4 5.10/0.45 in three fingers; m1 0.30/0.85, m3 0.30/0.45; mid_n 0.80/0.45, mid_p 0.94/0.40; out_n 3.20/0.45 and out_p 3.76/0.40 in four fingers | 32.1 / 17 |
 | ls_lh_cm_x1 | thin-oxide input inverter; m3 (gate A_N) draws through the diode m1, mirrored by m2 onto O; m4 (gate A) pulls O down; output inverter from O | input inverter as cc; m1, m2 0.30/0.45; m3, m4 1.08/0.45; out_n 1.08/0.45, out_p 0.40/0.40 | none |
@@ -105,7 +105,8 @@ This run's choice is a first pass on schematics, without keepers and by the rule
 ls_lh_cc_x1 and R = 9 for ls_lh_cr_x1; rerun with keepers, it chose R = 16 and R = 10, and with
 longer pull-ups in ls_lh_cc_x1, R = 14 with m1 0.85 um and m3 0.80 um long; with the output NMOS
 swept jointly with m1's length, R = 17 with m1 0.75 um and a 0.65 um output NMOS for ls_lh_cc_x1 and
-R = 11 with a 0.65 um output NMOS for ls_lh_cr_x1 (The study: report, sections 1 and 2), which the
+R = 11 with a 0.65 um output NMOS for ls_lh_cr_x1, and with the VDDL ramp at a 0.1 ns step, m1
+0.76 um in ls_lh_cc_x1 (The study: report, sections 1 and 2), which the
 schematics now hold. This schematic grid does not vary lengths or the output NMOS, and the
 committed sizing tables predate the keepers. Its m2 widths 4.20, 4.80 and 5.10 um were added as the
 extracted sweep chose them, so that the grid holds each schematic's own point; the tables were not
@@ -120,12 +121,12 @@ From `signoff run signoff/deltarail.toml` inside `.ci/run` on a clean clone of t
 
 | row's figure | ls_lh_cc_x1 | ls_lh_cr_x1 | ls_lh_cc_x4 | ls_lh_cm_x1 | bound |
 |---|---|---|---|---|---|
-| VDDL_min (V) | 0.8528 / 0.8438 / 0.9229 | 0.8070 / 0.7926 / 0.8825 | 0.8555 / 0.8456 / 0.9256 | 0.6066 / 0.6048 / 0.6740 | 0.95 (0.90 for cr) |
-| worst edge (ns) | 0.6076 / 1.0648 / 0.5533 | 0.6527 / 1.1381 / 0.5821 | 0.5283 / 0.8782 / 0.4540 | 0.4576 / 0.8520 / 0.5170 | 1.32; 0.63 at typ (a stretch row for cr) |
-| VDDH energy of one cycle (fJ) | 387.55 / 323.11 / 491.27 | 346.81 / 285.95 / 443.43 | 680.53 / 554.18 / 890.13 | no row | 800, 390 at typ; 1600, 780 at typ for x4 |
-| leakage, worst input state (pW) | 51.90 / 596.90 / 12.43 | 51.33 / 563.86 / 12.41 | 53.36 / 724.86 / 13.81 | 168.1 / 65.3 / 146.7 uW, the stretch row static | 1000; 100 at typ; 30 uW for cm |
+| VDDL_min (V) | 0.8537 / 0.8438 / 0.9238 | 0.8070 / 0.7926 / 0.8825 | 0.8555 / 0.8456 / 0.9256 | 0.6066 / 0.6048 / 0.6740 | 0.95 (0.90 for cr) |
+| worst edge (ns) | 0.6125 / 1.0734 / 0.5568 | 0.6527 / 1.1381 / 0.5821 | 0.5283 / 0.8782 / 0.4540 | 0.4576 / 0.8520 / 0.5170 | 1.32; 0.63 at typ (a stretch row for cr) |
+| VDDH energy of one cycle (fJ) | 388.42 / 323.80 / 492.00 | 346.81 / 285.95 / 443.43 | 680.53 / 554.18 / 890.13 | no row | 800, 390 at typ; 1600, 780 at typ for x4 |
+| leakage, worst input state (pW) | 51.90 / 596.71 / 12.43 | 51.33 / 563.86 / 12.41 | 53.36 / 724.86 / 13.81 | 168.1 / 65.3 / 146.7 uW, the stretch row static | 1000; 100 at typ; 30 uW for cm |
 | I(VDDH) with VDDL off (pA) | 0.86 / 67.98 / 0.09 | 0.64 / 52.88 / 0.08 | 1.43 / 145.77 / 0.47 | 0.73 / 47.05 / 0.07 | 1000 |
-| VDDL ramp charge from VDDH (pC) | 3.83 / 2.42 / 6.87 | 3.47 / 2.04 / 6.00 | 3.18 / 1.99 / 5.58 | no row | 7.0 |
+| VDDL ramp charge from VDDH (pC) | 3.90 / 2.40 / 6.91 | 3.48 / 2.05 / 6.13 | 3.19 / 1.99 / 5.59 | no row | 7.0 |
 | greatest thin-oxide voltage (V) | 1.20 / 1.08 / 1.08 | 1.20 / 1.08 / 1.08 | 1.20 / 1.08 / 1.08 | 1.20 / 1.08 / 1.08 | 1.32 |
 
 Every gating row of the four cells passes. ls_lh_cr_x1's worst edge at typ is over its stretch row

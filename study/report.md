@@ -59,6 +59,16 @@ measured its 33 variants in 14 min and 90.1 CPU-minutes; the 423 rows of ls_lh_c
 measured agree byte for byte, and so do the 30 rows of earlier variants that the joint grid measured
 again. The joint grid keeps every earlier row of the table.
 
+The supply-states bench ramps VDDL at a largest step of 0.1 ns (section 5). `python3
+study/ratio_sweep.py --grid joint --cells ls_lh_cc_x1 --jobs 6` (run of 2026-12-21, 30 min on the
+wall, 158.8 CPU-minutes) measured ls_lh_cc_x1's joint grid again at that step, with a block of m1 at
+0.76, 0.77 and 0.78 um at R = 17 and the 0.65 um NMOS: 67 variants, all signed off and measured.
+Against the run before, only the ramp charges moved, up by 0.1 to 4.4 % (median 2.2 % at typ, 0.5 %
+at slow, 1.9 % at sf); every other figure is the same digit for digit. The rest of the table, every
+earlier grid of ls_lh_cc_x1 but R = 14 with m1 / m3 at 0.85 / 0.80 um, and ls_lh_cr_x1 and
+ls_lh_cc_x4 whole, keeps ramp charges from a largest step of 1 ns, which reads them that much low;
+so do the ramp columns of the tables below and of section 6, but for that one row.
+
 ls_lh_cc_x1 at 0.30 um keepers, by R, pull-up lengths (m1 / m3) and output PMOS. VDDL_min in V, worst
 edge in ns, VDDH energy of one cycle in fJ and ramp charge in pC, each at typ / slow / sf; area in
 um2:
@@ -71,7 +81,7 @@ um2:
 | 14 | 0.75 / 0.80 | 0.30 | 0.8196 / 0.8070 / 0.8968 | 0.5864 / 1.0306 / 0.5194 | 394.6 / 326.2 / 506.9 | 4.59 / 2.78 / 8.25 | 62.8992 |
 | 14 | 0.80 / 0.65 | 0.30 | 0.8375 / 0.8241 / 0.9157 | 0.6022 / 1.0633 / 0.5436 | 396.9 / 328.4 / 512.2 | 4.14 / 2.53 / 7.27 | 62.8992 |
 | 14 | 0.80 / 0.80 | 0.30 | 0.8115 / 0.7989 / 0.8888 | 0.6119 / 1.0753 / 0.5372 | 397.9 / 328.4 / 508.1 | 4.28 / 2.59 / 7.68 | 65.3184 |
-| **14** | 0.85 / 0.80 | 0.30 | 0.8124 / 0.7998 / 0.8896 | 0.6362 / 1.1176 / 0.5542 | 400.4 / 330.0 / 508.8 | 4.00 / 2.43 / 7.17 | 65.3184 |
+| **14** | 0.85 / 0.80 | 0.30 | 0.8124 / 0.7998 / 0.8896 | 0.6362 / 1.1176 / 0.5542 | 400.4 / 330.0 / 508.8 | 4.02 / 2.44 / 7.18 | 65.3184 |
 | 14 | 0.85 / 0.80 | 0.40 | the same | 0.6465 / 1.1342 / 0.5618 | 407.3 / 335.8 / 518.7 | 4.12 / 2.51 / 7.37 | 65.3184 |
 | 14 | 0.90 / 0.80 | 0.30 | 0.8133 / 0.8007 / 0.8905 | 0.6611 / 1.1608 / 0.5717 | 403.5 / 332.1 / 510.5 | 3.76 / 2.29 / 6.71 | 65.3184 |
 | 16 | 0.80 / 0.65 | 0.30 | 0.8187 / 0.8070 / 0.8959 | 0.6088 / 1.0692 / 0.5350 | 403.1 / 332.3 / 508.7 | 3.97 / 2.43 / 7.09 | 62.8992 |
@@ -97,7 +107,7 @@ What the sweep shows:
   wins outright, and k2 keeps m3 from ending that early. The current through m2 rises steeply with
   VDDL, so the charge grows faster than m1's current and falls only slowly with m2's width: at
   0.45 um pull-ups no ls_lh_cc_x1 variant comes under 11.68 pC at sf, while m1 at 0.85 to 0.90 um
-  brings it to 7.17 to 6.71 pC.
+  brings it to 7.18 to 6.71 pC.
 - m1 alone pulls Q_N up on Y's falling edge, against Q_N's own load, so every 0.05 um on m1 costs
   about 0.025 ns of worst edge at typ and 2 to 3 fJ a cycle: at R = 14 the typ delay row needs m1
   under about 0.84 um and the ramp row over about 0.87 um, and the energy row is over 390 fJ from
@@ -118,7 +128,7 @@ table, `study/results/ratio_choice.csv`, with one addition: where any variant of
 
 | cell | chosen | R | least margin, set by | E_H at typ | area |
 |---|---|---|---|---|---|
-| ls_lh_cc_x1 | m2 = m4 5.10 um in 3 fingers, m1 0.75 and m3 0.45 um long, output NMOS 0.65 um, out_p 0.30 um | 17 | -9.4 %, energy at typ against its spare | 387.55 fJ | 62.8992 um2 |
+| ls_lh_cc_x1 | m2 = m4 5.10 um in 3 fingers, m1 0.76 and m3 0.45 um long, output NMOS 0.65 um, out_p 0.30 um | 17 | -9.6 %, energy at typ against its spare | 388.42 fJ | 62.8992 um2 |
 | ls_lh_cr_x1 | m2 = m4 3.30 um in 2 fingers, every pull-up and series device 0.30/0.45 um, output NMOS 0.65 um | 11 | -0.3 %, VDDL_min at sf against its spare | 346.81 fJ | 62.8992 um2 |
 | ls_lh_cc_x4 | m2 = m4 5.10 um in 3 fingers, m1 0.85 um long, small NMOS 0.80 um, x4 stage 4 x 0.80 um | 17 | +0.5 %, VDDL_min at sf | 680.53 fJ | 79.8336 um2 |
 
@@ -128,23 +138,26 @@ spare. ls_lh_cc_x1 and ls_lh_cr_x1 meet every row, and the spares they miss are 
 
 | cell | figure against its spare | value | row's bound | with spare |
 |---|---|---|---|---|
-| ls_lh_cc_x1 | energy at typ | 387.55 fJ | 390 fJ, met | 351 fJ, not met |
-| ls_lh_cc_x1 | ramp charge at sf | 6.87 pC | 7.0 pC, met | 6.3 pC, not met |
-| ls_lh_cc_x1 | worst edge at typ | 0.6076 ns | 0.63 ns, met | 0.567 ns, not met |
-| ls_lh_cc_x1 | VDDL_min at sf | 0.9229 V | 0.95 V, met | 0.93 V, met |
+| ls_lh_cc_x1 | energy at typ | 388.42 fJ | 390 fJ, met | 351 fJ, not met |
+| ls_lh_cc_x1 | ramp charge at sf | 6.91 pC | 7.0 pC, met | 6.3 pC, not met |
+| ls_lh_cc_x1 | worst edge at typ | 0.6125 ns | 0.63 ns, met | 0.567 ns, not met |
+| ls_lh_cc_x1 | VDDL_min at sf | 0.9238 V | 0.95 V, met | 0.93 V, met |
 | ls_lh_cr_x1 | VDDL_min at sf | 0.8825 V | 0.90 V, met | 0.88 V, not met |
-| ls_lh_cr_x1 | ramp charge at sf | 6.00 pC | 7.0 pC, met | 6.3 pC, met |
+| ls_lh_cr_x1 | ramp charge at sf | 6.13 pC | 7.0 pC, met | 6.3 pC, met |
 | ls_lh_cr_x1 | energy at typ | 346.81 fJ | 390 fJ, met | 351 fJ, met |
+
+ls_lh_cr_x1's ramp charge is its extracted cell's at the 0.1 ns step, from the signoff run of The
+study: sizing the up-shifters, section 4; its row in the sweep keeps the 1 ns figure.
 
 ls_lh_cr_x1's worst edge at typ, 0.6527 ns, misses its stretch row of 0.63 ns; the earlier choice,
 R = 10 with the 1.08 um NMOS, met it at 0.6251 ns but missed three spares. What moved the choices:
 - At a fixed m1 a narrower output NMOS only trades energy for the falling edge, as the plan's review
   found: ls_lh_cc_x1 at the earlier sizes (R = 14, m1 0.85 / m3 0.80 um) goes from 400.39 fJ and
   0.6362 ns at 1.08 um to 383.92 fJ and 0.6502 ns at 0.80 um and 360.78 fJ and 0.7478 ns at 0.30 um,
-  while the ramp charge stays at 6.98 to 7.17 pC.
+  while the ramp charge stays at 7.15 to 7.18 pC.
 - The saved energy pays for a wider m2. At R = 17, m2 wins sooner on the ramp, so m1 may be shorter
   for the same charge, and a shorter m1 gives back the falling edge. m3 at the least length costs
-  VDDL_min at sf (0.9229 V against 0.8896 V), which the wider m2 leaves inside its spare; it also
+  VDDL_min at sf (0.9238 V against 0.8896 V), which the wider m2 leaves inside its spare; it also
   frees a site, 62.90 against 65.32 um2.
 - In ls_lh_cc_x4 Y rises as Y_N falls through the small NMOS: at R = 16 with m1 0.85 um, 0.30 um
   slows the worst edge at typ to 0.6941 ns, and 0.80 um keeps 0.5543 ns and draws 13 fJ less than
@@ -201,18 +214,20 @@ a wrapper subckt onto the bench's ports:
   The kit's `sg13g2_io.lef` (and `sg13g2_io_notracks.lef`) holds only the pads, fillers and corner, so
   the LevelUp's and LevelDown's areas are not in the kit's LEF.
 
-Run of 2026-12-21, `python3 study/rivals.py --jobs 4`, on the cells of the joint grid's choice
-(section 2) and ls_hl_x1 as drawn (section 8): 150 runs (a transient, two operating points, a trip
-point sweep and the stress bench for each entry and corner), 1007 s on the wall on 4 workers, most of
-it the LevelDown's transients grinding before they stop; it exits with 2 for the three LevelDown
-rows. Every row of the run before, the up-shifters' and the kit's, is the same digit for digit. Results: `study/results/rivals.csv`. Delays in ns, energies in fJ by
+Run of 2026-12-21, `python3 study/rivals.py --jobs 3`, on the cells of the sweep's choice (section
+2) and ls_hl_x1 as drawn (section 8): 150 runs (a transient, two operating points, a trip point sweep
+and the stress bench for each entry and corner), 1114 s on the wall on 3 workers, sharing the machine
+with signoff, most of it the LevelDown's transients grinding before they stop; it exits with 2 for
+the three LevelDown rows. Against the run before, ls_lh_cc_x1's rows moved with m1 at 0.76 um, and
+ls_hl_x1's by at most 0.01 fJ and 0.1 ps, now at its characterisation step of 1 ps; every other row
+is the same digit for digit. Results: `study/results/rivals.csv`. Delays in ns, energies in fJ by
 Y's edge, leakage in pA as VDDH / VDDL, trip points and thin-oxide voltages in V, area in um2:
 
 | entry | corner | rise | fall | E_L rise | E_H rise | E_L fall | E_H fall | leakage A = 0 | leakage A = 1 | trip up / down | thin oxide, settled / edges | area |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ls_lh_cc_x1 | typ | 0.3685 | 0.6198 | -0.39 | 215.15 | 20.49 | 171.90 | 0.86 / 23.09 | 0.77 / 41.14 | 0.7855 / 0.6075 | 1.2000 / 1.2000 | 62.8992 |
-| ls_lh_cc_x1 | slow | 0.6286 | 1.0775 | -0.19 | 178.18 | 15.85 | 144.53 | 67.98 / 72.79 | 58.65 / 389.77 | 0.7725 / 0.5425 | 1.0800 / 1.0800 | 62.8992 |
-| ls_lh_cc_x1 | sf | 0.3644 | 0.5671 | -0.39 | 268.17 | 16.39 | 222.72 | 0.09 / 11.21 | 0.06 / 3.80 | 0.8605 / 0.5715 | 1.0800 / 1.0800 | 62.8992 |
+| ls_lh_cc_x1 | typ | 0.3683 | 0.6247 | -0.38 | 214.87 | 20.49 | 173.06 | 0.86 / 23.09 | 0.77 / 41.14 | 0.7835 / 0.6075 | 1.2000 / 1.2000 | 62.8992 |
+| ls_lh_cc_x1 | slow | 0.6281 | 1.0860 | -0.18 | 177.92 | 15.84 | 145.48 | 67.98 / 72.79 | 58.59 / 389.77 | 0.7715 / 0.5425 | 1.0800 / 1.0800 | 62.8992 |
+| ls_lh_cc_x1 | sf | 0.3638 | 0.5706 | -0.39 | 267.58 | 16.39 | 224.05 | 0.09 / 11.21 | 0.06 / 3.80 | 0.8585 / 0.5715 | 1.0800 / 1.0800 | 62.8992 |
 | ls_lh_cr_x1 | typ | 0.3927 | 0.6653 | -0.40 | 215.99 | 17.12 | 130.65 | 0.64 / 23.09 | 0.60 / 41.14 | 0.8065 / 0.6105 | 1.2000 / 1.2049 | 62.8992 |
 | ls_lh_cr_x1 | slow | 0.6884 | 1.1512 | -0.18 | 179.17 | 13.38 | 106.65 | 52.88 / 72.79 | 47.64 / 389.77 | 0.7905 / 0.5465 | 1.0800 / 1.0825 | 62.8992 |
 | ls_lh_cr_x1 | sf | 0.4198 | 0.5959 | -0.37 | 276.08 | 13.81 | 167.20 | 0.08 / 11.21 | 0.05 / 3.80 | 0.8815 / 0.5735 | 1.0800 / 1.0814 | 62.8992 |
@@ -222,9 +237,9 @@ Y's edge, leakage in pA as VDDH / VDDL, trip points and thin-oxide voltages in V
 | ls_lh_cm_x1 | typ | 0.4700 | 0.3567 | -0.42 | 168.73 | 6.99 | 39.04 | 50.95 uA / 23.09 | 0.59 / 41.14 | 0.6235 / 0.6235 | 1.2000 / 1.2001 | 53.2224 |
 | ls_lh_cm_x1 | slow | 0.8655 | 0.6680 | -0.19 | 136.46 | 5.43 | 34.42 | 21.77 uA / 72.79 | 40.19 / 389.77 | 0.5625 / 0.5625 | 1.0800 / 1.0801 | 53.2224 |
 | ls_lh_cm_x1 | sf | 0.5316 | 0.3977 | -0.37 | 204.49 | 5.41 | 56.99 | 40.76 uA / 11.21 | 0.05 / 3.80 | 0.5915 / 0.5915 | 1.0800 / 1.0801 | 53.2224 |
-| ls_hl_x1 | typ | 0.0919 | 0.2456 | 12.47 | -0.06 | 15.96 | 0.06 | 0.00 / 70.47 | 0.00 / 37.03 | 0.6232 / 0.6232 | 1.2000 / 1.5894 | 53.2224 |
-| ls_hl_x1 | slow | 0.1396 | 0.4005 | 10.36 | -0.05 | 12.93 | 0.05 | 0.00 / 398.41 | 0.00 / 185.90 | 0.5904 / 0.5904 | 1.0800 / 1.4825 | 53.2224 |
-| ls_hl_x1 | sf | 0.0858 | 0.3049 | 8.35 | -0.10 | 14.69 | 0.11 | 0.00 / 9.00 | 0.00 / 11.36 | 0.5928 / 0.5928 | 1.0800 / 1.4508 | 53.2224 |
+| ls_hl_x1 | typ | 0.0919 | 0.2456 | 12.46 | -0.06 | 15.97 | 0.06 | 0.00 / 70.47 | 0.00 / 37.03 | 0.6232 / 0.6232 | 1.2000 / 1.5894 | 53.2224 |
+| ls_hl_x1 | slow | 0.1396 | 0.4005 | 10.35 | -0.05 | 12.93 | 0.05 | 0.00 / 398.41 | 0.00 / 185.90 | 0.5904 / 0.5904 | 1.0800 / 1.4825 | 53.2224 |
+| ls_hl_x1 | sf | 0.0858 | 0.3050 | 8.34 | -0.10 | 14.69 | 0.11 | 0.00 / 9.00 | 0.00 / 11.36 | 0.5928 / 0.5928 | 1.0800 / 1.4508 | 53.2224 |
 | sg13g2_LevelUp | typ | 0.5531 | 0.6371 | -5.78 | 442.85 | 24.47 | 334.22 | 1.19 / 169.67 | 0.58 / 154.28 | 0.6535 / 0.5815 | 1.2000 / 1.2000 | not in the kit's LEF |
 | sg13g2_LevelUp | slow | 1.3363 | 1.2580 | -4.02 | 436.82 | 18.97 | 281.12 | 91.76 / 713.13 | 41.23 / 1761.26 | 0.6015 / 0.5135 | 1.0800 / 1.0800 | not in the kit's LEF |
 | sg13g2_LevelUp | sf | 1.4720 | 1.4496 | -5.13 | 928.98 | 19.93 | 668.48 | 1.46 / 67.79 | 0.12 / 11.67 | 0.6335 / 0.5515 | 1.0800 / 1.0802 | not in the kit's LEF |
@@ -257,9 +272,9 @@ r_SE = VDDL^2 / VDDH^2 against the measured E_L / E_H of each up-shifter, both e
 
 | corner | VDDL / VDDH (V) | r_SE | ls_lh_cc_x1 | ls_lh_cr_x1 | ls_lh_cc_x4 | ls_lh_cm_x1 | sg13g2_LevelUp |
 |---|---|---|---|---|---|---|---|
-| typ | 1.2 / 3.3 | 0.1322 | 0.0519 | 0.0483 | 0.0295 | 0.0316 | 0.0241 |
-| slow | 1.08 / 3.0 | 0.1296 | 0.0485 | 0.0462 | 0.0283 | 0.0306 | 0.0208 |
-| sf | 1.08 / 3.6 | 0.0900 | 0.0326 | 0.0303 | 0.0180 | 0.0193 | 0.0093 |
+| typ | 1.2 / 3.3 | 0.1322 | 0.0518 | 0.0483 | 0.0295 | 0.0316 | 0.0241 |
+| slow | 1.08 / 3.0 | 0.1296 | 0.0484 | 0.0462 | 0.0283 | 0.0306 | 0.0208 |
+| sf | 1.08 / 3.6 | 0.0900 | 0.0325 | 0.0303 | 0.0180 | 0.0193 | 0.0093 |
 
 What the table shows:
 - r_SE is what E_L / E_H would be if both rails switched the same capacitance and nothing fought.
@@ -267,15 +282,15 @@ What the table shows:
   ls_lh_cr_x1 and 5.5 in the LevelUp. Part of that is the VDDH side's larger capacitance, the 10 fF
   load first, which hardly moves between corners. What moves is contention: at sf the factors rise to
   2.8, 3.0 and 9.7. The LevelUp, whose pull-downs are only R = 6.3 times its pull-ups (1.9 against
-  0.3 um at L = 0.45 um), loses most: its VDDH gives 1597 fJ a cycle at sf against 491 fJ in
+  0.3 um at L = 0.45 um), loses most: its VDDH gives 1597 fJ a cycle at sf against 492 fJ in
   ls_lh_cc_x1. ls_lh_cc_x4's ratio comes near the LevelUp's at typ, from its own x4 stage's charge,
   not from contention: 680 fJ a cycle at typ against the LevelUp's 777.
 - ls_lh_cm_x1's edges draw the least from VDDH, 208 fJ a cycle at typ with its static current
   billed to the states; it draws 50.95 uA from VDDH with A low, where the latches leak under 2 pA.
-- ls_lh_cc_x1 rises 1.5 times as fast as the LevelUp at typ and falls 2.7 % faster (0.6198 against
-  0.6371 ns); at sf it is 4.0 and 2.6 times as fast. The LevelUp's worst edges, 0.6371 ns at typ and
+- ls_lh_cc_x1 rises 1.5 times as fast as the LevelUp at typ and falls 1.9 % faster (0.6247 against
+  0.6371 ns); at sf it is 4.0 and 2.5 times as fast. The LevelUp's worst edges, 0.6371 ns at typ and
   1.3363 ns at slow, are within 1.3 % of the 0.63 and 1.32 ns that the delay rows take from it.
-- With keepers our latches trip up where m2 beats m1 outright, 0.7855 V (cc), 0.8065 V (cr) and
+- With keepers our latches trip up where m2 beats m1 outright, 0.7835 V (cc), 0.8065 V (cr) and
   0.7715 V (cc_x4) at typ, against 0.6535 V for the LevelUp; they trip down near half of VDDL, so each
   holds about 0.16 to 0.31 V of hysteresis at the input. ls_lh_cm_x1, sg13g2_inv_1 and the LevelDown's
   input inverter have none.
@@ -313,8 +328,10 @@ leakage_CELL, vddl_off_CELL, ramp_CELL and stress_CELL read:
   latched by an input edge and held 500 ns; takes VDDL, or VDDH, to 0 V by a transient; and solves
   the DC point seeded from the transient's end, failing where ngspice drops the seed or a hold ends
   with a node still moving 10 mV over its last 20 ns. From each VDDL-off point it ramps VDDL back in
-  1 us with VDDH up, A tied to VDDL and A held low, and integrates the charge from VDDH twice (ngspice
-  and numpy, within 1 %). Each figure the rows read is the worse of the two held outputs.
+  1 us with VDDH up, A tied to VDDL and A held low, at a largest step of 0.1 ns, and integrates the
+  charge from VDDH twice (ngspice and numpy, within 1 %). The two integrals read the same samples, so
+  `tests/test_ramp_step.py` halves the step on ls_lh_cc_x1 at sf and holds each charge within 0.2 %.
+  Each figure the rows read is the worse of the two held outputs.
 - `benches/stress.py` takes every sg13_lv device of the netlist and prints the greatest voltage from
   its gate to its source, drain or body, settled in each supported state (both supplies up, VDDL off
   from each held output) and along the ramps, and apart from that over the edges bench's 50 ps input
@@ -331,8 +348,8 @@ revision, 2026-12-21:
 | VDDL off from Y low | 0.86 / 0.64 / 1.43 / 0.72 pA | 0 | 0 V |
 | VDDL off from Y high | 0.77 / 0.60 / 1.21 / 0.73 pA | 0 | 3.3 V; 0 V in ls_lh_cm_x1 |
 | VDDH off, A low / high | 0 | 23.1 / 41.1 pA, each | 0 V |
-| VDDL ramp, A tied to VDDL: peak I(VDDH), charge | 72 / 73 / 397 / 44 uA, 3.83 / 3.47 / 3.18 / 1.25 pC | | |
-| VDDL ramp, A low: peak I(VDDH), charge | 91 / 72 / 414 / 51 uA, 6.88 / 3.02 / 8.72 / 15.32 pC | | |
+| VDDL ramp, A tied to VDDL: peak I(VDDH), charge | 83 / 73 / 399 / 44 uA, 3.90 / 3.48 / 3.19 / 1.25 pC | | |
+| VDDL ramp, A low: peak I(VDDH), charge | 92 / 75 / 421 / 51 uA, 6.91 / 3.03 / 8.72 / 15.32 pC | | |
 
 - With VDDL off, each latch cell keeps the output it held and draws only leakage from VDDH: the keepers
   hold the low node that the pull-downs no longer hold. ls_lh_cm_x1 has no latch; its O settles high
@@ -341,8 +358,8 @@ revision, 2026-12-21:
   (the supply-states bench on the drawn cells as they were before the keepers, run by hand on
   2026-12-20). The unseeded bench of the previous revision read picoamps there.
 - The ramp: from Y low, as VDDL rises with A on it, m2 turns on and fights m1 until it wins outright,
-  and only then does the latch flip; from Y high nothing moves. At sf the peaks are 116 and 106 uA
-  and the charges 6.87 and 6.00 pC in ls_lh_cc_x1 and ls_lh_cr_x1, and 586 uA and 5.58 pC in
+  and only then does the latch flip; from Y high nothing moves. At sf the peaks are 127 and 112 uA
+  and the charges 6.91 and 6.13 pC in ls_lh_cc_x1 and ls_lh_cr_x1, and 554 uA and 5.59 pC in
   ls_lh_cc_x4, whose four-finger stage conducts while Q passes its threshold. With A held low,
   ls_lh_cm_x1 draws its static current as soon as A_N follows VDDL up: 15.32 pC over the 1 us ramp
   at typ. The ramp rows read the start with A tied to VDDL. Before the keepers the worse start was
@@ -510,23 +527,29 @@ and in_n leak from VDDL (70.47 pA in the rival table), with A high out_n and the
 With the keepers, m1 alone sets the ramp charge (m2 fights it from Y low until the latch flips) and
 pulls Q_N up on Y's falling edge, so the ramp row wants m1 long and the typ delay row wants it short.
 At the chosen R = 17 and 0.65 um output NMOS, over m1's length (m3 0.45 um), from the joint grid of
-section 1; `python3 study/plot_tradeoff.py` prints the table and draws
+section 1 at the 0.1 ns ramp step; `python3 study/plot_tradeoff.py` prints the table and draws
 `study/tradeoff_ls_lh_cc_x1.png` with both bounds:
 
 | m1 length, um | worst edge at typ, ns | ramp charge at sf, pC | energy at typ, fJ | rows met |
 |---|---|---|---|---|
-| 0.70 | 0.5833 | 7.41 | 383.38 | delay_typ |
-| 0.75 (chosen) | 0.6076 | 6.87 | 387.55 | delay_typ, ramp |
-| 0.80 | 0.6321 | 6.33 | 392.03 | ramp |
-| 0.85 | 0.6567 | 5.92 | 396.79 | ramp |
-| 0.90 | 0.6817 | 5.61 | 401.93 | ramp |
+| 0.70 | 0.5833 | 7.56 | 383.38 | delay_typ |
+| 0.75 | 0.6076 | 7.01 | 387.55 | delay_typ |
+| 0.76 (chosen) | 0.6125 | 6.91 | 388.42 | delay_typ, ramp |
+| 0.77 | 0.6174 | 6.81 | 389.30 | delay_typ, ramp |
+| 0.78 | 0.6223 | 6.71 | 390.20 | delay_typ, ramp |
+| 0.80 | 0.6321 | 6.52 | 392.03 | ramp |
+| 0.85 | 0.6567 | 6.10 | 396.79 | ramp |
+| 0.90 | 0.6817 | 5.73 | 401.93 | ramp |
 
 ![ramp charge at sf against the worst edge at typ](tradeoff_ls_lh_cc_x1.png)
 
-Each 0.05 um on m1 costs about 0.025 ns and takes off 0.3 to 0.5 pC. At R = 14 with the 1.08 um NMOS
-the line lay outside both bounds (0.6362 ns with 7.17 pC at m1 0.85 um); at R = 17 with the 0.65 um
-NMOS one length, 0.75 um, meets both, 3.6 % under the delay bound and 1.9 % under the ramp's. The rule
-gave up no row. It misses the three spares above (section 2), which no variant meets together.
+Each 10 nm on m1 costs about 5 ps at typ, 0.1 pC at sf and 0.9 fJ at typ. At R = 14 with the
+1.08 um NMOS the line lay outside both bounds (0.6362 ns with 7.18 pC at m1 0.85 um). At R = 17 with
+the 0.65 um NMOS the ramp row wants m1 over about 0.751 um and the delay row under about 0.796 um;
+the energy row, at 390 fJ, ends the window near 0.778 um, and 0.78 um is over it. Of 0.76 and 0.77 um
+the rule takes 0.76 um, the larger least margin (section 2): 2.8 % under the delay bound, 1.3 % under
+the ramp's and 0.4 % under the energy row. It misses the three spares above (section 2), which no
+variant meets together.
 
 ## 10 Mismatch at sf
 
@@ -551,7 +574,7 @@ Both failing cells had missed the sizing rule's 20 mV VDDL_min spare. In a faili
 holds one state whatever A does; no sample was borderline (every reading of a flipping sample lay
 within 2 % of its rail). The ratio sweep now runs the same 24 samples on every variant at its bound
 (column `mismatch_flips`), and the choice weighs only variants that flip in all of them. The chosen
-variants of section 2 flip in 24 of 24, with nominal VDDL_min at sf of 0.9229 V (cc_x1), 0.8825 V
+variants of section 2 flip in 24 of 24, with nominal VDDL_min at sf of 0.9238 V (cc_x1), 0.8825 V
 (cr_x1) and 0.9256 V (cc_x4). Fifteen variants of the joint grid fail it: ls_lh_cc_x4 at R = 15 (18 to
 23 flips) and at R = 16 with m1 0.85 um and the 1.08 um small NMOS (23), ls_lh_cc_x1 at R = 16 with m1 0.85 um
 (23), and the two earlier schematics, whose counts in the sweep, 19 (cr_x1) and 18 (cc_x4), equal
