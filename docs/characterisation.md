@@ -80,13 +80,13 @@ Rules the characteriser keeps, besides the plan's own:
    its bound at both (characterise.py on the two cells alone, 2026-12-21); we run them at 1 ps to keep
    CI within its budget.
 
-The whole library now takes 762 runs. `make views` of 2026-12-21 (the 1 ps step, local, 8 cores)
-spent 50.3 CPU-minutes of user time, extraction and Verilog included, against the plan's budget of
-35 for characterisation; the two new cells' 273 runs are 21.0 of them. A clean-clone CI run of the
-revision that shares the jumper stage took 89.9 CPU-minutes in all against CI's 100 (85m36s user,
-4m20s system, nothing else running). We have not yet cut
-the characterisation back into its budget: at 1.5 ps ls_hl_x1's two integrals part by 0.0108 fJ at
-slow, over their bound, and ngspice's trtol=1 at 2 ps leaves them where they were.
+The whole library now takes 762 runs. `make views` of 2026-12-21 (the 1 ps step, local, 8 cores,
+nothing else running) spent 38.3 CPU-minutes (36m54s user, 1m22s system), extraction and Verilog
+included, against the plan's budget of 35 for characterisation; the two cells at 1 ps took 21.0 of
+them on their own. A clean-clone CI run of the revision that moved ls_lh_cc_x1's m1 to 0.76 um took
+80.6 CPU-minutes in all against CI's 100 (75m35s user, 5m00s system, nothing else running). We have
+not yet cut the characterisation back into its budget: at 1.5 ps ls_hl_x1's two integrals part by
+0.0108 fJ at slow, over their bound, and ngspice's trtol=1 at 2 ps leaves them where they were.
 
 ## 3 What signoff sees differently
 
