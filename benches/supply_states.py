@@ -273,7 +273,7 @@ def ramp_nets(copy, nodes, case, input_supply):
 
 # One deck a copy, as for the DC points, each seeded from the VDDL-off state it starts in. The ramp
 # runs at a tenth of the holds' largest step: at 1 ns a latch that fights its input through the ramp
-# reads its charge 2 to 3 % low, and the two integrals, which read the same samples, cannot see it.
+# reads its charge up to 4 % low, and the two integrals, which read the same samples, cannot see it.
 def ramp_deck(cell, nodes, header, netlist, input_supply, case, start, seed, step):
     copy = copy_name(case, start)
     renamed = ramp_nets(copy, nodes, case, input_supply)

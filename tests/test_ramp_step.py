@@ -64,8 +64,8 @@ def test_halving_the_ramp_step_moves_no_charge_by_more_than_its_share(charges):
 
 @pytest.mark.xfail(listed(), strict=True, raises=AssertionError, reason=f"{MISS} in signoff/pending")
 def test_the_ramp_row_holds_at_every_corner(charges):
-    worst = {corner: max(found[supply_states.RAMP_STEP][f"ramp_a1_from_{start}_charge_vddh"]
-                         for start in supply_states.STARTS)
+    worst = {corner: supply_states.worst(found[supply_states.RAMP_STEP], "ramp_a1_from_{}_charge_vddh",
+                                         supply_states.STARTS)
              for corner, found in charges.items()}
     over = {corner: value for corner, value in worst.items() if value > ROW["max"]}
     assert not over, f"{ROW['name']}: {over}"
