@@ -65,9 +65,10 @@ wall, 158.8 CPU-minutes) measured ls_lh_cc_x1's joint grid again at that step, w
 0.76, 0.77 and 0.78 um at R = 17 and the 0.65 um NMOS: 67 variants, all signed off and measured.
 Against the run before, only the ramp charges moved, up by 0.1 to 4.4 % (median 2.2 % at typ, 0.5 %
 at slow, 1.9 % at sf); every other figure is the same digit for digit. The rest of the table, every
-earlier grid of ls_lh_cc_x1 but R = 14 with m1 / m3 at 0.85 / 0.80 um, and ls_lh_cr_x1 and
-ls_lh_cc_x4 whole, keeps ramp charges from a largest step of 1 ns, which reads them that much low;
-so do the ramp columns of the tables below and of section 6, but for that one row.
+earlier grid of ls_lh_cc_x1 but R = 14 with m1 / m3 at 0.85 / 0.80 um and the 0.30 um output PMOS,
+and ls_lh_cr_x1 and ls_lh_cc_x4 whole, keeps ramp charges from a largest step of 1 ns, which reads
+them that much low; so do the ramp columns of the tables below and of section 6, but for that one
+row.
 
 ls_lh_cc_x1 at 0.30 um keepers, by R, pull-up lengths (m1 / m3) and output PMOS. VDDL_min in V, worst
 edge in ns, VDDH energy of one cycle in fJ and ramp charge in pC, each at typ / slow / sf; area in
