@@ -110,9 +110,9 @@ No figure is ever written as a zero in place of one that was not measured.
 
 ## 5 Results
 
-From `lib/` as `make views` wrote it on 2026-12-21 for the sizes of the ratio sweep's choice (762
-runs over the three corners, 5 min 40 s on the wall and 38.3 CPU-minutes on 8 cores); m1 at 0.76 um
-changed ls_lh_cc_x1's text alone, and every other cell's is the same byte for byte. Each figure is the table entry at
+From `lib/` as `make views` wrote it on 2026-12-21 for the sizes of the ratio sweep's choice (the run
+of section 2); m1 at 0.76 um changed ls_lh_cc_x1's text alone, and every other cell's is the same
+byte for byte. Each figure is the table entry at
 slew 0.06 ns and 10 fF, or 12 fF for ls_lh_cc_x4, whose loads run from 4 to 240 fF. E_H and E_L are
 the supply's whole energy over the window, less static current; on a rising Y the load's C_L x
 VDDH^2 is in E_H, and Liberty's internal_power holds E_H less it. Y's rise is A's rise in the

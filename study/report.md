@@ -529,7 +529,8 @@ With the keepers, m1 alone sets the ramp charge (m2 fights it from Y low until t
 pulls Q_N up on Y's falling edge, so the ramp row wants m1 long and the typ delay row wants it short.
 At the chosen R = 17 and 0.65 um output NMOS, over m1's length (m3 0.45 um), from the joint grid of
 section 1 at the 0.1 ns ramp step; `python3 study/plot_tradeoff.py` prints the table and draws
-`study/tradeoff_ls_lh_cc_x1.png` with both bounds:
+`study/tradeoff_ls_lh_cc_x1.png` with both bounds. Its last column names which of the two plotted
+rows each length meets; the energy row is in the text below:
 
 | m1 length, um | worst edge at typ, ns | ramp charge at sf, pC | energy at typ, fJ | rows met |
 |---|---|---|---|---|
